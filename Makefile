@@ -5,7 +5,7 @@ PY ?= python3
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim check test signoff ageing layout datasheet crossings mc clean
+.PHONY: sim check test signoff ageing ageing-bound layout datasheet crossings mc clean
 
 # the main job: the filter's response at typical, with its plot (schematic, transistors)
 sim:
@@ -24,17 +24,32 @@ ageing:
 	signoff sim signoff/beglif.toml ageing --corner ss_hot
 	$(PY) benches/ageing_plot.py build/signoff/beglif.sim.ageing/spec/ageing/ss_hot
 
+# bounds on the aged drift at ss_hot: the ageing bench, then its tone run with 50 mV on every MOS, on the OTAs
+# only, and with the law at gamma_G = 1/V, beside the floor of half the maximum step (about 65 CPU-minutes,
+# 2 ngspice at a time; runs under build/ageing_bound/, the record in doc/ageing_bound.md)
+ageing-bound:
+	signoff sim signoff/beglif.toml ageing --corner ss_hot
+	$(PY) benches/ageing_bound.py build/signoff/beglif.sim.ageing/spec/ageing/ss_hot build/ageing_bound
+
 layout:
 	@echo "make layout: the OTA's layout is not drawn yet (listed in signoff/pending)"; exit 1
 
 datasheet:
 	@echo "make datasheet: the datasheet's model figures are not built yet (listed in signoff/pending)"; exit 1
 
+# each block's shortest bench at the crossings of the specification's ranges, outside CI (about 9 CPU-minutes,
+# 2 ngspice at a time); runs under build/crossings/, the table in build/crossings/table.md (doc/crossings.md)
 crossings:
-	@echo "make crossings: the crossing runs are not built yet (listed in signoff/pending)"; exit 1
+	$(PY) benches/crossings.py
 
+# the fixed-seed mismatch run at tt, outside CI: start-up and response for the nominal models and each of
+# MC_SAMPLES seeds, 2 ngspice at a time (about 170 CPU-minutes for 5 seeds); the table in build/mc/table.md
+# (doc/mc.md). A figure outside its row is recorded; a run that is missing or printed no figures fails the target.
+MC_SAMPLES ?= 5
+MC_BENCHES ?= startup response
 mc:
-	@echo "make mc: the long mismatch run is not built yet (listed in signoff/pending)"; exit 1
+	-signoff sim signoff/beglif.toml $(MC_BENCHES) --corner tt --samples $(MC_SAMPLES) -j 2 --out build/mc
+	$(PY) benches/mc.py build/mc --samples $(MC_SAMPLES) --benches "$(MC_BENCHES)"
 
 clean:
 	rm -rf build spec

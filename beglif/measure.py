@@ -11,7 +11,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-__all__ = ["MeasureError", "samples_at_falling", "tone", "Tone", "thd_db", "dc_gain_db",
+__all__ = ["MeasureError", "samples_at_falling", "tone", "tone_drift", "Tone", "thd_db", "dc_gain_db",
            "DcGain", "power_mw", "settle_time"]
 
 
@@ -89,6 +89,20 @@ def tone(samples, fs: float, f: float, periods: int) -> Tone:
     x, k = _window(samples, fs, f, periods)
     off, a, b = _fit(x, k, fs, f, 1)
     return Tone(float(np.hypot(a[0], b[0])), float(np.arctan2(-b[0], a[0])), float(off))
+
+
+def tone_drift(samples, fs: float, f: float, periods: int) -> Tone:
+    """As `tone`, with a linear drift fitted beside the offset, so that a slow drift stays out of the tone.
+
+    x[k] = offset + slope*(k - kmid) + A*cos(2*pi*f*k/fs + phase), kmid the window's middle index:
+    the offset returned is the drift line's mean over the window.
+    """
+    x, k = _window(samples, fs, f, periods)
+    w = 2 * np.pi * f * k / fs
+    ramp = k - 0.5 * (k[0] + k[-1])
+    cols = np.column_stack([np.ones_like(w), ramp, np.cos(w), np.sin(w)])
+    (off, _, a, b), *_ = np.linalg.lstsq(cols, x, rcond=None)
+    return Tone(float(np.hypot(a, b)), float(np.arctan2(-b, a)), float(off))
 
 
 def thd_db(samples, fs: float, f: float, periods: int, nharm: int = 5) -> float:

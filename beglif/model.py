@@ -1,5 +1,5 @@
 """Beglif's model of the filter: the Fleischer-Laker biquad's H(z) with the capacitors read from the
-simulated netlist (architecture section 3).
+simulated netlist.
 
     V1(n+1/2)        = V1(n-1/2) + K1 Vin(n) + K6 Vo2(n)          (OTA1 integrates on phase 2)
     (1+K4) Vo2(n+1)  = Vo2(n) - K5 V1(n+1/2)                        (OTA2 integrates on phase 1)
@@ -62,6 +62,15 @@ class Biquad:
 
 def plate_counts(files, top: str = "biquad") -> Biquad:
     """Count the unit cap_cmim plates of each branch in the biquad's netlist (both halves must agree)."""
+    return _plates(files, top)[0]
+
+
+def unit_plate(files, top: str = "biquad") -> tuple[float, float]:
+    """(w, l) in metres of the one unit plate that every branch of the biquad's netlist is built of."""
+    return _plates(files, top)[1]
+
+
+def _plates(files, top: str) -> tuple[Biquad, tuple[float, float]]:
     flat = flatten(files, top, instance="xbq")
     caps = [leaf for leaf in flat.leaves if leaf.model == "cap_cmim"]
     used = []
@@ -82,7 +91,8 @@ def plate_counts(files, top: str = "biquad") -> Biquad:
     sizes = {(round(c.params["w"] * 1e9), round(c.params["l"] * 1e9)) for c in used}
     if len(sizes) != 1:
         raise ModelError(f"the biquad's plates are not all one unit: {sorted(sizes)} nm")
-    return Biquad(**counts)
+    w_nm, l_nm = sizes.pop()
+    return Biquad(**counts), (w_nm * 1e-9, l_nm * 1e-9)
 
 
 def mirror(net: str) -> str:

@@ -27,7 +27,7 @@ from pathlib import Path
 
 import numpy as np
 
-__all__ = ["RawError", "Raw", "read_raw", "read_plots", "run_ngspice", "SimError"]
+__all__ = ["RawError", "Raw", "read_raw", "read_plots", "run_ngspice", "run_transient", "TRAN_MAX_STEPS", "SimError"]
 
 KNOWN_FLAGS = {"real", "complex", "padded", "unpadded"}
 HEADER_KEYS = {"title", "date", "command", "plotname", "flags", "no. variables",
@@ -275,8 +275,11 @@ ERROR_PATTERNS = re.compile(
 
 
 def run_ngspice(deck: str, folder: str | os.PathLike, name: str = "deck",
-                timeout_s: float = 600.0) -> str:
+                timeout_s: float | None = None) -> str:
     """Run `deck` text with `ngspice -b` in `folder` with the IHP kit; return the log.
+
+    No wall-clock limit by default: a run's length is set by its record, and the bench's own
+    `minutes` in signoff/beglif.toml stops a run that hangs.
 
     The kit's .spiceinit is copied beside the deck and PDK=ihp-sg13g2 is set for
     the run.  Raises SimError when PDK_ROOT is unset, ngspice is missing, the
@@ -307,3 +310,37 @@ def run_ngspice(deck: str, folder: str | os.PathLike, name: str = "deck",
         line = log[log.rfind("\n", 0, m.start()) + 1:log.find("\n", m.end())]
         raise SimError(f"ngspice log reports: {line.strip()}")
     return log
+
+
+# A whole-filter transient can stop with "timestep too small" at a point that its step sequence happens to
+# hit (doc/failures.md); another maximum step gives another sequence. A run is retried, from t = 0, at most
+# once for each further step of this list; the figures always come from a run that reached its end.
+TRAN_MAX_STEPS = ("10n", "5n", "4n")
+STEP_STOP = re.compile(r"timestep too small", re.IGNORECASE)
+STOP_AT = re.compile(r"time\s*=\s*(\S+?),\s*timestep\s*=\s*(\S+?)[:\s]", re.IGNORECASE)
+
+
+def run_transient(deck_for_step, folder: str | os.PathLike, name: str = "deck",
+                  max_steps: tuple[str, ...] = TRAN_MAX_STEPS) -> tuple[str, str, list[str]]:
+    """Run deck_for_step(max_step) for each maximum step in turn until one run reaches its end.
+
+    Returns (log, the maximum step of that run, a note for each stopped run: where it stopped, and its
+    log, which stays in `folder`). A run that fails in any other way raises SimError at once; a stop on
+    the last step raises SimError too."""
+    if not max_steps:
+        raise ValueError("no maximum step to run with")
+    notes = []
+    for k, step in enumerate(max_steps):
+        run_name = name if k == 0 else f"{name}_retry{k}"
+        try:
+            return run_ngspice(deck_for_step(step), folder, run_name), step, notes
+        except SimError as e:
+            log_path = Path(folder) / f"{run_name}.log"
+            log = log_path.read_text() if log_path.is_file() else ""
+            stop = STEP_STOP.search(log)
+            if stop is None:
+                raise
+            at = STOP_AT.search(log)
+            where = f"at {at.group(1)} s, its step cut to {at.group(2)} s" if at else "before its end"
+            notes.append(f"the run with a {step} maximum step stopped {where} (its log: {run_name}.log)")
+    raise SimError(f"{name}: every maximum step {', '.join(max_steps)} stopped: " + "; ".join(notes))

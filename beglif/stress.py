@@ -9,14 +9,22 @@ Technology, 2019), sections 4.4 and 4.5:
     S'(t)  = the diffusion (drain or source) nearer the bulk potential
     V_G(t) = max(0, p * (V_G - V_S'))          p = +1 NMOS, -1 PMOS
     V_D(t) = |V_D - V_S|
-    r(t)   = exp((gamma_g * V_G + gamma_d * V_D) / n)
-    I      = integral of r over one period (trapezoid, simulator time points)
+    x(t)   = (gamma_g * V_G + gamma_d * V_D) / n
+    I      = integral of exp(x) over one period
     t_eq   = (lifetime / period) * I
     dVth   = A * t_eq ** n,     A such that max(dVth) = dvth_max
 
 For a constant stress, dVth = A * exp(gamma_g*V_G + gamma_d*V_D) * lifetime**n.
-The numeric defaults below are this project's own choices; they were NOT read
-from that document.  Recovery is left out, so each shift is an upper bound.
+
+I takes x as linear between the simulator's time points and integrates each
+segment exactly: over a step h from x0 to x1 the integral is
+h * (e^x1 - e^x0) / (x1 - x0), and h * e^x0 when x1 = x0.
+
+The coefficients n, gamma_g and gamma_d are this project's assumptions. That
+dissertation (section 4.4) gives the forms of the degradation models, not values
+for this kit, and no value below was read from it or fitted to this kit's
+devices. Only the ratios of the shifts depend on them: the largest shift is set
+to dvth_max. Recovery is left out, so each shift is an upper bound.
 """
 
 from __future__ import annotations
@@ -26,7 +34,7 @@ from dataclasses import dataclass
 import numpy as np
 
 __all__ = ["StressError", "AgeingParams", "damage_integral", "log_damage_integral",
-           "shifts", "worst", "check_period"]
+           "log_segment_integrals", "shifts", "worst", "check_period"]
 
 YEAR_S = 365.25 * 24 * 3600.0
 GLOBAL_NETS = {"0", "gnd"}
@@ -38,10 +46,10 @@ class StressError(Exception):
 
 @dataclass(frozen=True)
 class AgeingParams:
-    """Named parameters of the law (project defaults, see the module text)."""
-    n: float = 0.25                  # time exponent
-    gamma_g: float = 2.0             # 1/V, gate-field acceleration
-    gamma_d: float = 1.0             # 1/V, drain-source acceleration
+    """Named parameters of the law. n, gamma_g and gamma_d are assumptions (see the module text)."""
+    n: float = 0.25                  # time exponent, assumed
+    gamma_g: float = 2.0             # 1/V, gate-field acceleration, assumed
+    gamma_d: float = 1.0             # 1/V, drain-source acceleration, assumed
     lifetime_s: float = 10 * YEAR_S  # mission time
     dvth_max: float = 0.050          # V, shift given to the most stressed device
     period_s: float = 1e-6           # s, the stressed period (one clock cycle)
@@ -58,8 +66,25 @@ def _stress(vg, vd, vs, vb, polarity: int) -> tuple[np.ndarray, np.ndarray]:
     return v_g, v_d
 
 
+def log_segment_integrals(t, x) -> np.ndarray:
+    """ln of the integral of exp(x) over each step of t, x linear within the step.
+
+    Over a step h from x0 to x1, with m = max(x0, x1) and d = |x1 - x0|, the integral is
+    h * e^m * (1 - e^-d) / d, computed as ln h + m + ln(-expm1(-d) / d): accurate as d -> 0
+    (where it tends to ln h + x0) and free of overflow for any x.
+    """
+    t = np.asarray(t, float)
+    x = np.asarray(x, float)
+    h = np.diff(t)
+    m = np.maximum(x[1:], x[:-1])
+    d = np.abs(np.diff(x))
+    safe = np.where(d > 0, d, 1.0)
+    shape = np.where(d > 0, -np.expm1(-safe) / safe, 1.0)
+    return np.log(h) + m + np.log(shape)
+
+
 def log_damage_integral(t, vg, vd, vs, vb, polarity: int, params: AgeingParams = AgeingParams()) -> float:
-    """ln I, computed with the largest exponent factored out (no overflow)."""
+    """ln I, each linear segment of the exponent integrated exactly (no overflow)."""
     t = np.asarray(t, float)
     if t.ndim != 1 or len(t) < 2 or np.any(np.diff(t) <= 0):
         raise StressError("time axis must rise strictly, with two points or more")
@@ -67,8 +92,11 @@ def log_damage_integral(t, vg, vd, vs, vb, polarity: int, params: AgeingParams =
     x = (params.gamma_g * v_g + params.gamma_d * v_d) / params.n
     if x.shape != t.shape:
         raise StressError("voltages and time differ in length")
-    top = x.max()
-    return float(top + np.log(np.trapezoid(np.exp(x - top), t)))
+    if not np.all(np.isfinite(x)):
+        raise StressError("stress voltages hold a value that is not a finite number")
+    seg = log_segment_integrals(t, x)
+    top = seg.max()
+    return float(top + np.log(np.sum(np.exp(seg - top))))
 
 
 def damage_integral(t, vg, vd, vs, vb, polarity: int, params: AgeingParams = AgeingParams()) -> float:

@@ -1,4 +1,4 @@
-"""Ageing bench of Beglif (command bench, architecture section 6): the whole filter, schematic, on transistors.
+"""Ageing bench of Beglif (command bench): the whole filter, schematic, on transistors.
 
 1. Flatten the cells and the levels above (biquad, beglif) into one subcircuit `beglif` with the same ports;
    it stands in for the hierarchical include in every deck of this bench.
@@ -37,7 +37,7 @@ sys.path.insert(0, str(HERE))
 from beglif.aged import source_name, write_aged, write_fresh  # noqa: E402
 from beglif.measure import MeasureError, tone  # noqa: E402
 from beglif.netlist import NetlistError, flatten  # noqa: E402
-from beglif.raw import Raw, RawError, SimError, read_raw, run_ngspice  # noqa: E402
+from beglif.raw import TRAN_MAX_STEPS, Raw, RawError, SimError, read_raw, run_ngspice, run_transient  # noqa: E402
 from beglif.stress import (AgeingParams, StressError, check_period, log_damage_integral, shifts,  # noqa: E402
                            worst)
 import postlib as pl  # noqa: E402
@@ -65,9 +65,11 @@ TONE_AMP = 0.25             # V peak differential
 TONE_T0 = 70e-6             # start from rest (about 15 us) plus 5 time constants of the filter (11 us each)
 TONE_T1 = TONE_T0 + 1 / TONE_F
 GATE_SHIFT_MAX_MV = 1.0
-GAIN_20K_DESIGN_DB = -2.99  # architecture section 3
+GAIN_20K_DESIGN_DB = -2.99  # the biquad's design gain at 20 kHz (spice/biquad.spice)
 GAIN_20K_SANE_DB = 1.5      # the fresh run must be a working filter: within this of the design value
-TIMEOUT_S = 3000.0          # ngspice wall-clock guard per run (the bench's own budget is 25 minutes)
+# the stress run keeps its 2 ns maximum step; a run that stops with "timestep too small" is run again with
+# the next step of this list (beglif.raw.run_transient)
+STRESS_MAX_STEPS = ("2n", "1.5n", "1n")
 TYPICAL = {"mos": "tt", "res": "typ", "cap": "typ", "hbt": "typ", "dio": "tt"}
 
 
@@ -237,7 +239,7 @@ def _includes(header: Path, cells: Path, flat: Path) -> str:
             f".include {flat}\n")
 
 
-def stress_deck(header: Path, cells: Path, flat: Path, save: str) -> str:
+def stress_deck(header: Path, cells: Path, flat: Path, save: str, max_step: str = "2n") -> str:
     t0, t2 = STRESS_T0, STRESS_T0 + 2 * PERIOD
     return f"""* Beglif ageing: stress run, typical process, {STRESS_VDD:g} V, {STRESS_TEMP:g} C, {STRESS_VIN:g} V differential DC
 {_includes(header, cells, flat)}{rig.sources(f"dc {STRESS_VIN / 2:g}", f"dc {-STRESS_VIN / 2:g}")}
@@ -249,14 +251,14 @@ RMARK mark 0 1k
 .control
 set num_threads=1
 set filetype=binary
-tran 2n {t2:.9g} {t0 - STRESS_PRESAVE:.9g} 2n uic
+tran 2n {t2:.9g} {t0 - STRESS_PRESAVE:.9g} {max_step} uic
 write stress.raw
 .endc
 .end
 """
 
 
-def tone_deck(label: str, header: Path, cells: Path, flat: Path, save: list[str]) -> str:
+def tone_deck(label: str, header: Path, cells: Path, flat: Path, save: list[str], max_step: str = "10n") -> str:
     a = TONE_AMP / 2
     return f"""* Beglif ageing: {label} filter at the sign-off corner, 20 kHz tone of {TONE_AMP:g} V peak differential
 {_includes(header, cells, flat)}{rig.sources(f"SIN(0 {a:g} {TONE_F:g})", f"SIN(0 {-a:g} {TONE_F:g})")}
@@ -265,7 +267,7 @@ def tone_deck(label: str, header: Path, cells: Path, flat: Path, save: list[str]
 set num_threads=1
 set filetype=binary
 save {' '.join(save)}
-tran 5n {TONE_T1 + 0.5e-6:.9g} 0 10n uic
+tran 5n {TONE_T1 + 0.5e-6:.9g} 0 {max_step} uic
 write {label}.raw
 .endc
 .end
@@ -317,7 +319,10 @@ def main() -> int:
     # 2. stress run and the shift of each device
     stress_hdr = run / "stress_header.spice"
     stress_hdr.write_text(stress_header(header.read_text(), STRESS_VDD, STRESS_TEMP))
-    run_ngspice(stress_deck(stress_hdr, cells, flat_file, flat.save_lines()), run, "stress", TIMEOUT_S)
+    _, step, notes = run_transient(lambda s: stress_deck(stress_hdr, cells, flat_file, flat.save_lines(), s),
+                                   run, "stress", STRESS_MAX_STEPS)
+    for note in notes:
+        print(f"stress_note: {note}; the stress comes from the run with a {step} maximum step")
     raw = window(read_raw(run / "stress.raw"), STRESS_T0, STRESS_T0 + 2 * PERIOD)
     nets = sorted({n for m in flat.mos for n in (m.d, m.g, m.s, m.b)} - {"0", "gnd"})
     settle, pointwise = {}, {}
@@ -370,13 +375,21 @@ def main() -> int:
     gate = f"{flat.instance}.{source_name(wname).replace('vage_', 'gage_', 1)}"
     probe = sorted({gate} | ({wm.d, wm.s, wm.b} - {"0", "gnd"}))
     save = ["v(adcp)", "v(adcn)", "v(phs)"] + [f"v({n})" for n in probe]
-    # the two runs are independent: side by side, one thread each
+    # the two runs are independent: side by side, one thread each; both must end on the same maximum step,
+    # so that the drift holds no difference of step control
     jobs = (("fresh", fresh_file), ("aged", aged_file))
     with ThreadPoolExecutor(max_workers=2) as pool:
-        done = [pool.submit(run_ngspice, tone_deck(label, header, cells, nl, save), run, label, TIMEOUT_S)
-                for label, nl in jobs]
-        for d in done:
-            d.result()
+        done = {label: pool.submit(run_transient, lambda s, lb=label, nl=nl: tone_deck(lb, header, cells, nl, save, s),
+                                   run, label) for label, nl in jobs}
+        steps = {label: d.result()[1] for label, d in done.items()}
+        for label, d in done.items():
+            for note in d.result()[2]:
+                print(f"{label}_note: {note}")
+    common = max(steps.values(), key=TRAN_MAX_STEPS.index)
+    for label, nl in jobs:
+        if steps[label] != common:
+            print(f"{label}_note: run again with the {common} maximum step of the other run")
+            run_ngspice(tone_deck(label, header, cells, nl, save, common), run, label)
     res = {label: read_raw(run / f"{label}.raw") for label, _ in jobs}
     g_fresh = _gain_20k(res["fresh"], vdd)
     g_aged = _gain_20k(res["aged"], vdd)

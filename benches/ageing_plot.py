@@ -1,7 +1,8 @@
 """Table and plot of the ageing bench's threshold shifts: `python3 benches/ageing_plot.py RUN_DIR`.
 
 Reads RUN_DIR/shifts.csv (written by benches/ageing.py), prints the ten largest shifts as a table and
-writes doc/plots/ageing_shifts.png: the distribution of dVth over all devices, NMOS and PMOS apart.
+writes build/plots/ageing_shifts.png: the distribution of dVth over all devices, NMOS and PMOS apart (the
+committed doc/plots/ageing_shifts.png is a copy made on purpose).
 The figures are the ageing model's, on the schematic.
 """
 
@@ -16,7 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-OUT = ROOT / "doc" / "plots" / "ageing_shifts.png"
+OUT = ROOT / "build" / "plots" / "ageing_shifts.png"
 LABEL = "model of ageing, schematic, run: signoff sim ageing ss_hot"
 MAX_BYTES = 60_000
 

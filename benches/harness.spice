@@ -11,3 +11,14 @@ XSW  in cap phs phsb vdda vss tgate                  $ sampling switch, closed d
 XRST vref cap phsb phs vdda vss tgate                $ reset to the ADC reference outside phs
 XCS  cap vss cap_cmim w=36.5u l=36.5u                $ 2.0 pF sampling capacitor (top plate on the sampled node)
 .ends adcload
+*
+* clkdrv: the chip's clock buffer ahead of the clk pin, on the digital supply (vddd): two kit inverters and
+* 20 fF of pin wiring, so the clock reaches the IP with a real edge from a real driver. The second inverter
+* (2 um / 5 um) drives the clock generator's input buffer and the wiring in about 0.3 ns at tt.
+.subckt clkdrv in out vddd vss
+XN1 inb in vss vss sg13_hv_nmos w=1u l=0.45u
+XP1 inb in vddd vddd sg13_hv_pmos w=2.5u l=0.4u
+XN2 out inb vss vss sg13_hv_nmos w=2u l=0.45u
+XP2 out inb vddd vddd sg13_hv_pmos w=5u l=0.4u
+CW out vss 20f
+.ends clkdrv

@@ -1,6 +1,6 @@
 """Beglif model bench (command): the model's gain at 20 kHz against the transistors' at the same corner.
 
-Block simulations at the corner give the model its parameters (architecture section 7):
+Block simulations at the corner give the model its parameters:
   - the prefilter alone (AC, from the bench's 1 kOhm per side): its transfer P(f) at 20 kHz and its DC
     series resistance R = Rs + Rpre;
   - one unit plate (AC): Cu at the corner, so the input branch is C1 = (plate count) * Cu;
@@ -27,7 +27,7 @@ sys.path.insert(0, str(HERE))
 
 from beglif import model  # noqa: E402
 from beglif.measure import tone  # noqa: E402
-from beglif.raw import read_raw, run_ngspice  # noqa: E402
+from beglif.raw import read_raw, run_ngspice, run_transient  # noqa: E402
 import postlib as pl  # noqa: E402
 import rig  # noqa: E402
 
@@ -38,8 +38,9 @@ T1 = T0 + 1 / F            # one whole 20 kHz period: 50 ADC samples
 RS = 1e3                   # the bench's source resistance per side
 
 
-def prefilter_deck(head: str) -> str:
-    """The prefilter alone: DC resistance of one leg, AC transfer from the source at 20 kHz."""
+def prefilter_deck(head: str, unit: tuple[float, float]) -> str:
+    """The prefilter alone: DC resistance of one leg, AC transfer from the source at 20 kHz; and the
+    biquad's unit plate (w, l), both as the netlists draw them."""
     return f"""* model: prefilter at the corner
 {head}
 VCM cm 0 {{vdd/2}}
@@ -48,17 +49,18 @@ VIN sn cm dc 0 ac -0.5
 RSP sp inp {RS:g}
 RSN sn inn {RS:g}
 XPRE inp inn outp outn 0 prefilter
-* one leg's DC resistance: 1 mA through it
-IR rdc 0 dc -1m
-VRB rb 0 0
-XR rdc rb 0 rppd w=1u l=11.4u b=0
+* one leg's DC resistance: a second prefilter with 1 mV across its leg p at the common mode, its output
+* held there through the ammeter VAM
+VLA la cm dc 1m
+VAM lb cm dc 0
+XLEG la cm lb ln 0 prefilter
 * one unit plate of the biquad
 VCU cu 0 dc 0 ac 1
-XCU cu 0 cap_cmim w=12.86u l=12.86u
+XCU cu 0 cap_cmim w={unit[0]:.6g} l={unit[1]:.6g}
 .control
 set num_threads=1
 op
-let rleg = v(rdc) / 1e-3
+let rleg = 1m / i(vam)
 echo "rleg_ohm = $&rleg"
 ac lin 1 {F:g} {F:g}
 let p = (v(outp) - v(outn))
@@ -71,7 +73,7 @@ echo "cu_f = $&cu"
 """
 
 
-def tone_deck(head: str) -> str:
+def tone_deck(head: str, max_step: str = "10n") -> str:
     a = AMP / 2
     return f"""* model: the whole filter on transistors, 20 kHz tone of {AMP:g} V peak differential
 {head}
@@ -82,7 +84,7 @@ def tone_deck(head: str) -> str:
 .control
 set num_threads=1
 save v(adcp) v(adcn) v(phs)
-tran 5n {T1 + 0.5e-6:.9g} 0 10n uic
+tran 5n {T1 + 0.5e-6:.9g} 0 {max_step} uic
 write tone.raw
 .endc
 .end
@@ -115,9 +117,12 @@ def main() -> int:
     vdd = float(os.environ["SIGNOFF_VDD"])
     head = f".include {header}\n.include {cells}"
 
-    log_pre = run_ngspice(prefilter_deck(head), run, "prefilter")
+    unit = model.unit_plate([cells, ROOT / "spice" / "biquad.spice"])
+    log_pre = run_ngspice(prefilter_deck(head, unit), run, "prefilter")
     log_ota = run_ngspice(ota_deck(head), run, "ota")
-    run_ngspice(tone_deck(head), run, "tone")
+    _, step, notes = run_transient(lambda s: tone_deck(head, s), run, "tone")
+    for note in notes:
+        print(f"tone_note: {note}; the transistors' gain comes from the run with a {step} maximum step")
 
     rleg, p_mag, cu = figure(log_pre, "rleg_ohm"), figure(log_pre, "p_mag"), figure(log_pre, "cu_f")
     a0_db = figure(log_ota, "dc_gain_db")

@@ -1,8 +1,9 @@
 * Beglif psrr: 100 mV peak 10 kHz on VDD, input at VCM; differential supply rejection, transistors
 * Record: 160 clock cycles; the ripple starts at 0.5 us; 60 us to settle, then one 10 kHz period
 * (100 samples) from the ADC's 2 pF load at the end of phs (post script psrr.py). The ADC has its own supply.
-* Settling: the differential offset of a mismatch sample settles with the filter (11 us); on the tt run of
-* seed 2, a window from 60 us read 0.15 dB below one from 100 us (62.87 against 63.02 dB).
+* Settling: the differential offset of a mismatch sample settles with the filter (11 us); post script psrr.py
+* fits an offset and a linear term beside the tone. Windows of one period from 40 or 50 us read up to 3.5 dB
+* off the one from 60 us (tt, both seeds, doc/failures.md), so the record is not shorter.
 .include $ROOT/spice/biquad.spice
 .include $ROOT/spice/beglif.spice
 .include $ROOT/benches/harness.spice
@@ -16,10 +17,12 @@ BVDD vdd 0 V = {vdd} * v(ramp) + (time > 0.5u ? 0.1*sin(2*pi*10e3*(time-0.5u)) :
 BCMIN cm 0 V = {vdd/2} * v(ramp)
 RSP cm vinp 1k
 RSN cm vinn 1k
-* clock: 0/VDD logic, 1 MHz, 2 ns edges, through 50 Ohm; iref sunk with 10 MOhm beside it; both ramp in
+* clock: 0/VDD logic, 1 MHz, 2 ns edges, into the chip's clock buffer (clkdrv) on the digital supply vddd;
+* iref sunk with 10 MOhm beside it; both ramp in
 VCLKN clkn 0 PULSE(0 1 0.5u 2n 2n 498n 1u)
 BCLK clks 0 V = {vdd} * v(ramp) * v(clkn)
-RCLK clks clk 50
+BVDDD vddd 0 V = {vdd} * v(ramp)
+XCLKDRV clks clk vddd 0 clkdrv
 BIREF iref 0 I = 10u * v(ramp)
 RIREF iref 0 10meg
 XDUT vinp vinn voutp voutn clk phs iref vdd 0 beglif
@@ -29,7 +32,7 @@ XADCN voutn adcn phs vref vdda 0 adcload
 .control
 set num_threads=1
 save v(adcp) v(adcn) v(phs)
-tran 5n 160u 0 5n uic
+tran 5n 160u 0 10n uic
 wrdata psrr.dat v(adcp) v(adcn) v(phs)
 .endc
 .end

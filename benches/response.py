@@ -7,6 +7,7 @@ import postlib as pl
 from beglif import measure
 
 AMP = 0.25                       # peak differential amplitude of each tone, and the DC levels
+T_STEP = 110e-6                  # the deck's DC step from +AMP to -AMP; the record ends 130 us after it
 
 
 def figures(vdd: float) -> dict:
@@ -14,10 +15,10 @@ def figures(vdd: float) -> dict:
     t, v = pl.load("response.dat", ["adcp", "adcn", "phs", "idd", "vdd"])
     ts, out = pl.sampled(t, v["adcp"] - v["adcn"], v["phs"], vdd)
 
-    # two windows of 50 samples: one 20 kHz period and five 100 kHz periods each, 80 us after the start
-    # (DC +0.25 V) and 80 us after the DC step at 130 us (DC -0.25 V)
-    hi = pl.window(ts, out, 80e-6, 130e-6)
-    lo = pl.window(ts, out, 210e-6, 260e-6)
+    # two windows of 50 samples: one 20 kHz period and five 100 kHz periods each, 60 us after the start
+    # (DC +0.25 V) and 80 us after the DC step (DC -0.25 V)
+    hi = pl.window(ts, out, T_STEP - 50e-6, T_STEP)
+    lo = pl.window(ts, out, T_STEP + 80e-6, T_STEP + 130e-6)
     if len(hi) != 50 or len(lo) != 50:
         raise SystemExit(f"response: expected 50 samples per window, found {len(hi)} and {len(lo)}")
     # DC: over whole periods of both tones the window mean is the DC level alone
@@ -31,7 +32,7 @@ def figures(vdd: float) -> dict:
     a100 = 0.5 * sum(measure.tone(w, pl.FS, 100e3, periods=5).amplitude for w in (hi, lo))
 
     # power: the IP's own supply over the last 20 clock periods before the DC step
-    first = t <= 130e-6
+    first = t <= T_STEP
     p_mw = measure.power_mw(t[first], v["vdd"][first], v["idd"][first], pl.PERIOD, 20)   # ammeter: into the IP
     return {"dc_gain_db": gain_dc.db, "gain_20k_db": 20 * np.log10(a20 / AMP),
             "gain_100k_db": 20 * np.log10(a100 / AMP), "power_mw": p_mw,

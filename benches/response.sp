@@ -1,7 +1,7 @@
 * Beglif response: DC gain from two DC levels, gain at 20 kHz and 100 kHz, power, whole circuit on transistors
-* Record (260 clock cycles): a 20 kHz + 100 kHz two-tone of 0.25 V peak each from 2.2 us, on a differential DC
-* level of +0.25 V to 130 us and -0.25 V after it. Two windows of 50 samples, each one 20 kHz period and five
-* 100 kHz periods, 80 us after the start and 80 us after the DC step: over whole periods the DC level and the
+* Record (240 clock cycles): a 20 kHz + 100 kHz two-tone of 0.25 V peak each from 2.2 us, on a differential DC
+* level of +0.25 V to 110 us and -0.25 V after it. Two windows of 50 samples, each one 20 kHz period and five
+* 100 kHz periods, 60 us after the start and 80 us after the DC step: over whole periods the DC level and the
 * two tones are orthogonal, so each window gives its DC mean and both tone amplitudes. Figures from the ADC's
 * 2 pF load at the end of phs (post script response.py).
 .include $ROOT/spice/biquad.spice
@@ -14,7 +14,7 @@ VIDD vdds vdd 0                     $ ammeter: the IP's supply current
 BVDDA vdda 0 V = {vdd} * v(ramp)
 BVREF vref 0 V = {vdd/2} * v(ramp)
 * input: differential signal through the front end's 1 kOhm per side, common mode at VDD/2
-VSIGDC sigdc 0 PWL(0 0.25 130u 0.25 130.2u -0.25)
+VSIGDC sigdc 0 PWL(0 0.25 110u 0.25 110.2u -0.25)
 BSIGAC sigac 0 V = time > 2.2u ? 0.25*sin(2*pi*20e3*(time-2.2u)) + 0.25*sin(2*pi*100e3*(time-2.2u)) : 0
 ESIGP sp cm sigdc 0 0.5
 ESIGQ spx sp sigac 0 0.5
@@ -23,21 +23,22 @@ ESIGR snx sn sigac 0 -0.5
 BCMIN cm 0 V = {vdd/2} * v(ramp)
 RSP spx vinp 1k
 RSN snx vinn 1k
-* clock: 0/VDD logic, 1 MHz, 2 ns edges, through 50 Ohm; iref sunk with 10 MOhm beside it; both ramp in
+* clock: 0/VDD logic, 1 MHz, 2 ns edges, into the chip's clock buffer (clkdrv) on the digital supply vddd;
+* iref sunk with 10 MOhm beside it; both ramp in
 VCLKN clkn 0 PULSE(0 1 0.5u 2n 2n 498n 1u)
 BCLK clks 0 V = {vdd} * v(ramp) * v(clkn)
-RCLK clks clk 50
+BVDDD vddd 0 V = {vdd} * v(ramp)
+XCLKDRV clks clk vddd 0 clkdrv
 BIREF iref 0 I = 10u * v(ramp)
 RIREF iref 0 10meg
 XDUT vinp vinn voutp voutn clk phs iref vdd 0 beglif
 XADCP voutp adcp phs vref vdda 0 adcload
 XADCN voutn adcn phs vref vdda 0 adcload
-* 5 ns maximum step: with 10 ns the ff_cold run stopped at 234 us ("timestep too small", doc/failures.md)
 .option method=gear reltol=1e-4 rshunt=1e10 cshunt=1e-15
 .control
 set num_threads=1
 save v(adcp) v(adcn) v(phs) v(sigdc) v(sigac) i(vidd) v(vdd) v(xdut.xbq.v1p) v(xdut.xbq.v1n)
-tran 5n 260u 0 5n uic
+tran 5n 240u 0 10n uic
 wrdata response.dat v(adcp) v(adcn) v(phs) i(vidd) v(vdd)
 .endc
 .end

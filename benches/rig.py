@@ -14,9 +14,9 @@ def sources(vin_p: str = "dc 0", vin_n: str = "dc 0", clk_level: str | None = No
     """The bench around `XDUT ... beglif`.
 
     vin_p, vin_n: each input side's source against the common mode (VDD/2), through 1 kOhm.
-    clk_level None: the 1 MHz clock runs (2 ns edges, through 50 Ohm) and every supply, bias and the
-    input common mode ramp from 0 in 2 us (for a transient with uic); otherwise the clock is held at that
-    level and every source is at its final value (a frozen phase).
+    clk_level None: the 1 MHz clock runs (2 ns edges, through the chip's clock buffer) and every supply, bias
+    and the input common mode ramp from 0 in 2 us (for a transient with uic); otherwise the clock is held at
+    that level and every source is at its final value (a frozen phase).
     """
     if clk_level is None:
         ramp = "VRAMP ramp 0 PWL(0 0 2u 1)"
@@ -35,9 +35,11 @@ VSP sp cm {vin_p}
 VSN sn cm {vin_n}
 RSP sp vinp 1k
 RSN sn vinn 1k
-* clock: 0/VDD logic through 50 Ohm; iref sunk with 10 MOhm beside it
+* clock: 0/VDD logic through the chip's clock buffer on the digital supply (vddd); iref sunk with 10 MOhm
+* beside it
 {clock}
-RCLK clks clk 50
+BVDDD vddd 0 V = {{vdd}} * v(ramp)
+XCLKDRV clks clk vddd 0 clkdrv
 BIREF iref 0 I = 10u * v(ramp)
 RIREF iref 0 10meg
 XDUT vinp vinn voutp voutn clk phs iref vdd 0 beglif

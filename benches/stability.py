@@ -1,24 +1,25 @@
 """Beglif stability bench (command): phase margin of every OTA loop, with the switches frozen per phase.
 
-Method (architecture section 8, design review R4):
+Method (design review R4):
 1. The whole filter, flattened, starts from rest (supplies and bias ramped in 2 us) and settles by a
    transient with its input at VCM (40 clock cycles); every net of the filter is recorded late in phase 1
    and late in phase 2. The transient runs with rshunt = 10 GOhm and cshunt = 1 fF (as every top-level
-   bench); the AC runs do not, since the holds are 1 TOhm.
+   bench); the AC runs do not, since the holds set every net.
 2. For each phase the clock input is held (high: phase 1, low: phase 2), so the clock generator holds its
    switches, the ADC's switch included (phs), as in that phase. Every net of the filter is held at its
-   settled value through 1 TOhm (bench only), and starts .op from it (.nodeset): the summing nodes, the
-   CMFB's capacitor-only nodes and the branch plates keep their charge, and nets with a DC path of their
-   own ignore the hold. The bench fails unless
-   .op matches the settled transient within 20 mV at every net.
+   settled value (bench only: `hold_lines`) and starts .op from it (.nodeset). The bench fails unless .op
+   matches the settled transient within 20 mV at every checked net (`op_check`).
 3. Each loop is broken by Tian's method (a 0 V source in series and a current injection at the break,
    two AC runs): the differential loop of each OTA at its input pair's gates, driven differentially;
-   the common-mode loop of each OTA at the gates of its CMFB-controlled sinks (net cmc).
+   the common-mode loop of each OTA at the gates of its CMFB-controlled sinks (xmsn, xmsp; net cmc).
    Tv = -v(return)/v(amplifier side) with the voltage injected, Ti = -i(return)/i(amplifier side) with the
-   current injected, T = (Tv Ti - 1)/(Tv + Ti + 2). Phase margin: 180 deg + arg T at the first |T| = 1.
+   current injected, T = (Tv Ti - 1)/(Tv + Ti + 2). Phase margin: 180 deg + arg T, the worst over every
+   unity crossing of |T| (`phase_margin`).
 
 Figures: stability.pm_ota1_p1_deg ... pm_ota2_p2_deg (differential), pm_cm1_deg, pm_cm2_deg (worse phase),
-op_error_mv, and the unity-gain frequencies. Exits non-zero when a simulation fails or a check fails.
+op_error_mv, and the unity-gain frequencies of the worst crossings. A loop that is not a working
+negative-feedback loop reads 0 deg, with a `stability_fail:` line that says why. Exits non-zero when a
+simulation fails or the operating-point check fails.
 """
 from __future__ import annotations
 
@@ -34,14 +35,20 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from beglif.netlist import Element, flatten  # noqa: E402
-from beglif.raw import read_raw, run_ngspice  # noqa: E402
+from beglif.raw import read_raw, run_ngspice, run_transient  # noqa: E402
 import rig  # noqa: E402
 
 T_SETTLE = 40e-6           # clock cycles to settle (bias, CMFB and summing nodes within 1 mV)
 T_P1 = T_SETTLE + 0.97e-6  # late in phase 1 (clk high from k+0.5 us to k+1.0 us)
 T_P2 = T_SETTLE + 1.47e-6  # late in phase 2
-R_HOLD = "1e9"      # 1 TOhm leaves .op without a solution (doc/failures.md); 1e-4 of any node at crossover
+# Hold through 1 GOhm, not 1 TOhm. With 1 TOhm the frozen-phase .op finds no solution.
+R_HOLD = "1e9"
 OP_LIMIT_MV = 20.0
+# The AC sweep of each injection: 25 points a decade read a one- or two-pole margin within 0.1 deg.
+AC_START, AC_STOP, AC_PER_DECADE = 10e3, 2e9, 25
+# Accept a loop only if arg T lies within +-90 deg at the sweep start (see `phase_margin`).
+START_PHASE_DEG = 90.0
+PHASES = ("p1", "p2")
 
 LOOPS = {
     # name: (OTA instance, kind, which devices' gates move to the break net)
@@ -50,6 +57,8 @@ LOOPS = {
     "cm1": ("xdut.xbq.xota1", "cm"),
     "cm2": ("xdut.xbq.xota2", "cm"),
 }
+# the CMFB-controlled sinks of each OTA (spice/ota.spice), whose gates the common-mode loop breaks
+CM_SINKS = ("xmsn", "xmsp")
 
 
 def dut_nets(flat) -> list[str]:
@@ -85,19 +94,23 @@ def checked(net: str) -> bool:
 def settled_values(run: Path, head: str, flat, vdd: float) -> dict[str, dict[str, float]]:
     """Transient with the clock running; every filter net late in phase 1 and late in phase 2."""
     nets = dut_nets(flat)
-    deck = f"""* stability: settling transient
+
+    def deck(max_step: str) -> str:
+        return f"""* stability: settling transient
 {head}
 .option {rig.TRAN_OPTIONS}
 {rig.sources()}
 .control
 set num_threads=1
 save {' '.join(f'v({n})' for n in nets)}
-tran 5n {T_P2 + 0.02e-6} {T_P1 - 0.05e-6} 10n uic
+tran 5n {T_P2 + 0.02e-6} {T_P1 - 0.05e-6} {max_step} uic
 write settle.raw
 .endc
 .end
 """
-    run_ngspice(deck, run, "settle")
+    _, step, notes = run_transient(deck, run, "settle")
+    for note in notes:
+        print(f"settle_note: {note}; the settled values come from the run with a {step} maximum step")
     raw = read_raw(run / "settle.raw")
     t = raw.time
     return {ph: {n: float(np.interp(tp, t, raw[n])) for n in nets}
@@ -107,26 +120,45 @@ write settle.raw
 def broken(flat, loop: str):
     """A copy of the flat netlist with the loop's amplifier-side gates moved to break nets.
 
-    Returns the copy and a list of (return net, amplifier net, sign) for each break point."""
+    The differential loop breaks at the input pair's gates, the common-mode loop at the gates of the
+    CMFB-controlled sinks (xmsn, xmsp), whatever net they sit on. Returns the copy and a list of
+    (return net, amplifier net, sign) for each break point."""
     ota, kind = LOOPS[loop]
     flat = copy.deepcopy(flat)
     if kind == "dm":
         cuts = [(f"{ota}.xmip", +1, "p"), (f"{ota}.xmin", -1, "n")]
     else:
-        cmc = f"{ota}.cmc"
-        cuts = [(m.name, +1, "c") for m in flat.mos if m.g == cmc]
-        if not cuts:
-            raise SystemExit(f"stability: no gate on {cmc}")
+        cuts = [(f"{ota}.{sink}", +1, "c") for sink in CM_SINKS]
     points = {}
     for name, sign, tag in cuts:
         leaf = next((lf for lf in flat.leaves if lf.name == name), None)
         if leaf is None:
             raise SystemExit(f"stability: {name} is not in the netlist")
         ret = leaf.nets[1]
+        if tag in points and points[tag][0] != ret:
+            raise SystemExit(f"stability: the gates broken together for {loop} sit on {points[tag][0]} and {ret}")
         amp = f"{flat.instance}.brk{tag}"
         leaf.nets[1] = amp
         points[tag] = (ret, amp, sign)
     return flat, list(points.values())
+
+
+def cm_gate_fault(flat, loop: str) -> str | None:
+    """Why a common-mode loop cannot regulate by construction: its sinks' gates are not on the CMFB node,
+    or no device's gate is. None for a sound loop (and for the differential loops)."""
+    ota, kind = LOOPS[loop]
+    if kind != "cm":
+        return None
+    cmc = f"{ota}.cmc"
+    gates = {m.name: m.g for m in flat.mos if m.name in {f"{ota}.{sink}" for sink in CM_SINKS}}
+    if len(gates) != len(CM_SINKS):
+        return f"the CMFB sinks {', '.join(CM_SINKS)} of {ota} are not all in the netlist"
+    off = sorted(f"{name} on {g}" for name, g in gates.items() if g != cmc)
+    if off:
+        return f"the CMFB sinks' gates are not on the CMFB node {cmc}: {'; '.join(off)}"
+    if not any(m.g == cmc for m in flat.mos):
+        return f"no device's gate sits on the CMFB node {cmc}"
+    return None
 
 
 def hold_lines(held: dict[str, float]) -> list[str]:
@@ -163,7 +195,7 @@ set num_threads=1
 op
 write op.raw all
 save {saves}
-ac dec 25 10k 2g
+ac dec {AC_PER_DECADE} {AC_START:g} {AC_STOP:g}
 write ac_{inject}.raw
 .endc
 .end
@@ -185,19 +217,95 @@ def loop_gain(raw_v, raw_i, points) -> np.ndarray:
     return (tv * ti - 1) / (tv + ti + 2)
 
 
+class LoopError(ValueError):
+    """A loop gain whose phase margin cannot be read: wrong sign, no unity crossing, or out of range."""
+
+
 def phase_margin(f: np.ndarray, t: np.ndarray) -> tuple[float, float]:
-    """(phase margin in degrees, unity-gain frequency) at the first fall of |T| through 1."""
+    """(phase margin in degrees, unity-gain frequency): the worst over every crossing of |T| through 1.
+
+    T is the loop gain as `loop_gain` returns it: for negative feedback it is real and positive below the
+    loop's poles. At the sweep start arg T must lie within +-90 deg and |T| must exceed 1: one pole below
+    the start moves a loop of the right sign at most to -90 deg and one of the wrong sign (arg T = 180
+    deg) at most to +90 deg, so the window takes the first and rejects the second. The phase is unwrapped
+    from there; at each crossing (falling or rising) the margin is 180 deg + arg T, interpolated in
+    log f. Raises LoopError for a loop outside the window, one with no crossing, or a margin outside
+    0 to 180 deg.
+    """
+    f = np.asarray(f, dtype=float)
+    t = np.asarray(t, dtype=complex)
+    if f.ndim != 1 or f.shape != t.shape or len(f) < 2:
+        raise LoopError(f"frequency and loop gain must be two equal 1-D arrays, got {f.shape} and {t.shape}")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(t))) or np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise LoopError("the sweep is not finite and rising, or the loop gain is not finite")
     mag = np.abs(t)
+    if np.any(mag == 0):
+        raise LoopError("|T| is zero at some frequency")
     ph = np.degrees(np.unwrap(np.angle(t)))
-    ph -= 360 * np.round(ph[0] / 360)            # a loop gain starts near 0 deg (negative feedback)
-    k = np.nonzero((mag[:-1] >= 1) & (mag[1:] < 1))[0]
-    if len(k) == 0:
-        raise ValueError("|T| never falls through 1 in the swept range")
-    k = k[0]
-    x = (np.log(mag[k]) - 0.0) / (np.log(mag[k]) - np.log(mag[k + 1]))
-    fc = float(np.exp(np.log(f[k]) + x * (np.log(f[k + 1]) - np.log(f[k]))))
-    pc = float(ph[k] + x * (ph[k + 1] - ph[k]))
-    return 180.0 + pc, fc
+    if not abs(ph[0]) < START_PHASE_DEG:
+        raise LoopError(f"arg T = {ph[0]:.1f} deg at {f[0]:.4g} Hz: not negative feedback "
+                        f"(accepted within +-{START_PHASE_DEG:g} deg)")
+    if not mag[0] > 1:
+        raise LoopError(f"|T| = {mag[0]:.3g} at the sweep start {f[0]:.4g} Hz: no loop gain to lose")
+    lm, lf = np.log(mag), np.log(f)
+    above = lm >= 0
+    ks = np.nonzero(above[:-1] != above[1:])[0]
+    if len(ks) == 0:
+        raise LoopError(f"|T| never falls through 1 up to {f[-1]:.4g} Hz")
+    crossings = []
+    for k in ks:
+        x = lm[k] / (lm[k] - lm[k + 1])
+        fc = float(np.exp(lf[k] + x * (lf[k + 1] - lf[k])))
+        margin = 180.0 + float(ph[k] + x * (ph[k + 1] - ph[k]))
+        if not 0.0 < margin < 180.0:
+            raise LoopError(f"phase margin {margin:.1f} deg at the unity crossing {fc:.4g} Hz "
+                            "is outside 0 to 180 deg")
+        crossings.append((margin, fc))
+    return min(crossings)
+
+
+def worse_phase(margins: dict[str, tuple[float, float]]) -> tuple[str, float, float]:
+    """(phase, margin, unity-gain frequency) of the phase with the lower margin; ties go to the first."""
+    if not margins:
+        raise LoopError("no phase to compare")
+    phase = min(margins, key=lambda ph: margins[ph][0])
+    return phase, *margins[phase]
+
+
+class OpError(Exception):
+    """The frozen-phase .op does not reproduce the settled transient (`error_v` set), or cannot be
+    compared with it (`error_v` None)."""
+
+    def __init__(self, message: str, error_v: float | None = None):
+        super().__init__(message)
+        self.error_v = error_v
+
+
+def op_error(op, held: dict[str, float]) -> tuple[float, str]:
+    """(largest |.op - settled value| in V, its net) over the checked nets (`checked`).
+
+    `op` maps a net name to its .op vector (a Raw); a checked net missing from it or not finite raises."""
+    free = {n: v for n, v in held.items() if checked(n)}
+    if not free:
+        raise OpError("no checked net in the settled values")
+    missing = [n for n in free if n not in op]
+    if missing:
+        raise OpError(f"{len(missing)} checked nets missing from the .op, e.g. {missing[0]}")
+    err = {n: abs(float(np.asarray(op[n]).real.ravel()[0]) - v) for n, v in free.items()}
+    bad = [n for n, e in err.items() if not np.isfinite(e)]
+    if bad:
+        raise OpError(f".op or settled value of {bad[0]} is not finite")
+    net = max(err, key=err.get)
+    return err[net], net
+
+
+def op_check(op, held: dict[str, float], where: str) -> float:
+    """The .op error (V) of one frozen phase; raises OpError past OP_LIMIT_MV (design review R4)."""
+    err, net = op_error(op, held)
+    if err * 1e3 > OP_LIMIT_MV:
+        raise OpError(f"{where}: .op differs from the settled transient by {err * 1e3:.1f} mV at {net} "
+                      f"(limit {OP_LIMIT_MV:g} mV)", err)
+    return err
 
 
 def main() -> int:
@@ -216,10 +324,15 @@ def main() -> int:
     values = settled_values(run, head_flat, flat, vdd)
 
     worst_op = 0.0
-    pm = {}
-    for phase, clk_level in (("p1", vdd), ("p2", 0.0)):
+    failed = False
+    pm, broken_loops = {}, {}
+    for phase, clk_level in zip(PHASES, (vdd, 0.0)):
         held = values[phase]
         for loop in LOOPS:
+            fault = cm_gate_fault(flat, loop)
+            if fault:
+                broken_loops[(phase, loop)] = fault
+                continue
             cut, points = broken(flat, loop)
             raws = {}
             for inject in ("v", "i"):
@@ -227,42 +340,43 @@ def main() -> int:
                 sub.mkdir(exist_ok=True)
                 run_ngspice(loop_deck(head, cut, points, held, vdd, clk_level, inject), sub, "ac")
                 raws[inject] = read_raw(sub / f"ac_{inject}.raw")
-                op = read_raw(sub / "op.raw")
-                free = {n: v for n, v in held.items() if checked(n)}
-                missing = [n for n in free if n not in op]
-                if missing:
-                    print(f"stability: {len(missing)} nets missing from the .op, e.g. {missing[0]}", file=sys.stderr)
-                    return 1
-                err = max(abs(float(op[n][0]) - v) for n, v in free.items())
-                worst_op = max(worst_op, err)
-                if err * 1e3 > OP_LIMIT_MV:
-                    bad = max(free, key=lambda n: abs(float(op[n][0]) - free[n]))
-                    print(f"stability: {phase} {loop}: .op differs from the transient by {err * 1e3:.1f} mV "
-                          f"at {bad}", file=sys.stderr)
+                try:
+                    worst_op = max(worst_op, op_check(read_raw(sub / "op.raw"), held, f"{phase} {loop}"))
+                except OpError as e:
+                    print(f"stability: {e}", file=sys.stderr)
+                    if e.error_v is None:
+                        return 1
+                    worst_op = max(worst_op, e.error_v)
+                    failed = True
             f = np.real(raws["v"].scale)
             t = loop_gain(raws["v"], raws["i"], points)
             try:
                 pm[(phase, loop)] = phase_margin(f, t)
-            except ValueError as e:
-                print(f"stability: {phase} {loop}: {e}", file=sys.stderr)
-                return 1
+            except LoopError as e:
+                broken_loops[(phase, loop)] = str(e)
+
+    # A loop that is not a working negative-feedback loop (wrong sign, no gain, no unity crossing, a
+    # margin outside 0 to 180 deg, or sinks off the CMFB node) has no margin: its figure is printed as
+    # 0 deg, which fails its row, with the reason beside it. The simulations themselves ran.
+    for (phase, loop), why in broken_loops.items():
+        pm[(phase, loop)] = (0.0, float("nan"))
+        print(f"stability_fail: {phase} {loop}: {why}")
+        print(f"stability: {phase} {loop}: {why}", file=sys.stderr)
 
     print(f"op_error_mv = {worst_op * 1e3:.3f}")
     for ota in ("ota1", "ota2"):
-        for phase in ("p1", "p2"):
+        for phase in PHASES:
             m, fc = pm[(phase, ota)]
             print(f"pm_{ota}_{phase}_deg = {m:.2f}")
-            print(f"ugf_{ota}_{phase}_mhz = {fc / 1e6:.3f}")
+            if np.isfinite(fc):
+                print(f"ugf_{ota}_{phase}_mhz = {fc / 1e6:.3f}")
     for cm in ("cm1", "cm2"):
-        m = min(pm[(phase, cm)][0] for phase in ("p1", "p2"))
+        _, m, _ = worse_phase({phase: pm[(phase, cm)] for phase in PHASES})
         print(f"pm_{cm}_deg = {m:.2f}")
-        for phase in ("p1", "p2"):
-            print(f"ugf_{cm}_{phase}_mhz = {pm[(phase, cm)][1] / 1e6:.3f}")
-    if worst_op * 1e3 > OP_LIMIT_MV:
-        print(f"stability: .op differs from the settled transient by {worst_op * 1e3:.1f} mV "
-              f"(limit {OP_LIMIT_MV} mV)", file=sys.stderr)
-        return 1
-    return 0
+        for phase in PHASES:
+            if np.isfinite(pm[(phase, cm)][1]):
+                print(f"ugf_{cm}_{phase}_mhz = {pm[(phase, cm)][1] / 1e6:.3f}")
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

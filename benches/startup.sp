@@ -1,6 +1,6 @@
 * Beglif startup: 10 us supply ramp with a 0.1 V differential DC input; settling of both outputs
 * The supply, iref and the input common mode ramp together from 0 (the front end shares the supply); the
-* record runs 80 clock cycles past the ramp. Post script startup.py reads the ADC's samples at the end of phs.
+* record runs 65 clock cycles past the ramp. Post script startup.py reads the ADC's samples at the end of phs.
 .include $ROOT/spice/biquad.spice
 .include $ROOT/spice/beglif.spice
 .include $ROOT/benches/harness.spice
@@ -15,7 +15,8 @@ RSN sn vinn 1k
 * the clock's logic supply ramps with VDD too
 VCLKN clkn 0 PULSE(0 1 0.5u 2n 2n 498n 1u)
 BCLK clks 0 V = v(vdd) * v(clkn)
-RCLK clks clk 50
+BVDDD vddd 0 V = v(vdd)
+XCLKDRV clks clk vddd 0 clkdrv
 * iref ramps with VDD: 10 uA at full supply
 BIREF iref 0 I = 10u * min(1, max(0, v(vdd) / {vdd}))
 RIREF iref 0 10meg
@@ -26,7 +27,7 @@ XADCN voutn adcn phs vref vdda 0 adcload
 .control
 set num_threads=1
 save v(adcp) v(adcn) v(phs)
-tran 5n 90u 0 10n uic
+tran 5n 75u 0 10n uic
 wrdata startup.dat v(adcp) v(adcn) v(phs)
 .endc
 .end

@@ -1,5 +1,5 @@
 * Beglif thd: 1 Vpp differential 10 kHz tone, THD and gain at 10 kHz, whole circuit on transistors
-* Record: 250 clock cycles; the tone starts at 0.5 us; 150 us to settle, then one 10 kHz period
+* Record: 220 clock cycles; the tone starts at 0.5 us; 120 us to settle, then one 10 kHz period
 * (100 samples) from the ADC's 2 pF load at the end of phs (post script thd.py). Also V1's swing per side.
 .include $ROOT/spice/biquad.spice
 .include $ROOT/spice/beglif.spice
@@ -15,10 +15,12 @@ ESIGN sn cm sig 0 -0.5
 BCMIN cm 0 V = {vdd/2} * v(ramp)
 RSP sp vinp 1k
 RSN sn vinn 1k
-* clock: 0/VDD logic, 1 MHz, 2 ns edges, through 50 Ohm; iref sunk with 10 MOhm beside it; both ramp in
+* clock: 0/VDD logic, 1 MHz, 2 ns edges, into the chip's clock buffer (clkdrv) on the digital supply vddd;
+* iref sunk with 10 MOhm beside it; both ramp in
 VCLKN clkn 0 PULSE(0 1 0.5u 2n 2n 498n 1u)
 BCLK clks 0 V = {vdd} * v(ramp) * v(clkn)
-RCLK clks clk 50
+BVDDD vddd 0 V = {vdd} * v(ramp)
+XCLKDRV clks clk vddd 0 clkdrv
 BIREF iref 0 I = 10u * v(ramp)
 RIREF iref 0 10meg
 XDUT vinp vinn voutp voutn clk phs iref vdd 0 beglif
@@ -28,7 +30,7 @@ XADCN voutn adcn phs vref vdda 0 adcload
 .control
 set num_threads=1
 save v(adcp) v(adcn) v(phs) v(xdut.xbq.v1p) v(xdut.xbq.v1n) v(xdut.vcm)
-tran 5n 250u 0 10n uic
+tran 5n 220u 0 10n uic
 wrdata thd.dat v(adcp) v(adcn) v(phs) v(xdut.xbq.v1p) v(xdut.xbq.v1n) v(xdut.vcm)
 .endc
 .end

@@ -39,7 +39,8 @@ test is not built yet, the row says so and the item stands in ``signoff/pending`
      - risks dc_gain
      - Rs + Rpre <= 5 kOhm: Rpre = 3.0 kOhm rppd per leg (4.3 kOhm with Rs at res wcs), loss <= 0.5 %, no
        correction.
-     - Row dc_gain at every corner (response bench). The res/cap crossings are not run yet (pending).
+     - Row dc_gain at every corner (response bench); ``make crossings`` runs the prefilter and the other
+       blocks with ss and bcs, and ff and wcs, passives (``doc/crossings.md``).
    * - R4
      - Switches frozen for AC or .noise leave the summing nodes and the SC CMFB node on capacitors only:
        ``.op`` sets them from leakage, the open CM loop takes the output common mode to a rail and the phase
@@ -94,7 +95,82 @@ test is not built yet, the row says so and the item stands in ``signoff/pending`
      - ``benches/startup.py``; row startup at every corner; the project's own row ``startup_final``
        in ``signoff/beglif.toml`` holds ``startup.final_dm_v`` within 5 mV of 0.1 V. The planted fault
        ``tests/faults/input_crossed.patch`` (the prefilter's outputs crossed into the biquad: a running
-       filter that settles at -0.1 V, which a last-sample reading would pass) must fail row startup. The
-       fault ``tests/faults/cmfb_open.patch`` (the common-mode loop open) is a listed miss in
-       ``signoff/pending``: its start-up row is met at ss_hot and its run stops with a simulator error at
-       ff_cold, which is no catch.
+       filter that settles at -0.1 V, which a last-sample reading would pass) must fail row startup.
+
+Review of the first landed circuit
+----------------------------------
+
+The whole check of commit e766f3c was run on a clean clone, and the benches, measurements, ageing flow and
+files were read. Each finding below has its failing case, the fix and what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 26 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - ``phase_margin`` assumed negative feedback: a loop of the wrong sign read about 260 deg and passed,
+       and a loop already past -180 deg at the sweep start read 280 deg.
+     - risks every pm row, silently
+     - The loop must have arg T within +-90 deg and \|T\| > 1 at the sweep start; the margin is the worst
+       over every unity crossing and must lie within 0 to 180 deg. A loop that fails this, or a common-mode
+       loop whose sinks' gates are not on the CMFB node, reads 0 deg with a ``stability_fail:`` line, so
+       its row fails; the bench still stops on a simulation that fails.
+     - ``tests/test_stability.py``: ``loop_gain`` against an analytic loop, one- and two-pole margins, a
+       wrong-sign loop, a loop past -180 deg, a loop with no crossing, \|T\| < 1 at the start, the worse
+       phase picked in both orders, the sinks off the CMFB node. The planted fault ``cmfb_open`` fails rows
+       pm_cm1 and pm_cm2 (two entries).
+   * - V2
+     - The post scripts of psrr, thd and startup had no known answers: reading the ripple peak to peak
+       would move psrr by 6 dB unseen, and a slow drift in the psrr record leaked into the tone.
+     - risks psrr, thd, startup
+     - Each post script reads through a function of arrays; psrr fits the tone with an offset and a
+       linear term.
+     - ``tests/test_psrr_post.py`` (a known ripple, a factor of 2, a drift beside the tone),
+       ``tests/test_thd_post.py`` (known second and third harmonics), ``tests/test_startup_post.py``
+       (outputs stuck at 0 V, settled at -0.1 V, common mode 60 mV off).
+   * - V3
+     - Every time-varying known answer of the stress integrator was on a uniform grid: an integrator that
+       ignored the time spacing passed them all and was 67 times off on a 10 ns gate pulse in 2 ns steps;
+       the trapezoid overstated a steep exponential 2.9 times on a 0.72 V step.
+     - risks aged_drift
+     - Each linear segment of the exponent is integrated exactly, h (e^x1 - e^x0) / (x1 - x0).
+     - ``tests/test_stress.py``: a ramp on a cubic grid and the 10 ns pulse, with tolerances the old
+       integrators fail.
+   * - V4
+     - With the project's coefficients every OTA and bias device moves by about 1 mV or less, so the drift
+       row alone shows a sub-millivolt perturbation.
+     - evidence gap
+     - ``beglif/stress.py`` and the README state n, gamma_G and gamma_D as the project's assumptions;
+       ``make ageing-bound`` runs 50 mV on every MOS, on the OTAs alone, and the law at gamma_G = 1/V,
+       beside the numerical floor.
+     - ``doc/ageing_bound.md`` (recorded run).
+   * - V5
+     - The whole check cost 419 CPU-minutes (63 minutes on 8 cores); on 2 cores it would pass CI's 120
+       minutes, and the extracted OTA adds to every run.
+     - blocks the drawn core
+     - The clock pin driven by a clock buffer in every top-level bench; 10 ns maximum step in place of 5 ns;
+       records cut to settling plus whole periods where a longer record read the same; ``cmfb_open`` on the
+       stability bench. Looser step control and a clock generator with fewer groups of transitions were
+       tried and not taken (``doc/failures.md``).
+     - The check's wall and user time in ``doc/failures.md``; row ``ci_time`` in ``signoff/pending``
+       while it stands above 240 CPU-minutes.
+   * - V6
+     - The planted fault ``cmfb_open`` was aimed at the start-up row, which the replica-biased sinks still
+       met at ss_hot.
+     - fault not caught
+     - Aimed at the common-mode loop's stability rows, one entry for each OTA (pm_cm1, pm_cm2).
+     - The faults check of the whole run, at every corner.
+   * - V7
+     - The noise bench accepted any positive variance, so silent devices would read 15 to 20 uV and pass;
+       the OTA's noise reaches C1 and C6 coherently but is summed as independent.
+     - risks noise
+     - Each branch's variance, summed over the two phases, must reach kT/C of its plates at the corner
+       (per phase it need not: in phase 1 C4 sits inside OTA2's loop and reads 61 uV against 64 uV); the
+       20 mV operating-point check of the stability bench. The correlated sum is part of the model's
+       noise work, still open (``noise_ota_hold`` in ``signoff/pending``).
+     - ``tests/test_noise_bench.py``; the noise bench at every corner.

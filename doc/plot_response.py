@@ -1,7 +1,8 @@
 """Plot of the response bench (make sim): the ADC's samples of the differential output against the input.
 
 Usage: python3 doc/plot_response.py RUN_DIR  (the folder of one response run, holding response.dat)
-Writes doc/plots/response_tt.png, labelled with the run that made it; the figure is schematic (transistors).
+Writes build/plots/response_tt.png, labelled with the run that made it; the figure is schematic (transistors).
+The committed doc/plots/response_tt.png is a copy made on purpose, never by `make sim`.
 """
 import os
 import sys
@@ -47,7 +48,8 @@ def main(run_dir: str) -> None:
     b.legend(fontsize=8)
     fig.text(0.01, 0.005, "run: make sim (signoff sim signoff/beglif.toml response --corner tt)", fontsize=7)
     fig.tight_layout(rect=(0, 0.02, 1, 1))
-    dest = os.path.join(HERE, "plots", "response_tt.png")
+    dest = os.path.join(HERE, "..", "build", "plots", "response_tt.png")
+    os.makedirs(os.path.dirname(dest), exist_ok=True)
     fig.savefig(dest, dpi=80)
     print(f"wrote {dest}")
 

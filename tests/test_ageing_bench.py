@@ -1,4 +1,5 @@
-"""The ageing bench's own functions: header rewrite, two-period comparison, window, gate-shift check."""
+"""The ageing bench's own functions: header rewrite, two-period comparison, window, gate-shift check; the
+bound runs' device pick and supply."""
 
 import sys
 from pathlib import Path
@@ -10,6 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import ageing  # noqa: E402
 from ageing import (BenchError, damage_settle_mv, gate_shift_error, period_mismatch, source_prime,  # noqa: E402
                     stress_header, window)
+import ageing_bound  # noqa: E402
+from ageing_bound import devices_under, flat_shifts, header_vdd  # noqa: E402
+from beglif.netlist import flatten  # noqa: E402
 from beglif.raw import Raw  # noqa: E402
 from beglif.stress import check_period  # noqa: E402
 
@@ -290,3 +294,62 @@ def test_damage_settle_missing_net_raises():
     a, b = _period_record(100e-6, 1.2), _period_record(101e-6, 1.2)
     with pytest.raises(BenchError):
         damage_settle_mv(a, b, [_Mos("m1", g="nowhere")], AgeingParams())
+
+
+def test_tone_deck_max_step_changes_only_the_tran_line():
+    args = ("fresh_half", Path("h.spice"), Path("c.spice"), Path("f.spice"), ["v(adcp)"])
+    base, half = ageing.tone_deck(*args), ageing.tone_deck(*args, max_step="5n")
+    assert " 0 10n uic" in base and " 0 5n uic" in half
+    assert [a for a, b in zip(base.splitlines(), half.splitlines()) if a != b] == \
+        [ln for ln in base.splitlines() if ln.startswith("tran ")]
+
+
+# ---------------------------------------------------------------- bound cases (benches/ageing_bound.py)
+
+FLAT_NAMES = ["xdut.xbq.xota1.xmip", "xdut.xbq.xota10.xmip", "xdut.xbq.xota2.xmt", "xdut.xbq.xs1ap.xn",
+              "xdut.xbias.xm1", "xdut.xclk.xinv1.xp", "xdut.xbq.xota2.xsb1.xn", "xdut.xbq.xota1x.xm"]
+
+
+@pytest.mark.parametrize("names", [FLAT_NAMES, FLAT_NAMES[::-1]])
+def test_ota_devices_are_exactly_those_under_the_ota_instances(names):
+    got = devices_under(names, ageing_bound.OTA_INSTANCES)
+    want = {"xdut.xbq.xota1.xmip", "xdut.xbq.xota2.xmt", "xdut.xbq.xota2.xsb1.xn"}
+    assert set(got) == want and len(got) == 3                # not xota10 nor xota1x, whose names only begin alike
+    assert got == [n for n in names if n in want]            # in the order given
+
+
+def test_device_pick_from_the_real_netlist():
+    files = [ageing.ROOT / "spice" / f"{c}.spice"
+             for c in ("tgate", "clkgen", "ota", "bias", "prefilter", "biquad", "beglif")]
+    flat = flatten(files, "beglif", connections=ageing.PORTS_IN_BENCH)
+    names = [m.name for m in flat.mos]
+    ota = devices_under(names, ageing_bound.OTA_INSTANCES)
+    assert len(ota) == 70                                    # 35 MOS in each OTA (spice/ota.spice)
+    assert all(n.startswith(("xdut.xbq.xota1.", "xdut.xbq.xota2.")) for n in ota)
+    assert sum(n.startswith("xdut.xbq.xota1.") for n in ota) == 35
+    assert devices_under(names, ageing_bound.BIAS_INSTANCES)
+
+
+@pytest.mark.parametrize("instances", [("xdut.xbq.xota1", "xdut.xbq.xota3"), ("xdut.xbq.xota",), ()])
+def test_unmatched_instance_raises(instances):
+    with pytest.raises(BenchError):
+        devices_under(FLAT_NAMES, instances)
+
+
+def test_flat_shifts_every_device_or_the_chosen_only():
+    every = flat_shifts(FLAT_NAMES, 0.05)
+    assert list(every) == FLAT_NAMES and set(every.values()) == {0.05}
+    some = flat_shifts(FLAT_NAMES, 0.05, ["xdut.xbias.xm1", "xdut.xbq.xota1.xmip"])
+    assert [k for k, v in some.items() if v == 0.05] == ["xdut.xbq.xota1.xmip", "xdut.xbias.xm1"]
+    assert sum(v == 0.0 for v in some.values()) == len(FLAT_NAMES) - 2
+    with pytest.raises(BenchError):
+        flat_shifts(FLAT_NAMES, 0.05, ["xdut.nowhere.xm1"])
+
+
+def test_header_vdd_reads_the_one_supply_line():
+    assert header_vdd(SS_HOT) == 3.0
+    assert header_vdd(SS_HOT.replace("vdd=3.0", "vdd = 3.6")) == 3.6
+    for bad in (SS_HOT.replace(".param vdd=3.0\n", ""), SS_HOT + ".param vdd=3.3\n",
+                SS_HOT.replace("vdd=3.0", "vdd={3.0}")):
+        with pytest.raises(BenchError):
+            header_vdd(bad)

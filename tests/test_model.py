@@ -1,4 +1,4 @@
-"""The model's H(z) against the figures of architecture section 3, with the plate counts read from the
+"""The model's H(z) against the biquad's design figures, with the plate counts read from the
 biquad's netlist (design review R1)."""
 from pathlib import Path
 
@@ -13,6 +13,11 @@ FILES = [ROOT / "spice" / f for f in ("tgate.spice", "ota.spice", "biquad.spice"
 
 def test_plate_counts_are_the_plan():
     assert model.plate_counts(FILES) == model.Biquad(CA=45, CB=21, C1=4, C6=4, C5=4, C4=4)
+
+
+def test_unit_plate_is_read_from_the_netlist():
+    w, l = model.unit_plate(FILES)
+    assert w == pytest.approx(12.86e-6, rel=1e-9) and l == pytest.approx(12.86e-6, rel=1e-9)
 
 
 @pytest.mark.parametrize("f, db", [(1.0, 0.0), (10e3, -0.23), (20e3, -2.99), (100e3, -27.8)])

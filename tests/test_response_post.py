@@ -1,7 +1,7 @@
 """Known answers for the response bench's post script (benches/response.py) on synthetic records.
 
 The record is written as the deck writes it (wrdata: each vector beside its own time column): a
-differential output with a DC level of +0.25 V times g_dc until 130 us and -0.25 V times g_dc after,
+differential output with a DC level of +0.25 V times g_dc until 110 us and -0.25 V times g_dc after,
 plus the 20 kHz and 100 kHz tones at known gains, sampled by the end of phs.
 """
 import importlib
@@ -18,11 +18,14 @@ VDD = 3.3
 STEP = 5e-9                      # 200 points a clock period
 
 
-def _record(path, g_dc=0.98, g20=0.7071, g100=0.04, mix=0.0, t_end=260e-6, idd=0.46e-3):
+T_STEP, T_END = 110e-6, 240e-6   # the deck's DC step and record (benches/response.sp)
+
+
+def _record(path, g_dc=0.98, g20=0.7071, g100=0.04, mix=0.0, t_end=T_END, idd=0.46e-3):
     """Write response.dat; mix adds a 20 kHz term whose sign follows the DC level (a second-order product)."""
     n = np.arange(int(round(t_end / STEP)) + 1)
     t = n * STEP
-    level = np.where(t < 130e-6, 0.25, -0.25)
+    level = np.where(t < T_STEP, 0.25, -0.25)
     s20 = np.sin(2 * np.pi * 20e3 * t)
     d = (g_dc * level + 0.25 * g20 * s20 + 0.25 * g100 * np.sin(2 * np.pi * 100e3 * t + 0.3)
          + mix * np.sign(level) * s20)
@@ -74,7 +77,7 @@ def test_inverted_filter_fails(post):
 
 def test_short_record_fails(post):
     response, d = post
-    _record(d / "response.dat", t_end=250e-6)
+    _record(d / "response.dat", t_end=T_END - 10e-6)
     with pytest.raises(SystemExit, match="50 samples"):
         response.figures(VDD)
 

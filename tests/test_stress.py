@@ -1,4 +1,5 @@
-"""Ageing law: closed forms for constant and ramped stress, polarity, source swap, worst pick."""
+"""Ageing law: closed forms for constant, ramped and pulsed stress on uniform and non-uniform grids, polarity,
+source swap, worst pick."""
 
 import math
 from pathlib import Path
@@ -8,8 +9,8 @@ import pytest
 
 from beglif.netlist import Mos, flatten
 from beglif.raw import Raw, read_raw, run_ngspice
-from beglif.stress import (AgeingParams, StressError, check_period, damage_integral, shifts,
-                           worst)
+from beglif.stress import (AgeingParams, StressError, check_period, damage_integral, log_damage_integral,
+                           log_segment_integrals, shifts, worst)
 
 P = AgeingParams()
 T = 1e-6
@@ -163,3 +164,118 @@ write stress.raw
     assert worst(s) == (top, pytest.approx(0.050))
     for k in law:
         assert s[k] == pytest.approx(0.050 * math.exp(expo[k] - expo[top]), rel=1e-3), k
+
+
+# ---------------------------------------------------------------- exact segments on non-uniform grids
+
+TIGHT = 1e-9      # relative tolerance of the known answers below
+
+
+def _trapezoid(tt, x):
+    """The trapezoid over the simulator points: a wrong answer kept here only to size the tolerance."""
+    r = np.exp(np.asarray(x, float))
+    return float(np.sum(np.diff(tt) * (r[1:] + r[:-1]) / 2))
+
+
+def _ignores_spacing(tt, x):
+    """The trapezoid with every step taken as the mean step: the uniform-grid bug."""
+    r = np.exp(np.asarray(x, float))
+    return float((tt[-1] - tt[0]) / (len(tt) - 1) * np.sum((r[1:] + r[:-1]) / 2))
+
+
+def _nmos_gate(tt, vg, vd=0.0):
+    zero = np.zeros_like(tt)
+    return damage_integral(tt, vg, zero + vd, zero, zero, +1, P)
+
+
+def test_one_steep_step_is_exact_and_the_trapezoid_misses_it():
+    # one step of 0.72 V of gate stress: x goes 0 -> 5.76, integral h (e^5.76 - 1) / 5.76 = 54.9 h
+    h = 2e-9
+    tt = np.array([0.0, h])
+    x1 = P.gamma_g * 0.72 / P.n
+    exact = h * math.expm1(x1) / x1
+    assert _nmos_gate(tt, np.array([0.0, 0.72])) == pytest.approx(exact, rel=TIGHT)
+    assert _nmos_gate(tt, np.array([0.72, 0.0])) == pytest.approx(exact, rel=TIGHT)    # falling alike
+    # the old trapezoid reads h (e^5.76 + 1) / 2, 2.9 times the answer: outside the tolerance
+    trap = _trapezoid(tt, [0.0, x1])
+    assert trap / exact == pytest.approx(2.90, abs=0.01)
+    assert abs(trap / exact - 1) > 1e6 * TIGHT
+
+
+def test_segment_integral_at_and_near_equal_ends():
+    h = 1e-9
+    tt = np.array([0.0, h])
+    assert math.exp(log_segment_integrals(tt, [3.0, 3.0])[0]) == pytest.approx(h * math.exp(3.0), rel=1e-15)
+    for d in (1e-12, 1e-8, 1e-4):
+        series = h * math.exp(3.0) * (1 + d / 2 + d * d / 6 + d ** 3 / 24)
+        assert math.exp(log_segment_integrals(tt, [3.0, 3.0 + d])[0]) == pytest.approx(series, rel=1e-14)
+        assert math.exp(log_segment_integrals(tt, [3.0 + d, 3.0])[0]) == pytest.approx(series, rel=1e-14)
+
+
+def test_huge_exponent_does_not_overflow():
+    # 200 V of gate stress: x = 1600, e^x overflows a double; ln I stays exact
+    tt = np.array([0.0, 0.4e-6, 1e-6])
+    zero = np.zeros(3)
+    log_i = log_damage_integral(tt, np.array([200.0, 200.0, 200.5]), zero, zero, zero, +1, P)
+    d = P.gamma_g * 0.5 / P.n
+    expect = math.log(0.4e-6 * math.exp(0.0) + 0.6e-6 * math.expm1(d) / d) + 1600.0
+    assert log_i == pytest.approx(expect, rel=1e-14)
+
+
+def test_ramp_on_a_cubic_grid():
+    # V_G = a t/T on t_k = T (k/40)^3: points crowd the start, where the stress is least
+    tt = T * (np.arange(41) / 40.0) ** 3
+    for a in (0.5, 1.0):
+        x = P.gamma_g * a * tt / T / P.n
+        exact = ramp_integral(a)
+        assert _nmos_gate(tt, a * tt / T) == pytest.approx(exact, rel=TIGHT)
+        assert abs(_trapezoid(tt, x) / exact - 1) > 1e6 * TIGHT         # 0.5 % and 2.5 % high
+        assert abs(_ignores_spacing(tt, x) / exact - 1) > 0.5             # 0.46 and 0.38 times
+    i1, i2 = _nmos_gate(tt, 0.5 * tt / T), _nmos_gate(tt, 1.0 * tt / T)
+    assert i2 / i1 == pytest.approx((math.exp(8) - 1) / 8 / ((math.exp(4) - 1) / 4), rel=TIGHT)
+
+
+def pulse_grid():
+    """A 10 ns gate pulse from 400 ns in 2 ns steps (2 ns edges, 6 ns top), 100 ns steps elsewhere."""
+    ns = 1e-9
+    tt = np.concatenate([np.arange(0, 400, 100), np.arange(400, 411, 2), np.arange(500, 1001, 100)]) * ns
+    top = 1.5
+    vg = np.where((tt > 401 * ns) & (tt < 409 * ns), top, 0.0)
+    return tt, vg, top
+
+
+def test_gate_pulse_in_a_period_on_a_coarse_grid():
+    tt, vg, top = pulse_grid()
+    xg, xd = P.gamma_g * top / P.n, P.gamma_d * 1.0 / P.n        # 12 and 4
+    # 990 ns at the drain stress alone, 6 ns at the top, two 2 ns edges of (e^12 - 1) / 12
+    exact = math.exp(xd) * ((T - 10e-9) + 6e-9 * math.exp(xg) + 2 * 2e-9 * math.expm1(xg) / xg)
+    assert _nmos_gate(tt, vg, vd=1.0) == pytest.approx(exact, rel=TIGHT)
+    x = (P.gamma_g * vg + P.gamma_d * 1.0) / P.n
+    assert _trapezoid(tt, x) / exact == pytest.approx(1.26, abs=0.01)          # the edges read 6 times high
+    assert _ignores_spacing(tt, x) / exact == pytest.approx(42.1, abs=0.1)     # 2 ns steps read as 67 ns
+    # the pulse doubled in height, or of the wrong sign, is caught
+    assert _nmos_gate(tt, 2 * vg, vd=1.0) > 1e4 * exact
+    assert _nmos_gate(tt, -vg, vd=1.0) == pytest.approx(T * math.exp(xd), rel=TIGHT)
+
+
+def test_pulse_worst_pick_against_a_steady_gate_in_both_orders():
+    # the pulsed device's integral equals a steady gate of ln(I/T)*n/gamma_g - V_D*gamma_d/gamma_g volts
+    tt, vg, _ = pulse_grid()
+    i_pulse = _nmos_gate(tt, vg, vd=1.0)
+    v_eq = (math.log(i_pulse / T) * P.n - P.gamma_d * 1.0) / P.gamma_g
+    for dv, winner in ((+0.01, "s"), (-0.01, "p")):
+        raw = raw_of(tt, gp=vg, gs=v_eq + dv, d=1.0)
+        devs = {"p": mos("p", 1, "d", "gp", "0", "0"), "s": mos("s", 1, "d", "gs", "0", "0")}
+        for order in (("p", "s"), ("s", "p")):
+            s = shifts(raw, [devs[k] for k in order])
+            assert worst(s) == (winner, pytest.approx(0.050))
+            loser = "p" if winner == "s" else "s"
+            assert s[loser] == pytest.approx(0.050 * math.exp(-P.gamma_g * 0.01), rel=1e-9)
+
+
+def test_garbled_stress_voltage_raises():
+    tt = np.linspace(0, T, 11)
+    vg = np.full(11, 1.0)
+    vg[4] = np.nan
+    with pytest.raises(StressError):
+        _nmos_gate(tt, vg)

@@ -1,0 +1,75 @@
+"""Run one of the plain top-level decks as a command bench: `python3 benches/deck.py NAME`.
+
+The deck is benches/NAME.sp as written; this runner puts signoff's header ($SIGNOFF_HEADER: the corner's
+models, temperature, seed and .param vdd) and cells ($SIGNOFF_NETLIST) under its title line, replaces
+$ROOT by the project's folder and runs it with ngspice in $SIGNOFF_DIR. If the run stops with "timestep
+too small", it is run again from t = 0 with the next maximum step of beglif.raw.TRAN_MAX_STEPS, in place
+of the one on the deck's `tran` line (a count, not a time, bounds the retries). Then the post script
+benches/NAME.py reads the run's data and prints the bench's figures; a `NAME_note:` line names each
+stopped run. Exits non-zero when no run reaches its end or the post script fails.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(ROOT))
+from beglif.raw import SimError, run_transient  # noqa: E402
+
+# the deck's one transient: tran TSTEP TSTOP TSTART TMAX uic
+TRAN_LINE = re.compile(r"^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s+uic\s*)$", re.MULTILINE | re.IGNORECASE)
+
+
+class DeckError(Exception):
+    """A deck this runner cannot run as written."""
+
+
+def deck_text(deck: str, header: str, cells: str, root: Path) -> str:
+    """The deck with the header and cells under its title and $ROOT resolved; `{max_step}` marks the
+    maximum step of its one transient."""
+    lines = deck.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise DeckError("a deck starts with its title line, a comment")
+    body = "\n".join(lines[1:]).replace("$ROOT", str(root))
+    if "{max_step}" in body:
+        raise DeckError("the deck already holds the text {max_step}")
+    found = TRAN_LINE.findall(body)
+    if len(found) != 1:
+        raise DeckError(f"expected one 'tran TSTEP TSTOP TSTART TMAX uic' line, found {len(found)}")
+    body = TRAN_LINE.sub(lambda m: m.group(1) + "{max_step}" + m.group(3), body)
+    return f"{lines[0]}\n.include {header}\n.include {cells}\n{body}\n"
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 2 or not re.fullmatch(r"[a-z0-9_]+", argv[1]):
+        print("usage: deck.py NAME (runs benches/NAME.sp, then benches/NAME.py)", file=sys.stderr)
+        return 2
+    name = argv[1]
+    try:
+        run = Path(os.environ["SIGNOFF_DIR"])
+        header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as e:
+        print(f"{name}: {e.args[0]} is not set (run through signoff)", file=sys.stderr)
+        return 2
+    try:
+        text = deck_text((HERE / f"{name}.sp").read_text(), header, cells, ROOT)
+        # the deck's braces ({vdd}) stay: only the marker is filled
+        _, step, notes = run_transient(lambda s: text.replace("{max_step}", s), run, name)
+    except (OSError, DeckError, SimError) as e:
+        print(f"{name}: {e}", file=sys.stderr)
+        return 1
+    for note in notes:
+        print(f"{name}_note: {note}; the figures come from the run with a {step} maximum step")
+    post = subprocess.run([sys.executable, str(HERE / f"{name}.py")], cwd=run, capture_output=True, text=True)
+    sys.stdout.write(post.stdout)
+    sys.stderr.write(post.stderr)
+    return post.returncode
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

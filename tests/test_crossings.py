@@ -1,0 +1,106 @@
+"""Known answers for the crossings script (benches/crossings.py): its readings, its decks and its judging."""
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import crossings as cx  # noqa: E402
+
+MODELS = Path("/kit/models")
+SS_HOT_M20 = next(c for c in cx.CROSSINGS if c.name == "ss_hot_iref_m20")
+FF_HOT = next(c for c in cx.CROSSINGS if c.name == "ff_hot_3v0")
+
+
+def test_read_figures_takes_the_printed_value():
+    log = "noise line\nron_max = 1.790000e+03\nron_vcm             =  9.1e+02\nron_max = 1.8e+03\n"
+    assert cx.read_figures(log, ["ron_max", "ron_vcm"]) == {"ron_max": 1.8e3, "ron_vcm": 910.0}
+
+
+@pytest.mark.parametrize("log", ["ron_vcm = 1\n", "ron_max = nan\n", "ron_max = 1.2k\n", "ron_max_x = 1\n", ""])
+def test_read_figures_fails_on_a_missing_or_garbled_figure(log):
+    with pytest.raises(cx.CrossingError):
+        cx.read_figures(log, ["ron_max"])
+
+
+def test_deck_at_a_crossing_takes_the_header_and_iref():
+    deck = ("Title line\n.lib cornerMOShv.lib mos_tt\n.lib cornerRES.lib res_typ\n.temp 27\n.param vdd=3.3\n"
+            ".param vod=0\n.include ../spice/ota.spice\nIref iref 0 10u\n.end\n")
+    text = cx.at_crossing(deck, SS_HOT_M20, MODELS, ROOT / "benches", iref=True)
+    lines = text.splitlines()
+    assert lines[0] == "Title line"
+    assert [ln for ln in lines if ln.startswith(".lib")] == [
+        ".lib /kit/models/cornerMOShv.lib mos_ss", ".lib /kit/models/cornerRES.lib res_wcs",
+        ".lib /kit/models/cornerCAP.lib cap_wcs"]
+    assert [ln for ln in lines if ln.startswith((".temp", ".param"))] == [".temp 125", ".param vdd=3", ".param vod=0"]
+    assert f".include {ROOT / 'spice' / 'ota.spice'}" in lines
+    assert "Iref iref 0 8e-06" in lines and "Iref iref 0 10u" not in lines
+
+
+def test_deck_without_its_iref_line_fails():
+    with pytest.raises(cx.CrossingError, match="Iref"):
+        cx.at_crossing("Title\nIref iref 0 12u\n.end\n", SS_HOT_M20, MODELS, ROOT / "benches", iref=True)
+
+
+def test_every_block_deck_goes_to_a_crossing():
+    for bench in cx.BENCHES:
+        text = bench.text(FF_HOT, MODELS)
+        libs = [ln.split()[-1] for ln in text.splitlines() if ln.lower().startswith(".lib")]
+        assert libs == ["mos_ff", "res_bcs", "cap_bcs"] and "mos_ff" in text and "res_bcs" in text and ".temp 125" in text
+        assert ".param vdd=3\n" in text and "mos_tt" not in text and ".include ../" not in text
+
+
+def test_runs_carry_iref_only_on_the_ota_benches():
+    todo = cx.runs(cx.CROSSINGS)
+    iref_runs = [(c.name, b.name) for c, b in todo if c.iref != cx.IREF]
+    assert len(iref_runs) == 8 and {b for _, b in iref_runs} == {"ota_ac", "ota_settle"}
+    assert {c.iref for c, _ in todo} == {8e-6, 10e-6, 12e-6}
+    assert len(todo) == 6 * 5 + 8
+
+
+CLK = {"gap_12": 9e-9, "gap_21": 6e-9, "span_12": 15e-9, "span_21": 24e-9, "dly_1": 5e-9, "dly_1b": 4e-9,
+       "dly_2": 6e-9, "dly_2b": 7e-9, "phs_rise_after_p2": 0.6e-9, "phs_fall_before_p2": 9e-9,
+       "skew_max": 0.1e-9, "i_vdd": 1e-5}
+
+
+def _swapped(d, a, b):
+    e = dict(d)
+    e[a], e[b] = d[b], d[a]
+    return e
+
+
+@pytest.mark.parametrize("raw", [CLK, _swapped(_swapped(_swapped(CLK, "gap_12", "gap_21"), "span_12", "span_21"),
+                                               "dly_1b", "dly_2b")])
+def test_clkgen_picks_the_worst_edge_in_either_order(raw):
+    f = cx.clkgen_figures(raw)
+    assert f["gap_min_ns"] == pytest.approx(6.0)
+    assert f["span_max_ns"] == pytest.approx(24.0)
+    assert f["dly_min_ns"] == pytest.approx(4.0)
+    assert f["phs_inside_ns"] == pytest.approx(0.6)
+    assert f["i_vdd_ua"] == pytest.approx(10.0)
+
+
+def test_clkgen_budgets_catch_a_short_gap_and_a_wide_span():
+    clk = next(b for b in cx.BENCHES if b.name == "clkgen")
+    assert cx.judge(clk, cx.clkgen_figures(CLK)) == []
+    bad = dict(CLK, gap_21=4.9e-9, span_12=25.1e-9)
+    assert [b.figure for b, _ in cx.judge(clk, cx.clkgen_figures(bad))] == ["gap_min_ns", "span_max_ns"]
+
+
+def test_judge_needs_every_budgeted_figure():
+    with pytest.raises(cx.CrossingError, match="gbw|dc_gain"):
+        cx.judge(next(b for b in cx.BENCHES if b.name == "ota_ac"), {"gbw_mhz": 30.0})
+
+
+def test_prefilter_reads_kohm_and_khz_and_catches_a_reversed_leg():
+    f = cx.prefilter_figures({"f_pole_hz": 7.96e5, "rleg_ohm": 3.0e3, "droop_20k_db": 0.003})
+    assert f == {"f_pole_khz": pytest.approx(796.0), "r_in_kohm": pytest.approx(4.0), "droop_20k_db": 0.003}
+    with pytest.raises(cx.CrossingError, match="sign"):
+        cx.prefilter_figures({"f_pole_hz": 7.96e5, "rleg_ohm": -3.0e3, "droop_20k_db": 0.003})
+
+
+@pytest.mark.parametrize("value, met", [(299.9, False), (300.0, True), (999.9, True), (1000.1, False),
+                                        (float("nan"), False)])
+def test_a_two_sided_budget(value, met):
+    assert cx.Budget("f_pole_khz", 300.0, 1000.0, "").met(value) is met

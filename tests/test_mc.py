@@ -1,0 +1,100 @@
+"""Known answers for the mismatch table (benches/mc.py) on run folders written here."""
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import mc  # noqa: E402
+
+
+def _run(out, bench, name, post, seed=None):
+    d = out / "spec" / bench / name
+    d.mkdir(parents=True)
+    if post is not None:
+        (d / "post.log").write_text(post)
+    if seed is not None:
+        (d / "run.sp").write_text(f"* run at tt\n.lib x mos_tt_mismatch\n.option seed={seed} \n.temp 27\n")
+
+
+def _startup(settle, dm):
+    return f"settle_us = {settle}\nfinal_dm_v = {dm}\nfinal_cm_v = 1.65\n"
+
+
+def _response(hi, lo, dc=-0.02, g20=-3.01):
+    return (f"dc_gain_db = {dc}\ngain_20k_db = {g20}\ngain_100k_db = -27.9\npower_mw = 1.5\n"
+            f"out_hi_v = {hi}\nout_lo_v = {lo}\n")
+
+
+def test_offset_is_the_mean_of_the_two_dc_outputs():
+    f = mc.bench_figures("response", _response(0.251, -0.247))
+    assert f["offset_mv"] == pytest.approx(2.0)
+    assert mc.bench_figures("response", _response(0.247, -0.251))["offset_mv"] == pytest.approx(-2.0)
+    assert f["dc_gain_db"] == -0.02 and f["gain_20k_db"] == -3.01
+
+
+@pytest.mark.parametrize("text", ["settle_us = 18.2\n", "settle_us = 18.2\nfinal_dm_v = abc\n",
+                                  "settle_us = inf\nfinal_dm_v = 0.1\n", ""])
+def test_a_missing_or_garbled_figure_fails(text):
+    with pytest.raises(mc.McError):
+        mc.bench_figures("startup", text)
+
+
+def test_seed_is_read_from_the_deck():
+    assert mc.seed_of(".lib a b\n.option seed=4 \n") == 4
+    with pytest.raises(mc.McError):
+        mc.seed_of(".lib a b\n")
+
+
+SETTLE, FINAL, OFFSET = (c for c in mc.COLUMNS if c.name in ("settle_us", "final_dm_v", "offset_mv"))
+
+
+@pytest.mark.parametrize("values", [[18.0, 30.0], [30.0, 18.0]])
+def test_worst_settle_is_the_longest_in_either_order(values):
+    assert mc.worst(SETTLE, values) == 30.0
+
+
+@pytest.mark.parametrize("values", [[0.0997, 0.0952], [0.0952, 0.0997], [0.1002, 0.1048], [0.1048, 0.1002]])
+def test_worst_final_is_nearest_an_edge_in_either_order(values):
+    assert mc.worst(FINAL, values) in (0.0952, 0.1048)
+
+
+@pytest.mark.parametrize("values", [[1.0, -3.0], [-3.0, 1.0]])
+def test_worst_offset_is_the_largest_magnitude_in_either_order(values):
+    assert mc.worst(OFFSET, values) == -3.0
+
+
+def _tree(out, settle2=30.0):
+    _run(out, "startup", "tt", _startup(18.2, 0.0997))
+    _run(out, "startup", "tt_sample_1", _startup(18.0, 0.0995), seed=1)
+    _run(out, "startup", "tt_sample_2", _startup(settle2, 0.0990), seed=2)
+
+
+def test_table_records_each_seed_and_marks_a_miss(tmp_path, capsys):
+    _tree(tmp_path, settle2=55.0)
+    assert mc.main([str(tmp_path), "--samples", "2", "--benches", "startup"]) == 0
+    text = (tmp_path / "table.md").read_text()
+    assert "| sample_1 | 1 | 18 | 0.0995 |" in text
+    assert "| sample_2 | 2 | **55** | 0.099 |" in text
+    assert "| worst sample | | 55 | 0.099 |" in text
+
+
+def test_a_missing_run_fails_the_table(tmp_path):
+    _tree(tmp_path)
+    (tmp_path / "spec" / "startup" / "tt_sample_2" / "post.log").unlink()
+    assert mc.main([str(tmp_path), "--samples", "2", "--benches", "startup"]) == 1
+    assert "tt_sample_2" in (tmp_path / "table.md").read_text()
+
+
+def test_a_bench_that_was_not_run_fails(tmp_path):
+    _tree(tmp_path)
+    assert mc.main([str(tmp_path), "--samples", "2", "--benches", "startup response"]) == 1
+
+
+def test_seeds_that_differ_between_benches_fail(tmp_path):
+    _tree(tmp_path)
+    _run(tmp_path, "response", "tt", _response(0.25, -0.25))
+    _run(tmp_path, "response", "tt_sample_1", _response(0.25, -0.25), seed=1)
+    _run(tmp_path, "response", "tt_sample_2", _response(0.25, -0.25), seed=3)
+    assert mc.main([str(tmp_path), "--samples", "2"]) == 1

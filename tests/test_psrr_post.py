@@ -1,0 +1,125 @@
+"""Known answers for the psrr bench's post script (benches/psrr.py) on synthetic records.
+
+The record is written as the deck writes it (wrdata: each vector beside its own time column): the ADC's
+two inputs around VCM and phs, which falls at k + 0.5 us as in the transistor runs.
+"""
+import importlib
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+from beglif import measure  # noqa: E402
+
+VDD = 3.3
+STEP = 5e-9                      # 200 points a clock period
+F = 10e3
+
+
+def _record(path, amp=50e-6, offset=2e-3, slope=0.0, t_end=None):
+    """Write psrr.dat: a differential output offset + slope*t + amp*sin(2 pi F t), sampled by phs."""
+    import psrr
+    t = np.arange(int(round((t_end or psrr.T_RECORD) / STEP)) + 1) * STEP
+    d = offset + slope * t + amp * np.sin(2 * np.pi * F * t)
+    phs = np.where(np.arange(len(t)) % 200 < 100, VDD, 0.0)
+    vectors = [VDD / 2 + d / 2, VDD / 2 - d / 2, phs]
+    np.savetxt(path, np.column_stack([x for c in vectors for x in (t, c)]))
+
+
+@pytest.fixture
+def post(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    import psrr
+    return importlib.reload(psrr), tmp_path
+
+
+def test_known_ripple_reads_its_rejection(post):
+    psrr, d = post
+    _record(d / "psrr.dat", amp=50e-6)
+    fig = psrr.figures(VDD)
+    assert fig["ripple_out_v"] == pytest.approx(50e-6, rel=1e-3)
+    assert fig["psrr_db"] == pytest.approx(20 * np.log10(0.1 / 50e-6), abs=0.01)     # 66.02 dB
+    assert fig["psrr_db"] == pytest.approx(66.02, abs=0.01)     # 60.0 if read peak to peak
+
+
+def test_doubled_ripple_reads_6_02_db_less(post):
+    psrr, d = post
+    _record(d / "psrr.dat", amp=50e-6)
+    high = psrr.figures(VDD)["psrr_db"]
+    _record(d / "psrr.dat", amp=100e-6)
+    assert high - psrr.figures(VDD)["psrr_db"] == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_drift_stays_out_of_the_tone(post):
+    psrr, d = post
+    # 40 uV of drift across the 100 us window, beside a 50 uV tone
+    _record(d / "psrr.dat", amp=50e-6, slope=40e-6 / 100e-6)
+    fig = psrr.figures(VDD)
+    assert fig["psrr_db"] == pytest.approx(66.02, abs=0.1)
+    # the tone fitted without the linear term takes part of the drift (D / pi in its sine term)
+    import postlib as pl
+    t, v = pl.load("psrr.dat", ["adcp", "adcn", "phs"])
+    ts, out = pl.sampled(t, v["adcp"] - v["adcn"], v["phs"], VDD)
+    rec = pl.window(ts, out, psrr.T_START, psrr.T_END)
+    old = 20 * np.log10(0.1 / measure.tone(rec, pl.FS, F, periods=1).amplitude)
+    assert abs(old - 66.02) > 1.0
+
+
+def test_window_is_the_last_whole_period_of_the_record(post):
+    psrr, _ = post
+    assert psrr.T_END == psrr.T_RECORD
+    assert psrr.T_END - psrr.T_START == pytest.approx(psrr.PERIODS / F)
+    assert psrr.N_SAMPLES == 100
+
+
+def test_short_record_fails(post):
+    psrr, d = post
+    _record(d / "psrr.dat", t_end=150e-6)
+    with pytest.raises(SystemExit, match="expected 100 samples"):
+        psrr.figures(VDD)
+
+
+def test_missing_and_garbled_records_fail(post):
+    psrr, d = post
+    with pytest.raises(SystemExit, match="missing"):
+        psrr.figures(VDD)
+    t = np.arange(32001) * STEP
+    np.savetxt(d / "psrr.dat", np.column_stack([t, t, t, t]))         # two vectors, not three
+    with pytest.raises(SystemExit, match="expected 6 columns"):
+        psrr.figures(VDD)
+    _record(d / "psrr.dat")
+    text = (d / "psrr.dat").read_text().splitlines()
+    text[5000] = " ".join(["nan"] * 6)
+    (d / "psrr.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(SystemExit, match="non-finite"):
+        psrr.figures(VDD)
+    (d / "psrr.dat").write_text("0 1 2\n3 4\n")
+    with pytest.raises((SystemExit, ValueError)):
+        psrr.figures(VDD)
+
+
+def test_script_prints_its_figures(tmp_path):
+    _record(tmp_path / "psrr.dat", amp=50e-6)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD),
+               PYTHONPATH=os.pathsep.join([ROOT, os.path.join(ROOT, "benches")]))
+    out = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "psrr.py")], env=env,
+                         capture_output=True, text=True, check=True).stdout
+    assert out.splitlines() == ["psrr_db = 66.021", "ripple_out_uv = 50.000"]
+
+
+def test_tone_drift_known_answer():
+    k = np.arange(100)
+    x = 0.3 + 2e-4 * (k - 49.5) + 1e-3 * np.cos(2 * np.pi * F * k / 1e6 + 0.7)
+    fit = measure.tone_drift(x, 1e6, F, periods=1)
+    assert fit.amplitude == pytest.approx(1e-3, rel=1e-9)
+    assert fit.phase == pytest.approx(0.7, abs=1e-9)
+    assert fit.offset == pytest.approx(0.3, abs=1e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_drift(x[:99], 1e6, F, periods=1)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_drift(np.where(k == 5, np.nan, x), 1e6, F, periods=1)

@@ -151,3 +151,42 @@ or elsewhere, so the cause is a point that a step sequence can hit, not a settin
 response bench's maximum step is 5 ns; all four corners ran through, with tt, ss_hot and ss_cold unchanged
 to the fourth decimal (ff_cold: DC -0.016 dB, -2.998 dB at 20 kHz, -27.88 dB at 100 kHz). Not fixed: the
 cause of these stops; a change of circuit or record can meet one again, and a stopped run fails the check.
+
+## CPU per clock cycle: looser step control stops the run (attempt 1 at ci_time)
+The whole check of e766f3c cost 419 CPU-minutes, about 5 s of CPU a clock cycle of the whole filter at the
+corners. Runs of 40 to 100 us of the whole filter with a 20 kHz tone (2026-12-24, outside sign-off, one
+ngspice a run, several side by side, so seconds are comparable only within one group):
+
+| clock drive, step control | tt, CPU a cycle | time points a cycle | at the other corners |
+|---|---|---|---|
+| 50 Ohm, gear, reltol 1e-4, 10 ns maximum step (the old benches) | 3.85 s | 700 | (ran in the old checks) |
+| clock buffer, the same, 5 ns maximum step | 4.2 s | 834 | |
+| clock buffer, the same, 10 ns maximum step | 4.9 s (8 runs side by side) | 747 | ff_cold 100 us ran |
+| clock buffer, 50 ns maximum step | | | stopped at 10.0 us (tt) |
+| clock buffer, `trtol=20`, 50 ns maximum step | 3.3 s | 477 | stopped at 31.5 us (ss_hot, ff_cold), 41.5 us (ss_cold) |
+| clock buffer, `trtol=20`, 10 ns maximum step | | | stopped at 63 us (tt), 92.5 us (ss_cold), 44.5 us (ff_cold) |
+| clock buffer, trapezoidal, 5 ns maximum step | 3.3 s | 644 | stopped at 1.05 us (ss_cold, 10 ns step) |
+| clock buffer, `reltol=3e-4` or `1e-3`, or `chgtol=1e-13` | | | stopped at 0.58 to 5.0 us (tt) |
+
+On the settings that run through, `trtol=20` moved the ADC samples by at most 13 uV (0.002 dB of the 70 mV rms
+output) and the trapezoidal rule by 1.3 uV, so accuracy is not what holds them back: every looser setting stops
+with "timestep too small" at some corner. Diagnostic runs on six stopping cases (tt, ss_hot and ff_cold,
+3 to 12 us each) moved the stop but removed it from no set: the KLU solver, `gmin=1e-10`, `abstol` from
+1e-11 to 1e-9, 1 pF at each input pin, plain resistors in place of the prefilter's rppd, the prefilter's
+cmim without their series resistor, a clock without breakpoints (a tanh edge), and a clock held until the
+supply ramp ends. The stops fall in the supply ramp (0.4 to 0.8 us, VDD near 1 V, where the clock
+generator's latch is between states) and at clock edges. The node named is nearly always `vinp`, the
+first node that no source sets, so it names no culprit: at the failing step every node fails Newton's test.
+Not fixed: the step control stays at gear, `reltol=1e-4`, `trtol` 7.
+
+## CPU per clock cycle: the clock generator's groups of transitions (attempt 2 at ci_time)
+With the clock buffer at tt, 747 time points a cycle (10 ns maximum step): each clock edge is followed by
+four groups of transitions, each resolved in 50 to 100 ps steps, 340 points an edge: the input edge with
+phs (100 points), pN turning off (50), pNd turning off (65), the other phase turning on (85); the rest of
+the half cycle takes 40 points. Delay stage A delays both edges of pN, so pN turns off 13 ns after the
+clock edge. Attempt: a short PMOS in delay stage A (1.5 um / 0.4 um), so that only the turn-on is
+delayed: pN then turns off 2 ns after the edge and the edge has three groups; the gaps moved from 6.4 to
+5.9 ns (ff_cold) and from 15.2 to 14.1 ns (ss_hot), the widest span from 23.8 to 22.4 ns. The merged
+group took as many points as the two it replaced: 718 points a cycle (-4 %), -7 % CPU, and phs then fell
+only 0.8 ns (ff_cold) to 1.6 ns (ss_hot) before p2, against 9 to 18 ns. Not taken: 7 % does not pay for
+that margin on the ADC's sampling instant.
