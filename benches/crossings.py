@@ -26,6 +26,8 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 sys.path.insert(0, str(ROOT))
 from beglif.raw import SimError, run_ngspice  # noqa: E402
+sys.path.insert(0, str(HERE))
+import rig  # noqa: E402
 
 IREF = 10e-6               # the bench's nominal iref
 RS = 1e3                   # the bench's source resistance per side
@@ -178,17 +180,7 @@ def prefilter_deck() -> str:
     droop at 20 kHz, and one leg's DC resistance with 1 mV across it at the input common mode."""
     return f"""* Beglif prefilter: pole, droop at 20 kHz and DC leg
 .include {ROOT / 'spice' / 'prefilter.spice'}
-VCM cm 0 {{vdd/2}}
-VIP sp cm dc 0 ac 0.5
-VIN sn cm dc 0 ac -0.5
-RSP sp inp {RS:g}
-RSN sn inn {RS:g}
-XPRE inp inn outp outn 0 prefilter
-* one leg, 1 mV across it: outp held at the common mode through the ammeter VAM
-VLA la cm dc 1m
-VAM lb cm dc 0
-XLEG la cm lb ln 0 prefilter
-.control
+{rig.prefilter_fixture(RS)}.control
 set num_threads=1
 op
 let rleg_ohm = 1m / i(vam)

@@ -92,12 +92,15 @@ def collect(out: Path, benches: list[str], samples: int) -> tuple[dict, dict, li
         for name in run_names(samples):
             folder = out / "spec" / bench / name
             try:
-                post = folder / "post.log"
+                # a command bench (benches/deck.py) leaves command.log and header.spice; a plain deck
+                # leaves post.log and run.sp
+                post, deck = ((folder / "command.log", folder / "header.spice") if (folder / "command.log").is_file()
+                              else (folder / "post.log", folder / "run.sp"))
                 if not post.is_file():
                     raise McError(f"{post} is missing (the run did not finish)")
                 figures[name].update(bench_figures(bench, post.read_text()))
                 if name != "tt":
-                    seed = seed_of((folder / "run.sp").read_text())
+                    seed = seed_of(deck.read_text())
                     if seeds.setdefault(name, seed) != seed:
                         raise McError(f"seed {seed} differs from the other bench's {seeds[name]}")
             except (McError, OSError) as e:

@@ -43,18 +43,7 @@ def prefilter_deck(head: str, unit: tuple[float, float]) -> str:
     biquad's unit plate (w, l), both as the netlists draw them."""
     return f"""* model: prefilter at the corner
 {head}
-VCM cm 0 {{vdd/2}}
-VIP sp cm dc 0 ac 0.5
-VIN sn cm dc 0 ac -0.5
-RSP sp inp {RS:g}
-RSN sn inn {RS:g}
-XPRE inp inn outp outn 0 prefilter
-* one leg's DC resistance: a second prefilter with 1 mV across its leg p at the common mode, its output
-* held there through the ammeter VAM
-VLA la cm dc 1m
-VAM lb cm dc 0
-XLEG la cm lb ln 0 prefilter
-* one unit plate of the biquad
+{rig.prefilter_fixture(RS)}* one unit plate of the biquad
 VCU cu 0 dc 0 ac 1
 XCU cu 0 cap_cmim w={unit[0]:.6g} l={unit[1]:.6g}
 .control

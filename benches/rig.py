@@ -46,3 +46,19 @@ XDUT vinp vinn voutp voutn clk phs iref vdd 0 beglif
 XADCP voutp adcp phs vref vdda 0 adcload
 XADCN voutn adcn phs vref vdda 0 adcload
 """
+
+
+def prefilter_fixture(rs: float = 1e3) -> str:
+    """The prefilter from the bench's source resistance rs per side, driven 1 V differential (AC) at the
+    common mode (outp, outn); and a second prefilter with 1 mV across its leg p, its output held at the
+    common mode through the ammeter VAM, for one leg's DC resistance (1m / i(vam))."""
+    return f"""VCM cm 0 {{vdd/2}}
+VIP sp cm dc 0 ac 0.5
+VIN sn cm dc 0 ac -0.5
+RSP sp inp {rs:g}
+RSN sn inn {rs:g}
+XPRE inp inn outp outn 0 prefilter
+VLA la cm dc 1m
+VAM lb cm dc 0
+XLEG la cm lb ln 0 prefilter
+"""

@@ -98,3 +98,18 @@ def test_seeds_that_differ_between_benches_fail(tmp_path):
     _run(tmp_path, "response", "tt_sample_1", _response(0.25, -0.25), seed=1)
     _run(tmp_path, "response", "tt_sample_2", _response(0.25, -0.25), seed=3)
     assert mc.main([str(tmp_path), "--samples", "2"]) == 1
+
+
+def test_command_bench_runs_are_read_from_command_log_and_header(tmp_path):
+    """benches/deck.py runs leave command.log (the figures) and header.spice (the seed)."""
+    for bench, text in (("startup", _startup(19.5, 0.0964)), ("response", _response(0.251, -0.247))):
+        for name, seed in (("tt", None), ("tt_sample_1", 1)):
+            d = tmp_path / "spec" / bench / name
+            d.mkdir(parents=True)
+            (d / "command.log").write_text("startup_note: the run with a 10n maximum step stopped\n" + text)
+            if seed is not None:
+                (d / "header.spice").write_text(f"* tt\n.lib x mos_tt_mismatch\n.option seed={seed} \n.temp 27\n")
+    figures, seeds, errors = mc.collect(tmp_path, ["startup", "response"], 1)
+    assert errors == []
+    assert seeds == {"tt_sample_1": 1}
+    assert figures["tt_sample_1"]["settle_us"] == 19.5 and figures["tt_sample_1"]["offset_mv"] == pytest.approx(2.0)

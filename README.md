@@ -29,58 +29,85 @@ switched-capacitor CMFB), `tgate`, `clkgen` (non-overlapping four-phase generato
 ## Results
 
 Every figure below is **schematic** (transistors, estimated wire loads; nothing is drawn yet) except
-those tagged **model**. All come from one whole check, `make check` (`signoff run signoff/beglif.toml`)
-of 2026-12-24 on commit 3f86f6f, at the corner named (tt: 3.3 V, 27 C; ss_hot: ss, 3.0 V, 125 C; ss_cold:
-ss, 3.0 V, -40 C; ff_cold: ff, 3.6 V, -40 C); `signoff/pending` lists what is open.
+those tagged **model**. All come from one whole check, `.ci/run` (`make check`: `signoff run
+signoff/beglif.toml`) on a clean clone of commit 330e39f, 2026-12-24, which ended SIGNOFF PASS (spec 18 of
+18, planted faults 5 of 5), at the corner named (tt: 3.3 V, 27 C; ss_hot: ss, 3.0 V, 125 C; ss_cold: ss,
+3.0 V, -40 C; ff_cold: ff, 3.6 V, -40 C). `signoff/pending` lists the parts not built yet.
 
 | row (bench) | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| DC gain (response) | 0 +- 0.2 dB | -0.022 | -0.032 | -0.030 | -0.016 |
-| gain at 20 kHz (response) | -3.0 +- 0.5 dB | -3.007 | -3.020 | -3.014 | -2.998 |
+| DC gain (response) | 0 +- 0.2 dB | -0.024 | -0.034 | -0.031 | -0.018 |
+| gain at 20 kHz (response) | -3.0 +- 0.5 dB | -3.009 | -3.023 | -3.016 | -3.001 |
 | gain at 100 kHz (response) | <= -25 dB | -27.91 | -27.95 | -27.94 | -27.88 |
-| THD, 1 Vpp 10 kHz (thd) | < -60 dB | -103.2 | | | |
+| THD, 1 Vpp 10 kHz (thd) | < -60 dB | -101.4 | | | |
 | gain at 10 kHz, 1 Vpp (thd) | -0.56 to 0.04 dB | -0.248 | | | |
-| supply rejection, 2 mismatch seeds (psrr) | >= 45 dB (stretch 60) | 62.9 to 63.6 | 63.1 to 63.5 | 62.4 to 63.5 | 62.6 to 63.7 |
+| supply rejection, 2 mismatch seeds (psrr) | >= 45 dB (stretch 60) | 61.7 / 65.0 | 61.5 / 65.0 | 61.3 / 64.5 | 61.7 / 65.0 |
 | output noise 10 Hz-100 kHz (noise, **model**, kT/C from .noise) | < 150 uVrms | 79.5 | 86.6 | 66.8 | 74.9 |
 | power (response) | <= 2.5 mW | 1.518 | | | |
-| aged drift of the 20 kHz gain, 10 years (ageing, **model** of ageing on the schematic) | <= 0.15 dB (stretch 0.05) | | 4.7e-5 | | |
+| aged drift of the 20 kHz gain, 10 years (ageing, **model** of ageing on the schematic) | <= 0.15 dB (stretch 0.05) | | 4.5e-5 | | |
 | phase margin, OTA1 phase 1 / phase 2 (stability) | >= 60 deg | 101.0 / 108.3 | 100.2 / 118.8 | 100.7 / 113.8 | 98.3 / 100.7 |
 | phase margin, OTA2 phase 1 / phase 2 (stability) | >= 60 deg | 102.7 / 106.0 | 102.5 / 115.7 | 102.7 / 110.8 | 99.6 / 99.8 |
 | phase margin, CMFB loops OTA1 / OTA2 (stability) | >= 60 deg | 101.0 / 100.0 | 108.2 / 105.9 | 104.3 / 102.8 | 96.5 / 96.3 |
 | start-up with 0.1 V input (startup) | <= 50 us | 18.2 | 18.4 | 19.8 | 17.6 |
-| output at the end of start-up, project row `startup_final` (startup) | 0.1 V +- 5 mV | 0.0997 | 0.0996 | 0.0996 | 0.0998 |
+| output at the end of start-up, project row `startup_final` (startup) | 0.1 V +- 5 mV | 0.0995 | 0.0994 | 0.0995 | 0.0996 |
 | model against transistors, gain at 20 kHz (model) | <= 0.2 dB | 0.027 | 0.022 | 0.028 | 0.029 |
 
+In that check the response run at ff_cold stopped in the supply ramp with a 10 ns maximum step and ran
+through with 5 ns (`doc/failures.md`); every other run went through on its first step.
+
 The ageing run integrates each device's stress over one settled clock period at tt, 3.6 V, 125 C (two
-periods agree within 0.13 mV of equivalent gate stress), shifts the most stressed device by 50 mV and the
+periods agree within 0.15 mV of equivalent gate stress), shifts the most stressed device by 50 mV and the
 others by the same law, and runs the fresh and aged filter at ss_hot; the largest shifts fall on the clock
-generator's delay inverters, whose timing the response does not depend on. `doc/plots/ageing_shifts.png`
+generator's delay inverters, whose timing the response does not depend on. The law's coefficients
+(n = 0.25, gamma_G = 2/V, gamma_D = 1/V) are the project's assumptions: the Ilmenau dissertation
+("Modelling of reliability in the design and verification of mixed-signal circuits", section 4.4) gives
+the forms of the degradation models, not values for this kit. With them no OTA or bias device moves by more
+than 1.1 mV (the check of 330e39f), so `make ageing-bound` records the drift with 50 mV on every MOS, on the OTAs alone and
+with gamma_G = 1/V, beside the numerical floor (`doc/ageing_bound.md`). `doc/plots/ageing_shifts.png`
 (model of ageing, schematic) shows the shifts, `doc/plots/response_tt.png` (schematic samples over the
-model's H(z)) the response.
+model's H(z), from the response run of an earlier check) the response.
 
 ## Using it
-
-- `make sim`: the main job, the filter's response at typical (transistors), with its plot.
-- `make check`: the test command: pytest, then `signoff run` on every configuration in `signoff/`.
-- `make ageing`: the ageing flow at ss_hot, with the table of the largest threshold shifts and its plot.
-- `.ci/run`: installs what the project uses (`requirements.txt`), prints `signoff/pending` and runs
-  `make check`. It takes about 41 minutes on 8 cores (41.1 min on a clean clone of 3f86f6f, 2026-12-24:
-  32 min for the specification rows, 9 min for the planted faults), more than the 30 minutes aimed
-  for: the whole filter costs 3.7 s of CPU a clock cycle (`doc/failures.md`); `ci_time` stands in
-  `signoff/pending`.
 
 The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy, scipy, matplotlib
 and pytest, and **signoff**, the project's sign-off tool (`signoff help`). `signoff run` prints one verdict
 as its last line, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed
-stands in `signoff/pending`, with its reason.
+stands in `signoff/pending`, with its reason. A PASS covers what `signoff/beglif.toml` configures, the
+schematic's rows and planted faults; the parts not built yet (the OTA's layout, the datasheet, the later
+work) and the check's CPU time stand in `signoff/pending`, and no release is cut while a row stands there.
+
+- Run `make sim` to simulate the response at the typical corner on transistors. It takes about
+  20 minutes and writes its plot under `build/plots/`; the committed `doc/plots/response_tt.png` is a copy
+  made on purpose.
+- Run `make check`, the test command: pytest (about 20 s), then `signoff run` on every configuration in
+  `signoff/`. `.ci/run` installs what the project uses (`requirements.txt`), prints `signoff/pending` and
+  runs `make check`. On 8 cores it took 68 minutes on a clean clone of 330e39f
+  (2026-12-24: 43 minutes for the specification rows, 24 for the planted faults, which run one after
+  another) and 375 CPU-minutes, more than the 240 aimed for (`ci_time` in `signoff/pending`).
+- Run `make ageing` for the ageing flow at ss_hot, with the table of the largest threshold shifts; it takes
+  about 21 minutes and writes its plot under `build/plots/`.
+- Run `make ageing-bound` for the drift with 50 mV on every MOS, on the OTAs alone and with gamma_G = 1/V,
+  beside the numerical floor (`doc/ageing_bound.md`): the ageing bench, then four tone runs two at a time,
+  about 65 CPU-minutes and 40 minutes.
+- Run `make crossings` for each block's bench at the crossings of the specification's ranges
+  (`doc/crossings.md`): about 9 CPU-minutes, 5 minutes on 2 cores.
+- Run `make mc` for the start-up and response benches at tt with five fixed mismatch seeds (`doc/mc.md`):
+  about @MC@.
+
+The top-level decks (`benches/response.sp`, `thd.sp`, `psrr.sp`, `startup.sp`) are plain ngspice decks;
+`benches/deck.py` runs each one with the corner's models and cells. A whole-filter transient can stop
+with "timestep too small" at a point that its step sequence happens to hit (`doc/failures.md`): the runner
+then runs it again from the start with a 5 ns, then a 4 ns maximum step in place of 10 ns, prints a note
+that names the stopped run, and takes the figures from the run that reached its end. The command benches'
+transients do the same.
 
 ## The project
 
 | folder | holds |
 |---|---|
 | `spice/` | the blocks, hand-written subcircuits |
-| `benches/` | ngspice decks and their post scripts; `stability.py` and `ageing.py` are command benches |
+| `benches/` | ngspice decks and their post scripts, the deck runner `deck.py`, the command benches (`stability`, `noise`, `model`, `ageing`), the crossing and mismatch scripts and the block decks |
 | `beglif/` | Python: raw reader, netlist flattening, measurements, ageing law, aged netlist, model |
 | `tests/` | pytest known answers; `cases/` inputs written here; `faults/` planted test bugs |
 | `signoff/` | `beglif.toml`, the locked limits' copy, `pending` |
-| `doc/` | `design_review.rst`, `failures.md`, plots |
+| `doc/` | `design_review.rst`, `failures.md`, the records of the crossings, the mismatch run and the ageing bounds, plots |

@@ -190,3 +190,49 @@ delayed: pN then turns off 2 ns after the edge and the edge has three groups; th
 group took as many points as the two it replaced: 718 points a cycle (-4 %), -7 % CPU, and phs then fell
 only 0.8 ns (ff_cold) to 1.6 ns (ss_hot) before p2, against 9 to 18 ns. Not taken: 7 % does not pay for
 that margin on the ADC's sampling instant.
+
+## CI time: records cut to settling plus whole periods (attempt 3 at ci_time)
+Each record was read, at tt, from a longer run of the same stimulus (clock buffer, 10 ns maximum step,
+2026-12-24, outside sign-off) or against the new record in the whole check of 330e39f:
+- response, 260 to 240 cycles: the first window starts 60 us after the start and the DC step comes at
+  110 us, 80 us before the second window. The 240-cycle record read -0.0243 dB at DC, -3.0093 dB at
+  20 kHz and -27.9108 dB at 100 kHz against -0.0224, -3.0068 and -27.9101 dB from the 260-cycle record:
+  within 0.0025 dB. The second window cannot start earlier: 70 us after the step it reads 0.009 dB off
+  at 20 kHz, since the filter's step response rings at 14 kHz and decays in 11 us.
+- thd, 250 to 220 cycles: the window from 120 us reads -0.2476 dB and -101.4 dB of THD against
+  -0.2477 dB and -103.1 dB from 150 us; from 100 us it reads -92.9 dB, the filter's own settling
+  leaking into the harmonics.
+- startup, 90 to 75 cycles: 65 cycles past the ramp against the row's 50 us; every corner settled by
+  20 us in the earlier checks.
+- psrr stays at 160 cycles: with the offset and linear term fitted, windows of one period from 40 or
+  50 us read up to 3.5 dB off the window from 60 us (seed 2 at tt: 63.68 and 64.14 against 65.02 dB),
+  and half-period windows vary by 1 dB.
+- The planted fault `cmfb_open` runs the stability bench (42 cycles and the AC sweeps) instead of the
+  start-up bench, two entries, one for each OTA's common-mode row.
+- The model bench still runs its own 121-cycle transistor record at each corner: signoff takes a figure
+  named `model.gain_20k_err_db` only from the bench named `model` (`signoff help spec`: figure =
+  BENCH.NAME), so the response bench cannot print it from its own record.
+
+## Whole-filter transients: a retry on "timestep too small"
+With the clock buffer and a 10 ns maximum step, the response run at ff_cold stopped at 0.617 us of the
+supply ramp ("timestep too small"), although runs of the same filter with a tone input had gone through
+100 us at ff_cold; the psrr runs at ff_cold went through. Cause: not found (see the notes above); a stop
+depends on the step sequence, which every change of circuit, stimulus or corner moves. Fix: the runner
+`beglif.raw.run_transient` runs a transient that stops this way again from t = 0 with the next maximum
+step of 10 ns, 5 ns, 4 ns (a count of three at most), and the bench prints a note naming the stopped run;
+the figures come from a run that reached its end. The top-level decks run through `benches/deck.py`,
+the command benches call it for their transients, and the ageing bench runs fresh and aged on the same
+step. The ff_cold response run that stopped with 10 ns ran through with 5 ns: -0.0175 dB at DC,
+-3.0008 dB at 20 kHz, -27.88 dB at 100 kHz.
+
+## CI: the whole check of 330e39f, 375 CPU-minutes against 240 (ci_time stays open)
+`.ci/run` on a clean clone of 330e39f (2026-12-24, 8 cores, nothing else running, `/usr/bin/time`): 68.3
+minutes of wall time and 22,480 s of user time (375 CPU-minutes), SIGNOFF PASS; 43.4 minutes for the
+specification rows and 24.5 for the planted faults, which signoff runs one after another, each fault's
+corners side by side. The check of e766f3c took 63 minutes and 25,120 s (419 CPU-minutes). The whole
+filter costs about 4.8 s of CPU a clock cycle with eight runs side by side (response at tt: 1159 s for 240
+cycles; psrr at tt: 741 s for 160; startup at tt: 373 s for 75), the same as before: the clock buffer added
+about 7 % of time points, the 10 ns maximum step in place of 5 ns took about 10 % off response and psrr.
+What came off is records (response 260 to 240 cycles, thd 250 to 220, startup 90 to 75) and the faults'
+bench (`cmfb_open` on the stability bench). After the three attempts above the check stays above its
+240 CPU-minutes; it stands in `signoff/pending` as `ci_time` with this figure.
