@@ -69,7 +69,10 @@ test is not built yet, the row says so and the item stands in ``signoff/pending`
        can never fail; the filter's own settling (52 cycles to 1 %) was not budgeted against 50 us.
      - risks startup
      - 0.1 V differential DC input; 20 cycles for bias and CMFB plus 30 for the filter.
-     - Row startup (startup bench) at every corner. The mismatch start-up run is not built yet (pending).
+     - Row startup (startup bench) at every corner. ``make mc`` (``doc/mc.md``): with five seeds at tt the
+       reading misses for three seeds, whose output offsets (up to -12.4 mV) keep them beyond 5 mV of the
+       nominal 0.1 V, though each settles to its own final value in 17 to 18.3 us; open in
+       ``signoff/pending`` (``mismatch_startup``).
    * - R7
      - A 30 us stress window is 3 % off settled (58 % with CMFB start-up first); under the exponential law
        that skews the relative shifts by tens of percent.

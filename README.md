@@ -88,11 +88,12 @@ work) and the check's CPU time stand in `signoff/pending`, and no release is cut
   about 21 minutes and writes its plot under `build/plots/`.
 - Run `make ageing-bound` for the drift with 50 mV on every MOS, on the OTAs alone and with gamma_G = 1/V,
   beside the numerical floor (`doc/ageing_bound.md`): the ageing bench, then four tone runs two at a time,
-  about 65 CPU-minutes and 40 minutes.
+  about 74 CPU-minutes and 44 minutes.
 - Run `make crossings` for each block's bench at the crossings of the specification's ranges
   (`doc/crossings.md`): about 9 CPU-minutes, 5 minutes on 2 cores.
 - Run `make mc` for the start-up and response benches at tt with five fixed mismatch seeds (`doc/mc.md`):
-  about @MC@.
+  about 150 CPU-minutes (12 runs of about 6 and 19 minutes each); the run of doc/mc.md took 37 minutes
+  with six side by side (`make mc` runs two).
 
 The top-level decks (`benches/response.sp`, `thd.sp`, `psrr.sp`, `startup.sp`) are plain ngspice decks;
 `benches/deck.py` runs each one with the corner's models and cells. A whole-filter transient can stop

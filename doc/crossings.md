@@ -16,7 +16,7 @@ deck is the prefilter from the bench's 1 kOhm per side, as in the model bench, s
 
 ## Record of 2026-12-24
 
-Command: `make crossings` (`python3 benches/crossings.py`), 2026-12-24, on commit e766f3c (with the working tree's changes); schematic (transistors, estimated wire loads); 38 runs, 8.9 CPU-minutes of ngspice.
+Command: `make crossings` (`python3 benches/crossings.py`), 2026-12-24, on commit e766f3c (with the working tree's changes), and again on 8c74b80 (the blocks and block decks unchanged), which printed the same table (7.4 CPU-minutes, 3.8 minutes); schematic (transistors, estimated wire loads); 38 runs, 8.9 CPU-minutes of ngspice.
 
 | crossing | process, supply, temperature, passives, iref | case |
 |---|---|---|
