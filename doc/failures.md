@@ -236,3 +236,11 @@ about 7 % of time points, the 10 ns maximum step in place of 5 ns took about 10 
 What came off is records (response 260 to 240 cycles, thd 250 to 220, startup 90 to 75) and the faults'
 bench (`cmfb_open` on the stability bench). After the three attempts above the check stays above its
 240 CPU-minutes; it stands in `signoff/pending` as `ci_time` with this figure.
+
+## mismatch: start-up read against the nominal final value counts the output offset
+In `make mc` (five seeds at tt, 2026-12-24, `doc/mc.md`) the start-up reading missed for seeds 1, 3 and 5
+(54.4 us, and not settled in 65 us) and `startup_final` for seeds 3 and 5. Cause: since design review S1 the
+bench times the output to the nominal 0.1 V, and these seeds' output offsets (5.1, 7.1 and -12.4 mV, from
+the response bench at the same seeds) keep them beyond 5 mV of it; timed to their own final values they
+settle in 17.0 to 18.3 us. Not fixed: the specification sets no offset, and widening the project row
+would loosen it. Open in `signoff/pending` (`mismatch_startup`).
