@@ -244,3 +244,6 @@ bench times the output to the nominal 0.1 V, and these seeds' output offsets (5.
 the response bench at the same seeds) keep them beyond 5 mV of it; timed to their own final values they
 settle in 17.0 to 18.3 us. Not fixed: the specification sets no offset, and widening the project row
 would loosen it. Open in `signoff/pending` (`mismatch_startup`).
+Last check of the session: `.ci/run` on a clean clone of 42212ab with `../shared` beside it (2026-12-24):
+SIGNOFF PASS (spec 18 of 18, faults 5 of 5), 65.1 minutes of wall time, 21,900 s of user time
+(365 CPU-minutes).
