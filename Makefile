@@ -2,10 +2,12 @@
 # Each target says what it runs; a target whose part is not built yet fails and says so.
 SHELL := /bin/bash
 PY ?= python3
+# KLayout's Python module with the kit's PCells: the interpreter of $PYTHON_EXE where it is set
+PYKL ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim check test signoff ageing ageing-bound layout datasheet crossings mc clean
+.PHONY: sim check test signoff ageing ageing-bound layout extracted layout-plot datasheet crossings mc clean
 
 # the main job: the filter's response at typical, with its plot (schematic, transistors)
 sim:
@@ -15,8 +17,9 @@ sim:
 test:
 	$(PY) -m pytest -q tests
 
-# pytest, then signoff run on every configuration in signoff/
-check: test
+# pytest, the layout from source and its own rule script, then signoff run on every configuration
+check: test extracted
+	$(PY) layout/rules.py build/layout/ota.gds
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 # the ageing flow at ss_hot (stress at tt, 3.6 V, 125 C), then the table of the top ten shifts and its PNG
@@ -31,8 +34,18 @@ ageing-bound:
 	signoff sim signoff/beglif.toml ageing --corner ss_hot
 	$(PY) benches/ageing_bound.py build/signoff/beglif.sim.ageing/spec/ageing/ss_hot build/ageing_bound
 
+# the OTA drawn from the kit's PCells (build/layout/ota.gds), and its picture doc/plots/ota_layout.png
 layout:
-	@echo "make layout: the OTA's layout is not drawn yet (listed in signoff/pending)"; exit 1
+	$(PYKL) layout/ota.py build/layout/ota.gds
+
+# Magic's extraction of the drawn OTA (signoff extract), then its parallel fingers merged into one instance
+# each (layout/merge_fingers.py): the netlist every configuration simulates (`extracted` in signoff/*.toml)
+extracted: layout
+	signoff extract layout/extract.toml ota
+	$(PY) layout/merge_fingers.py build/extracted/ota.spice build/extracted/ota_fingers.spice
+
+layout-plot: layout
+	$(PY) doc/plot_layout.py build/layout/ota.gds doc/plots/ota_layout.png
 
 datasheet:
 	@echo "make datasheet: the datasheet's model figures are not built yet (listed in signoff/pending)"; exit 1

@@ -11,7 +11,8 @@ Method (design review R4):
    matches the settled transient within 20 mV at every checked net (`op_check`).
 3. Each loop is broken by Tian's method (a 0 V source in series and a current injection at the break,
    two AC runs): the differential loop of each OTA at its input pair's gates, driven differentially;
-   the common-mode loop of each OTA at the gates of its CMFB-controlled sinks (xmsn, xmsp; net cmc).
+   the common-mode loop of each OTA at the gates of its CMFB-controlled sinks (net cmc). Devices are
+   found by their nets (`loop_devices`), since the extracted OTA renames them and splits them into fingers.
    Tv = -v(return)/v(amplifier side) with the voltage injected, Ti = -i(return)/i(amplifier side) with the
    current injected, T = (Tv Ti - 1)/(Tv + Ti + 2). Phase margin: 180 deg + arg T, the worst over every
    unity crossing of |T| (`phase_margin`).
@@ -57,8 +58,6 @@ LOOPS = {
     "cm1": ("xdut.xbq.xota1", "cm"),
     "cm2": ("xdut.xbq.xota2", "cm"),
 }
-# the CMFB-controlled sinks of each OTA (spice/ota.spice), whose gates the common-mode loop breaks
-CM_SINKS = ("xmsn", "xmsp")
 
 
 def dut_nets(flat) -> list[str]:
@@ -117,23 +116,46 @@ write settle.raw
             for ph, tp in (("p1", T_P1), ("p2", T_P2))}
 
 
+def loop_devices(flat, ota: str, kind: str) -> list[tuple[str, int, str]]:
+    """(device, sign, tag) for each gate that a loop breaks at, found by the OTA's internal nets:
+    the input pair's fingers (source and drain on tail and fn: tag p; tail and fp: tag n) for the
+    differential loop, the CMFB-controlled sinks (one of source and drain on sn or sp, the other on
+    the bulk) for the common-mode loop, whatever net their gates sit on."""
+    net = lambda n: f"{ota}.{n}"  # noqa: E731
+    found = []
+    for m in flat.mos:
+        if not m.name.startswith(ota + "."):
+            continue
+        sd = {m.d, m.s}
+        if kind == "dm" and sd == {net("tail"), net("fn")}:
+            found.append((m.name, +1, "p"))
+        elif kind == "dm" and sd == {net("tail"), net("fp")}:
+            found.append((m.name, -1, "n"))
+        elif kind == "cm" and sd & {net("sn"), net("sp")} and m.b in sd:
+            found.append((m.name, +1, "c"))
+    if kind == "dm":
+        whole = {tag for _, _, tag in found} == {"p", "n"}
+    else:
+        sides = {side for name, _, _ in found for m in flat.mos if m.name == name
+                 for side in ("sn", "sp") if net(side) in (m.d, m.s)}
+        whole = sides == {"sn", "sp"}
+    if not whole:
+        raise SystemExit(f"stability: the {'input pair' if kind == 'dm' else 'CMFB sinks'} of {ota} "
+                         f"are not in the netlist (found {sorted(n for n, _, _ in found)})")
+    return found
+
+
 def broken(flat, loop: str):
     """A copy of the flat netlist with the loop's amplifier-side gates moved to break nets.
 
-    The differential loop breaks at the input pair's gates, the common-mode loop at the gates of the
-    CMFB-controlled sinks (xmsn, xmsp), whatever net they sit on. Returns the copy and a list of
-    (return net, amplifier net, sign) for each break point."""
+    Returns the copy and a list of (return net, amplifier net, sign) for each break point."""
     ota, kind = LOOPS[loop]
+    cuts = loop_devices(flat, ota, kind)
     flat = copy.deepcopy(flat)
-    if kind == "dm":
-        cuts = [(f"{ota}.xmip", +1, "p"), (f"{ota}.xmin", -1, "n")]
-    else:
-        cuts = [(f"{ota}.{sink}", +1, "c") for sink in CM_SINKS]
     points = {}
+    leaves = {lf.name: lf for lf in flat.leaves}
     for name, sign, tag in cuts:
-        leaf = next((lf for lf in flat.leaves if lf.name == name), None)
-        if leaf is None:
-            raise SystemExit(f"stability: {name} is not in the netlist")
+        leaf = leaves[name]
         ret = leaf.nets[1]
         if tag in points and points[tag][0] != ret:
             raise SystemExit(f"stability: the gates broken together for {loop} sit on {points[tag][0]} and {ret}")
@@ -150,10 +172,8 @@ def cm_gate_fault(flat, loop: str) -> str | None:
     if kind != "cm":
         return None
     cmc = f"{ota}.cmc"
-    gates = {m.name: m.g for m in flat.mos if m.name in {f"{ota}.{sink}" for sink in CM_SINKS}}
-    if len(gates) != len(CM_SINKS):
-        return f"the CMFB sinks {', '.join(CM_SINKS)} of {ota} are not all in the netlist"
-    off = sorted(f"{name} on {g}" for name, g in gates.items() if g != cmc)
+    sinks = {name for name, _, _ in loop_devices(flat, ota, "cm")}
+    off = sorted(f"{m.name} on {m.g}" for m in flat.mos if m.name in sinks and m.g != cmc)
     if off:
         return f"the CMFB sinks' gates are not on the CMFB node {cmc}: {'; '.join(off)}"
     if not any(m.g == cmc for m in flat.mos):

@@ -159,14 +159,18 @@ files were read. Each finding below has its failing case, the fix and what now c
      - The clock pin driven by a clock buffer in every top-level bench; 10 ns maximum step in place of 5 ns;
        records cut to settling plus whole periods where a longer record read the same; ``cmfb_open`` on the
        stability bench. Looser step control and a clock generator with fewer groups of transitions were
-       tried and not taken (``doc/failures.md``).
+       tried and not taken (``doc/failures.md``). The extracted OTA is simulated with each device's
+       fingers merged into one instance (``layout/merge_fingers.py``): Magic's finger-by-finger netlist
+       cost 63 % more CPU in the response bench, the merged one the same as the schematic.
      - The check's wall and user time in ``doc/failures.md``; row ``ci_time`` in ``signoff/pending``
        while it stands above 240 CPU-minutes.
    * - V6
      - The planted fault ``cmfb_open`` was aimed at the start-up row, which the replica-biased sinks still
        met at ss_hot.
      - fault not caught
-     - Aimed at the common-mode loop's stability rows, one entry for each OTA (pm_cm1, pm_cm2).
+     - Aimed at the common-mode loop's stability rows, one entry for each OTA (pm_cm1, pm_cm2). With the
+       OTA drawn, the patch makes the slip in the schematic and the layout alike, so LVS matches and the
+       extracted netlist carries it; the stability bench finds the sinks by their nets.
      - The faults check of the whole run, at every corner.
    * - V7
      - The noise bench accepted any positive variance, so silent devices would read 15 to 20 uV and pass;

@@ -18,10 +18,11 @@
 .subckt ota inp inn outp outn p1 p1b p2 p2b vcm vcmfb vbp vbpc vbnc vbn vdd vss
 
 * ---- input pair and tail
-* 50 uA each, moderate inversion (10 uA per 12 um finger, gm/Id about 15 at tt, 12 at ss_hot);
-* L = 0.7u for output resistance at the fold node (the pair's ro loads it)
-XMIP fn inp tail vss sg13_hv_nmos w=60u l=0.7u ng=5
-XMIN fp inn tail vss sg13_hv_nmos w=60u l=0.7u ng=5
+* 50 uA each, moderate inversion (12.5 uA per 15 um finger, gm/Id about 15 at tt, 12 at ss_hot);
+* L = 0.7u for output resistance at the fold node (the pair's ro loads it). Four fingers each, drawn
+* as one common-centroid row ABBAABBA with a dummy at each end
+XMIP fn inp tail vss sg13_hv_nmos w=60u l=0.7u ng=4
+XMIN fp inn tail vss sg13_hv_nmos w=60u l=0.7u ng=4
 * tail 100 uA: ten bias-unit NMOS (5u/1u at 10 uA each) in parallel, gate from the replica vbn
 XMT tail vbn vss vss sg13_hv_nmos w=50u l=1u ng=10
 
@@ -87,12 +88,5 @@ XSB1PN rbp_b p1 outp vss sg13_hv_nmos w=0.6u l=0.45u
 XSB1PP rbp_b p1b outp vdd sg13_hv_pmos w=1.2u l=0.4u
 XSB1TN rbn_t p1 cmc vss sg13_hv_nmos w=0.6u l=0.45u
 XSB1TP rbp_t p1 cmc vss sg13_hv_nmos w=0.6u l=0.45u
-
-* ---- estimated wire loads
-* estimated wire load: output lines
-CWOP outp vss 100f
-CWON outn vss 100f
-* estimated wire load: CMFB control net across the core
-CWCMC cmc vss 20f
 
 .ends ota

@@ -208,10 +208,35 @@ def test_sound_cm_loop_has_no_gate_fault():
     assert st.cm_gate_fault(flat, "ota1") is None
 
 
-def test_sinks_missing_from_the_netlist_is_a_fault():
+@pytest.mark.parametrize("gone", ["xota1.xmsp", "xota1.xmsn"])
+def test_a_sink_missing_from_the_netlist_stops_the_bench(gone):
     flat = flatten([CASE], "beglif")
-    flat.mos = [m for m in flat.mos if not m.name.endswith("xota1.xmsp")]
-    assert "not all in the netlist" in st.cm_gate_fault(flat, "cm1")
+    flat.mos = [m for m in flat.mos if not m.name.endswith(gone)]
+    with pytest.raises(SystemExit, match="CMFB sinks of xdut.xbq.xota1 are not in the netlist"):
+        st.cm_gate_fault(flat, "cm1")
+
+
+def test_pair_missing_from_the_netlist_stops_the_bench():
+    flat = flatten([CASE], "beglif")
+    flat.mos = [m for m in flat.mos if not m.name.endswith("xota2.xmin")]
+    with pytest.raises(SystemExit, match="input pair of xdut.xbq.xota2"):
+        st.broken(flat, "ota2")
+
+
+def test_extracted_ota_breaks_every_finger_found_by_its_nets():
+    """Renamed devices, fingers, source and drain either way round, a shorted dummy on the bulk."""
+    flat = flatten([CASE], "beglif_ext")
+    assert st.cm_gate_fault(flat, "cm1") is None
+    cut, points = st.broken(flat, "cm1")
+    assert points == [("xdut.xbq.xota1.cmc", "xdut.brkc", 1)]
+    gates = {leaf.name: leaf.nets[1] for leaf in cut.leaves}
+    assert [n for n in ("x7", "x8", "x9") if gates[f"xdut.xbq.xota1.{n}"] == "xdut.brkc"] == ["x7", "x8", "x9"]
+    assert gates["xdut.xbq.xota1.x10"] == "vss" and gates["xdut.xbq.xota1.x5"] == "vbn"
+    cut, points = st.broken(flat, "ota1")
+    assert points == [("xdut.xbq.s1p", "xdut.brkp", 1), ("xdut.xbq.s1n", "xdut.brkn", -1)]
+    gates = {leaf.name: leaf.nets[1] for leaf in cut.leaves}
+    assert gates["xdut.xbq.xota1.x0"] == gates["xdut.xbq.xota1.x1"] == "xdut.brkp"
+    assert gates["xdut.xbq.xota1.x2"] == gates["xdut.xbq.xota1.x3"] == "xdut.brkn"
 
 
 # ---------------------------------------------------------------- frozen-phase .op against the transient

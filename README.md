@@ -26,6 +26,14 @@ Blocks, one a file in `spice/` (each size explained beside its device): `prefilt
 switched-capacitor CMFB), `tgate`, `clkgen` (non-overlapping four-phase generator in transistors), `bias`
 (replica cascode bias from a 10 uA `iref`, VDD/2 divider) and the top `beglif`.
 
+The OTA with its CMFB is drawn: `layout/ota.py` places the kit's PCells one at a time and writes every wire
+as a segment or a via (`make layout`). The input pair is one common-centroid row ABBAABBA with a dummy at
+each end; each mirrored pair of the folded cascode sits side by side in one orientation with its dummies;
+the CMFB of each output lies to its side, mirrored about the OTA's axis, with its capacitors over a channel
+of Metal4 tracks. 158 x 93 um (`doc/plots/ota_layout.png`, from `make layout-plot`). Magic's extraction,
+with each device's fingers merged back into one instance (`layout/merge_fingers.py`, `make extracted`), is
+the OTA that every row simulates in both configurations.
+
 ## Results
 
 Every figure below is **schematic** (transistors, estimated wire loads; nothing is drawn yet) except
@@ -72,15 +80,19 @@ model's H(z), from the response run of an earlier check) the response.
 The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy, scipy, matplotlib
 and pytest, and **signoff**, the project's sign-off tool (`signoff help`). `signoff run` prints one verdict
 as its last line, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed
-stands in `signoff/pending`, with its reason. A PASS covers what `signoff/beglif.toml` configures, the
-schematic's rows and planted faults; the parts not built yet (the OTA's layout, the datasheet, the later
-work) and the check's CPU time stand in `signoff/pending`, and no release is cut while a row stands there.
+stands in `signoff/pending`, with its reason. A PASS covers what `signoff/beglif.toml` (the specification's
+rows and planted faults) and `signoff/ota.toml` (the drawn OTA: the kit's DRC deck, LVS, and its own row on
+the extracted OTA alone) configure; the parts not built yet (the datasheet, the later work) and the check's
+CPU time stand in `signoff/pending`, and no release is cut while a row stands there.
 
 - Run `make sim` to simulate the response at the typical corner on transistors. It takes about
   20 minutes and writes its plot under `build/plots/`; the committed `doc/plots/response_tt.png` is a copy
   made on purpose.
-- Run `make check`, the test command: pytest (about 20 s), then `signoff run` on every configuration in
-  `signoff/`. `.ci/run` installs what the project uses (`requirements.txt`), prints `signoff/pending` and
+- Run `make layout` to draw the OTA (`build/layout/ota.gds`, a few seconds), `make extracted` for its
+  extracted netlist and `make layout-plot` for its picture.
+- Run `make check`, the test command: pytest (about 20 s), the layout and its extraction from source, the
+  project's own measure of two of the kit's rules on it (`layout/rules.py`: LU.b and the space beside wide
+  metal), then `signoff run` on every configuration in `signoff/`. `.ci/run` installs what the project uses (`requirements.txt`), prints `signoff/pending` and
   runs `make check`. On 8 cores it took 68 minutes on a clean clone of 330e39f
   (2026-12-24: 43 minutes for the specification rows, 24 for the planted faults, which run one after
   another) and 375 CPU-minutes, more than the 240 aimed for (`ci_time` in `signoff/pending`).
@@ -109,6 +121,7 @@ transients do the same.
 | `spice/` | the blocks, hand-written subcircuits |
 | `benches/` | ngspice decks and their post scripts, the deck runner `deck.py`, the command benches (`stability`, `noise`, `model`, `ageing`), the crossing and mismatch scripts and the block decks |
 | `beglif/` | Python: raw reader, netlist flattening, measurements, ageing law, aged netlist, model |
+| `layout/` | the OTA's layout script, the finger merge of its extraction, the own rule script (LU.b, wide-metal space) |
 | `tests/` | pytest known answers; `cases/` inputs written here; `faults/` planted test bugs |
-| `signoff/` | `beglif.toml`, the locked limits' copy, `pending` |
+| `signoff/` | `beglif.toml`, the locked limits' copy, `ota.toml` and its own limits, `pending` |
 | `doc/` | `design_review.rst`, `failures.md`, the records of the crossings, the mismatch run and the ageing bounds, plots |

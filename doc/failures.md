@@ -247,3 +247,36 @@ would loosen it. Open in `signoff/pending` (`mismatch_startup`).
 Last check of the session: `.ci/run` on a clean clone of 42212ab with `../shared` beside it (2026-12-24):
 SIGNOFF PASS (spec 18 of 18, faults 5 of 5), 65.1 minutes of wall time, 21,900 s of user time
 (365 CPU-minutes).
+
+## OTA layout: first DRC run, three rules
+The first GDS of `layout/ota.py` (the core rows only) failed the kit's deck on three rules. TGO.e: each
+PCell draws its own thick-oxide marker, and neighbours closer than 0.86 um broke the rule. Fix: one marker
+over each group of devices. M2.d: a dummy's gate bar (0.4 x 0.3 um) was under the 0.144 um2 minimum area.
+Fix: every bar is at least 0.5 um long. M2.b: via pads 0.31 um tall on bars 0.30 um tall left notches of
+5 nm. Fix: pads and bars are both 0.32 um. With the CMFB blocks, TM1.a failed at the corner where a
+capacitor's TopMetal1 tab met the plate: from the corner to the corner it was 1.5 um against 1.64 um. Fix:
+the tab starts 2.5 um inside the plate.
+
+## OTA layout: LVS, supply rows joined only through the substrate
+Cause: the three vss tap rows (and the two vdd rows) were each wired to their own devices, but to one
+another only through the substrate and the well. signoff's LVS stops there: the CMFB sinks' sources reached
+the port vss only through the substrate. Fix: a Metal3 column at each side joins the rows of a supply and
+runs on to its channel track. The first column sat 0.26 um from a dummy's column, and their Via2 cuts
+stood 0.2 um apart (V2.b). The columns moved to 17.5 um and 18.3 um from the axis.
+
+## OTA layout: the clock tracks coupled 15 fF into the CMFB node
+Cause: in the first track order the CMFB node's Metal4 track ran beside p2 across the whole width (about
+160 um): Magic extracted 15 fF from cmc to p2, and 14 fF between the two clock lines of each phase. Fix:
+the clocks are grouped together, with vdd and vss between them and cmc. cmc now couples 29 fF to vss and
+under 1.5 fF to every clock line.
+
+## Extracted OTA: every finger a device, about a third more CPU
+Cause: Magic extracts each finger as a device of its own, 104 in the OTA against 35 in the schematic (12 of
+them dummies). The response bench at tt (`signoff sim`, 2026-12-24, two runs side by side) took 1954 s of
+CPU with Magic's netlist against 1198 s on the schematic, 63 % more. Fix: `layout/merge_fingers.py` merges
+parallel fingers back into one instance each, with `ng` = the number of fingers and the junction areas
+summed on their nets, and drops the shorted dummies. All of Magic's capacitors are kept. The merged netlist
+is the one that both configurations simulate (`extracted`), and signoff checks that it matches the
+schematic. The same bench on it took 1173 s, with the same figures as on Magic's netlist to 0.0001 dB
+(-0.0248 dB at DC, -3.0104 dB at 20 kHz against -3.0105 dB). Per clock cycle the whole filter with the
+extracted OTA costs about 4.9 s of CPU (1173 s for 240 cycles, three runs side by side).
