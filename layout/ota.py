@@ -108,7 +108,7 @@ class Mos:
         assert len(sd) == ng + 1
         self.cell = L.pcell("nmosHV" if kind == "n" else "pmosHV",
                             {"w": f"{w}u", "l": f"{l}u", "ng": ng}, x, y)
-        self.strips = [b for b in L.boxes(self.cell, "Metal1", x, y)]
+        self.strips = L.boxes(self.cell, "Metal1", x, y)
         self.polys = L.boxes(self.cell, "GatPoly", x, y)
         act = L.boxes(self.cell, "Activ", x, y)
         self.x1, self.x2 = act[0].left, act[-1].right
@@ -176,7 +176,7 @@ def dummy(L, kind, w, l, x, y, net):
 
 def row_ends(L, kind, w, l, inner_x1, inner_x2, y, net, g):
     """The two dummies of a row whose devices span inner_x1..inner_x2."""
-    width = 0.3 + l + 0.38 - 0.07 + 0.07
+    width = l + 0.68            # one finger's active: two 0.34 um contact strips beside the gate
     return [dummy(L, kind, w, l, inner_x1 - g - width, y, net), dummy(L, kind, w, l, inner_x2 + g, y, net)]
 
 
@@ -286,7 +286,7 @@ def channel_y(y0):
     return {net: y0 + PITCH * k for k, net in enumerate(SHARED + OWN)}
 
 
-def cmfb(L, side, xb, y0, core_half):
+def cmfb(L, side, xb, y0):
     """The CMFB of outn (side 'n', left, x < -xb) or outp (side 'p', right, x > xb).
 
     u is the distance outward from the block's inner edge; x = s * (xb + u)."""
@@ -307,7 +307,7 @@ def cmfb(L, side, xb, y0, core_half):
             (["rb_b", "out"], "p1"), (["rb_t", "cmc"], "p1")]
     pmos = [(["ra_b", "vcm"], "p1b"), (["ra_b", "out"], "p2b"), (["rb_b", "vcm"], "p2b"),
             (["rb_b", "out"], "p1b")]
-    width = {"n": 0.3 + 0.45 + 0.38, "p": 0.3 + 0.4 + 0.38}
+    width = {"n": 0.45 + 0.68, "p": 0.4 + 0.68}
     yn = top_track + 2.2          # NMOS actives' bottom: two bar levels below it
     yp = ty["vdd"] - 2.4 - 1.2    # PMOS actives' bottom: gate bar above, 1.2 um active
     nrow_end = 1.5 + 2.8 * len(nmos)
@@ -363,13 +363,13 @@ def cmfb(L, side, xb, y0, core_half):
             L.stack("Metal4", "Metal5", xi + dx, ty[top], net(top))
         u = u_edge + 3.2 + 1.0
     u_end = max(u, prow_end + 2.0)
-    for n in OWN:
+    for n in OWN:   # the output's track runs on into the core, to its column 3.3 um off the axis
         track(n, 0.0 if n != "out" else 3.3 - 0.16 - xb, u_end)
     return u_end
 
 
-def channel(L, y0, xb, u_end, out_x):
-    """Shared tracks across the whole OTA, and the core's ends of out, cmc, vdd and vss."""
+def channel(L, y0, xb, u_end):
+    """The shared tracks, across the whole OTA from one CMFB block's outer end to the other's."""
     ty = channel_y(y0)
     for n in SHARED:
         L.rect("Metal4", -(xb + u_end), ty[n] - BAR / 2, xb + u_end, ty[n] + BAR / 2, n)
@@ -380,10 +380,10 @@ def main(out):
     L = Layout()
     r = core(L)
     core_wires(L, r)
-    y0 = r["mncn"].y0 - 5.0
-    xb = 23.0
-    u_end = max(cmfb(L, "n", xb, y0, 19.0), cmfb(L, "p", xb, y0, 19.0))
-    ty = channel(L, y0, xb, u_end, 3.3)
+    y0 = r["mncn"].y0 - 5.0    # the channel beside the NMOS cascodes: short output and cmc columns
+    xb = 23.0                   # the CMFB blocks' inner edge, 2 um outside the core's NWell
+    u_end = max(cmfb(L, "n", xb, y0), cmfb(L, "p", xb, y0))
+    ty = channel(L, y0, xb, u_end)
     # core ends: outputs on their columns, cmc from the sinks' gate bar, rails to vdd and vss
     for s, side in ((-1, "n"), (1, "p")):
         column(L, "out" + side, s * 3.3, [], y_to=ty["out"], y_from=r["mnc" + side].bar("out" + side)[2])
