@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: sim check test signoff ageing ageing-bound layout extracted layout-plot datasheet crossings mc clean
 
 # the main job: the filter's response at typical, with its plot (schematic, transistors)
-sim:
+sim: extracted
 	signoff sim signoff/beglif.toml response --corner tt
 	$(PY) doc/plot_response.py build/signoff/beglif.sim.response/spec/response/tt
 
@@ -23,14 +23,14 @@ check: test extracted
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 # the ageing flow at ss_hot (stress at tt, 3.6 V, 125 C), then the table of the top ten shifts and its PNG
-ageing:
+ageing: extracted
 	signoff sim signoff/beglif.toml ageing --corner ss_hot
 	$(PY) benches/ageing_plot.py build/signoff/beglif.sim.ageing/spec/ageing/ss_hot
 
 # bounds on the aged drift at ss_hot: the ageing bench, then its tone run with 50 mV on every MOS, on the OTAs
 # only, and with the law at gamma_G = 1/V, beside the floor of half the maximum step (about 65 CPU-minutes,
 # 2 ngspice at a time; runs under build/ageing_bound/, the record in doc/ageing_bound.md)
-ageing-bound:
+ageing-bound: extracted
 	signoff sim signoff/beglif.toml ageing --corner ss_hot
 	$(PY) benches/ageing_bound.py build/signoff/beglif.sim.ageing/spec/ageing/ss_hot build/ageing_bound
 
@@ -52,7 +52,7 @@ datasheet:
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI (about 9 CPU-minutes,
 # 2 ngspice at a time); runs under build/crossings/, the table in build/crossings/table.md (doc/crossings.md)
-crossings:
+crossings: extracted
 	$(PY) benches/crossings.py
 
 # the fixed-seed mismatch run at tt, outside CI: start-up and response for the nominal models and each of
@@ -60,7 +60,7 @@ crossings:
 # (doc/mc.md). A figure outside its row is recorded; a run that is missing or printed no figures fails the target.
 MC_SAMPLES ?= 5
 MC_BENCHES ?= startup response
-mc:
+mc: extracted
 	-signoff sim signoff/beglif.toml $(MC_BENCHES) --corner tt --samples $(MC_SAMPLES) -j 2 --out build/mc
 	$(PY) benches/mc.py build/mc --samples $(MC_SAMPLES) --benches "$(MC_BENCHES)"
 

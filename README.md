@@ -36,32 +36,47 @@ the OTA that every row simulates in both configurations.
 
 ## Results
 
-Every figure below is **schematic** (transistors, estimated wire loads; nothing is drawn yet) except
-those tagged **model**. All come from one whole check, `.ci/run` (`make check`: `signoff run
-signoff/beglif.toml`) on a clean clone of commit 330e39f, 2026-12-24, which ended SIGNOFF PASS (spec 18 of
-18, planted faults 5 of 5), at the corner named (tt: 3.3 V, 27 C; ss_hot: ss, 3.0 V, 125 C; ss_cold: ss,
-3.0 V, -40 C; ff_cold: ff, 3.6 V, -40 C). `signoff/pending` lists the parts not built yet.
+Every figure below comes from the whole filter with both OTAs **extracted** (`layout/ota.py`, Magic's
+extraction with each device's fingers merged) and the other blocks **schematic** (transistors; the prefilter,
+biquad switches and capacitors, clock generator and bias are not drawn), except those tagged **model**. All
+come from one whole check, `.ci/run` (`make check`) on a clean clone of commit 98ebced, 2026-12-24, in which
+`signoff run signoff/beglif.toml` met spec 18 of 18 at the corner named (tt: 3.3 V, 27 C; ss_hot: ss, 3.0 V,
+125 C; ss_cold: ss, 3.0 V, -40 C; ff_cold: ff, 3.6 V, -40 C); in that check the planted fault `cmfb_open`
+was built without its extraction and went uncaught, which the next commit mends. `signoff/pending` lists the
+parts not built yet.
 
 | row (bench) | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| DC gain (response) | 0 +- 0.2 dB | -0.024 | -0.034 | -0.031 | -0.018 |
-| gain at 20 kHz (response) | -3.0 +- 0.5 dB | -3.009 | -3.023 | -3.016 | -3.001 |
+| DC gain (response) | 0 +- 0.2 dB | -0.025 | -0.034 | -0.032 | -0.018 |
+| gain at 20 kHz (response) | -3.0 +- 0.5 dB | -3.010 | -3.024 | -3.018 | -3.002 |
 | gain at 100 kHz (response) | <= -25 dB | -27.91 | -27.95 | -27.94 | -27.88 |
-| THD, 1 Vpp 10 kHz (thd) | < -60 dB | -101.4 | | | |
-| gain at 10 kHz, 1 Vpp (thd) | -0.56 to 0.04 dB | -0.248 | | | |
-| supply rejection, 2 mismatch seeds (psrr) | >= 45 dB (stretch 60) | 61.7 / 65.0 | 61.5 / 65.0 | 61.3 / 64.5 | 61.7 / 65.0 |
-| output noise 10 Hz-100 kHz (noise, **model**, kT/C from .noise) | < 150 uVrms | 79.5 | 86.6 | 66.8 | 74.9 |
-| power (response) | <= 2.5 mW | 1.518 | | | |
-| aged drift of the 20 kHz gain, 10 years (ageing, **model** of ageing on the schematic) | <= 0.15 dB (stretch 0.05) | | 4.5e-5 | | |
-| phase margin, OTA1 phase 1 / phase 2 (stability) | >= 60 deg | 101.0 / 108.3 | 100.2 / 118.8 | 100.7 / 113.8 | 98.3 / 100.7 |
-| phase margin, OTA2 phase 1 / phase 2 (stability) | >= 60 deg | 102.7 / 106.0 | 102.5 / 115.7 | 102.7 / 110.8 | 99.6 / 99.8 |
-| phase margin, CMFB loops OTA1 / OTA2 (stability) | >= 60 deg | 101.0 / 100.0 | 108.2 / 105.9 | 104.3 / 102.8 | 96.5 / 96.3 |
+| THD, 1 Vpp 10 kHz (thd) | < -60 dB | -103.2 | | | |
+| gain at 10 kHz, 1 Vpp (thd) | -0.56 to 0.04 dB | -0.249 | | | |
+| supply rejection, 2 mismatch seeds (psrr) | >= 45 dB (stretch 60) | 54.4 / 59.7 | 54.1 / 59.7 | 54.0 / 59.5 | 54.7 / 59.9 |
+| output noise 10 Hz-100 kHz (noise, **model**, kT/C from .noise) | < 150 uVrms | 80.6 | 87.7 | 67.7 | 76.1 |
+| power (response) | <= 2.5 mW | 1.521 | | | |
+| aged drift of the 20 kHz gain, 10 years (ageing, **model** of ageing on this netlist) | <= 0.15 dB (stretch 0.05) | | 5.2e-5 | | |
+| phase margin, OTA1 phase 1 / phase 2 (stability) | >= 60 deg | 103.0 / 109.9 | 101.1 / 120.9 | 102.1 / 115.6 | 100.6 / 102.0 |
+| phase margin, OTA2 phase 1 / phase 2 (stability) | >= 60 deg | 104.5 / 106.9 | 103.3 / 117.0 | 104.1 / 111.8 | 101.7 / 100.6 |
+| phase margin, CMFB loops OTA1 / OTA2 (stability) | >= 60 deg | 101.4 / 100.3 | 108.6 / 106.1 | 104.7 / 103.0 | 96.9 / 96.7 |
 | start-up with 0.1 V input (startup) | <= 50 us | 18.2 | 18.4 | 19.8 | 17.6 |
 | output at the end of start-up, project row `startup_final` (startup) | 0.1 V +- 5 mV | 0.0995 | 0.0994 | 0.0995 | 0.0996 |
-| model against transistors, gain at 20 kHz (model) | <= 0.2 dB | 0.027 | 0.022 | 0.028 | 0.029 |
+| model against transistors, gain at 20 kHz (model) | <= 0.2 dB | 0.026 | 0.021 | 0.027 | 0.028 |
 
-In that check the response run at ff_cold stopped in the supply ramp with a 10 ns maximum step and ran
-through with 5 ns (`doc/failures.md`); every other run went through on its first step.
+The drawn OTA alone (`signoff run signoff/ota.toml`, extracted): zero errors in the kit's DRC deck, an LVS
+match, 14,621 um2, and its own row, the open-loop DC gain with the outputs at VCM +- 0.5 V a side
+(`benches/ota_gain.sp`, at least 60 dB, about a ninth of the DC gain row's 0.2 dB): 75.5 dB at tt, 73.7 at
+ss_hot, 74.4 at ss_cold and 75.1 at ff_cold (`signoff run signoff/ota.toml` on 98ebced, 2026-12-24). The project's own rule script on the GDS
+(`layout/rules.py`): LU.b met with the farthest N+ 14.5 um from a tie, no space beside wide metal under
+its limit.
+
+The supply rejection reads 54 to 60 dB where the schematic read 61 to 65 dB (check of 330e39f): the row's
+45 dB is met, the stretch of 60 dB is missed. The rejection is set by the mismatch draws, and the seeds' draws
+fall on the extracted OTA's devices, which differ in name and order from the schematic's. Without mismatch
+the extracted filter reads 106.6 dB at ss_cold (the schematic 152.9 dB; `signoff sim ... psrr --samples 0`,
+2026-12-24), so the layout's own asymmetry lies some 50 dB below. In the check the start-up run at ff_cold
+stopped in the supply ramp with a 10 ns maximum step and ran through with 5 ns (`doc/failures.md`); every
+other run went through on its first step.
 
 The ageing run integrates each device's stress over one settled clock period at tt, 3.6 V, 125 C (two
 periods agree within 0.15 mV of equivalent gate stress), shifts the most stressed device by 50 mV and the
@@ -93,9 +108,9 @@ CPU time stand in `signoff/pending`, and no release is cut while a row stands th
 - Run `make check`, the test command: pytest (about 20 s), the layout and its extraction from source, the
   project's own measure of two of the kit's rules on it (`layout/rules.py`: LU.b and the space beside wide
   metal), then `signoff run` on every configuration in `signoff/`. `.ci/run` installs what the project uses (`requirements.txt`), prints `signoff/pending` and
-  runs `make check`. On 8 cores it took 68 minutes on a clean clone of 330e39f
-  (2026-12-24: 43 minutes for the specification rows, 24 for the planted faults, which run one after
-  another) and 375 CPU-minutes, more than the 240 aimed for (`ci_time` in `signoff/pending`).
+  runs `make check`. On 8 cores it took 68.5 minutes on a clean clone of 98ebced (2026-12-24: 46 minutes
+  for the specification rows, 22 for the planted faults, which run one after another) and 367 CPU-minutes,
+  more than the 240 aimed for (`ci_time` in `signoff/pending`).
 - Run `make ageing` for the ageing flow at ss_hot, with the table of the largest threshold shifts; it takes
   about 21 minutes and writes its plot under `build/plots/`.
 - Run `make ageing-bound` for the drift with 50 mV on every MOS, on the OTAs alone and with gamma_G = 1/V,

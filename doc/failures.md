@@ -280,3 +280,21 @@ is the one that both configurations simulate (`extracted`), and signoff checks t
 schematic. The same bench on it took 1173 s, with the same figures as on Magic's netlist to 0.0001 dB
 (-0.0248 dB at DC, -3.0104 dB at 20 kHz against -3.0105 dB). Per clock cycle the whole filter with the
 extracted OTA costs about 4.9 s of CPU (1173 s for 240 cycles, three runs side by side).
+
+## Extracted OTA: the supply rejection's stretch missed (54 to 60 dB)
+In the check of 98ebced the supply rejection read 54.0 to 59.9 dB at the four corners (two mismatch seeds),
+where the schematic had read 61.3 to 65.0 dB; the row's 45 dB is met, the stretch of 60 dB is not. Runs
+of 2026-12-24 at ss_cold (`signoff sim`): without mismatch the extracted filter reads 106.6 dB and the
+schematic 152.9 dB, so the layout's own asymmetry is about 50 dB below the figure. The input pair drawn
+AABBBBAA (each drain strip shared by two fingers of its own device, so fn and fp have equal junctions,
+where ABBAABBA gives fn 15.9 um2 against 11.4 um2) read 54.02 / 59.39 dB against 53.99 / 59.48 dB: no
+change. Cause: the rejection is set by the mismatch draws, and a seed's draws fall on the extracted devices,
+which differ in name and order from the schematic's. Not changed: the pair stays ABBAABBA; the stretch row
+gates nothing.
+
+## Planted fault cmfb_open: built without its extraction
+In the check of 98ebced both `cmfb_open` entries went uncaught: their build remade the GDS (`make layout`)
+but not the extracted netlist, and signoff refused the stale netlist as no extraction of the patched cell,
+so pm_cm1 and pm_cm2 gave no value. Fix: `build = "make extracted"`, which draws the layout and extracts
+it. A run of the stability bench at ff_cold on a patched copy, built that way, read 0 deg on both
+common-mode rows.
