@@ -39,11 +39,11 @@ the OTA that every row simulates in both configurations.
 Every figure below comes from the whole filter with both OTAs **extracted** (`layout/ota.py`, Magic's
 extraction with each device's fingers merged) and the other blocks **schematic** (transistors; the prefilter,
 biquad switches and capacitors, clock generator and bias are not drawn), except those tagged **model**. All
-come from one whole check, `.ci/run` (`make check`) on a clean clone of commit 98ebced, 2026-12-24, in which
-`signoff run signoff/beglif.toml` met spec 18 of 18 at the corner named (tt: 3.3 V, 27 C; ss_hot: ss, 3.0 V,
-125 C; ss_cold: ss, 3.0 V, -40 C; ff_cold: ff, 3.6 V, -40 C); in that check the planted fault `cmfb_open`
-was built without its extraction and went uncaught, which the next commit mends. `signoff/pending` lists the
-parts not built yet.
+come from one whole check, `.ci/run` (`make check`) on a clean clone of commit 90a3f6a, 2026-12-24, which
+ended SIGNOFF PASS for both configurations (`beglif`: spec 18 of 18, planted faults 5 of 5; `ota`: DRC, LVS,
+its row and its layout fault), at the corner named (tt: 3.3 V, 27 C; ss_hot: ss, 3.0 V, 125 C; ss_cold: ss,
+3.0 V, -40 C; ff_cold: ff, 3.6 V, -40 C). The check of 98ebced gave the same figures. `signoff/pending`
+lists the parts not built yet.
 
 | row (bench) | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -66,7 +66,8 @@ parts not built yet.
 The drawn OTA alone (`signoff run signoff/ota.toml`, extracted): zero errors in the kit's DRC deck, an LVS
 match, 14,621 um2, and its own row, the open-loop DC gain with the outputs at VCM +- 0.5 V a side
 (`benches/ota_gain.sp`, at least 60 dB, about a ninth of the DC gain row's 0.2 dB): 75.5 dB at tt, 73.7 at
-ss_hot, 74.4 at ss_cold and 75.1 at ff_cold (`signoff run signoff/ota.toml` on 98ebced, 2026-12-24). The project's own rule script on the GDS
+ss_hot, 74.4 at ss_cold and 75.1 at ff_cold (`signoff run signoff/ota.toml` on 98ebced, 2026-12-24; the
+check of 90a3f6a passed the same row). The project's own rule script on the GDS
 (`layout/rules.py`): LU.b met with the farthest N+ 14.5 um from a tie, no space beside wide metal under
 its limit.
 
@@ -108,8 +109,8 @@ CPU time stand in `signoff/pending`, and no release is cut while a row stands th
 - Run `make check`, the test command: pytest (about 20 s), the layout and its extraction from source, the
   project's own measure of two of the kit's rules on it (`layout/rules.py`: LU.b and the space beside wide
   metal), then `signoff run` on every configuration in `signoff/`. `.ci/run` installs what the project uses (`requirements.txt`), prints `signoff/pending` and
-  runs `make check`. On 8 cores it took 68.5 minutes on a clean clone of 98ebced (2026-12-24: 46 minutes
-  for the specification rows, 22 for the planted faults, which run one after another) and 367 CPU-minutes,
+  runs `make check`. On 8 cores it took 67.9 minutes on a clean clone of 90a3f6a (2026-12-24: 44 minutes
+  for the specification rows, 24 for the planted faults, which run one after another) and 382 CPU-minutes,
   more than the 240 aimed for (`ci_time` in `signoff/pending`).
 - Run `make ageing` for the ageing flow at ss_hot, with the table of the largest threshold shifts; it takes
   about 21 minutes and writes its plot under `build/plots/`.

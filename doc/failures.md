@@ -298,3 +298,11 @@ but not the extracted netlist, and signoff refused the stale netlist as no extra
 so pm_cm1 and pm_cm2 gave no value. Fix: `build = "make extracted"`, which draws the layout and extracts
 it. A run of the stability bench at ff_cold on a patched copy, built that way, read 0 deg on both
 common-mode rows.
+
+## CI: the whole check with the extracted OTA, 382 CPU-minutes against 240 (ci_time stays open)
+`.ci/run` on a clean clone of 90a3f6a with `../shared` beside it (2026-12-24, 8 cores, `/usr/bin/time`):
+SIGNOFF PASS for `beglif` (spec 18 of 18, faults 5 of 5) and for `ota`; 67.9 minutes of wall time and
+22,936 s of user time (382 CPU-minutes): 2632 s for the specification rows, 1413 s for the faults. The
+check of 98ebced took 68.5 minutes and 22,030 s. With the fingers merged the extracted OTA costs about what
+the schematic did (4.9 s of CPU a clock cycle against 4.8); the two `cmfb_open` entries now build the
+extraction, which adds to the faults' time.
