@@ -14,12 +14,19 @@ capacitors over it and the switches in a row above and below it.
 Layers: Metal1 in the devices, Metal2 the bars that join a device's fingers, Metal3 the vertical
 wires between rows, Metal4 the channel tracks; Metal5 and TopMetal1 are the capacitor plates.
 """
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 import klayout.db as db
 
 sys.modules.setdefault("pya", db)  # the kit's PCell code imports pya
+# The kit's library writes and deletes fixed-name files in the temp folder as it loads: two builds at once
+# (planted faults build side by side) delete each other's. Each run gets a temp folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="beglif-pcells-")
+atexit.register(shutil.rmtree, tempfile.tempdir, ignore_errors=True)
 KIT = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout/python"
 sys.path[:0] = [KIT, KIT + "/pycell4klayout-api/source/python"]
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev

@@ -306,3 +306,11 @@ SIGNOFF PASS for `beglif` (spec 18 of 18, faults 5 of 5) and for `ota`; 67.9 min
 check of 98ebced took 68.5 minutes and 22,030 s. With the fingers merged the extracted OTA costs about what
 the schematic did (4.9 s of CPU a clock cycle against 4.8); the two `cmfb_open` entries now build the
 extraction, which adds to the faults' time.
+
+## Planted fault cmfb_open_ota2: its layout build crashed beside another
+In the clean-clone check of 18e68d1 (2026-12-24: lock 2 of 2, spec 18 of 18 in 2615 s; 68.2 minutes of
+wall time, 21,721 s of user time, SIGNOFF FAIL beglif, exit 2) the build of `cmfb_open_ota2` stopped in
+the kit's PCell library: as it loads, it writes and deletes `bondpad_code_pre.py` in the temp folder, and
+the build of `cmfb_open`, running at the same time, had deleted it first. Fix: `layout/ota.py` gives each
+run a temp folder of its own. Four builds at once then ran through; the whole check was not run again
+after the fix.
