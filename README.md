@@ -109,8 +109,9 @@ CPU time stand in `signoff/pending`, and no release is cut while a row stands th
 - Run `make check`, the test command: pytest (about 20 s), the layout and its extraction from source, the
   project's own measure of two of the kit's rules on it (`layout/rules.py`: LU.b and the space beside wide
   metal), then `signoff run` on every configuration in `signoff/`. `.ci/run` installs what the project uses (`requirements.txt`), prints `signoff/pending` and
-  runs `make check`. On 8 cores it took 67.9 minutes on a clean clone of 90a3f6a (2026-12-24: 44 minutes
-  for the specification rows, 24 for the planted faults, which run one after another) and 382 CPU-minutes,
+  runs `make check`. On 8 cores it took 75.4 minutes on a clean clone of 1c3911a (2026-12-25: 51 minutes
+  for the specification rows, 24 for the planted faults, which run one after another, with other runs
+  sharing the machine) and 378 CPU-minutes,
   more than the 240 aimed for (`ci_time` in `signoff/pending`).
 - Run `make ageing` for the ageing flow at ss_hot, with the table of the largest threshold shifts; it takes
   about 21 minutes and writes its plot under `build/plots/`.

@@ -312,5 +312,13 @@ In the clean-clone check of 18e68d1 (2026-12-24: lock 2 of 2, spec 18 of 18 in 2
 wall time, 21,721 s of user time, SIGNOFF FAIL beglif, exit 2) the build of `cmfb_open_ota2` stopped in
 the kit's PCell library: as it loads, it writes and deletes `bondpad_code_pre.py` in the temp folder, and
 the build of `cmfb_open`, running at the same time, had deleted it first. Fix: `layout/ota.py` gives each
-run a temp folder of its own. Four builds at once then ran through; the whole check was not run again
-after the fix.
+run a temp folder of its own. Four builds at once then ran through. The clean-clone check of 1c3911a,
+which has the fix, passed (next note).
+
+## CI: the check of 1c3911a, 378 CPU-minutes against 240 (ci_time stays open)
+`.ci/run` on a clean clone of 1c3911a with `../shared` beside it (2026-12-25, 8 cores, empty HOME,
+`/usr/bin/time`): SIGNOFF PASS for `beglif` (lock 2 of 2, spec 18 of 18 in 3040 s, faults 5 of 5 in
+1448 s, both `cmfb_open` builds among them) and for `ota`, exit 0; 75.4 minutes of wall time and 22,686 s
+of user time (378 CPU-minutes). Other simulations shared the machine for most of the run, which
+lengthened the wall time against the 67.9 minutes of 90a3f6a; the CPU per clock cycle of the whole filter
+is unchanged, about 4.9 s.
