@@ -7,7 +7,7 @@ PYKL ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim check test signoff ageing ageing-bound layout extracted layout-plot datasheet crossings mc clean
+.PHONY: sim check test signoff ageing ageing-bound layout extracted layout-plot datasheet crossings mc thd-2vpp clean
 
 # the main job: the filter's response at typical, with its plot (schematic, transistors)
 sim: extracted
@@ -17,10 +17,12 @@ sim: extracted
 test:
 	$(PY) -m pytest -q tests
 
-# pytest, the layout from source and its own rule script, then signoff run on every configuration
+# pytest, the layout from source and its own rule script, then signoff run on every configuration, then the
+# datasheet from that run into build/datasheet/ (the committed one is `make datasheet`'s)
 check: test extracted
 	$(PY) layout/rules.py build/layout/ota.gds
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	$(PY) doc/datasheet.py --out build/datasheet/datasheet.md --plots build/datasheet/plots
 
 # the ageing flow at ss_hot (stress at tt, 3.6 V, 125 C), then the table of the top ten shifts and its PNG
 ageing: extracted
@@ -47,8 +49,10 @@ extracted: layout
 layout-plot: layout
 	$(PY) doc/plot_layout.py build/layout/ota.gds doc/plots/ota_layout.png
 
+# doc/datasheet.md and its plots (response over corners, noise density, supply rejection) from the last
+# `signoff run signoff/beglif.toml` (build/signoff/beglif, as `make check` leaves it) and the model; seconds
 datasheet:
-	@echo "make datasheet: the datasheet's model figures are not built yet (listed in signoff/pending)"; exit 1
+	$(PY) doc/datasheet.py
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI (about 9 CPU-minutes,
 # 2 ngspice at a time); runs under build/crossings/, the table in build/crossings/table.md (doc/crossings.md)
@@ -63,6 +67,14 @@ MC_BENCHES ?= startup response
 mc: extracted
 	-signoff sim signoff/beglif.toml $(MC_BENCHES) --corner tt --samples $(MC_SAMPLES) -j 2 --out build/mc
 	$(PY) benches/mc.py build/mc --samples $(MC_SAMPLES) --benches "$(MC_BENCHES)"
+
+# the thd bench's transient with a 2 Vpp differential tone, the datasheet's headroom, once at tt outside CI
+# (18 CPU-minutes beside other runs, one ngspice): the script runs `signoff sim benches/records.toml
+# thd_2vpp --corner tt -j 1 --out build/thd_2vpp` (no configuration in signoff/ holds the bench) and records
+# THD, gain at 10 kHz, V1's and the output's peak swing a side and the CPU time in doc/thd_2vpp.md. A THD
+# above -60 dB is recorded; a run that fails or prints no figures is recorded too, and fails the target.
+thd-2vpp: extracted
+	$(PY) benches/thd_2vpp.py build/thd_2vpp doc/thd_2vpp.md
 
 clean:
 	rm -rf build spec

@@ -8,11 +8,16 @@ simulated netlist.
     H(z) = K1 K5 z / [(1 + K4) z^2 + (K5 K6 - K4 - 2) z + 1],   z = exp(j 2 pi f / fs)
 
 with K1 = C1/CA, K6 = C6/CA, K5 = C5/CB, K4 = C4/CB. The capacitors are counted in unit plates of the
-biquad's netlist. Finite OTA gain, source loading, noise and supply coupling are not modelled yet.
+biquad's netlist. Around H(z): the prefilter, the source loading and the OTAs' finite gain and settling
+(`Filter`), the spread from the unit plates' mismatch (`mismatch_sigma_db`), the noise of every phase
+(`noise_uvrms`), and each OTA's slow input errors, its 1/f noise and its supply error, through
+`offset_transfer` (`supply_rejection_db`).
 """
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -108,23 +113,32 @@ def flat_name(flat, net: str) -> str:
     return net if net in flat.connections else f"{flat.instance}.{net}"
 
 
+def prefilter(f, pole: float) -> np.ndarray:
+    """|P(f)| of the prefilter, one real pole (each leg Rs + Rpre into Cpre across and to vss)."""
+    return 1.0 / np.abs(1.0 + 1j * np.asarray(f, dtype=float) / pole)
+
+
 @dataclass(frozen=True)
 class Filter:
-    """The whole filter at one frequency: the biquad's H(z), the prefilter, the source loading and the
-    OTAs' finite gain.
+    """The whole filter: the biquad's H(z), the prefilter, the source loading and the OTAs' finite gain
+    and settling.
 
-        gain(f) = |H(z)| * |P(f)| * (1 - fs C1 R) * (1 - eps_A)
+        gain(f) = |H(z)| * |P(f)| * (1 - fs C1 R) * (1 - eps_A) * (1 - eps_s)
 
-    |P(f)| is the prefilter's transfer from the source at that frequency (a block simulation);
-    1 - fs C1 R the input branch's load on the source: each period it takes the charge C1 v through
-    R = Rs + Rpre, an average current fs C1 v; eps_A = [(1 + K1 + K6) + (1 + K4 + K5)] / A0, the
-    first-order charge-transfer error of the two integrators at a DC gain A0 (about 4e-4 at 76 dB).
+    |P(f)| is the prefilter's transfer from the source (a block simulation: its value at the figure's
+    frequency, or `prefilter(f, pole)`); 1 - fs C1 R the input branch's load on the source: each period it
+    takes the charge C1 v through R = Rs + Rpre, an average current fs C1 v; eps_A = [(1 + K1 + K6) +
+    (1 + K4 + K5)] / A0, the first-order charge-transfer error of the two integrators at a DC gain A0
+    (about 4e-4 at 76 dB); eps_s the error left by linear settling in each transfer phase, exp(-2 pi GBW
+    beta t) with beta = 1 / (1 + K1 + K6) or 1 / (1 + K4 + K5) and t the phase less its non-overlap.
     """
     plates: Biquad
-    prefilter_mag: float     # |P(f)| at the frequency the figure is taken at
+    prefilter_mag: float | np.ndarray  # |P(f)| at the figure's frequency (or each of them)
     r_source: float          # Rs + Rpre, ohm
     c_unit: float            # one plate at the corner, F
     a0: float                # OTA DC gain, V/V
+    gbw: float = np.inf      # OTA unity-gain frequency, Hz
+    t_settle: float = 0.45e-6
     fs: float = FS
 
     @property
@@ -136,46 +150,185 @@ class Filter:
         k1, k4, k5, k6 = self.plates.k
         return 1.0 - ((1 + k1 + k6) + (1 + k4 + k5)) / self.a0
 
+    @property
+    def settling(self) -> float:
+        k1, k4, k5, k6 = self.plates.k
+        eps = sum(np.exp(-2 * np.pi * self.gbw * self.t_settle / (1 + a + b)) for a, b in ((k1, k6), (k4, k5)))
+        return 1.0 - float(eps)
+
     def gain_db(self, f) -> np.ndarray:
-        mag = np.abs(self.plates.h(f, self.fs)) * self.prefilter_mag * self.loading * self.finite_gain
+        mag = (np.abs(self.plates.h(f, self.fs)) * self.prefilter_mag * self.loading * self.finite_gain
+               * self.settling)
         return 20 * np.log10(mag)
+
+
+# ---------------------------------------------------------------- capacitor mismatch
+#
+# The kit draws each cap_cmim plate's capacitance as C (1 + s g / sqrt(A)), g a unit normal, A the plate's
+# area in um^2 (`cmim_sigma`). A branch of N plates has sigma(C)/C = s / sqrt(N A). The differential
+# output averages the two half circuits, whose draws are independent: each half's spread is divided by
+# sqrt(2). The gain at f moves by d gain_dB / d ln C_k for branch k, summed in power over the branches.
+
+MISMATCH_BRANCHES = ("CA", "CB", "C1", "C6", "C5", "C4")
+
+
+def cmim_sigma(kit_lib) -> float:
+    """s of the kit's cap_cmim mismatch law, read from its mismatch model file (capacitors' mismatch
+    library): the plate scale must be (1 + (g - 1) / sqrt(l * w * 1e12)) with g = agauss(1, s, ...)."""
+    text = Path(kit_lib).read_text()
+    sub = re.search(r"^\.subckt\s+cap_cmim\b(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not sub:
+        raise ModelError("no cap_cmim subcircuit in the kit's mismatch file")
+    body = sub.group(1)
+    draw = re.search(r"\.param\s+cap_carea_mm\s*=\s*'agauss\(\s*1\s*,\s*([0-9.eE+-]+)\s*,", body)
+    law = re.search(r"scale='\(1\+\(cap_carea_mm-1\)/sqrt\(l\*w\*1e12\)\)'", body.replace(" ", ""))
+    if not draw or not law:
+        raise ModelError("the kit's cap_cmim mismatch is not the law the model reads (agauss over sqrt(area))")
+    return float(draw.group(1))
+
+
+def mismatch_sigma_db(filt: "Filter", f, sigma_unit: float, halves: int = 2, step: float = 1e-4) -> float:
+    """1-sigma spread (dB) of the filter's gain at f from the plates' mismatch; sigma_unit is sigma(C)/C of
+    one unit plate."""
+    base = float(filt.plates.gain_db(f, filt.fs))
+    var = 0.0
+    for name in MISMATCH_BRANCHES:
+        n = getattr(filt.plates, name)
+        bumped = _scaled(filt.plates, name, 1 + step)
+        slope = (float(bumped.gain_db(f, filt.fs)) - base) / step
+        var += (slope * sigma_unit / np.sqrt(n)) ** 2
+    return float(np.sqrt(var / halves))
+
+
+@dataclass(frozen=True)
+class _Scaled(Biquad):
+    """A Biquad whose one branch is scaled by a real factor (for sensitivities)."""
+    scale: tuple = ()
+
+    @property
+    def k(self):
+        c = {n: float(getattr(self, n)) for n in MISMATCH_BRANCHES}
+        for name, x in self.scale:
+            c[name] *= x
+        return c["C1"] / c["CA"], c["C4"] / c["CB"], c["C5"] / c["CB"], c["C6"] / c["CA"]
+
+
+def _scaled(b: Biquad, name: str, factor: float) -> Biquad:
+    return _Scaled(b.CA, b.CB, b.C1, b.C6, b.C5, b.C4, scale=((name, factor),))
 
 
 # ---------------------------------------------------------------- noise (an estimate from .noise)
 #
-# A voltage e_k sampled onto branch k's capacitor enters the recurrences where that branch's signal does:
-#     V1(n+1/2) = V1(n-1/2) + K1 (Vin + e1) + K6 (Vo2 + e6)
-#     (1+K4) Vo2(n+1) = Vo2(n) - K5 (V1 + e5) - K4 e4
-# which give, with D(z) = (1+K4) z^2 + (K5 K6 - K4 - 2) z + 1:
-#     e1 -> out: K1 K5 z / D    e6 -> out: K6 K5 z / D    e5 -> out: K5 (z - 1) / D    e4 -> out: K4 (z - 1) / D
-# Each sample of variance s2 (one per phase) is white at the clock rate: one-sided density 2 s2 / fs.
+# Each integrator's island (its summing node and the plates joined to it) keeps its charge while its
+# switches are open. Its state, the OTA's output less its summing node (differential), then moves only by
+# the charge that the switched plates bring at each phase end, as a voltage on the integrating capacitor
+# (v_k: top less bottom plate, half p less half n):
+#     nA = (C1 v1 + C6 v6) / CA    into OTA1, sampled at the end of phases 1 and 2, enters as K1 Vin does
+#     nB = (C5 v5 + C4 v4) / CB    into OTA2, enters as K5 V1 does
+# nA reaches the output through K5 z / D, nB through (z - 1) / D. The ADC reads the output in phase 2 as the
+# state plus what OTA2's output carries then, d (transfer 1). In phase 2 C6 samples that same output, so
+# nA2 and d are correlated: nA2 = rho d + r with rho = cov / var(d), and d reaches the output through
+# 1 + rho K5 z / D, which is about 0 at low frequencies (C6 takes d back: the loop corrects it).
+# Each white sample with a bandwidth far above fs is independent of the next: one-sided density 2 s2 / fs.
+#
+# An OTA's 1/f noise changes little over a clock period: it acts as a slow input offset e of that OTA, the
+# same at both phase ends. The same charge equations (`offset_transfer`) give
+#     OTA1: Y / E1 = K5 z (z + K1 + K6 - 1) / D          (K1 + K6) / K6 = 2 at DC
+#     OTA2: Y / E2 = -(z - 1) ((1 + K4 + K5) z - 1) / D   0 at DC (the outer loop corrects it)
+# The OTAs' own noise reaches the sampled variances coherently through the probes nA, nB and d; only its
+# 1/f part is added here, from the OTA's input-referred density. Above 1 kHz that part is also in the
+# sampled variances (folded as if white): counted twice there, an upper bound.
 
-NOISE_BRANCHES = ("C1", "C6", "C5", "C4")
+NOISE_BAND = (10.0, 100e3)
 
 
-def branch_transfer(plates: Biquad, branch: str, f, fs: float = FS) -> np.ndarray:
-    """|e_k -> differential output| at f for a voltage sampled onto one branch's capacitor."""
+@dataclass(frozen=True)
+class SampledNoise:
+    """Variances (V^2, differential) that the phase ends leave: nA and nB at the end of phase 1 and 2, d the
+    output as the ADC samples it in phase 2, and cov(nA2, d)."""
+    a1: float
+    a2: float
+    b1: float
+    b2: float
+    d: float
+    cov_a2_d: float
+
+    def check(self) -> None:
+        for name in ("a1", "a2", "b1", "b2", "d"):
+            v = getattr(self, name)
+            if not (np.isfinite(v) and v >= 0):
+                raise ModelError(f"sampled noise {name} = {v} is not a variance")
+        c = self.cov_a2_d
+        if not np.isfinite(c) or c * c > self.a2 * self.d * (1 + 1e-6):
+            raise ModelError(f"cov(nA2, d) = {c} exceeds sqrt(var nA2 var d) = {np.sqrt(self.a2 * self.d)}")
+
+
+def _zd(plates: Biquad, f, fs: float):
     k1, k4, k5, k6 = plates.k
     z = np.exp(2j * np.pi * np.asarray(f, dtype=float) / fs)
-    d = (1 + k4) * z**2 + (k5 * k6 - k4 - 2) * z + 1
-    num = {"C1": k1 * k5 * z, "C6": k6 * k5 * z, "C5": k5 * (z - 1), "C4": k4 * (z - 1)}[branch]
-    return np.abs(num / d)
+    return z, (1 + k4) * z**2 + (k5 * k6 - k4 - 2) * z + 1
 
 
-def noise_uvrms(plates: Biquad, sigma2: dict[str, float], f_lo: float = 10.0, f_hi: float = 100e3,
-                fs: float = FS, halves: int = 2) -> float:
-    """Integrated output noise (uV rms) from the variance sampled onto each branch capacitor.
+def offset_transfer(plates: Biquad, ota: int, f, fs: float = FS) -> np.ndarray:
+    """Y / E at f for a slow input offset E of OTA1 or OTA2 (complex; Y the differential output)."""
+    k1, k4, k5, k6 = plates.k
+    z, d = _zd(plates, f, fs)
+    if ota == 1:
+        return k5 * z * (z + k1 + k6 - 1) / d
+    if ota == 2:
+        return -(z - 1) * ((1 + k4 + k5) * z - 1) / d
+    raise ModelError(f"no OTA {ota}")
 
-    sigma2[branch] is the sum over both phases of the variance across that branch's capacitor in one
-    half circuit; both halves are alike and independent, so their powers add.
-    """
-    missing = [b for b in NOISE_BRANCHES if b not in sigma2]
-    if missing:
-        raise ModelError(f"no sampled variance for {missing}")
-    f = np.logspace(np.log10(f_lo), np.log10(f_hi), 2000)
-    total = 0.0
-    for b in NOISE_BRANCHES:
-        if not sigma2[b] >= 0:
-            raise ModelError(f"{b}: variance {sigma2[b]} is not a variance")
-        total += halves * sigma2[b] * 2 / fs * np.trapezoid(branch_transfer(plates, b, f, fs) ** 2, f)
-    return float(1e6 * np.sqrt(total))
+
+def noise_density(plates: Biquad, sampled: SampledNoise, f, flicker=(0.0, 0.0), fs: float = FS) -> dict:
+    """One-sided output density (V^2/Hz) of each part at f. flicker = (K1f, K2f): each OTA's 1/f
+    input-referred density is Kf / f (V^2, differential)."""
+    sampled.check()
+    k1, k4, k5, k6 = plates.k
+    z, d = _zd(plates, f, fs)
+    h_a, h_b = k5 * z / d, (z - 1) / d
+    rho = sampled.cov_a2_d / sampled.d if sampled.d > 0 else 0.0
+    white = 2.0 / fs
+    f = np.asarray(f, dtype=float)
+    return {
+        "integrator1": white * (sampled.a1 + sampled.a2 - rho**2 * sampled.d) * np.abs(h_a) ** 2,
+        "integrator2": white * (sampled.b1 + sampled.b2) * np.abs(h_b) ** 2,
+        "ota2_hold": white * sampled.d * np.abs(1 + rho * h_a) ** 2,
+        "ota1_flicker": flicker[0] / f * np.abs(offset_transfer(plates, 1, f, fs)) ** 2,
+        "ota2_flicker": flicker[1] / f * np.abs(offset_transfer(plates, 2, f, fs)) ** 2,
+    }
+
+
+def noise_uvrms(plates: Biquad, sampled: SampledNoise, flicker=(0.0, 0.0), band=NOISE_BAND,
+                fs: float = FS) -> dict:
+    """Integrated output noise (uV rms) of each part and their total over the band."""
+    for kf in flicker:
+        if not (np.isfinite(kf) and kf >= 0):
+            raise ModelError(f"1/f coefficient {kf} is not a density")
+    f = np.logspace(np.log10(band[0]), np.log10(band[1]), 4000)
+    parts = {name: float(np.trapezoid(s, f)) for name, s in noise_density(plates, sampled, f, flicker, fs).items()}
+    out = {name: 1e6 * np.sqrt(v) for name, v in parts.items()}
+    out["total"] = 1e6 * np.sqrt(sum(parts.values()))
+    return out
+
+
+# ---------------------------------------------------------------- supply coupling
+#
+# The supply reaches the differential output through mismatch. An OTA whose devices are mismatched turns a
+# supply ripple into a differential error at its output; over its differential gain, that is an error e at
+# its input, per volt of supply (benches/ota_supply.sp). A ripple at 10 kHz changes little over a clock
+# period, so e enters as a slow offset of that OTA (`offset_transfer`):
+#     Y / Vdd = e1 Y/E1 + e2 Y/E2,        supply rejection = -20 log10 |Y / Vdd|
+# Left out: the capacitors' mismatch against VCM's ripple (about -90 dB) and the clock edges' charge, whose
+# supply dependence meets the switches' mismatch.
+
+
+def supply_rejection_db(plates: Biquad, e1: complex, e2: complex, f: float, fs: float = FS) -> float:
+    """Differential supply rejection (dB) at f from each OTA's supply error e_k referred to its input."""
+    for e in (e1, e2):
+        if not np.isfinite(complex(e)):
+            raise ModelError(f"supply error {e} is not a number")
+    y = e1 * offset_transfer(plates, 1, f, fs) + e2 * offset_transfer(plates, 2, f, fs)
+    if not abs(y) > 0:
+        raise ModelError("no supply error reaches the output: is there no mismatch?")
+    return float(-20 * np.log10(abs(y)))

@@ -1,24 +1,23 @@
 Beglif clkgen: phases, non-overlap, delays, complement skew, phs timing, supply current
 * clk: 0/vdd, 1 MHz, 50 % duty, 2 ns edges, through 50 ohm; first rising edge at 250 ns.
-* Measured on the third period (clk rises at 2.25 us, falls at 2.75 us, rises at 3.25 us).
+* Measured on the second period (clk rises at 1.25 us, falls at 1.75 us, rises at 2.25 us), after a whole
+* period that clears the operating point's start.
 * Each phase output carries 12 TG gates of the matching kind plus 100 fF of wire; phs 2 + 50 fF.
 * A TG conducts while its NMOS gate is above vdd/2 or its PMOS gate below vdd/2.
-* Figures (s, A):
-*   gap_12_n, gap_12_p: p1d falls -> p2 rises, and p1db rises -> p2b falls (each pair of gates)
-*   gap_12: from the later of p1d / p1db turning off to the earlier of p2 / p2b turning on
-*   gap_21_n, gap_21_p, gap_21: the same for p2d / p2db -> p1 / p1b
-*   span_12, span_21: the widest non-overlap of a conducting pair, p1 pair off -> p2d pair on
-*   dly_1, dly_2: p1 falls -> p1d falls (n gates); dly_1b, dly_2b: p1b rises -> p1db rises
-*   dly_1_pair, dly_2_pair: p1 pair fully off -> p1d pair starts to turn off
-*   skew_max: largest |pN - pNb| crossing difference over the eight edges of the four pairs
-*   phs_rise_after_p2, phs_fall_before_p2: both positive when phs lies inside p2
-*   i_vdd: average supply current over one period
-* Kit models and temperature come from the corner; the .lib lines are for hand runs.
-.lib cornerMOShv.lib mos_tt
-.lib cornerCAP.lib cap_typ
-.include ../spice/tgate.spice
-.include ../spice/clkgen.spice
-.param vdd=3.3
+* Figures (ns, uA):
+*   gap_12_n_ns, gap_12_p_ns: p1d falls -> p2 rises, and p1db rises -> p2b falls (each pair of gates)
+*   gap_12_ns: from the later of p1d / p1db turning off to the earlier of p2 / p2b turning on
+*   gap_21_n_ns, gap_21_p_ns, gap_21_ns: the same for p2d / p2db -> p1 / p1b
+*   gap_min_ns: the smaller of gap_12_ns and gap_21_ns
+*   span_12_ns, span_21_ns: the widest non-overlap of a conducting pair, p1 pair off -> p2d pair on;
+*   span_max_ns, the larger of the two
+*   dly_1_ns, dly_2_ns: p1 falls -> p1d falls (n gates); dly_1b_ns, dly_2b_ns: p1b rises -> p1db rises
+*   dly_1_pair_ns, dly_2_pair_ns: p1 pair fully off -> p1d pair starts to turn off; delay_min_ns, the smaller
+*   skew_max_ns: largest |pN - pNb| crossing difference over the eight edges of the four pairs
+*   phs_rise_after_p2_ns, phs_fall_before_p2_ns: both positive when phs lies inside p2
+*   i_vdd_ua: the generator's average supply current over one period
+* The meas results, in s and A, go to meas.txt so that only the figures above are printed. A failed
+* meas still prints its error and leaves its vector undefined, and signoff voids the run.
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -104,29 +103,29 @@ Cw_phs phs 0 50f
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-tran 0.1n 3.45u 1.9u
+tran 0.1n 2.45u 0.9u
 let vm = v(vdd)[0]/2
-* clk falls at 2.75 us: phase 1 ends, phase 2 begins
-meas tran t1_off_n when v(p1)=$&vm fall=1 from=2.6u
-meas tran t1_off_p when v(p1b)=$&vm rise=1 from=2.6u
-meas tran t1d_off_n when v(p1d)=$&vm fall=1 from=2.6u
-meas tran t1d_off_p when v(p1db)=$&vm rise=1 from=2.6u
-meas tran t2_on_n when v(p2)=$&vm rise=1 from=2.6u
-meas tran t2_on_p when v(p2b)=$&vm fall=1 from=2.6u
-meas tran t2d_on_n when v(p2d)=$&vm rise=1 from=2.6u
-meas tran t2d_on_p when v(p2db)=$&vm fall=1 from=2.6u
-meas tran ths_on when v(phs)=$&vm rise=1 from=2.6u
-* clk rises at 3.25 us: phase 2 ends, phase 1 begins
-meas tran t2_off_n when v(p2)=$&vm fall=1 from=3.1u
-meas tran t2_off_p when v(p2b)=$&vm rise=1 from=3.1u
-meas tran t2d_off_n when v(p2d)=$&vm fall=1 from=3.1u
-meas tran t2d_off_p when v(p2db)=$&vm rise=1 from=3.1u
-meas tran ths_off when v(phs)=$&vm fall=1 from=3.1u
-meas tran t1_on_n when v(p1)=$&vm rise=1 from=3.1u
-meas tran t1_on_p when v(p1b)=$&vm fall=1 from=3.1u
-meas tran t1d_on_n when v(p1d)=$&vm rise=1 from=3.1u
-meas tran t1d_on_p when v(p1db)=$&vm fall=1 from=3.1u
-meas tran iavg avg i(Vdd) from=2.2u to=3.2u
+* clk falls at 1.75 us: phase 1 ends, phase 2 begins
+meas tran t1_off_n when v(p1)=$&vm fall=1 from=1.6u > meas.txt
+meas tran t1_off_p when v(p1b)=$&vm rise=1 from=1.6u >> meas.txt
+meas tran t1d_off_n when v(p1d)=$&vm fall=1 from=1.6u >> meas.txt
+meas tran t1d_off_p when v(p1db)=$&vm rise=1 from=1.6u >> meas.txt
+meas tran t2_on_n when v(p2)=$&vm rise=1 from=1.6u >> meas.txt
+meas tran t2_on_p when v(p2b)=$&vm fall=1 from=1.6u >> meas.txt
+meas tran t2d_on_n when v(p2d)=$&vm rise=1 from=1.6u >> meas.txt
+meas tran t2d_on_p when v(p2db)=$&vm fall=1 from=1.6u >> meas.txt
+meas tran ths_on when v(phs)=$&vm rise=1 from=1.6u >> meas.txt
+* clk rises at 2.25 us: phase 2 ends, phase 1 begins
+meas tran t2_off_n when v(p2)=$&vm fall=1 from=2.1u >> meas.txt
+meas tran t2_off_p when v(p2b)=$&vm rise=1 from=2.1u >> meas.txt
+meas tran t2d_off_n when v(p2d)=$&vm fall=1 from=2.1u >> meas.txt
+meas tran t2d_off_p when v(p2db)=$&vm rise=1 from=2.1u >> meas.txt
+meas tran ths_off when v(phs)=$&vm fall=1 from=2.1u >> meas.txt
+meas tran t1_on_n when v(p1)=$&vm rise=1 from=2.1u >> meas.txt
+meas tran t1_on_p when v(p1b)=$&vm fall=1 from=2.1u >> meas.txt
+meas tran t1d_on_n when v(p1d)=$&vm rise=1 from=2.1u >> meas.txt
+meas tran t1d_on_p when v(p1db)=$&vm fall=1 from=2.1u >> meas.txt
+meas tran iavg avg i(Vdd) from=1.2u to=2.2u >> meas.txt
 
 * a pair is off when both gates are off (the later crossing), on when either is on (the earlier)
 let t1_off = (t1_off_n + t1_off_p + abs(t1_off_n - t1_off_p))/2
@@ -140,20 +139,20 @@ let t2d_off_first = (t2d_off_n + t2d_off_p - abs(t2d_off_n - t2d_off_p))/2
 let t1_on = (t1_on_n + t1_on_p - abs(t1_on_n - t1_on_p))/2
 let t1d_on = (t1d_on_n + t1d_on_p - abs(t1d_on_n - t1d_on_p))/2
 
-let gap_12_n = t2_on_n - t1d_off_n
-let gap_12_p = t2_on_p - t1d_off_p
-let gap_12 = t2_on - t1d_off
-let gap_21_n = t1_on_n - t2d_off_n
-let gap_21_p = t1_on_p - t2d_off_p
-let gap_21 = t1_on - t2d_off
-let span_12 = t2d_on - t1_off
-let span_21 = t1d_on - t2_off
-let dly_1 = t1d_off_n - t1_off_n
-let dly_1b = t1d_off_p - t1_off_p
-let dly_2 = t2d_off_n - t2_off_n
-let dly_2b = t2d_off_p - t2_off_p
-let dly_1_pair = t1d_off_first - t1_off
-let dly_2_pair = t2d_off_first - t2_off
+let gap_12_n_ns = 1e9*(t2_on_n - t1d_off_n)
+let gap_12_p_ns = 1e9*(t2_on_p - t1d_off_p)
+let gap_12_ns = 1e9*(t2_on - t1d_off)
+let gap_21_n_ns = 1e9*(t1_on_n - t2d_off_n)
+let gap_21_p_ns = 1e9*(t1_on_p - t2d_off_p)
+let gap_21_ns = 1e9*(t1_on - t2d_off)
+let span_12_ns = 1e9*(t2d_on - t1_off)
+let span_21_ns = 1e9*(t1d_on - t2_off)
+let dly_1_ns = 1e9*(t1d_off_n - t1_off_n)
+let dly_1b_ns = 1e9*(t1d_off_p - t1_off_p)
+let dly_2_ns = 1e9*(t2d_off_n - t2_off_n)
+let dly_2b_ns = 1e9*(t2d_off_p - t2_off_p)
+let dly_1_pair_ns = 1e9*(t1d_off_first - t1_off)
+let dly_2_pair_ns = 1e9*(t2d_off_first - t2_off)
 let sk = vector(8)
 let sk[0] = abs(t1_off_n - t1_off_p)
 let sk[1] = abs(t1d_off_n - t1d_off_p)
@@ -163,12 +162,17 @@ let sk[4] = abs(t2_off_n - t2_off_p)
 let sk[5] = abs(t2d_off_n - t2d_off_p)
 let sk[6] = abs(t1_on_n - t1_on_p)
 let sk[7] = abs(t1d_on_n - t1d_on_p)
-let skew_max = vecmax(sk)
-let phs_rise_after_p2 = ths_on - t2_on_n
-let phs_fall_before_p2 = t2_off_n - ths_off
-let i_vdd = -iavg
-print gap_12_n gap_12_p gap_12 gap_21_n gap_21_p gap_21 span_12 span_21
-print dly_1 dly_1b dly_2 dly_2b dly_1_pair dly_2_pair skew_max
-print phs_rise_after_p2 phs_fall_before_p2 i_vdd
+let skew_max_ns = 1e9*vecmax(sk)
+let phs_rise_after_p2_ns = 1e9*(ths_on - t2_on_n)
+let phs_fall_before_p2_ns = 1e9*(t2_off_n - ths_off)
+* worst of two: min(a, b) = (a + b - |a - b|)/2, max(a, b) = (a + b + |a - b|)/2, either order
+let gap_min_ns = (gap_12_ns + gap_21_ns - abs(gap_12_ns - gap_21_ns))/2
+let span_max_ns = (span_12_ns + span_21_ns + abs(span_12_ns - span_21_ns))/2
+let delay_min_ns = (dly_1_pair_ns + dly_2_pair_ns - abs(dly_1_pair_ns - dly_2_pair_ns))/2
+let i_vdd_ua = -1e6*iavg
+print gap_12_n_ns gap_12_p_ns gap_12_ns gap_21_n_ns gap_21_p_ns gap_21_ns gap_min_ns
+print span_12_ns span_21_ns span_max_ns
+print dly_1_ns dly_1b_ns dly_2_ns dly_2b_ns dly_1_pair_ns dly_2_pair_ns delay_min_ns
+print skew_max_ns phs_rise_after_p2_ns phs_fall_before_p2_ns i_vdd_ua
 .endc
 .end

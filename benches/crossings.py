@@ -114,14 +114,13 @@ def tgate_figures(raw: dict[str, float]) -> dict[str, float]:
 
 def clkgen_figures(raw: dict[str, float]) -> dict[str, float]:
     """The narrowest non-overlap of the two pairs of edges, the widest span, the shortest pN -> pNd delay."""
-    ns = 1e9
     return {
-        "gap_min_ns": min(raw["gap_12"], raw["gap_21"]) * ns,
-        "span_max_ns": max(raw["span_12"], raw["span_21"]) * ns,
-        "dly_min_ns": min(raw["dly_1"], raw["dly_1b"], raw["dly_2"], raw["dly_2b"]) * ns,
-        "phs_inside_ns": min(raw["phs_rise_after_p2"], raw["phs_fall_before_p2"]) * ns,
-        "skew_max_ns": raw["skew_max"] * ns,
-        "i_vdd_ua": raw["i_vdd"] * 1e6,
+        "gap_min_ns": min(raw["gap_12_ns"], raw["gap_21_ns"]),
+        "span_max_ns": max(raw["span_12_ns"], raw["span_21_ns"]),
+        "dly_min_ns": min(raw["dly_1_ns"], raw["dly_1b_ns"], raw["dly_2_ns"], raw["dly_2b_ns"]),
+        "phs_inside_ns": min(raw["phs_rise_after_p2_ns"], raw["phs_fall_before_p2_ns"]),
+        "skew_max_ns": raw["skew_max_ns"],
+        "i_vdd_ua": raw["i_vdd_ua"],
     }
 
 
@@ -205,24 +204,28 @@ class Bench:
     figures: object             # printed figures -> table figures
     budgets: list[Budget]
     iref: bool = False          # carries the bench's iref (and is run at the iref crossings)
+    cells: tuple = ()           # blocks a signoff deck leaves to signoff, included here from spice/
 
     def text(self, c: Crossing, models: Path) -> str:
         if self.deck is None:
             return at_crossing(prefilter_deck(), c, models, ROOT / "benches", False)
-        return at_crossing((HERE / self.deck).read_text(), c, models, HERE, self.iref)
+        deck = (HERE / self.deck).read_text()
+        title, _, body = deck.partition("\n")
+        cells = "".join(f".include {ROOT / 'spice' / f'{cell}.spice'}\n" for cell in self.cells)
+        return at_crossing(f"{title}\n{cells}{body}", c, models, HERE, self.iref)
 
 
 BENCHES = [
     Bench("tgate", "tgate_ron.sp", ["ron_max", "ron_vcm"], tgate_figures,
           [Budget("ron_max_kohm", None, 2.0, "block budget: Ron <= 2 kOhm over VCM +- 0.5 V")]),
     Bench("clkgen", "clkgen.sp",
-          ["gap_12", "gap_21", "span_12", "span_21", "dly_1", "dly_1b", "dly_2", "dly_2b",
-           "phs_rise_after_p2", "phs_fall_before_p2", "skew_max", "i_vdd"], clkgen_figures,
+          ["gap_12_ns", "gap_21_ns", "span_12_ns", "span_21_ns", "dly_1_ns", "dly_1b_ns", "dly_2_ns", "dly_2b_ns",
+           "phs_rise_after_p2_ns", "phs_fall_before_p2_ns", "skew_max_ns", "i_vdd_ua"], clkgen_figures,
           [Budget("gap_min_ns", 5.0, None, "block budget: non-overlap 5 to 25 ns"),
            Budget("span_max_ns", None, 25.0, "block budget: non-overlap 5 to 25 ns"),
            Budget("dly_min_ns", 3.0, None, "block budget: p1 -> p1d delay >= 3 ns"),
            Budget("phs_inside_ns", 0.0, None, "clkgen.sp: phs lies inside p2"),
-           Budget("i_vdd_ua", None, 30.0, "block budget: clkgen <= 30 uA")]),
+           Budget("i_vdd_ua", None, 30.0, "block budget: clkgen <= 30 uA")], cells=("tgate", "clkgen")),
     Bench("ota_ac", "ota_ac.sp",
           ["dc_gain_db", "dc_gain_swing_db", "gbw_mhz", "pm_deg", "i_ota_ua", "i_bias_ua"], ota_ac_figures,
           [Budget("dc_gain_db", 70.0, None, "block budget: OTA DC gain >= 70 dB"),

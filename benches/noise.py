@@ -1,26 +1,31 @@
 """Beglif noise bench (command): integrated output noise, 10 Hz to 100 kHz, from the model, with the
-sampled (kT/C) noise of each switched capacitor estimated from .noise. An estimate: ngspice has no
-periodic noise analysis, and its devices are silent in transient.
+sampled noise estimated from .noise. An estimate: ngspice has no periodic noise analysis, and its devices
+are silent in transient.
 
 1. The whole filter, flattened, settles as in the stability bench (its functions are reused), and is
    frozen in each phase with every net held at its settled value (benches/stability.py: hold_lines).
    The frozen .op must match the settled transient within 20 mV (stability.op_check).
-2. In each frozen phase, .noise gives the noise voltage across each switched capacitor of one half
-   circuit, integrated from 1 kHz to 10 GHz (the switches' bandwidth is about 100 MHz): the variance
-   that the phase's end samples onto it. The switches, the prefilter's resistors and the OTA's noise
-   at its summing node all enter; the OTA's own noise that reaches the output directly in the hold
-   phase is not counted (listed in signoff/pending with the model).
-3. Each branch's variance, summed over the two phases, must reach kT/C of its plates (their capacitance
-   at the corner, as simulated; kT at the corner's temperature): silent devices fail the bench. One phase
-   alone may read below kT/C: the plates' parasitic capacitance to ground adds to C, and C4 sits inside
-   OTA2's loop in phase 1.
-4. The model (beglif.model.noise_uvrms) folds each variance as 2 s2 / fs, shapes it by its branch's
-   transfer to the output, integrates 10 Hz to 100 kHz and adds both halves.
-Figures: out_uvrms (model), the variance of each branch per phase and its kT/C in uV rms, op_error_mv.
+2. In each frozen phase, .noise gives, integrated from 1 kHz to 10 GHz (the switches' bandwidth is about
+   100 MHz), the variance that the phase's end leaves on the charge each integrator receives (the model's
+   nA = (C1 v1 + C6 v6) / CA and nB = (C5 v5 + C4 v4) / CB, differential, read by bench-only probes that
+   load nothing), and in phase 2 that of the output as the ADC reads it (d, on the ADC's capacitors, its
+   switch made a noiseless resistor: see QUIET_ADC) and of nA + d, for their covariance. Switches, the
+   prefilter's resistors and the OTAs all enter, each OTA coherently on every plate joined to its summing
+   node; noise on VCM is common mode and cancels in the differences.
+3. Each integrator's variance, summed over the two phases, must reach kT/C of its branches' plates (their
+   capacitance at the corner, as simulated; kT at the corner's temperature): silent devices fail the bench.
+4. The OTA with its bias (benches/ota_ac.sp, clock frozen in phase 1): .noise of the differential output
+   over the differential gain gives its input-referred density, fitted as white + Kf / f from 10 Hz to
+   100 kHz; each OTA's Kf / f enters the model as a slow offset of that OTA (beglif.model).
+5. The model (beglif.model.noise_uvrms) shapes each part by its transfer to the output and integrates from
+   10 Hz to 100 kHz.
+Figures: out_uvrms (model) and each part's share, the sampled variances, the OTA's densities, op_error_mv.
 Exits non-zero when a simulation or a check fails.
 """
 from __future__ import annotations
 
+import dataclasses
+import json
 import os
 import re
 import sys
@@ -40,12 +45,18 @@ import stability as st  # noqa: E402
 
 K_BOLTZMANN = 1.380649e-23
 
-# each branch capacitor of half p: (top plate at the OTA side, bottom plate at the driven side)
+# each branch capacitor of half p: (top plate at the OTA side, bottom plate at the driven side); half n mirrors
 CAPS = {"C1": ("k1bp", "k1ap"), "C6": ("k6bp", "k6ap"), "C5": ("k5bp", "k5ap"), "C4": ("k4bp", "k4ap")}
+# the charge each integrator receives, as a voltage on its integrating capacitor
+PROBES = {"na": ("CA", ("C1", "C6")), "nb": ("CB", ("C5", "C4"))}
+# what each frozen phase measures; nad = nA + d gives cov(nA2, d)
+MEASURED = {"p1": ("na", "nb"), "p2": ("na", "nb", "d", "nad")}
+OTA_FIT_BAND = (10.0, 100e3)
+OTA_FIT_TOLERANCE = 0.25   # largest relative misfit of white + Kf / f over the fit band
 
 
 class NoiseError(Exception):
-    """A variance or capacitance that is missing, not a number, or below its kT/C floor."""
+    """A variance, density or capacitance that is missing, not a number, or below its kT/C floor."""
 
 
 def branch_plates(flat, plates: model.Biquad) -> dict[str, list[str]]:
@@ -60,29 +71,75 @@ def branch_plates(flat, plates: model.Biquad) -> dict[str, list[str]]:
     return out
 
 
-def noise_deck(head: str, flat, held: dict[str, float], clk_level: float,
-               plate_names: dict[str, list[str]]) -> str:
+def cap_diff(name: str, inst: str = "xdut.xbq") -> str:
+    """v(top) - v(bottom) of branch `name`, half p less half n."""
+    top, bot = CAPS[name]
+    tn, bn = model.mirror(top), model.mirror(bot)
+    return f"(v({inst}.{top})-v({inst}.{bot})-v({inst}.{tn})+v({inst}.{bn}))"
+
+
+def probe_lines(plates: model.Biquad) -> list[str]:
+    """Bench-only probes: behavioural sources that read node voltages and drive only their own node."""
+    lines = []
+    for probe, (integ, branches) in PROBES.items():
+        c_int = getattr(plates, integ)
+        terms = " + ".join(f"{getattr(plates, b) / c_int:.10g}*{cap_diff(b)}" for b in branches)
+        lines.append(f"B{probe.upper()} {probe} 0 V = {terms}")
+    lines.append("BD d 0 V = v(adcp)-v(adcn)")
+    lines.append("BNAD nad 0 V = v(na)+v(d)")
+    return lines
+
+
+# The ADC's own sampling noise (its switch onto 2 pF, kT/C about 64 uV differential) is the ADC's, not the
+# filter's. In the phase that it samples, its switch becomes its on-resistance at VCM, noiseless, measured
+# on a tgate beside the circuit; the ADC then sees the filter's output through its own bandwidth.
+QUIET_ADC = """XRON rona ronb vdda 0 vdda 0 tgate
+VRONA rona 0 {vdd/2}
+VRONB ronb 0 {vdd/2-1m}
+RADCP voutp adcp 1k noisy=0
+RADCN voutn adcn 1k noisy=0
+XCSP adcp 0 cap_cmim w=36.5u l=36.5u
+XCSN adcn 0 cap_cmim w=36.5u l=36.5u"""
+ADC_LINES = ("XADCP voutp adcp phs vref vdda 0 adcload", "XADCN voutn adcn phs vref vdda 0 adcload")
+
+
+def quiet_adc(bench: str) -> str:
+    """The bench's lines with the ADC loads replaced by QUIET_ADC; the bench must hold both ADC lines."""
+    for line in ADC_LINES:
+        if bench.count(line) != 1:
+            raise NoiseError(f"the bench does not hold '{line}' once")
+    return bench.replace(ADC_LINES[0], QUIET_ADC).replace(ADC_LINES[1] + "\n", "")
+
+
+def noise_deck(head: str, flat, held: dict[str, float], clk_level: float, plates: model.Biquad,
+               plate_names: dict[str, list[str]], probes) -> str:
     analyses = []
-    for k, (name, (top, bot)) in enumerate(CAPS.items()):
-        # each noise analysis makes two plots: the spectrum, then the totals (noise2, noise4, ...)
-        analyses.append(f"noise v(xdut.xbq.{top}, xdut.xbq.{bot}) vnin dec 10 1k 10g\n"
-                        f"setplot noise{2 * k + 2}\n"
-                        f"let s2_{name} = onoise_total^2\n"
-                        f'echo "s2_{name} = $&s2_{name}"')
+    for probe in probes:
+        # each noise analysis leaves its totals plot the current one (an `op` or `alter` renumbers the plots)
+        analyses.append(f"noise v({probe}) vnin dec 10 1k 10g\n"
+                        f"let s2_{probe} = onoise_total^2\n"
+                        f'echo "s2_{probe} = $&s2_{probe}"')
     # each plate's capacitance at the corner: the kit's cap_cmim holds one capacitor, c1
     caps = [f"let c_{name} = {' + '.join(f'@c.{p}.c1[capacitance]' for p in plate_names[name])}\n"
             f'echo "c_{name} = $&c_{name}"' for name in CAPS]
-    return f"""* noise: frozen phase, noise across each switched capacitor of one half
+    bench = rig.sources(clk_level=f'{clk_level:g}')
+    ron = ""
+    if "d" in probes:
+        bench = quiet_adc(bench)
+        ron = "let ron = 1m / abs(i(vronb))\nalter radcp = $&ron\nalter radcn = $&ron\necho \"ron_adc = $&ron\"\nop"
+    return f"""* noise: frozen phase, the charge each integrator receives and the output the ADC reads
 {head}
 {flat.spice()}
-{rig.sources(clk_level=f'{clk_level:g}')}
+{bench}
 {chr(10).join(st.hold_lines(held))}
+{chr(10).join(probe_lines(plates))}
 * the input that .noise refers to: a source of its own, apart from the circuit (only output noise is read)
 VNIN nin 0 dc 0 ac 1
 RNIN nin 0 1k
 .control
 set num_threads=1
 op
+{ron}
 write op.raw all
 {chr(10).join(caps)}
 {chr(10).join(analyses)}
@@ -91,10 +148,10 @@ write op.raw all
 """
 
 
-def printed(log: str, prefix: str) -> dict[str, float]:
-    """The last `PREFIX_<branch> = value` line of the log for each branch; each a positive number."""
+def printed(log: str, prefix: str, names) -> dict[str, float]:
+    """The last `PREFIX_<name> = value` line of the log for each name; each a positive number."""
     out = {}
-    for name in CAPS:
+    for name in names:
         found = re.findall(rf"^{prefix}_{name}\s*=\s*(\S+)\s*$", log, re.M)
         if not found:
             raise NoiseError(f"{prefix}_{name} was not printed")
@@ -108,19 +165,90 @@ def printed(log: str, prefix: str) -> dict[str, float]:
     return out
 
 
-def ktc(cap: dict[str, float], temp_c: float) -> dict[str, float]:
-    """kT/C (V^2) of each branch's capacitance (F) at temp_c (deg C)."""
+def sampled_noise(s2: dict[str, dict[str, float]]) -> model.SampledNoise:
+    """The model's sampled variances from the two phases' printed ones."""
+    p1, p2 = s2["p1"], s2["p2"]
+    return model.SampledNoise(a1=p1["na"], a2=p2["na"], b1=p1["nb"], b2=p2["nb"], d=p2["d"],
+                              cov_a2_d=(p2["nad"] - p2["na"] - p2["d"]) / 2)
+
+
+def ktc_floor(cap: dict[str, float], plates: model.Biquad, temp_c: float) -> dict[str, float]:
+    """kT/C floor (V^2) of each probe over both phases: each plate of each half carries at least kT/C_k,
+    seen on the integrating capacitor as (C_k / C_int)^2 kT / C_k. C_int is counted in the same unit
+    plate as its branches."""
     kt = K_BOLTZMANN * (temp_c + 273.15)
-    return {name: kt / c for name, c in cap.items()}
+    floor = {}
+    for probe, (integ, branches) in PROBES.items():
+        unit = cap[branches[0]] / getattr(plates, branches[0])
+        c_int = getattr(plates, integ) * unit
+        floor[probe] = sum(2 * kt * cap[b] / c_int**2 for b in branches)
+    return floor
 
 
-def check_floor(sigma2: dict[str, float], floor: dict[str, float]) -> None:
-    """Raise unless each branch's variance, summed over the phases, reaches its kT/C."""
-    for name, s2_min in floor.items():
-        s2 = sigma2.get(name)
-        if s2 is None or not s2 >= s2_min:
-            raise NoiseError(f"{name}: variance {s2} V^2 over both phases is below kT/C of its plates, "
-                             f"{s2_min:.4g} V^2 ({1e6 * np.sqrt(s2_min):.1f} uV rms): are devices silent?")
+def check_floor(sampled: model.SampledNoise, floor: dict[str, float]) -> None:
+    """Raise unless each integrator's variance, summed over the phases, reaches its kT/C."""
+    over = {"na": sampled.a1 + sampled.a2, "nb": sampled.b1 + sampled.b2}
+    for probe, s2_min in floor.items():
+        if not over[probe] >= s2_min:
+            raise NoiseError(f"{probe}: variance {over[probe]:.4g} V^2 over both phases is below kT/C of its "
+                             f"plates, {s2_min:.4g} V^2 ({1e6 * np.sqrt(s2_min):.1f} uV rms): are devices silent?")
+
+
+def ota_noise_deck(head: str) -> str:
+    """benches/ota_ac.sp with the corner's models and cells, and its .control replaced by a noise run."""
+    keep = []
+    for line in (HERE / "ota_ac.sp").read_text().splitlines():
+        low = line.strip().lower()
+        if low.startswith(".control"):
+            break
+        if low.startswith((".lib", ".temp", ".include", ".param vdd")):
+            continue
+        keep.append(line)
+    title, body = keep[0], "\n".join(keep[1:])
+    return f"""{title}
+{head}
+{body}
+.control
+set num_threads=1
+op
+ac dec 10 10 100meg
+let adm = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
+noise v(outp,outn) vacp dec 10 10 100meg
+setplot noise1
+let ein2 = onoise_spectrum^2 / ac1.adm^2
+wrdata ota_noise.dat ein2
+.endc
+.end
+"""
+
+
+def fit_flicker(f: np.ndarray, s: np.ndarray, band=OTA_FIT_BAND) -> tuple[float, float, float]:
+    """(S_white, Kf, worst relative misfit) of s(f) = S_white + Kf / f over the band, fitted in relative
+    error; a density that is missing or not positive raises."""
+    f, s = np.asarray(f, dtype=float), np.asarray(s, dtype=float)
+    sel = (f >= band[0] * 0.999) & (f <= band[1] * 1.001)
+    if sel.sum() < 10:
+        raise NoiseError(f"only {int(sel.sum())} points of the OTA's density in {band[0]:g}-{band[1]:g} Hz")
+    f, s = f[sel], s[sel]
+    if not np.all(np.isfinite(s) & (s > 0)):
+        raise NoiseError("the OTA's input-referred density is not positive everywhere")
+    a = np.column_stack([np.ones_like(f), 1 / f]) / s[:, None]
+    (white, kf), *_ = np.linalg.lstsq(a, np.ones_like(f), rcond=None)
+    if not (white > 0 and kf >= 0):
+        raise NoiseError(f"white + Kf / f does not fit the OTA's density (white {white:.3g}, Kf {kf:.3g})")
+    misfit = float(np.max(np.abs((white + kf / f) / s - 1)))
+    return float(white), float(kf), misfit
+
+
+def read_density(path: Path) -> tuple[np.ndarray, np.ndarray]:
+    """Frequency and density columns of ngspice's wrdata file; missing or garbled raises."""
+    try:
+        data = np.loadtxt(path)
+    except (OSError, ValueError) as e:
+        raise NoiseError(f"{path.name}: {e}") from None
+    if data.ndim != 2 or data.shape[1] < 2 or len(data) < 10:
+        raise NoiseError(f"{path.name}: expected two columns of at least 10 rows")
+    return data[:, 0], data[:, 1]
 
 
 def main() -> int:
@@ -136,14 +264,14 @@ def main() -> int:
         raise SystemExit(f"noise: {e}") from None
     values = st.settled_values(run, head + "\n" + flat.spice(), flat, vdd)
 
-    sigma2 = {name: 0.0 for name in CAPS}
-    cap = {}
+    s2, cap = {}, {}
     worst_op = 0.0
     failures = []
     for phase, clk_level in zip(st.PHASES, (vdd, 0.0)):
         sub = run / f"noise_{phase}"
         sub.mkdir(exist_ok=True)
-        log = run_ngspice(noise_deck(head, flat, values[phase], clk_level, plate_names), sub, "noise")
+        deck = noise_deck(head, flat, values[phase], clk_level, plates, plate_names, MEASURED[phase])
+        log = run_ngspice(deck, sub, "noise")
         try:
             worst_op = max(worst_op, st.op_check(read_raw(sub / "op.raw"), values[phase], f"noise {phase}"))
         except st.OpError as e:
@@ -152,21 +280,46 @@ def main() -> int:
             worst_op = max(worst_op, e.error_v)
             failures.append(str(e))
         try:
-            s2 = printed(log, "s2")
-            cap = printed(log, "c")
+            s2[phase] = printed(log, "s2", MEASURED[phase])
+            cap = printed(log, "c", CAPS)
+            if "d" in MEASURED[phase]:
+                print(f"ron_adc_ohm = {printed(log, 'ron', ['adc'])['adc']:.1f}")
         except NoiseError as e:
             raise SystemExit(f"noise: {phase}: {e}") from None
-        for name in CAPS:
-            sigma2[name] += s2[name]
-            print(f"{name}_{phase}_uvrms = {1e6 * np.sqrt(s2[name]):.3f}")
+        for probe in MEASURED[phase]:
+            print(f"{probe}_{phase}_uvrms = {1e6 * np.sqrt(s2[phase][probe]):.3f}")
 
-    floor = ktc(cap, temp)
-    for name in CAPS:
-        print(f"{name}_ktc_uvrms = {1e6 * np.sqrt(floor[name]):.3f}")
-    print(f"op_error_mv = {worst_op * 1e3:.3f}")
-    print(f"out_uvrms = {model.noise_uvrms(plates, sigma2):.3f}")
+    ota_run = run / "ota_noise"
+    run_ngspice(ota_noise_deck(f".include {header}\n.include {cells}"), ota_run, "ota_noise")
     try:
-        check_floor(sigma2, floor)
+        white, kf, misfit = fit_flicker(*read_density(ota_run / "ota_noise.dat"))
+        sampled = sampled_noise(s2)
+        parts = model.noise_uvrms(plates, sampled, flicker=(kf, kf))
+    except (NoiseError, model.ModelError) as e:
+        raise SystemExit(f"noise: {e}") from None
+
+    floor = ktc_floor(cap, plates, temp)
+    for probe in PROBES:
+        print(f"{probe}_ktc_uvrms = {1e6 * np.sqrt(floor[probe]):.3f}")
+    print(f"cov_na2_d_uv2 = {sampled.cov_a2_d * 1e12:.4f}")
+    print(f"ota_white_nv = {1e9 * np.sqrt(white):.3f}")
+    print(f"ota_kf_nv2 = {kf * 1e18:.6g}")
+    print(f"ota_flicker_corner_khz = {kf / white / 1e3:.4g}")
+    print(f"ota_fit_misfit = {misfit:.4f}")
+    print(f"op_error_mv = {worst_op * 1e3:.3f}")
+    for name, v in parts.items():
+        if name != "total":
+            print(f"{name}_uvrms = {v:.3f}")
+    print(f"out_uvrms = {parts['total']:.3f}")
+    # the model's inputs beside the run, for the datasheet's density plot (make datasheet)
+    (run / "noise.json").write_text(json.dumps({
+        "sampled_v2": dataclasses.asdict(sampled), "ota_white_v2hz": white, "ota_kf_v2": kf,
+        "parts_uvrms": parts, "temp_c": temp}, indent=1))
+    if misfit > OTA_FIT_TOLERANCE:
+        failures.append(f"white + Kf / f misses the OTA's density by {100 * misfit:.0f} % "
+                        f"(at most {100 * OTA_FIT_TOLERANCE:.0f} %)")
+    try:
+        check_floor(sampled, floor)
     except NoiseError as e:
         failures.append(str(e))
     for msg in failures:

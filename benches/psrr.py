@@ -1,10 +1,20 @@
-"""Post script of the psrr bench: differential supply rejection of a 100 mV peak 10 kHz ripple on VDD."""
+"""Post script of the psrr bench: differential supply rejection of a 100 mV peak 10 kHz ripple on VDD, and
+beside it the model's (beglif.model.supply_rejection_db) from the OTAs' supply errors at the same corner
+and seed (benches/ota_supply.sp). The seed draws other values for that deck's devices than for the
+filter's, so the model's figure is a sample of the same spread, not the same filter."""
+import json
 import os
+import re
+import sys
+from pathlib import Path
 
 import numpy as np
 
 import postlib as pl
-from beglif import measure
+from beglif import measure, model
+from beglif.raw import SimError, run_ngspice
+
+HERE = Path(__file__).resolve().parent
 
 RIPPLE = 0.1                     # peak ripple on VDD
 F_RIPPLE = 10e3
@@ -37,7 +47,58 @@ def figures(vdd: float) -> dict:
     return reading(ts, out)
 
 
+def supply_deck(head: str) -> str:
+    """benches/ota_supply.sp with the corner's models and cells in place of its own."""
+    keep = []
+    for line in (HERE / "ota_supply.sp").read_text().splitlines():
+        low = line.strip().lower()
+        if low.startswith((".lib", ".temp", ".include", ".param vdd")):
+            continue
+        keep.append(line)
+    return f"{keep[0]}\n{head}\n" + "\n".join(keep[1:]) + "\n"
+
+
+def supply_errors(log: str) -> tuple[complex, complex]:
+    """(e1, e2) from the supply deck's log: each `eK_re = x` and `eK_im = y`; missing or garbled raises."""
+    out = []
+    for k in (1, 2):
+        parts = []
+        for part in ("re", "im"):
+            found = re.findall(rf"^e{k}_{part}\s*=\s*(\S+)\s*$", log, re.M)
+            if not found:
+                raise SystemExit(f"psrr: e{k}_{part} was not printed by the supply deck")
+            try:
+                parts.append(float(found[-1]))
+            except ValueError:
+                raise SystemExit(f"psrr: e{k}_{part} = {found[-1]} is not a number") from None
+        out.append(complex(*parts))
+    return out[0], out[1]
+
+
+def model_figures(run: Path, header: str, cells: str) -> dict:
+    """The model's supply rejection at the ripple's frequency, from the supply deck run at the corner."""
+    try:
+        log = run_ngspice(supply_deck(f".include {header}\n.include {cells}"), run / "ota_supply", "ota_supply")
+    except SimError as e:
+        raise SystemExit(f"psrr: the supply deck failed: {e}") from None
+    e1, e2 = supply_errors(log)
+    plates = model.plate_counts([cells, HERE.parent / "spice" / "biquad.spice"])
+    return {"psrr_model_db": model.supply_rejection_db(plates, e1, e2, F_RIPPLE), "e1": e1, "e2": e2}
+
+
 if __name__ == "__main__":
     fig = figures(float(os.environ.get("SIGNOFF_VDD", "3.3")))
     print(f"psrr_db = {fig['psrr_db']:.3f}")
     print(f"ripple_out_uv = {fig['ripple_out_v'] * 1e6:.3f}")
+    sys.stdout.flush()
+    if "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
+        raise SystemExit("psrr: SIGNOFF_HEADER and SIGNOFF_NETLIST are not set: the model's supply coupling "
+                         "needs the corner's models and cells")
+    m = model_figures(Path.cwd(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    print(f"ota1_supply_uv_per_v = {abs(m['e1']) * 1e6:.3f}")
+    print(f"ota2_supply_uv_per_v = {abs(m['e2']) * 1e6:.3f}")
+    print(f"psrr_model_db = {m['psrr_model_db']:.3f}")
+    # both figures beside the run, for the datasheet (make datasheet)
+    (Path.cwd() / "supply.json").write_text(json.dumps({
+        "psrr_db": fig["psrr_db"], "psrr_model_db": m["psrr_model_db"],
+        "e1": [m["e1"].real, m["e1"].imag], "e2": [m["e2"].real, m["e2"].imag]}, indent=1))

@@ -31,8 +31,8 @@ test is not built yet, the row says so and the item stands in ``signoff/pending`
      - risks thd, function_tt
      - K5 = K4 (V1 peaks at 1.035 times the input); full scale is the specification's 1 Vpp; 2 Vpp is
        datasheet headroom.
-     - The thd bench prints ``v1_peak_swing_v``; rows thd and function_tt. The 2 Vpp run is not built yet
-       (pending).
+     - The thd bench prints ``v1_peak_swing_v``; rows thd and function_tt. ``make thd-2vpp`` runs the
+       same transient at 2 Vpp once at tt and records it in ``doc/thd_2vpp.md``.
    * - R3
      - Input loading (Rs + Rpre)*fs*K1CA = 2 % at 20 kOhm; a 2 % trim of a 1 pF branch is not buildable;
        uncorrected, -0.18 dB at ss_hot plus the other allocations fails dc_gain.
@@ -86,9 +86,9 @@ test is not built yet, the row says so and the item stands in ``signoff/pending`
      - Block currents 250 + 300 + 60 + 30 uA = 2.11 mW exceed the top block's 2.0 mW budget.
      - minor
      - OTA1 230, OTA2 270, bias and divider 50, clock 30 uA: <= 1.95 mW.
-     - Row power (response bench). Each block's current is printed by the block decks
-       ``benches/ota_ac.sp`` and ``benches/clkgen.sp``, outside sign-off; the response bench does not
-       print it yet (pending).
+     - Row power (response bench). Each block's current is printed inside sign-off at every corner: each
+       OTA's and the bias block's by the model bench (``i_ota_ua``, ``i_bias_ua``, from its OTA deck), the
+       clock generator's by its own bench, held to 30 uA by the project's row ``clk_current``.
    * - S1
      - The start-up row times the output to "its final value"; read as the record's last sample, a filter
        stuck at 0 V differential (or a slow tail still 15 mV off at 50 us) meets it and passes.
@@ -176,8 +176,12 @@ files were read. Each finding below has its failing case, the fix and what now c
      - The noise bench accepted any positive variance, so silent devices would read 15 to 20 uV and pass;
        the OTA's noise reaches C1 and C6 coherently but is summed as independent.
      - risks noise
-     - Each branch's variance, summed over the two phases, must reach kT/C of its plates at the corner
-       (per phase it need not: in phase 1 C4 sits inside OTA2's loop and reads 61 uV against 64 uV); the
-       20 mV operating-point check of the stability bench. The correlated sum is part of the model's
-       noise work, still open (``noise_ota_hold`` in ``signoff/pending``).
-     - ``tests/test_noise_bench.py``; the noise bench at every corner.
+     - Each integrator's sampled variance, summed over the two phases, must reach kT/C of its branches'
+       plates at the corner; the 20 mV operating-point check of the stability bench. The bench reads the
+       charge each integrator receives, (C1 v1 + C6 v6) / CA and (C5 v5 + C4 v4) / CB, differential, so an
+       OTA's noise on every plate of its summing node adds coherently and VCM's cancels; the output as the
+       ADC samples it and its covariance with what C6 samples enter with their correlation; each OTA's
+       1/f noise enters as a slow offset through its own transfer.
+     - ``tests/test_noise_bench.py`` (the floor, the probes, the covariance, the 1/f fit),
+       ``tests/test_model.py`` (the charge equations against each transfer, known answers for each part,
+       a wrong sign of the covariance caught); the noise bench at every corner.

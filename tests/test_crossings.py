@@ -59,9 +59,9 @@ def test_runs_carry_iref_only_on_the_ota_benches():
     assert len(todo) == 6 * 5 + 8
 
 
-CLK = {"gap_12": 9e-9, "gap_21": 6e-9, "span_12": 15e-9, "span_21": 24e-9, "dly_1": 5e-9, "dly_1b": 4e-9,
-       "dly_2": 6e-9, "dly_2b": 7e-9, "phs_rise_after_p2": 0.6e-9, "phs_fall_before_p2": 9e-9,
-       "skew_max": 0.1e-9, "i_vdd": 1e-5}
+CLK = {"gap_12_ns": 9.0, "gap_21_ns": 6.0, "span_12_ns": 15.0, "span_21_ns": 24.0, "dly_1_ns": 5.0,
+       "dly_1b_ns": 4.0, "dly_2_ns": 6.0, "dly_2b_ns": 7.0, "phs_rise_after_p2_ns": 0.6,
+       "phs_fall_before_p2_ns": 9.0, "skew_max_ns": 0.1, "i_vdd_ua": 10.0}
 
 
 def _swapped(d, a, b):
@@ -70,8 +70,8 @@ def _swapped(d, a, b):
     return e
 
 
-@pytest.mark.parametrize("raw", [CLK, _swapped(_swapped(_swapped(CLK, "gap_12", "gap_21"), "span_12", "span_21"),
-                                               "dly_1b", "dly_2b")])
+@pytest.mark.parametrize("raw", [CLK, _swapped(_swapped(_swapped(CLK, "gap_12_ns", "gap_21_ns"), "span_12_ns",
+                                                                "span_21_ns"), "dly_1b_ns", "dly_2b_ns")])
 def test_clkgen_picks_the_worst_edge_in_either_order(raw):
     f = cx.clkgen_figures(raw)
     assert f["gap_min_ns"] == pytest.approx(6.0)
@@ -84,8 +84,15 @@ def test_clkgen_picks_the_worst_edge_in_either_order(raw):
 def test_clkgen_budgets_catch_a_short_gap_and_a_wide_span():
     clk = next(b for b in cx.BENCHES if b.name == "clkgen")
     assert cx.judge(clk, cx.clkgen_figures(CLK)) == []
-    bad = dict(CLK, gap_21=4.9e-9, span_12=25.1e-9)
+    bad = dict(CLK, gap_21_ns=4.9, span_12_ns=25.1)
     assert [b.figure for b, _ in cx.judge(clk, cx.clkgen_figures(bad))] == ["gap_min_ns", "span_max_ns"]
+
+
+def test_clkgen_deck_gets_its_cells_and_the_crossings_models(tmp_path):
+    clk = next(b for b in cx.BENCHES if b.name == "clkgen")
+    text = clk.text(cx.CROSSINGS[0], tmp_path)
+    assert text.count("spice/tgate.spice") == 1 and text.count("spice/clkgen.spice") == 1
+    assert text.splitlines()[0].startswith("Beglif clkgen") and f"{tmp_path}/cornerMOShv.lib" in text
 
 
 def test_judge_needs_every_budgeted_figure():

@@ -1,6 +1,6 @@
-"""Known answers for the noise bench's checks (benches/noise.py): the kT/C floor of each branch, the
-printed variances and capacitances it reads, and the frozen-phase .op check it shares with the
-stability bench."""
+"""Known answers for the noise bench's checks (benches/noise.py): the kT/C floor of each integrator, the
+probes, the covariance, the OTA's 1/f fit, the printed values it reads, and the frozen-phase .op check it
+shares with the stability bench."""
 import os
 import sys
 from types import SimpleNamespace
@@ -19,41 +19,106 @@ from beglif.raw import Raw  # noqa: E402
 KT_300 = 1.380649e-23 * 300.15        # 27 C
 
 
-def test_ktc_of_one_picofarad_at_27_and_minus_40_c():
-    floor = noise.ktc({"C1": 1e-12, "C4": 0.5e-12}, 27.0)
-    assert floor["C1"] == pytest.approx(4.1440e-9, rel=1e-4)            # 64.37 uV rms
-    assert floor["C4"] == pytest.approx(2 * floor["C1"], rel=1e-12)
-    assert noise.ktc({"C1": 1e-12}, -40.0)["C1"] == pytest.approx(1.380649e-23 * 233.15 / 1e-12, rel=1e-9)
+PLAN = Biquad(CA=45, CB=21, C1=4, C6=4, C5=4, C4=4)
+CAP = {name: 1e-12 for name in noise.CAPS}
 
 
-def _floor():
-    return {name: KT_300 / 1e-12 for name in noise.CAPS}
+def test_ktc_floor_of_each_integrator():
+    """nA = (C1 v1 + C6 v6) / CA: each 1 pF branch adds 2 halves * (1/11.25)^2 kT/1pF, CA being 11.25 pF."""
+    floor = noise.ktc_floor(CAP, PLAN, 27.0)
+    assert floor["na"] == pytest.approx(2 * 2 * KT_300 * 1e-12 / (11.25e-12) ** 2, rel=1e-9)
+    assert floor["nb"] == pytest.approx(2 * 2 * KT_300 * 1e-12 / (5.25e-12) ** 2, rel=1e-9)
+    cold = noise.ktc_floor(CAP, PLAN, -40.0)
+    assert cold["na"] == pytest.approx(floor["na"] * 233.15 / 300.15, rel=1e-9)
+
+
+def _sampled(scale_a=1.0, scale_b=1.0):
+    floor = noise.ktc_floor(CAP, PLAN, 27.0)
+    return noise.model.SampledNoise(a1=scale_a * floor["na"] / 2, a2=scale_a * floor["na"] / 2,
+                                    b1=scale_b * floor["nb"] / 2, b2=scale_b * floor["nb"] / 2,
+                                    d=1e-9, cov_a2_d=0.0)
 
 
 @pytest.mark.parametrize("ratio", [0.9, 0.5, 0.0])
 def test_variance_below_ktc_fails(ratio):
-    sigma2 = {name: 2.0 * s for name, s in _floor().items()}
-    sigma2["C5"] = ratio * _floor()["C5"]
-    with pytest.raises(noise.NoiseError, match="C5: variance .* below kT/C"):
-        noise.check_floor(sigma2, _floor())
+    with pytest.raises(noise.NoiseError, match="nb: variance .* below kT/C"):
+        noise.check_floor(_sampled(scale_b=ratio), noise.ktc_floor(CAP, PLAN, 27.0))
 
 
 def test_variance_above_ktc_passes():
-    noise.check_floor({name: 1.1 * s for name, s in _floor().items()}, _floor())
+    noise.check_floor(_sampled(1.1, 1.1), noise.ktc_floor(CAP, PLAN, 27.0))
 
 
-@pytest.mark.parametrize("low", ["C1", "C4"])
-def test_the_branch_below_its_floor_is_named_in_either_order(low):
-    sigma2 = {name: 1.5 * s for name, s in _floor().items()}
-    sigma2[low] = 0.8 * _floor()[low]
+@pytest.mark.parametrize("low", ["na", "nb"])
+def test_the_integrator_below_its_floor_is_named_in_either_order(low):
+    sampled = _sampled(0.8, 1.5) if low == "na" else _sampled(1.5, 0.8)
     with pytest.raises(noise.NoiseError, match=f"^{low}:"):
-        noise.check_floor(sigma2, _floor())
+        noise.check_floor(sampled, noise.ktc_floor(CAP, PLAN, 27.0))
 
 
-def test_missing_branch_fails_the_floor():
-    sigma2 = {name: 2.0 * s for name, s in _floor().items() if name != "C6"}
-    with pytest.raises(noise.NoiseError, match="C6"):
-        noise.check_floor(sigma2, _floor())
+def test_covariance_from_the_sum():
+    """var(nA + d) = var nA + var d + 2 cov: a sum below the parts gives a negative covariance."""
+    s2 = {"p1": {"na": 1e-10, "nb": 4e-10},
+          "p2": {"na": 2e-10, "nb": 5e-10, "d": 9e-10, "nad": 9e-10}}
+    got = noise.sampled_noise(s2)
+    assert (got.a1, got.a2, got.b1, got.b2, got.d) == (1e-10, 2e-10, 4e-10, 5e-10, 9e-10)
+    assert got.cov_a2_d == pytest.approx(-1e-10)
+    s2["p2"]["nad"] = 13e-10
+    assert noise.sampled_noise(s2).cov_a2_d == pytest.approx(1e-10)
+
+
+def test_probe_reads_each_branch_half_p_less_half_n():
+    lines = noise.probe_lines(PLAN)
+    na = next(line for line in lines if line.startswith("BNA "))
+    assert "0.08888888889*(v(xdut.xbq.k1bp)-v(xdut.xbq.k1ap)-v(xdut.xbq.k1bn)+v(xdut.xbq.k1an))" in na
+    assert "(v(xdut.xbq.k6bp)-v(xdut.xbq.k6ap)-v(xdut.xbq.k6bn)+v(xdut.xbq.k6an))" in na
+    nb = next(line for line in lines if line.startswith("BNB "))
+    assert "0.1904761905*(v(xdut.xbq.k5bp)" in nb and "k4bp" in nb and "k1bp" not in nb
+
+
+def test_the_adc_becomes_quiet_only_where_both_loads_are():
+    bench = noise.rig.sources(clk_level="0")
+    quiet = noise.quiet_adc(bench)
+    assert "adcload" not in quiet and quiet.count("noisy=0") == 2
+    with pytest.raises(noise.NoiseError, match="XADCN"):
+        noise.quiet_adc(bench.replace(noise.ADC_LINES[1], ""))
+
+
+def _density(white, kf, f=None):
+    f = np.logspace(1, 8, 71) if f is None else f
+    return f, white + kf / f
+
+
+def test_flicker_fit_has_a_known_answer():
+    f, s = _density(25e-18, 3e-11)
+    white, kf, misfit = noise.fit_flicker(f, s)
+    assert white == pytest.approx(25e-18, rel=1e-6) and kf == pytest.approx(3e-11, rel=1e-6)
+    assert misfit < 1e-9
+    _, kf2, _ = noise.fit_flicker(*_density(25e-18, 6e-11))
+    assert kf2 == pytest.approx(2 * kf, rel=1e-6)
+
+
+def test_flicker_fit_refuses_bad_densities():
+    f, s = _density(25e-18, 3e-11)
+    with pytest.raises(noise.NoiseError, match="not positive"):
+        noise.fit_flicker(f, np.where(f > 1e3, s, -s))
+    with pytest.raises(noise.NoiseError, match="points"):
+        noise.fit_flicker(f[:5], s[:5])
+    with pytest.raises(noise.NoiseError):
+        noise.fit_flicker(f, 25e-18 - 3e-14 * f)          # a density that rises: no white + Kf / f
+
+
+def test_density_file_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise.read_density(tmp_path / "none.dat")
+    bad = tmp_path / "bad.dat"
+    bad.write_text("1 2\n3 x\n")
+    with pytest.raises(noise.NoiseError):
+        noise.read_density(bad)
+    short = tmp_path / "short.dat"
+    short.write_text("1 2\n3 4\n")
+    with pytest.raises(noise.NoiseError, match="10 rows"):
+        noise.read_density(short)
 
 
 LOG = """Doing analysis at TEMP = 27.000000
@@ -61,30 +126,27 @@ c_C1 = 1.00053E-12
 c_C6 = 1.00053E-12
 c_C5 = 1.00053E-12
 c_C4 = 1.00053E-12
-s2_C1 = 4.10227E-09
-s2_C6 = 4.09472E-09
-s2_C5 = 1.00942E-08
-s2_C4 = 3.69384E-09
+s2_na = 1.29387E-10
+s2_nb = 6.15834E-10
 """
 
 
 def test_printed_values_are_read():
-    s2 = noise.printed(LOG, "s2")
-    assert s2 == {"C1": 4.10227e-9, "C6": 4.09472e-9, "C5": 1.00942e-8, "C4": 3.69384e-9}
-    assert noise.printed(LOG, "c")["C4"] == pytest.approx(1.00053e-12)
+    assert noise.printed(LOG, "s2", ("na", "nb")) == {"na": 1.29387e-10, "nb": 6.15834e-10}
+    assert noise.printed(LOG, "c", noise.CAPS)["C4"] == pytest.approx(1.00053e-12)
 
 
 @pytest.mark.parametrize("log, match", [
-    (LOG.replace("s2_C5 = 1.00942E-08\n", ""), "s2_C5 was not printed"),
-    (LOG.replace("1.00942E-08", "nan"), "not a positive number"),
-    (LOG.replace("1.00942E-08", "-1.00942E-08"), "not a positive number"),
-    (LOG.replace("1.00942E-08", "0"), "not a positive number"),
-    (LOG.replace("1.00942E-08", "1.0x"), "not a number"),
+    (LOG.replace("s2_nb = 6.15834E-10\n", ""), "s2_nb was not printed"),
+    (LOG.replace("6.15834E-10", "nan"), "not a positive number"),
+    (LOG.replace("6.15834E-10", "-6.15834E-10"), "not a positive number"),
+    (LOG.replace("6.15834E-10", "0"), "not a positive number"),
+    (LOG.replace("6.15834E-10", "1.0x"), "not a number"),
     ("", "was not printed"),
 ])
 def test_missing_or_garbled_values_fail(log, match):
     with pytest.raises(noise.NoiseError, match=match):
-        noise.printed(log, "s2")
+        noise.printed(log, "s2", ("na", "nb"))
 
 
 def _op(values):

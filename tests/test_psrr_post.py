@@ -107,9 +107,53 @@ def test_script_prints_its_figures(tmp_path):
     _record(tmp_path / "psrr.dat", amp=50e-6)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD),
                PYTHONPATH=os.pathsep.join([ROOT, os.path.join(ROOT, "benches")]))
-    out = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "psrr.py")], env=env,
-                         capture_output=True, text=True, check=True).stdout
-    assert out.splitlines() == ["psrr_db = 66.021", "ripple_out_uv = 50.000"]
+    env.pop("SIGNOFF_HEADER", None)
+    env.pop("SIGNOFF_NETLIST", None)
+    run = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "psrr.py")], env=env,
+                         capture_output=True, text=True)
+    assert run.stdout.splitlines() == ["psrr_db = 66.021", "ripple_out_uv = 50.000"]
+    # without the corner the model's part can't run: the script fails
+    assert run.returncode != 0 and "SIGNOFF_HEADER" in run.stderr
+
+
+SUPPLY_LOG = """Doing analysis at TEMP = 27.000000
+e1_re = 6.292705e-05
+e1_im = -1.88914e-07
+e2_re = 1.511316e-05
+e2_im = 2.998777e-08
+"""
+
+
+def test_supply_errors_are_read():
+    import psrr
+    e1, e2 = psrr.supply_errors(SUPPLY_LOG)
+    assert e1 == complex(6.292705e-05, -1.88914e-07) and e2 == complex(1.511316e-05, 2.998777e-08)
+
+
+@pytest.mark.parametrize("log", [SUPPLY_LOG.replace("e2_im = 2.998777e-08\n", ""),
+                                 SUPPLY_LOG.replace("6.292705e-05", "6.29x"), ""])
+def test_supply_log_missing_or_garbled_fails(log):
+    import psrr
+    with pytest.raises(SystemExit):
+        psrr.supply_errors(log)
+
+
+def test_supply_rejection_known_answer():
+    """OTA1's error reaches the output twice at low frequencies (its offset gain); OTA2's is corrected."""
+    from beglif import model
+    plan = model.Biquad(45, 21, 4, 4, 4, 4)
+    assert model.supply_rejection_db(plan, 1e-3, 0.0, 10.0) == pytest.approx(-20 * np.log10(2e-3), abs=1e-3)
+    assert model.supply_rejection_db(plan, 2e-3, 0.0, 10.0) == pytest.approx(
+        model.supply_rejection_db(plan, 1e-3, 0.0, 10.0) - 6.0206, abs=1e-3)
+    assert model.supply_rejection_db(plan, 0.0, 1e-3, 100.0) > model.supply_rejection_db(plan, 1e-3, 0.0, 100.0) + 20
+    # errors of opposite sign in the two OTAs do not add as if alike
+    alike = model.supply_rejection_db(plan, 1e-3, 1e-3, 10e3)
+    apart = model.supply_rejection_db(plan, 1e-3, -1e-3, 10e3)
+    assert alike != pytest.approx(apart, abs=1e-3)
+    with pytest.raises(model.ModelError):
+        model.supply_rejection_db(plan, 0.0, 0.0, 10e3)
+    with pytest.raises(model.ModelError):
+        model.supply_rejection_db(plan, float("nan"), 0.0, 10e3)
 
 
 def test_tone_drift_known_answer():

@@ -1,0 +1,460 @@
+"""Beglif datasheet generator (`make datasheet`): doc/datasheet.md and its plots, from one sign-off run of
+the filter and the model.
+
+    python3 doc/datasheet.py [--run build/signoff/beglif] [--name "what run this is"]
+
+Reads, from the run folder of `signoff run signoff/beglif.toml` (or `make check`): spec/values.csv (every
+row at every corner and sample), and beside the model and noise benches' runs, model.json and noise.json
+(the model's parameters at each corner, written by benches/model.py and benches/noise.py). Limits and
+row texts come from signoff/beglif.limits.toml and signoff/beglif.toml. The model (beglif.model) then gives
+the full response, the alias rejection, the error budget and the noise density. Writes doc/datasheet.md,
+doc/plots/response_corners.png, doc/plots/noise_density.png and doc/plots/psrr.png. A missing input
+fails; nothing is filled in.
+"""
+from __future__ import annotations
+
+import argparse
+import csv
+import datetime
+import json
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from beglif import model  # noqa: E402
+from beglif.stress import AgeingParams  # noqa: E402
+
+import matplotlib  # noqa: E402
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+CORNER_TEXT = {"tt": "tt, 3.3 V, 27 C", "ss_hot": "ss, 3.0 V, 125 C", "ss_cold": "ss, 3.0 V, -40 C",
+               "ff_cold": "ff, 3.6 V, -40 C"}
+FC, FS = 20e3, model.FS
+BUTTERWORTH_20K_DB = -3.0103
+PLOT_DPI = 80
+
+# the tag of each row's figure: the OTA is drawn and extracted in every transistor run
+TAG_MODEL = "model"
+TAG_TRANSISTORS = "extracted OTA, schematic elsewhere"
+MODEL_ROWS = {"noise"}
+
+
+class DatasheetError(Exception):
+    """An input the datasheet needs is missing or garbled."""
+
+
+def read_values(path: Path) -> dict[str, dict[str, float]]:
+    """spec/values.csv: {row: {where: value}}; where is a corner, or 'corner sample N'."""
+    if not path.is_file():
+        raise DatasheetError(f"{path} is missing: run `make check` or `signoff run signoff/beglif.toml` first")
+    out: dict[str, dict[str, float]] = {}
+    with open(path, newline="") as fh:
+        reader = csv.DictReader(fh)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise DatasheetError(f"{path}: expected the columns row, where, value")
+        for rec in reader:
+            try:
+                out.setdefault(rec["row"], {})[rec["where"]] = float(rec["value"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}: {rec} has no number") from None
+    if not out:
+        raise DatasheetError(f"{path} holds no rows")
+    return out
+
+
+def read_rows() -> list[dict]:
+    """Every [[spec]] row of the locked limits and the project's configuration, in their order."""
+    rows = []
+    for name in ("beglif.limits.toml", "beglif.toml"):
+        with open(ROOT / "signoff" / name, "rb") as fh:
+            rows += tomllib.load(fh).get("spec", [])
+    return rows
+
+
+def read_json(run: Path, bench: str, corner: str, name: str) -> dict:
+    path = run / "spec" / bench / corner / name
+    try:
+        return json.loads(path.read_text())
+    except (OSError, ValueError) as e:
+        raise DatasheetError(f"{path}: {e}") from None
+
+
+def filters(m: dict, f) -> model.Filter:
+    """The model filter of one corner (model.json), the prefilter as its pole, at the frequencies f."""
+    return model.Filter(model.Biquad(**m["plates"]), prefilter_mag=model.prefilter(f, m["prefilter_pole_hz"]),
+                        r_source=m["r_source_ohm"], c_unit=m["c_unit_f"], a0=10 ** (m["a0_db"] / 20),
+                        gbw=m["gbw_hz"])
+
+
+def budget(m: dict) -> dict[str, tuple[float, float, float]]:
+    """Each source's share (dB) of the DC gain, the 20 kHz gain error and the 100 kHz gain, at one corner."""
+    plates = model.Biquad(**m["plates"])
+    f = np.array([1.0, FC, 100e3])
+    filt = filters(m, f)
+    design = plates.gain_db(f)
+    shares = {
+        "H(z) of the plate counts": (float(design[0]), float(design[1] - BUTTERWORTH_20K_DB), float(design[2])),
+        "prefilter": tuple(float(x) for x in 20 * np.log10(model.prefilter(f, m["prefilter_pole_hz"]))),
+        "input loading": (20 * np.log10(filt.loading),) * 3,
+        "finite OTA gain": (20 * np.log10(filt.finite_gain),) * 3,
+        "OTA settling": (20 * np.log10(filt.settling),) * 3,
+    }
+    total = filt.gain_db(f)
+    shares["model (sum)"] = (float(total[0]), float(total[1] - BUTTERWORTH_20K_DB), float(total[2]))
+    spread = [3 * model.mismatch_sigma_db(filters(m, x), x, m["sigma_unit"]) for x in f]
+    shares["capacitor mismatch, 3 sigma (+-)"] = tuple(spread)
+    return shares
+
+
+def fmt(x: float, digits: int = 3) -> str:
+    if x == 0:
+        return "0"
+    if abs(x) < 10 ** -digits:
+        return f"{x:.1e}"
+    return f"{x:.{digits}f}"
+
+
+def results_table(values, rows) -> str:
+    lines = ["| row | limit | " + " | ".join(CORNERS) + " | worst margin | tag |",
+             "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
+    for r in rows:
+        got = values.get(r["name"])
+        if got is None:
+            lines.append(f"| {r['name']} | | " + " | ".join("not run" for _ in CORNERS) + " | | |")
+            continue
+        lim = []
+        if "min" in r:
+            lim.append(f">= {r['min']:g}")
+        if "max" in r:
+            lim.append(f"<= {r['max']:g}")
+        limit = " and ".join(lim) + f" {r.get('unit', '')}" + (" (stretch)" if r.get("stretch") else "")
+        cells, margins = [], []
+        for c in CORNERS:
+            here = [v for w, v in got.items() if w == c or w.startswith(c + " sample")]
+            cells.append(" / ".join(f"{v:.4g}" for v in here))
+            for v in here:
+                if "min" in r:
+                    margins.append(v - r["min"])
+                if "max" in r:
+                    margins.append(r["max"] - v)
+        margin = f"{min(margins):.4g}" if margins else ""
+        tag = TAG_MODEL if r["name"] in MODEL_ROWS or r["name"].startswith("model") else TAG_TRANSISTORS
+        if r["name"].startswith("clk_"):
+            tag = "schematic (clock generator alone)"
+        lines.append(f"| {r['name']}: {r.get('about', '')} | {limit} | " + " | ".join(cells)
+                     + f" | {margin} | {tag} |")
+    return "\n".join(lines)
+
+
+BUDGET_FIGURES = (  # (title, row whose transistor value it is, offset of the target, limit text)
+    ("DC gain", "dc_gain", 0.0, "0 +- 0.2 dB"),
+    ("gain at 20 kHz, less the Butterworth -3.01 dB", "gain_20k", BUTTERWORTH_20K_DB, "-3.0 +- 0.5 dB"),
+    ("gain at 100 kHz", "stopband", 0.0, "at most -25 dB"),
+)
+
+
+def budget_table(models: dict, values) -> str:
+    budgets = {c: budget(models[c]) for c in CORNERS}
+    out = []
+    for k, (title, row, offset, limit) in enumerate(BUDGET_FIGURES):
+        lines = [f"**{title}** (row {row}: {limit}), dB", "",
+                 "| source | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+        for name in budgets[CORNERS[0]]:
+            lines.append(f"| {name} | " + " | ".join(fmt(budgets[c][name][k], 4) for c in CORNERS) + " |")
+        tran = {c: values[row][c] - offset for c in CORNERS}
+        lines.append("| transistors (response bench) | " + " | ".join(fmt(tran[c], 4) for c in CORNERS) + " |")
+        lines.append("| transistors - model: the clock edges and what the model leaves out | "
+                     + " | ".join(fmt(tran[c] - budgets[c]["model (sum)"][k], 4) for c in CORNERS) + " |")
+        if row == "gain_20k" and "aged_drift" in values:
+            lines.append("| ageing, ten years (ageing bench; ss_hot only) | "
+                         + " | ".join(fmt(values["aged_drift"].get(c, float("nan")), 6)
+                                      if c in values["aged_drift"] else "" for c in CORNERS) + " |")
+        out.append("\n".join(lines))
+    return "\n\n".join(out)
+
+
+def supply_table(supplies: dict) -> str:
+    lines = ["| corner, seed | transistors (psrr bench), dB | model, dB | OTA1, OTA2 supply error at the input, uV/V |",
+             "|---|---|---|---|"]
+    for (c, k), sup in sorted(supplies.items(), key=lambda x: (CORNERS.index(x[0][0]), x[0][1])):
+        lines.append(f"| {c}, {k} | {sup['psrr_db']:.1f} | {sup['psrr_model_db']:.1f} | "
+                     f"{1e6 * abs(complex(*sup['e1'])):.0f}, {1e6 * abs(complex(*sup['e2'])):.0f} |")
+    return "\n".join(lines)
+
+
+def currents_table(models: dict, values) -> str:
+    """Each block's supply current (design review R8): the OTA and bias from the model bench's OTA deck,
+    the clock generator from its own bench (row clk_current)."""
+    lines = ["| block, uA | budget | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS),
+             "| each OTA (OTA1, OTA2 alike) | 230, 270 | "
+             + " | ".join(f"{models[c]['i_ota_ua']:.0f}" for c in CORNERS) + " |",
+             "| bias block with its VCM divider | 50 | "
+             + " | ".join(f"{models[c]['i_bias_ua']:.0f}" for c in CORNERS) + " |",
+             "| clock generator | 30 | " + " | ".join(f"{values['clk_current'][c]:.1f}" for c in CORNERS) + " |"]
+    return "\n".join(lines)
+
+
+def noise_table(noises: dict) -> str:
+    names = ("integrator1", "integrator2", "ota2_hold", "ota1_flicker", "ota2_flicker", "total")
+    text = {"integrator1": "sampled into OTA1 (C1, C6: switches, source, OTA1 coherently)",
+            "integrator2": "sampled into OTA2 (C5, C4: switches, OTA2 coherently, OTA1's output)",
+            "ota2_hold": "OTA2's output as the ADC samples it, less what C6 takes back",
+            "ota1_flicker": "OTA1's 1/f noise (a slow offset, twice at the output)",
+            "ota2_flicker": "OTA2's 1/f noise (corrected by the loop at low frequencies)",
+            "total": "total (limit 150 uV)"}
+    lines = ["| part, uV rms 10 Hz - 100 kHz | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for n in names:
+        lines.append(f"| {text[n]} | " + " | ".join(f"{noises[c]['parts_uvrms'][n]:.1f}" for c in CORNERS) + " |")
+    lines.append("| OTA input-referred white noise, nV/rtHz | "
+                 + " | ".join(f"{1e9 * np.sqrt(noises[c]['ota_white_v2hz']):.2f}" for c in CORNERS) + " |")
+    lines.append("| OTA 1/f corner, kHz | "
+                 + " | ".join(f"{noises[c]['ota_kf_v2'] / noises[c]['ota_white_v2hz'] / 1e3:.0f}" for c in CORNERS)
+                 + " |")
+    return "\n".join(lines)
+
+
+def plot_response(models, values, path: Path, name: str) -> None:
+    f = np.logspace(1, np.log10(500e3), 500)
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    for c in CORNERS:
+        ax.semilogx(f, filters(models[c], f).gain_db(f), lw=1, label=f"model, {c}")
+    for c in CORNERS:
+        ax.plot([FC, 100e3], [values["gain_20k"][c], values["stopband"][c]], "k.", ms=5)
+    ax.plot([], [], "k.", label="transistors (response bench), each corner")
+    ax.axhspan(-3.5, -2.5, xmin=0, xmax=1, color="g", alpha=0.08)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("gain (dB)")
+    ax.set_ylim(-45, 3)
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=7)
+    ax.set_title(f"Beglif response, model over corners; {name}", fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path, dpi=PLOT_DPI)
+    plt.close(fig)
+
+
+def plot_noise(models, noises, path: Path, name: str) -> None:
+    f = np.logspace(1, 5, 400)
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    for c in CORNERS:
+        n = noises[c]
+        sampled = model.SampledNoise(**n["sampled_v2"])
+        dens = model.noise_density(model.Biquad(**models[c]["plates"]), sampled, f,
+                                   flicker=(n["ota_kf_v2"], n["ota_kf_v2"]))
+        ax.loglog(f, 1e9 * np.sqrt(sum(dens.values())), lw=1, label=f"{c}: {n['parts_uvrms']['total']:.0f} uV rms")
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("output noise (nV/rtHz, differential)")
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=7)
+    ax.set_title(f"Beglif output noise density, model (estimate from .noise); {name}", fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path, dpi=PLOT_DPI)
+    plt.close(fig)
+
+
+def plot_psrr(values, supplies, path: Path, name: str) -> None:
+    fig, ax = plt.subplots(figsize=(6.4, 3.0))
+    got = values["psrr"]
+    for k, c in enumerate(CORNERS):
+        pts = [v for w, v in sorted(got.items()) if w.startswith(c + " sample")]
+        ax.plot([k - 0.05] * len(pts), pts, "ko", ms=4, label="transistors" if k == 0 else None)
+        mod = [s["psrr_model_db"] for (cc, _), s in supplies.items() if cc == c]
+        ax.plot([k + 0.05] * len(mod), mod, "bs", ms=4, mfc="none", label="model" if k == 0 else None)
+    ax.axhline(45, color="r", lw=1, label="row: 45 dB")
+    ax.axhline(60, color="g", lw=1, ls="--", label="stretch: 60 dB")
+    ax.set_xticks(range(len(CORNERS)), CORNERS)
+    ax.set_ylabel("supply rejection (dB)")
+    ax.legend(fontsize=7)
+    ax.grid(alpha=0.3)
+    ax.set_title(f"Beglif supply rejection, 100 mV 10 kHz on VDD, two mismatch seeds; {name}", fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path, dpi=PLOT_DPI)
+    plt.close(fig)
+
+
+def default_name() -> str:
+    def git(*args):
+        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    commit = git("rev-parse", "--short", "HEAD") or "unknown"
+    dirty = " with changes in the working tree" if git("status", "--porcelain", "--untracked-files=no") else ""
+    return f"signoff run of commit {commit}{dirty}, {datetime.date.today().isoformat()}"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--run", default=str(ROOT / "build" / "signoff" / "beglif"))
+    ap.add_argument("--name", default="", help="the run that made the figures (default: git HEAD and today)")
+    ap.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
+    ap.add_argument("--plots", default=str(ROOT / "doc" / "plots"))
+    args = ap.parse_args(argv)
+    run, name = Path(args.run), args.name or default_name()
+    try:
+        values = read_values(run / "spec" / "values.csv")
+        rows = read_rows()
+        models = {c: read_json(run, "model", c, "model.json") for c in CORNERS}
+        noises = {c: read_json(run, "noise", c, "noise.json") for c in CORNERS}
+        supplies = {(c, k): read_json(run, "psrr", f"{c}_sample_{k}", "supply.json")
+                    for c in CORNERS for k in (1, 2)}
+        for need in ("dc_gain", "gain_20k", "stopband", "psrr", "noise", "clk_current"):
+            missing = [c for c in CORNERS if not any(w.startswith(c) for w in values.get(need, {}))]
+            if missing:
+                raise DatasheetError(f"row {need} has no value at {missing}")
+        text = render(values, rows, models, noises, supplies, name)
+    except DatasheetError as e:
+        print(f"datasheet: {e}", file=sys.stderr)
+        return 1
+    plots = Path(args.plots)
+    plots.mkdir(parents=True, exist_ok=True)
+    plot_response(models, values, plots / "response_corners.png", name)
+    plot_noise(models, noises, plots / "noise_density.png", name)
+    plot_psrr(values, supplies, plots / "psrr.png", name)
+    Path(args.out).write_text(text)
+    print(f"datasheet: wrote {args.out} and three plots in {plots} from {run}")
+    return 0
+
+
+def render(values, rows, models, noises, supplies, name) -> str:
+    alias = " | ".join(f"{float(filters(models[c], FS - FC).gain_db(FC)):.1f}" for c in CORNERS)
+    near = " | ".join(f"{float(filters(models[c], FS - 1e3).gain_db(1e3)):.1f}" for c in CORNERS)
+    pole = " | ".join(f"{models[c]['prefilter_pole_hz'] / 1e3:.0f}" for c in CORNERS)
+    return TEMPLATE.format(
+        name=name, results=results_table(values, rows), budget=budget_table(models, values),
+        noise=noise_table(noises), supply=supply_table(supplies), currents=currents_table(models, values),
+        law=AgeingParams(), dvth_mv=1e3 * AgeingParams().dvth_max,
+        alias=alias, near=near, pole=pole, corners=" | ".join(CORNERS),
+        dashes="---|" * len(CORNERS))
+
+
+TEMPLATE = """# Beglif datasheet
+
+Generated by `make datasheet` (doc/datasheet.py) from the {name}; edit the generator, not this file.
+Each figure is tagged: **model** (beglif.model, with its parameters from block simulations at the same
+corner), or transistors with the **OTA extracted** (its drawn layout, Magic's extraction) and every other
+block **schematic**.
+
+## The IP
+
+Beglif is a fully differential switched-capacitor low-pass filter for IHP SG13G2: a second-order Butterworth
+response with a 20 kHz corner, clocked at 1 MHz, at 3.0 to 3.6 V and -40 to 125 C, ahead of a sensor ADC
+that samples 2 pF a side. Its response is set by capacitor ratios and the clock, and holds after ten years of
+modelled ageing.
+
+```
+ vin+ -Rs-+--Rpre 3k-+--------------+   +-----------+        +-----------+
+          |          = Cpre (diff)  +-->| K1 ->OTA1 |--V1--->| K5 ->OTA2 |--+-- vout+ --> ADC, 2 pF
+ vin- -Rs-+--Rpre 3k-+--------------+   |   CA      |<--K6---|  CB  K4   |  +-- vout- --> ADC, 2 pF
+                      prefilter         +-----------+        +-----------+
+ clk ----> clkgen --> p1 p1d p2 p2d and complements --> every switch; phs (ADC sampling phase)
+ iref ---> bias ----> vbp vbpc vbnc vbn vcmfb, vcm = VDD/2
+```
+
+## Pins
+
+| pin | direction | what |
+|---|---|---|
+| vinp, vinn | in | differential input, common mode at VDD/2, from a source of about 1 kOhm a side |
+| voutp, voutn | out | differential output, common mode at VDD/2; read it at the end of phs |
+| clk | in | 0/VDD logic clock, 1 MHz, 50 % duty |
+| phs | out | the phase in which the output is held, for the ADC's sampling switches |
+| iref | in | bias current, 10 uA sunk out of the pin |
+| vdd, vss | supply | 3.0 to 3.6 V |
+
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply | 3.0 to 3.6 V |
+| temperature | -40 to 125 C |
+| clock | 1 MHz, 0/VDD, 2 ns edges |
+| input | 1 Vpp differential full scale (2 Vpp headroom, doc/thd_2vpp.md) |
+| load | 2 pF a side through the ADC's sampling switch, closed during phs |
+
+## Results
+
+Corners: {corners} (tt: 3.3 V, 27 C; ss_hot: ss, 3.0 V, 125 C; ss_cold: ss, 3.0 V, -40 C; ff_cold: ff, 3.6 V,
+-40 C). Rows with two values hold two fixed mismatch seeds. Margin: the worst distance to the limit.
+
+{results}
+
+Each block's supply current, model bench (its OTA deck, clock frozen) and clock generator bench, schematic
+blocks except the OTA, which is extracted:
+
+{currents}
+
+## Error budget
+
+From the model at each corner, each source's share of the gain figures in dB, summed, against the
+transistors and the row's limit. Capacitor mismatch is the kit's cap_cmim law on the unit plate, as a 3-sigma spread of both half
+circuits; it is not in the sum. The row "transistors - model" is what the model leaves out: charge
+injection and clock feedthrough at the clock edges, and the switches' resistance in each transfer. The
+model's own row (model_gain_20k) holds it within 0.2 dB at 20 kHz.
+
+{budget}
+
+### Noise
+
+Model, an estimate from `.noise` on the filter frozen in each phase (ngspice has no periodic noise
+analysis); the ADC's own sampling noise is the ADC's and is left out.
+
+{noise}
+
+![output noise density](plots/noise_density.png)
+
+### Supply rejection
+
+Transistors, 100 mV at 10 kHz on VDD with the input at VCM, two fixed mismatch seeds at each corner
+(row psrr, at least 45 dB; stretch 60 dB). The supply reaches the differential output only through
+mismatch. Beside each run, the model's supply coupling (beglif.model.supply_rejection_db): two OTAs with
+the bias block at the same corner and seed (benches/ota_supply.sp) give each OTA's supply error at its
+input, which reaches the output as that OTA's offset does. The seed draws other values for that deck's
+devices than for the filter's, so the model's figure is a sample of the same spread, not the same filter;
+the capacitors' mismatch against VCM's ripple and the clock edges' supply dependence are left out.
+
+{supply}
+
+![supply rejection](plots/psrr.png)
+
+## Response
+
+![response over corners](plots/response_corners.png)
+
+The model's full response from 10 Hz to 500 kHz at each corner, with the transistors' points from the
+response bench at 20 kHz and 100 kHz. The prefilter is the filter's only guard against aliasing: an input
+near the 1 MHz clock reaches the output at its alias.
+
+| model, dB | {corners} |
+|---|{dashes}
+| prefilter pole, kHz | {pole} |
+| input at 980 kHz, output at its 20 kHz alias | {alias} |
+| input at 999 kHz, output at its 1 kHz alias | {near} |
+
+## Ageing
+
+Row aged_drift (ageing bench, ss_hot): the gain at 20 kHz after ten years of modelled ageing against its
+fresh value, transistors with the OTA extracted. The ageing law is a power law in time with exponential
+voltage acceleration; its coefficients n = {law.n:g}, gamma_G = {law.gamma_g:g}/V and gamma_D = {law.gamma_d:g}/V are this
+project's assumptions, normalised so that the most stressed device shifts {dvth_mv:g} mV (beglif/stress.py), so the drift is
+the response of this netlist to that assumed pattern of shifts. Bounds with 50 mV on every device are in
+doc/ageing_bound.md (`make ageing-bound`).
+
+![ageing shifts](plots/ageing_shifts.png)
+
+## Layout
+
+The OTA with its CMFB is drawn from the kit's PCells (layout/ota.py): 158 x 93 um, 14,621 um2, DRC clean in
+the kit's deck and LVS matched (signoff/ota.toml). The prefilter, switches, capacitor arrays, clock
+generator and bias are not drawn.
+
+![OTA layout](plots/ota_layout.png)
+"""
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,121 @@
+"""The datasheet generator (doc/datasheet.py) on a run folder that the test writes: the budget's known
+answers, the worst margin in both orders, and inputs that are missing or garbled."""
+import json
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, os.path.join(ROOT, "doc"))
+
+import datasheet as ds  # noqa: E402
+
+PLATES = {"CA": 45, "CB": 21, "C1": 4, "C6": 4, "C5": 4, "C4": 4}
+IDEAL = {"plates": PLATES, "r_source_ohm": 0.0, "c_unit_f": 0.25e-12, "a0_db": 300.0, "gbw_hz": 1e12,
+         "prefilter_pole_hz": 1e15, "prefilter_20k": 1.0, "sigma_unit": 0.0, "tran_gain_20k_db": -3.0,
+         "i_ota_ua": 205.0, "i_bias_ua": 41.0}
+NOISE = {"sampled_v2": {"a1": 1e-10, "a2": 1e-10, "b1": 5e-10, "b2": 5e-10, "d": 4e-9, "cov_a2_d": -1e-10},
+         "ota_white_v2hz": 25e-18, "ota_kf_v2": 3e-11,
+         "parts_uvrms": {"integrator1": 40.0, "integrator2": 50.0, "ota2_hold": 30.0, "ota1_flicker": 34.0,
+                         "ota2_flicker": 17.0, "total": 82.0},
+         "temp_c": 27.0}
+
+
+def test_ideal_model_has_only_the_design_share():
+    b = ds.budget(IDEAL)
+    assert b["H(z) of the plate counts"][0] == pytest.approx(0.0, abs=1e-9)
+    assert b["H(z) of the plate counts"][1] == pytest.approx(-2.99 - ds.BUTTERWORTH_20K_DB, abs=0.01)
+    for name in ("prefilter", "input loading", "finite OTA gain", "OTA settling"):
+        assert b[name] == pytest.approx((0.0, 0.0, 0.0), abs=1e-9)
+    assert b["model (sum)"] == pytest.approx(b["H(z) of the plate counts"], abs=1e-9)
+
+
+def test_loading_share_is_fs_c1_r_and_doubles_with_r():
+    one = ds.budget(dict(IDEAL, r_source_ohm=4e3))["input loading"][0]
+    two = ds.budget(dict(IDEAL, r_source_ohm=8e3))["input loading"][0]
+    assert one == pytest.approx(20 * np.log10(1 - 1e6 * 1e-12 * 4e3), rel=1e-9)
+    assert two == pytest.approx(2 * one, rel=0.01)
+
+
+def test_prefilter_share_at_its_pole():
+    b = ds.budget(dict(IDEAL, prefilter_pole_hz=100e3))
+    assert b["prefilter"][2] == pytest.approx(-3.0103, abs=1e-3)
+    assert b["prefilter"][0] == pytest.approx(0.0, abs=1e-6)
+
+
+def _values(tmp_path, psrr=(55.0, 60.0)):
+    rows = ["row,where,value,unit,netlist"]
+    for c in ds.CORNERS:
+        rows += [f"dc_gain,{c},-0.03,dB,schematic", f"gain_20k,{c},-3.01,dB,schematic",
+                 f"stopband,{c},-27.9,dB,schematic", f"noise,{c},82.0,uV,schematic",
+                 f"psrr,{c} sample 1,{psrr[0]},dB,schematic", f"psrr,{c} sample 2,{psrr[1]},dB,schematic",
+                 f"clk_current,{c},9.8,uA,schematic"]
+    rows.append("aged_drift,ss_hot,5e-5,dB,schematic")
+    path = tmp_path / "spec" / "values.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("psrr", [(55.0, 60.0), (60.0, 55.0)])
+def test_worst_margin_in_either_order(tmp_path, psrr):
+    values = ds.read_values(_values(tmp_path, psrr))
+    rows = [{"name": "psrr", "min": 45, "unit": "dB", "about": "x"}]
+    table = ds.results_table(values, rows)
+    assert "| 10 |" in table                 # 55 - 45, whichever seed comes first
+    assert "55 / 60" in table or "60 / 55" in table
+
+
+def test_max_row_margin_has_the_right_sign(tmp_path):
+    values = ds.read_values(_values(tmp_path))
+    table = ds.results_table(values, [{"name": "noise", "max": 150, "unit": "uV", "about": "x"}])
+    assert "| 68 |" in table
+
+
+def _run(tmp_path):
+    _values(tmp_path)
+    for c in ds.CORNERS:
+        for bench, name, data in (("model", "model.json", IDEAL), ("noise", "noise.json", NOISE)):
+            d = tmp_path / "spec" / bench / c
+            d.mkdir(parents=True, exist_ok=True)
+            (d / name).write_text(json.dumps(data))
+        for k in (1, 2):
+            d = tmp_path / "spec" / "psrr" / f"{c}_sample_{k}"
+            d.mkdir(parents=True, exist_ok=True)
+            (d / "supply.json").write_text(json.dumps(SUPPLY))
+    return tmp_path
+
+
+def test_datasheet_is_written_from_a_whole_run(tmp_path):
+    run = _run(tmp_path / "run")
+    out = tmp_path / "out" / "datasheet.md"
+    out.parent.mkdir()
+    assert ds.main(["--run", str(run), "--name", "test run", "--out", str(out), "--plots", str(tmp_path / "p")]) == 0
+    text = out.read_text()
+    assert "from the test run" in text and "| 82.0 |" not in text.split("### Noise")[0]
+    for png in ("response_corners.png", "noise_density.png", "psrr.png"):
+        assert (tmp_path / "p" / png).stat().st_size > 1000
+
+
+SUPPLY = {"psrr_db": 55.0, "psrr_model_db": 61.0, "e1": [4e-4, 1e-7], "e2": [-1e-4, 0.0]}
+
+
+@pytest.mark.parametrize("damage", ["model", "noise", "supply", "values", "garbled"])
+def test_a_missing_or_garbled_input_fails(tmp_path, damage):
+    run = _run(tmp_path / "run")
+    if damage == "model":
+        (run / "spec" / "model" / "ss_cold" / "model.json").unlink()
+    elif damage == "supply":
+        (run / "spec" / "psrr" / "ff_cold_sample_2" / "supply.json").unlink()
+    elif damage == "noise":
+        (run / "spec" / "noise" / "tt" / "noise.json").write_text("{not json")
+    elif damage == "values":
+        lines = (run / "spec" / "values.csv").read_text().splitlines()
+        (run / "spec" / "values.csv").write_text("\n".join(l for l in lines if not l.startswith("stopband,ff_cold")))
+    else:
+        (run / "spec" / "values.csv").write_text("row,where,value\ndc_gain,tt,abc\n")
+    out = tmp_path / "datasheet.md"
+    assert ds.main(["--run", str(run), "--name", "t", "--out", str(out), "--plots", str(tmp_path / "p")]) == 1
+    assert not out.exists()

@@ -1,0 +1,175 @@
+"""Known answers for the 2 Vpp headroom run (benches/thd_2vpp.py), its deck and its place outside CI.
+
+Synthetic records are written as the deck writes them (wrdata: each vector beside its own time column): the
+ADC's two inputs, phs (falling at k + 0.5 us), V1's two sides, VCM and the filter's two outputs.
+"""
+import glob
+import importlib
+import os
+import re
+import subprocess
+import sys
+import tomllib
+
+import numpy as np
+import pytest
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+VDD = 3.3
+STEP = 5e-9
+F = 10e3
+T_END = 220e-6
+
+
+def _record(path, a1=0.96, a2=0.0, a3=0.0, v1=(1.0, 1.0), out=(0.5, 0.5), early=0.0, t_end=T_END, vectors=8):
+    """Write thd_2vpp.dat: the ADC samples a1 sin + a2 sin(2.) + a3 sin(3.); V1 and the outputs swing
+    v1 / 2 and out a side about VCM (their peaks, as given); `early` adds an excursion before the window."""
+    t = np.arange(int(round(t_end / STEP)) + 1) * STEP
+    w = 2 * np.pi * F * t
+    d = a1 * np.sin(w) + a2 * np.sin(2 * w + 0.4) + a3 * np.sin(3 * w - 1.1)
+    phs = np.where(np.arange(len(t)) % 200 < 100, VDD, 0.0)
+    vcm = np.full_like(t, VDD / 2)
+    bump = early * (t < 20e-6)
+    cols = [vcm + d / 2, vcm - d / 2, phs, vcm + v1[0] / 2 * np.sin(w) + bump, vcm - v1[1] / 2 * np.sin(w), vcm,
+            vcm + out[0] * np.sin(w) + bump, vcm - out[1] * np.sin(w)][:vectors]
+    np.savetxt(path, np.column_stack([x for c in cols for x in (t, c)]))
+
+
+@pytest.fixture
+def post(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    import thd_2vpp
+    return importlib.reload(thd_2vpp), tmp_path
+
+
+def test_gain_is_read_against_a_2_vpp_input(post):
+    mod, d = post
+    a1, a2, a3 = 0.96, 0.96e-3, 0.48e-3
+    _record(d / "thd_2vpp.dat", a1=a1, a2=a2, a3=a3)
+    fig = mod.figures(VDD)
+    assert fig["gain_10k_db"] == pytest.approx(-0.355, abs=1e-3)           # 20 log10(0.96 / 1.0)
+    assert fig["thd_db"] == pytest.approx(-59.03, abs=0.01)                 # hypot(a2, a3) / a1
+
+
+@pytest.mark.parametrize("v1, out, early", [((1.04, 1.0), (0.49, 0.47), 0.0), ((1.0, 1.04), (0.47, 0.49), 0.0),
+                                            ((1.04, 1.0), (0.49, 0.47), 0.3)])
+def test_swings_are_the_larger_side_in_the_window(post, v1, out, early):
+    mod, d = post
+    _record(d / "thd_2vpp.dat", v1=v1, out=out, early=early)
+    fig = mod.figures(VDD)
+    assert fig["v1_peak_swing_v"] == pytest.approx(0.52, abs=1e-4)
+    assert fig["out_peak_swing_v"] == pytest.approx(0.49, abs=1e-4)
+
+
+def test_short_missing_and_garbled_records_fail(post):
+    mod, d = post
+    with pytest.raises(SystemExit, match="missing"):
+        mod.figures(VDD)
+    _record(d / "thd_2vpp.dat", t_end=T_END - 10e-6)
+    with pytest.raises(SystemExit, match="expected 100 samples"):
+        mod.figures(VDD)
+    _record(d / "thd_2vpp.dat", vectors=6)                                  # the thd deck's six vectors
+    with pytest.raises(SystemExit, match="expected 16 columns"):
+        mod.figures(VDD)
+    _record(d / "thd_2vpp.dat")
+    text = (d / "thd_2vpp.dat").read_text().splitlines()
+    text[100] = " ".join(["nan"] * 16)
+    (d / "thd_2vpp.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(SystemExit, match="non-finite"):
+        mod.figures(VDD)
+
+
+def test_script_prints_its_figures(tmp_path):
+    _record(tmp_path / "thd_2vpp.dat", a1=1.0, a2=2e-3)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
+    out = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "thd_2vpp.py")], env=env,
+                         capture_output=True, text=True, check=True).stdout
+    assert [line.split(" = ")[0] for line in out.splitlines()] == list(
+        ("thd_db", "gain_10k_db", "v1_peak_swing_v", "out_peak_swing_v"))
+    assert out.splitlines()[0] == "thd_db = -53.979"
+
+
+def test_deck_is_the_thd_deck_with_the_tone_doubled():
+    read = lambda name: open(os.path.join(ROOT, "benches", name)).read().splitlines()
+    body = lambda lines: [line for line in lines if not line.startswith("*")]
+    thd, variant = body(read("thd.sp")), body(read("thd_2vpp.sp"))
+    vectors = " v(voutp) v(voutn)"
+    expected = [line.replace("0.5*sin(", "1.0*sin(") if line.startswith("BSIG") else
+                line + vectors if line.startswith("save ") else
+                line.replace("wrdata thd.dat", "wrdata thd_2vpp.dat") + vectors if line.startswith("wrdata ") else
+                line for line in thd]
+    assert variant == expected
+
+
+SIM_SAYS = "Not a sign-off. Schematic of tgate, clkgen, bias, prefilter; runs in build/thd_2vpp/spec\n"
+LOG = "thd_db = -71.234\ngain_10k_db = -0.2531\nv1_peak_swing_v = 0.5214\nout_peak_swing_v = 0.4903\n"
+
+
+def _fake_run(log, returncode=0, says=SIM_SAYS):
+    def run(out):
+        if log is not None:
+            folder = out / "spec" / "thd_2vpp" / "tt"
+            folder.mkdir(parents=True)
+            (folder / "command.log").write_text(log)
+        return returncode, says, 600.0, 330.0
+    return run
+
+
+def _main(mod, tmp_path, run):
+    doc = tmp_path / "thd_2vpp.md"
+    code = mod.main([str(tmp_path / "run"), str(doc)], run=run, state=lambda: "working tree of commit abc1234, clean")
+    return code, " ".join(doc.read_text().split())
+
+
+def test_record_of_a_passing_run(post, tmp_path):
+    mod, _ = post
+    code, text = _main(mod, tmp_path, _fake_run(LOG))
+    assert code == 0
+    assert "**THD passes: -71.2 dB is below -60 dB.**" in text
+    assert "| -0.253 dB |" in text and "| 0.521 V |" in text and "| 0.490 V |" in text
+    assert "V1 swings beyond the OTAs' linear range of VCM +- 0.5 V a side, the output within it." in text
+    assert "**extracted OTA**" in text and "(tgate, clkgen, bias, prefilter:" in text
+    assert "--corner tt -j 1 --out" in text and "commit abc1234" in text
+    assert "10.0 CPU-minutes" in text and "5.5 minutes of wall time" in text
+
+
+def test_record_of_a_thd_above_the_bar_says_so_and_passes_the_target(post, tmp_path):
+    mod, _ = post
+    code, text = _main(mod, tmp_path, _fake_run(LOG.replace("-71.234", "-55.5")))
+    assert code == 0
+    assert "**THD fails: -55.5 dB is not below -60 dB.**" in text
+    assert "passes" not in text
+
+
+def test_record_names_a_schematic_ota(post, tmp_path):
+    mod, _ = post
+    says = SIM_SAYS.replace("Schematic of tgate,", "Schematic of tgate, ota,")
+    code, text = _main(mod, tmp_path, _fake_run(LOG, says=says))
+    assert code == 0 and "**schematic OTA**" in text and "extracted OTA" not in text
+
+
+@pytest.mark.parametrize("log, returncode, says, why", [
+    (None, 0, SIM_SAYS, "is missing"),
+    (LOG, 1, SIM_SAYS, "signoff sim exited 1"),
+    (LOG.replace("out_peak_swing_v = 0.4903\n", ""), 0, SIM_SAYS, "'out_peak_swing_v' was not printed"),
+    (LOG.replace("-71.234", "nan"), 0, SIM_SAYS, "'thd_db' printed as nan"),
+    (LOG.replace("-71.234", "-7l.2"), 0, SIM_SAYS, "not a number"),
+    (LOG, 0, "", "did not say which cells"),
+])
+def test_a_failed_run_is_recorded_and_fails_the_target(post, tmp_path, log, returncode, says, why):
+    mod, _ = post
+    code, text = _main(mod, tmp_path, _fake_run(log, returncode, says))
+    assert code == 1
+    assert "**The run failed: " in text and why in text and "It gave no figures." in text
+    assert "THD passes" not in text
+
+
+def test_the_bench_stands_outside_every_ci_configuration():
+    with open(os.path.join(ROOT, "benches", "records.toml"), "rb") as f:
+        records = tomllib.load(f)
+    bench = {b["name"]: b for b in records["bench"]}["thd_2vpp"]
+    assert bench["command"] == "python3 benches/deck.py thd_2vpp"
+    for path in glob.glob(os.path.join(ROOT, "signoff", "*.toml")):
+        assert not re.search(r"thd_2vpp|records\.toml", open(path).read()), path

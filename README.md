@@ -101,6 +101,11 @@ rows and planted faults) and `signoff/ota.toml` (the drawn OTA: the kit's DRC de
 the extracted OTA alone) configure; the parts not built yet (the datasheet, the later work) and the check's
 CPU time stand in `signoff/pending`, and no release is cut while a row stands there.
 
+The filter's only logic is its clock generator, drawn in transistors (`spice/clkgen.spice`) and judged on
+its own bench (`benches/clkgen.sp`: the project's rows `clk_gap`, `clk_span`, `clk_delay` and
+`clk_current` at every corner, and the planted fault `nor1_fed_from_p2`). Nothing is synthesised, so the
+project has no OpenROAD flow, no Icarus reset test and no Liberty view.
+
 - Run `make sim` to simulate the response at the typical corner on transistors. It takes about
   20 minutes and writes its plot under `build/plots/`; the committed `doc/plots/response_tt.png` is a copy
   made on purpose.
@@ -118,6 +123,13 @@ CPU time stand in `signoff/pending`, and no release is cut while a row stands th
 - Run `make ageing-bound` for the drift with 50 mV on every MOS, on the OTAs alone and with gamma_G = 1/V,
   beside the numerical floor (`doc/ageing_bound.md`): the ageing bench, then four tone runs two at a time,
   about 74 CPU-minutes and 44 minutes.
+- Run `make datasheet` after `make check` (or `signoff run signoff/beglif.toml`) to write
+  `doc/datasheet.md` and its plots from that run and the model: the results with each figure's tag, the
+  error budget, the noise, the supply rejection beside the model's, the full response and the alias
+  rejection. It takes seconds; `make check` writes the same into `build/datasheet/`, so a generator that
+  fails fails the check.
+- Run `make thd-2vpp` for the 2 Vpp headroom run at tt (design review R2), recorded in `doc/thd_2vpp.md`:
+  one whole-filter transient, about 10 to 18 CPU-minutes.
 - Run `make crossings` for each block's bench at the crossings of the specification's ranges
   (`doc/crossings.md`): about 9 CPU-minutes, 5 minutes on 2 cores.
 - Run `make mc` for the start-up and response benches at tt with five fixed mismatch seeds (`doc/mc.md`):
@@ -141,4 +153,4 @@ transients do the same.
 | `layout/` | the OTA's layout script, the finger merge of its extraction, the own rule script (LU.b, wide-metal space) |
 | `tests/` | pytest known answers; `cases/` inputs written here; `faults/` planted test bugs |
 | `signoff/` | `beglif.toml`, the locked limits' copy, `ota.toml` and its own limits, `pending` |
-| `doc/` | `design_review.rst`, `failures.md`, the records of the crossings, the mismatch run and the ageing bounds, plots |
+| `doc/` | `datasheet.md` and its generator, `design_review.rst`, `failures.md`, the records of the crossings, the mismatch run, the ageing bounds and the 2 Vpp run, plots |

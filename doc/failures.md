@@ -322,3 +322,25 @@ which has the fix, passed (next note).
 of user time (378 CPU-minutes). Other simulations shared the machine for most of the run, which
 lengthened the wall time against the 67.9 minutes of 90a3f6a; the CPU per clock cycle of the whole filter
 is unchanged, about 4.9 s.
+
+## noise: the ADC's own sampling noise read as the filter's
+The first run of the completed noise model at tt read the output as the ADC samples it (frozen phase 2,
+`.noise` of the filter's output pins) at 160 uV rms, half of it above 600 MHz, and the model's total at
+104 uV. Cause: at those frequencies the output node carries the thermal noise of the ADC's own sampling
+switch into its 2 pF, the ADC's kT/C (about 64 uV differential), and the filter's pins see every frequency
+the switch passes. Fix: in the phase that the ADC samples, the noise bench replaces each ADC switch by its
+on-resistance at VCM, measured on a tgate beside the circuit (919 Ohm at tt) and made noiseless
+(`noisy=0`), and reads the noise on the ADC's capacitors: 67 uV, so the total read 81.8 uV.
+
+## noise: `setplot noiseN` missed its plot after an extra `.op`
+The noise bench read each analysis's totals from the plot `noise2`, `noise4`, ... by number. With the
+second `op` that the ADC's on-resistance needs, ngspice numbered the noise plots from `noise3`, so every
+total read as an empty vector and the run stopped. Fix: read `onoise_total` right after each `noise`,
+whose totals plot is then the current one.
+
+## clkgen: the deck's `meas` results read as figures in seconds and amperes
+As a sign-off deck, benches/clkgen.sp printed each `meas` result (`t1_off_n = 2.76e-06`, `iavg = -9.8e-06`)
+beside its figures, and signoff judges every `name = number` line of a deck. Fix: every `meas` writes to
+`meas.txt`; the deck prints only its figures, in ns and uA. A failed `meas` still voids the run. The
+record went from 3.45 us to 2.45 us (the second period reads as the third did, within 1 ps and 0.1 nA at
+tt), about 43 CPU-seconds a corner.
