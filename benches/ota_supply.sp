@@ -60,6 +60,11 @@ CL1n o1n 0 3p
 CL2p o2p 0 3p
 CL2n o2n 0 3p
 
+* Start the operating point with every OTA port at VCM. Without it, ff at -40 C with one mismatch draw found
+* no operating point.
+.nodeset v(o1p)={vdd/2} v(o1n)={vdd/2} v(o2p)={vdd/2} v(o2n)={vdd/2}
+.nodeset v(i1p)={vdd/2} v(i1n)={vdd/2} v(i2p)={vdd/2} v(i2n)={vdd/2}
+
 .control
 set num_threads=1
 op

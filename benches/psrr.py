@@ -1,7 +1,7 @@
 """Post script of the psrr bench: differential supply rejection of a 100 mV peak 10 kHz ripple on VDD, and
 beside it the model's (beglif.model.supply_rejection_db) from the OTAs' supply errors at the same corner
-and seed (benches/ota_supply.sp). The seed draws other values for that deck's devices than for the
-filter's, so the model's figure is a sample of the same spread, not the same filter."""
+and seed (benches/ota_supply.sp). Whether the seed draws the same values for that deck's OTAs as for the
+filter's is not checked."""
 import json
 import os
 import re

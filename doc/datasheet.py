@@ -122,7 +122,7 @@ def fmt(x: float, digits: int = 3) -> str:
 
 
 def results_table(values, rows) -> str:
-    lines = ["| row | limit | " + " | ".join(CORNERS) + " | worst margin | tag |",
+    lines = ["| row | limit | " + " | ".join(CORNERS) + " | worst margin | tag; run |",
              "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for r in rows:
         got = values.get(r["name"])
@@ -147,9 +147,10 @@ def results_table(values, rows) -> str:
         margin = f"{min(margins):.4g}" if margins else ""
         tag = TAG_MODEL if r["name"] in MODEL_ROWS or r["name"].startswith("model") else TAG_TRANSISTORS
         if r["name"].startswith("clk_"):
-            tag = "schematic (clock generator alone)"
+            tag = "schematic (the clock generator alone)"
+        bench = r.get("figure", "").split(".")[0]
         lines.append(f"| {r['name']}: {r.get('about', '')} | {limit} | " + " | ".join(cells)
-                     + f" | {margin} | {tag} |")
+                     + f" | {margin} | {tag}; {bench} bench |")
     return "\n".join(lines)
 
 
@@ -226,7 +227,7 @@ def plot_response(models, values, path: Path, name: str) -> None:
     for c in CORNERS:
         ax.semilogx(f, filters(models[c], f).gain_db(f), lw=1, label=f"model, {c}")
     for c in CORNERS:
-        ax.plot([FC, 100e3], [values["gain_20k"][c], values["stopband"][c]], "k.", ms=5)
+        ax.plot([10.0, FC, 100e3], [values["dc_gain"][c], values["gain_20k"][c], values["stopband"][c]], "k.", ms=5)
     ax.plot([], [], "k.", label="transistors (response bench), each corner")
     ax.axhspan(-3.5, -2.5, xmin=0, xmax=1, color="g", alpha=0.08)
     ax.set_xlabel("frequency (Hz)")
@@ -413,9 +414,10 @@ Transistors, 100 mV at 10 kHz on VDD with the input at VCM, two fixed mismatch s
 (row psrr, at least 45 dB; stretch 60 dB). The supply reaches the differential output only through
 mismatch. Beside each run, the model's supply coupling (beglif.model.supply_rejection_db): two OTAs with
 the bias block at the same corner and seed (benches/ota_supply.sp) give each OTA's supply error at its
-input, which reaches the output as that OTA's offset does. The seed draws other values for that deck's
-devices than for the filter's, so the model's figure is a sample of the same spread, not the same filter;
-the capacitors' mismatch against VCM's ripple and the clock edges' supply dependence are left out.
+input, which reaches the output as that OTA's offset does. Whether a seed draws the same values for that
+deck's OTAs as for the filter's is not checked. The capacitors' mismatch against VCM's ripple and the
+clock edges' supply dependence are left out: where the model reads far more rejection than the
+transistors, a path it leaves out sets the figure (`supply_model` in signoff/pending).
 
 {supply}
 
@@ -426,7 +428,7 @@ the capacitors' mismatch against VCM's ripple and the clock edges' supply depend
 ![response over corners](plots/response_corners.png)
 
 The model's full response from 10 Hz to 500 kHz at each corner, with the transistors' points from the
-response bench at 20 kHz and 100 kHz. The prefilter is the filter's only guard against aliasing: an input
+response bench (DC, drawn at 10 Hz; 20 kHz; 100 kHz). The prefilter is the filter's only guard against aliasing: an input
 near the 1 MHz clock reaches the output at its alias.
 
 | model, dB | {corners} |

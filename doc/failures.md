@@ -344,3 +344,19 @@ beside its figures, and signoff judges every `name = number` line of a deck. Fix
 `meas.txt`; the deck prints only its figures, in ns and uA. A failed `meas` still voids the run. The
 record went from 3.45 us to 2.45 us (the second period reads as the third did, within 1 ps and 0.1 nA at
 tt), about 43 CPU-seconds a corner.
+
+## psrr: the model's supply deck found no operating point at ff_cold, seed 2
+In the clean-clone check of b182db8 (2026-12-25) the psrr bench's run at ff_cold sample 2 reached its end
+(59.9 dB) but its post script stopped: the OTA supply deck (benches/ota_supply.sp, two OTAs with their
+DC feedback through 1e12 H) failed gmin and source stepping with that draw at -40 C, so the row had no
+value and the spec check ended in ERROR (21 of 22 rows; faults 6 of 6; SIGNOFF FAIL beglif, exit 2, 70.9
+minutes of wall time and 23,695 s of user time, 395 CPU-minutes, with a few runs of mine beside it). Fix: `.nodeset` every OTA port at VCM; the deck
+then solved with each of the check's eight headers (four corners, two seeds).
+
+## psrr model: seed 1 reads 22 to 26 dB more rejection than the transistors
+With the eight headers of that check, the model's supply rejection (each OTA's supply error at its input,
+as that OTA's offset) read 59.5 to 60.4 dB for seed 2, within 0.5 dB of the transistors' 59.5 to 59.9 dB at
+every corner, and 76.5 to 79.9 dB for seed 1, where the transistors read 54.0 to 54.7 dB. The path that
+sets seed 1's rejection is not in the model: the OTAs' supply errors are 2 to 10 times smaller there, and
+the capacitors against VCM's ripple (about -90 dB) and the clock edges' charge are left out. Not
+identified yet; open as `supply_model` in `signoff/pending`.
