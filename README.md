@@ -38,36 +38,44 @@ the OTA that every row simulates in both configurations.
 
 Every figure below comes from the whole filter with both OTAs **extracted** (`layout/ota.py`, Magic's
 extraction with each device's fingers merged) and the other blocks **schematic** (transistors; the prefilter,
-biquad switches and capacitors, clock generator and bias are not drawn), except those tagged **model**. All
-come from one whole check, `.ci/run` (`make check`) on a clean clone of commit 90a3f6a, 2026-12-24, which
-ended SIGNOFF PASS for both configurations (`beglif`: spec 18 of 18, planted faults 5 of 5; `ota`: DRC, LVS,
-its row and its layout fault), at the corner named (tt: 3.3 V, 27 C; ss_hot: ss, 3.0 V, 125 C; ss_cold: ss,
-3.0 V, -40 C; ff_cold: ff, 3.6 V, -40 C). The check of 98ebced gave the same figures. `signoff/pending`
-lists the parts not built yet.
+biquad switches and capacitors, clock generator and bias are not drawn), except those tagged **model**; the
+clock generator's own rows come from its bench alone, schematic. All come from one whole check, `.ci/run`
+(`make check`) on a clean clone of commit b182db8, 2026-12-25, at the corner named (tt: 3.3 V, 27 C;
+ss_hot: ss, 3.0 V, 125 C; ss_cold: ss, 3.0 V, -40 C; ff_cold: ff, 3.6 V, -40 C), except the supply
+rejection. That check ended SIGNOFF FAIL for one item: the model's supply deck, which the psrr bench runs
+after its transient, found no operating point at ff_cold with seed 2, so the psrr row had no value there
+(`doc/failures.md`); every other row was met and all six planted faults were caught. The supply rejection
+comes from `signoff sim signoff/beglif.toml psrr --samples 2` at each corner on e6a3f4c, which holds the
+fix. `doc/datasheet.md` has the full table with margins, the error budget, the noise by part, the supply
+rejection beside the model's, the response over corners and the alias rejection. `signoff/pending` lists
+what is still open.
 
 | row (bench) | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
 | DC gain (response) | 0 +- 0.2 dB | -0.025 | -0.034 | -0.032 | -0.018 |
-| gain at 20 kHz (response) | -3.0 +- 0.5 dB | -3.010 | -3.024 | -3.018 | -3.002 |
+| gain at 20 kHz (response) | -3.0 +- 0.5 dB | -3.010 | -3.023 | -3.018 | -3.002 |
 | gain at 100 kHz (response) | <= -25 dB | -27.91 | -27.95 | -27.94 | -27.88 |
-| THD, 1 Vpp 10 kHz (thd) | < -60 dB | -103.2 | | | |
-| gain at 10 kHz, 1 Vpp (thd) | -0.56 to 0.04 dB | -0.249 | | | |
+| THD, 1 Vpp 10 kHz (thd) | < -60 dB | -103.2 |  |  |  |
+| gain at 10 kHz, 1 Vpp (thd) | -0.56 to 0.04 dB | -0.248 |  |  |  |
 | supply rejection, 2 mismatch seeds (psrr) | >= 45 dB (stretch 60) | 54.4 / 59.7 | 54.1 / 59.7 | 54.0 / 59.5 | 54.7 / 59.9 |
-| output noise 10 Hz-100 kHz (noise, **model**, kT/C from .noise) | < 150 uVrms | 80.6 | 87.7 | 67.7 | 76.1 |
-| power (response) | <= 2.5 mW | 1.521 | | | |
-| aged drift of the 20 kHz gain, 10 years (ageing, **model** of ageing on this netlist) | <= 0.15 dB (stretch 0.05) | | 5.2e-5 | | |
+| output noise 10 Hz-100 kHz (noise, **model**, estimate from .noise) | < 150 uVrms | 81.8 | 92.5 | 69.8 | 74.3 |
+| power (response) | <= 2.5 mW | 1.521 |  |  |  |
+| aged drift of the 20 kHz gain, 10 years (ageing, **model** of ageing on this netlist) | <= 0.15 dB (stretch 0.05) |  | 5.2e-05 |  |  |
 | phase margin, OTA1 phase 1 / phase 2 (stability) | >= 60 deg | 103.0 / 109.9 | 101.1 / 120.9 | 102.1 / 115.6 | 100.6 / 102.0 |
 | phase margin, OTA2 phase 1 / phase 2 (stability) | >= 60 deg | 104.5 / 106.9 | 103.3 / 117.0 | 104.1 / 111.8 | 101.7 / 100.6 |
-| phase margin, CMFB loops OTA1 / OTA2 (stability) | >= 60 deg | 101.4 / 100.3 | 108.6 / 106.1 | 104.7 / 103.0 | 96.9 / 96.7 |
+| phase margin, CMFB loops OTA1 / OTA2 (stability) | >= 60 deg | 101.3 / 100.2 | 108.5 / 106.1 | 104.7 / 103.0 | 96.8 / 96.7 |
 | start-up with 0.1 V input (startup) | <= 50 us | 18.2 | 18.4 | 19.8 | 17.6 |
 | output at the end of start-up, project row `startup_final` (startup) | 0.1 V +- 5 mV | 0.0995 | 0.0994 | 0.0995 | 0.0996 |
 | model against transistors, gain at 20 kHz (model) | <= 0.2 dB | 0.026 | 0.021 | 0.027 | 0.028 |
+| clock non-overlap, narrowest / widest, project rows `clk_gap`, `clk_span` (clkgen, clock generator alone) | 5 to 25 ns | 9.6 / 15.2 | 15.1 / 23.8 | 8.6 / 13.8 | 6.3 / 10.3 |
+| clock p1 -> p1d delay, project row `clk_delay` (clkgen) | >= 3 ns | 5.23 | 8.15 | 4.86 | 3.74 |
+| clock generator supply current, project row `clk_current` (clkgen) | <= 30 uA | 9.8 | 8.3 | 7.4 | 12.0 |
 
 The drawn OTA alone (`signoff run signoff/ota.toml`, extracted): zero errors in the kit's DRC deck, an LVS
 match, 14,621 um2, and its own row, the open-loop DC gain with the outputs at VCM +- 0.5 V a side
 (`benches/ota_gain.sp`, at least 60 dB, about a ninth of the DC gain row's 0.2 dB): 75.5 dB at tt, 73.7 at
 ss_hot, 74.4 at ss_cold and 75.1 at ff_cold (`signoff run signoff/ota.toml` on 98ebced, 2026-12-24; the
-check of 90a3f6a passed the same row). The project's own rule script on the GDS
+checks of 90a3f6a and 1c3911a passed the same row; the check of b182db8 stopped before it). The project's own rule script on the GDS
 (`layout/rules.py`): LU.b met with the farthest N+ 14.5 um from a tie, no space beside wide metal under
 its limit.
 
@@ -75,7 +83,11 @@ The supply rejection reads 54 to 60 dB where the schematic read 61 to 65 dB (che
 45 dB is met, the stretch of 60 dB is missed. The rejection is set by the mismatch draws, and the seeds' draws
 fall on the extracted OTA's devices, which differ in name and order from the schematic's. Without mismatch
 the extracted filter reads 106.6 dB at ss_cold (the schematic 152.9 dB; `signoff sim ... psrr --samples 0`,
-2026-12-24), so the layout's own asymmetry lies some 50 dB below. In the check the start-up run at ff_cold
+2026-12-24), so the layout's own asymmetry lies some 50 dB below. The model's supply coupling (each OTA's
+supply error from a block deck at the same corner and seed, entering as that OTA's offset) reads within
+0.5 dB of the transistors for seed 2 at every corner, and 76 to 80 dB for seed 1, where the transistors read
+54 dB: a path that the model leaves out sets seed 1's rejection (`supply_model` in `signoff/pending`). In
+the check the start-up run at ff_cold
 stopped in the supply ramp with a 10 ns maximum step and ran through with 5 ns (`doc/failures.md`); every
 other run went through on its first step.
 
@@ -98,8 +110,8 @@ and pytest, and **signoff**, the project's sign-off tool (`signoff help`). `sign
 as its last line, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that failed
 stands in `signoff/pending`, with its reason. A PASS covers what `signoff/beglif.toml` (the specification's
 rows and planted faults) and `signoff/ota.toml` (the drawn OTA: the kit's DRC deck, LVS, and its own row on
-the extracted OTA alone) configure; the parts not built yet (the datasheet, the later work) and the check's
-CPU time stand in `signoff/pending`, and no release is cut while a row stands there.
+the extracted OTA alone) configure; the parts not built yet (the later work), what is still open and the
+check's CPU time stand in `signoff/pending`, and no release is cut while a row stands there.
 
 The filter's only logic is its clock generator, drawn in transistors (`spice/clkgen.spice`) and judged on
 its own bench (`benches/clkgen.sp`: the project's rows `clk_gap`, `clk_span`, `clk_delay` and
