@@ -95,14 +95,7 @@ write tone.raw
 
 def ota_deck(head: str) -> str:
     """benches/ota_ac.sp with its own model and cell lines replaced by the corner's."""
-    keep = []
-    for line in (HERE / "ota_ac.sp").read_text().splitlines():
-        low = line.strip().lower()
-        if low.startswith((".lib", ".temp", ".include", ".param vdd")):
-            continue
-        keep.append(line)
-    title, body = keep[0], "\n".join(keep[1:])
-    return f"{title}\n{head}\n{body}\n"
+    return rig.at_corner("ota_ac.sp", head)
 
 
 def figure(log: str, name: str) -> float:

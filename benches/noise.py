@@ -196,18 +196,7 @@ def check_floor(sampled: model.SampledNoise, floor: dict[str, float]) -> None:
 
 def ota_noise_deck(head: str) -> str:
     """benches/ota_ac.sp with the corner's models and cells, and its .control replaced by a noise run."""
-    keep = []
-    for line in (HERE / "ota_ac.sp").read_text().splitlines():
-        low = line.strip().lower()
-        if low.startswith(".control"):
-            break
-        if low.startswith((".lib", ".temp", ".include", ".param vdd")):
-            continue
-        keep.append(line)
-    title, body = keep[0], "\n".join(keep[1:])
-    return f"""{title}
-{head}
-{body}
+    return rig.at_corner("ota_ac.sp", head, control="""\
 .control
 set num_threads=1
 op
@@ -218,8 +207,7 @@ setplot noise1
 let ein2 = onoise_spectrum^2 / ac1.adm^2
 wrdata ota_noise.dat ein2
 .endc
-.end
-"""
+.end""")
 
 
 def fit_flicker(f: np.ndarray, s: np.ndarray, band=OTA_FIT_BAND) -> tuple[float, float, float]:

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 import postlib as pl
+import rig
 from beglif import measure, model
 from beglif.raw import SimError, run_ngspice
 
@@ -49,13 +50,7 @@ def figures(vdd: float) -> dict:
 
 def supply_deck(head: str) -> str:
     """benches/ota_supply.sp with the corner's models and cells in place of its own."""
-    keep = []
-    for line in (HERE / "ota_supply.sp").read_text().splitlines():
-        low = line.strip().lower()
-        if low.startswith((".lib", ".temp", ".include", ".param vdd")):
-            continue
-        keep.append(line)
-    return f"{keep[0]}\n{head}\n" + "\n".join(keep[1:]) + "\n"
+    return rig.at_corner("ota_supply.sp", head)
 
 
 def supply_errors(log: str) -> tuple[complex, complex]:

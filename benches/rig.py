@@ -1,8 +1,10 @@
-"""What surrounds the IP in the command benches' decks: supplies, input, clock, iref and the ADC loads.
+"""What surrounds the IP in the command benches' decks: supplies, input, clock, iref and the ADC loads; and
+the block decks (ota_ac.sp, ota_supply.sp) put at the corner (`at_corner`).
 
 The plain decks (response.sp, thd.sp, psrr.sp, startup.sp) write the same lines out by hand; the command
 benches (stability, noise, model, ageing) take them from here. Values refer to the header's .param vdd.
 """
+from pathlib import Path
 
 
 # Options of every top-level transient that starts from rest (the plain decks write the same line by hand):
@@ -62,3 +64,19 @@ VLA la cm dc 1m
 VAM lb cm dc 0
 XLEG la cm lb ln 0 prefilter
 """
+
+
+def at_corner(deck: str, head: str, control: str | None = None) -> str:
+    """Block deck `deck` of benches/ with its own model, temperature, cell and vdd lines left out and `head`
+    (the lines that include the corner's header and cells) under its title; with `control`, that text in
+    place of its .control section and all after it."""
+    keep = []
+    for line in (Path(__file__).resolve().parent / deck).read_text().splitlines():
+        low = line.strip().lower()
+        if control is not None and low.startswith(".control"):
+            break
+        if low.startswith((".lib", ".temp", ".include", ".param vdd")):
+            continue
+        keep.append(line)
+    body = "\n".join(keep[1:]) + (f"\n{control}" if control is not None else "")
+    return f"{keep[0]}\n{head}\n{body}\n"
