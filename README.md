@@ -40,15 +40,13 @@ Every figure below comes from the whole filter with both OTAs **extracted** (`la
 extraction with each device's fingers merged) and the other blocks **schematic** (transistors; the prefilter,
 biquad switches and capacitors, clock generator and bias are not drawn), except those tagged **model**; the
 clock generator's own rows come from its bench alone, schematic. All come from one whole check, `.ci/run`
-(`make check`) on a clean clone of commit b182db8, 2026-12-25, at the corner named (tt: 3.3 V, 27 C;
-ss_hot: ss, 3.0 V, 125 C; ss_cold: ss, 3.0 V, -40 C; ff_cold: ff, 3.6 V, -40 C), except the supply
-rejection. That check ended SIGNOFF FAIL for one item: the model's supply deck, which the psrr bench runs
-after its transient, found no operating point at ff_cold with seed 2, so the psrr row had no value there
-(`doc/failures.md`); every other row was met and all six planted faults were caught. The supply rejection
-comes from `signoff sim signoff/beglif.toml psrr --samples 2` at each corner on e6a3f4c, which holds the
-fix. `doc/datasheet.md` has the full table with margins, the error budget, the noise by part, the supply
-rejection beside the model's, the response over corners and the alias rejection. `signoff/pending` lists
-what is still open.
+(`make check`) on a clean clone of commit bdf4bba, 2026-12-25, which ended SIGNOFF PASS for both
+configurations (`beglif`: spec 22 of 22, planted faults 6 of 6; `ota`: DRC, LVS, its row and its layout
+fault), at the corner named (tt: 3.3 V, 27 C; ss_hot: ss, 3.0 V, 125 C; ss_cold: ss, 3.0 V, -40 C;
+ff_cold: ff, 3.6 V, -40 C). The check of b182db8 gave the same figures for every row but the supply
+rejection, which had no value at ff_cold seed 2 there (`doc/failures.md`). `doc/datasheet.md` has the
+full table with margins, the error budget, the noise by part, the supply rejection beside the model's, the
+response over corners and the alias rejection. `signoff/pending` lists what is still open.
 
 | row (bench) | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -75,7 +73,7 @@ The drawn OTA alone (`signoff run signoff/ota.toml`, extracted): zero errors in 
 match, 14,621 um2, and its own row, the open-loop DC gain with the outputs at VCM +- 0.5 V a side
 (`benches/ota_gain.sp`, at least 60 dB, about a ninth of the DC gain row's 0.2 dB): 75.5 dB at tt, 73.7 at
 ss_hot, 74.4 at ss_cold and 75.1 at ff_cold (`signoff run signoff/ota.toml` on 98ebced, 2026-12-24; the
-checks of 90a3f6a and 1c3911a passed the same row; the check of b182db8 stopped before it). The project's own rule script on the GDS
+checks of 90a3f6a, 1c3911a and bdf4bba passed the same row). The project's own rule script on the GDS
 (`layout/rules.py`): LU.b met with the farthest N+ 14.5 um from a tie, no space beside wide metal under
 its limit.
 
@@ -126,9 +124,8 @@ project has no OpenROAD flow, no Icarus reset test and no Liberty view.
 - Run `make check`, the test command: pytest (about 20 s), the layout and its extraction from source, the
   project's own measure of two of the kit's rules on it (`layout/rules.py`: LU.b and the space beside wide
   metal), then `signoff run` on every configuration in `signoff/`. `.ci/run` installs what the project uses (`requirements.txt`), prints `signoff/pending` and
-  runs `make check`. On 8 cores it took 75.4 minutes on a clean clone of 1c3911a (2026-12-25: 51 minutes
-  for the specification rows, 24 for the planted faults, which run one after another, with other runs
-  sharing the machine) and 378 CPU-minutes,
+  runs `make check`. On 8 cores it took 57.5 minutes on a clean clone of bdf4bba (2026-12-25: 37 minutes
+  for the specification rows, 20 for the planted faults, which run one after another) and 326 CPU-minutes,
   more than the 240 aimed for (`ci_time` in `signoff/pending`).
 - Run `make ageing` for the ageing flow at ss_hot, with the table of the largest threshold shifts; it takes
   about 21 minutes and writes its plot under `build/plots/`.

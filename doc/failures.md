@@ -360,3 +360,13 @@ every corner, and 76.5 to 79.9 dB for seed 1, where the transistors read 54.0 to
 sets seed 1's rejection is not in the model: the OTAs' supply errors are 2 to 10 times smaller there, and
 the capacitors against VCM's ripple (about -90 dB) and the clock edges' charge are left out. Not
 identified yet; open as `supply_model` in `signoff/pending`.
+
+## CI: the check of bdf4bba, 326 CPU-minutes against 240 (ci_time stays open)
+`.ci/run` on a clean clone of bdf4bba with `../shared` beside it (2026-12-25, 8 cores, empty HOME, nothing
+else running, `/usr/bin/time`): SIGNOFF PASS for `beglif` (lock 2 of 2, spec 22 of 22 in 2229 s, faults
+6 of 6 in 1184 s) and for `ota`, then the datasheet into build/datasheet/, exit 0; 57.5 minutes of wall
+time and 19,557 s of user time (326 CPU-minutes). The new clock generator rows and fault add about 6
+CPU-minutes, the noise bench's probes and OTA noise run and the psrr bench's supply deck a few more. The
+checks of 1c3911a (378 CPU-minutes) and b182db8 (395) ran with other simulations beside them; on a quiet
+machine the same runs take less user time, so the figures of a loaded run overstate the budget. The CPU
+per clock cycle of the whole filter is unchanged, about 4.9 s on a loaded machine.
