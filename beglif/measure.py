@@ -11,8 +11,8 @@ from typing import NamedTuple
 
 import numpy as np
 
-__all__ = ["MeasureError", "samples_at_falling", "tone", "tone_drift", "Tone", "thd_db", "dc_gain_db",
-           "DcGain", "power_mw", "settle_time"]
+__all__ = ["MeasureError", "samples_at_falling", "tone", "tone_drift", "Tone", "tones_ringing", "Ringing",
+           "thd_db", "dc_gain_db", "DcGain", "power_mw", "settle_time"]
 
 
 class MeasureError(Exception):
@@ -103,6 +103,85 @@ def tone_drift(samples, fs: float, f: float, periods: int) -> Tone:
     cols = np.column_stack([np.ones_like(w), ramp, np.cos(w), np.sin(w)])
     (off, _, a, b), *_ = np.linalg.lstsq(cols, x, rcond=None)
     return Tone(float(np.hypot(a, b)), float(np.arctan2(-b, a)), float(off))
+
+
+class Ringing(NamedTuple):
+    offset: float                 # mean of the fitted offset (and drift line) over the window
+    tones: tuple[Tone, ...]       # one for each frequency asked for, phase at the window's first sample
+    poles: tuple[complex, ...]    # the poles the ringing was fitted at, one of each conjugate pair
+    rms_residual: float           # what the fit leaves, V rms
+
+
+def _pole_basis(k, poles):
+    """Columns r^k cos(theta k), r^k sin(theta k) for each complex pole, r^k for a real one."""
+    cols = []
+    for p in poles:
+        r, th = abs(p), np.angle(p)
+        env = r ** k
+        cols += [env * np.cos(th * k), env * np.sin(th * k)] if th != 0 else [env]
+    return cols
+
+
+def tones_ringing(samples, fs: float, freqs, poles, drift: bool = False, spread: float = 0.5) -> Ringing:
+    """Offset and tones read beside the free ringing of the filter's own poles.
+
+    x[k] = offset [+ slope (k - kmid)] + sum_f A_f cos(2 pi f k/fs + phi_f)
+           + sum_p |p|^k (c_p cos(theta_p k) + d_p sin(theta_p k)),   k = 0 at the window's first sample.
+
+    `poles` are the design's z-plane poles, one of each conjugate pair (angle in [0, pi)). Each starts
+    the search and moves within +-spread of its decay rate -ln|p| and of its angle, so a filter whose
+    poles lie off the design's has its ringing fitted at its own poles and not read into its tones. The
+    linear part is solved exactly for each trial of the poles (variable projection). A window shorter
+    than twice the number of unknowns, a pole outside the unit circle or a tone outside (0, fs/2) raises.
+    """
+    from scipy.optimize import least_squares
+
+    (x,) = _arrays(samples)
+    freqs = [float(f) for f in freqs]
+    poles = [complex(p) for p in poles]
+    for p in poles:
+        if not 0 < abs(p) < 1 or not 0 <= np.angle(p) < np.pi:
+            raise MeasureError(f"pole {p:.6g} is not inside the unit circle on the upper half plane")
+    if not 0 < spread < 1:
+        raise MeasureError(f"spread {spread} is not between 0 and 1")
+    for f in freqs:
+        if not 0 < f < fs / 2:
+            raise MeasureError(f"tone at {f} Hz is not between 0 and fs/2")
+    k = np.arange(len(x), dtype=float)
+    fixed = [np.ones_like(k)] + ([k - 0.5 * k[-1]] if drift else [])
+    for f in freqs:
+        w = 2 * np.pi * f * k / fs
+        fixed += [np.cos(w), np.sin(w)]
+    n_unknown = len(fixed) + sum(2 if np.angle(p) != 0 else 1 for p in poles) + 2 * len(poles)
+    if len(x) < 2 * n_unknown:
+        raise MeasureError(f"{len(x)} samples for {n_unknown} unknowns: the window is too short")
+
+    sigma0 = np.array([-np.log(abs(p)) for p in poles])
+    theta0 = np.array([np.angle(p) for p in poles])
+
+    def trial(q):
+        n = len(poles)
+        trial_poles = [np.exp(-s + 1j * t) for s, t in zip(q[:n], q[n:])]
+        basis = np.column_stack(fixed + _pole_basis(k, trial_poles))
+        coef, *_ = np.linalg.lstsq(basis, x, rcond=None)
+        return trial_poles, coef, x - basis @ coef
+
+    if poles:
+        lo = np.concatenate([(1 - spread) * sigma0, (1 - spread) * theta0])
+        hi = np.concatenate([(1 + spread) * sigma0, (1 + spread) * theta0 + (theta0 == 0) * 1e-12])
+        q0 = np.concatenate([sigma0, theta0])
+        q = least_squares(lambda q: trial(q)[2], q0, bounds=(lo, hi), x_scale=np.abs(q0) + 1e-12,
+                          ftol=1e-15, xtol=1e-12, gtol=1e-15, max_nfev=500).x
+    else:
+        q = np.zeros(0)
+    fitted, coef, res = trial(q)
+    n0 = 2 if drift else 1
+    tones = []
+    for i in range(len(freqs)):
+        a, b = coef[n0 + 2 * i], coef[n0 + 2 * i + 1]
+        tones.append(Tone(float(np.hypot(a, b)), float(np.arctan2(-b, a)), float(coef[0])))
+    return Ringing(float(coef[0]), tuple(tones), tuple(complex(p) for p in fitted),
+                   float(np.sqrt(np.mean(res ** 2))))
 
 
 def thd_db(samples, fs: float, f: float, periods: int, nharm: int = 5) -> float:

@@ -64,6 +64,13 @@ class Biquad:
     def gain_db(self, f, fs: float = FS) -> np.ndarray:
         return 20 * np.log10(np.abs(self.h(f, fs)))
 
+    def poles(self) -> tuple[complex, ...]:
+        """The z-plane poles of H(z), the roots of (1 + K4) z^2 + (K5 K6 - K4 - 2) z + 1, one of each
+        conjugate pair (angle >= 0)."""
+        k1, k4, k5, k6 = self.k
+        roots = np.roots([1 + k4, k5 * k6 - k4 - 2, 1])
+        return tuple(sorted({complex(r.real, abs(r.imag)) for r in roots}, key=abs))
+
 
 def plate_counts(files, top: str = "biquad") -> Biquad:
     """Count the unit cap_cmim plates of each branch in the biquad's netlist (both halves must agree)."""
