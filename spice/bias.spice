@@ -1,29 +1,11 @@
-* Beglif: bias block. Replica cascode mirrors from iref = 10 uA (sunk out of the iref pin),
-* and vcm = VDD/2 from an rppd divider.
-*
-* Every OTA gate voltage comes from a replica of the device it drives (same L, same width per
-* finger, same current density), so a threshold shift moves the replica and the OTA device together;
-* the cascode gates come from diode-connected devices, so the cascode headroom is a difference of
-* two gate voltages of one type and tracks threshold too (no fixed resistor drops).
-*   vbp   : gate of the PMOS unit 12u/1u at 10 uA (the iref diode itself, low-voltage cascode diode)
-*   vbpc  : PMOS cascode gate, from a weak PMOS diode (1u/3u at about 2.3 uA): the fold sources
-*           sit at VSD about 0.35-0.48 V (VSD - VDSAT >= 0.18 V at every corner)
-*   vbnc  : NMOS cascode gate, from a weak NMOS diode (0.3u/3u at about 2.3 uA): the NMOS sinks
-*           sit at VDS about 0.30-0.48 V; the bias's own cascodes (drain at vbn) bound it from above
-*   vbn   : gate of the NMOS unit 5u/1u at 10 uA, cascoded like the OTA's (cascode unit 10u/1u)
-*   vcmfb : the same replica at half width and half current on its own branch, so that the CMFB
-*           refresh kicks do not reach the tail's gate; it is the gate voltage the CMFB-controlled
-*           sinks need for nominal current
-* No zero-current state: vbnc and vbpc are fed from vbp through simple (uncascoded) mirrors. With
-* no current in the iref diode the external sink pulls iref (and vbp) low, XMA conducts, vbnc rises,
-* XMC pulls vbpc down and the iref diode's cascode opens. Checked: an operating point started from
-* the zero-current state lands on the normal one; a 10 us supply ramp starts it.
-* Supply current (tt, 3.3 V): iref 10 + 2.3 + 2.3 + 10 + 5 uA, divider 10.3 uA: 40.8 uA.
+* Bias block
 
 .subckt bias iref vbp vbpc vbnc vbn vcmfb vcm vdd vss
 
-* ---- iref diode: cascoded PMOS, gate of the source device at the iref node (Sooch)
-* unit PMOS source 12u/1u at 10 uA (Vsg about 0.87 V at tt); each OTA fold source is 10 of these
+* ---- iref diode, 10 uA sunk out of the iref pin: cascoded PMOS, gate of the source device at the
+* iref node (Sooch). Each bias line is the gate of a replica of the OTA device it drives (same L, same
+* width per finger, same current density), so a threshold shift moves both alike.
+* vbp: unit PMOS source 12u/1u at 10 uA (Vsg about 0.87 V at tt); each OTA fold source is 10 of these
 XMR0 r0 vbp vdd vdd sg13_hv_pmos w=12u l=1u
 * the diode's gate line vbp joins the iref node through a short rppd (about 2 kOhm): it carries
 * no DC current and keeps the pin's wiring apart from the bias line
@@ -31,25 +13,33 @@ XRJ iref vbp vss rppd w=1u l=7.5u b=0
 * unit PMOS cascode 10u/0.5u at 10 uA; each OTA PMOS cascode is 5 of these at 50 uA
 XMR0C iref vbpc r0 vdd sg13_hv_pmos w=10u l=0.5u
 
-* ---- vbnc generator: simple mirror from vbp into a weak NMOS diode
-* 6u/2u: about a quarter of the unit's current (2.3 uA); L = 2u keeps it steady although its VSD is large
+* ---- vbnc, NMOS cascode gate: simple mirror from vbp into a weak NMOS diode. The cascode headroom is
+* then a difference of two gate voltages of one type, and tracks threshold (no fixed resistor drops).
+* 6u/2u: about a quarter of the unit's current (2.3 uA); L = 2u keeps it steady although its VSD is large.
+* Start-up: with no current in the iref diode the external sink pulls iref and vbp low, XMA conducts,
+* vbnc rises, XMC pulls vbpc down and the diode's cascode opens. An operating point started from the
+* zero-current state lands on the normal one, and a 10 us supply ramp starts it.
 XMA vbnc vbp vdd vdd sg13_hv_pmos w=6u l=2u
-* weak NMOS diode, W/L 0.1 at 2.3 uA: Vgs about 0.35 V above the NMOS cascode's (sink VDS)
+* weak NMOS diode, W/L 0.1 at 2.3 uA: Vgs about 0.35 V above the NMOS cascode's, so the OTA's NMOS
+* sinks sit at VDS about 0.30 to 0.48 V; the bias's own cascodes (drain at vbn) bound it from above
 XMAD vbnc vbnc vss vss sg13_hv_nmos w=0.3u l=3u
 
-* ---- vbpc generator: NMOS copy of XMAD (same gate, same size) sinks about 2.3 uA from a weak PMOS diode
-* weak PMOS diode 1u/3u: Vsg about 0.4 V above the PMOS cascode's (fold source VSD)
+* ---- vbpc, PMOS cascode gate: NMOS copy of XMAD (same gate, same size) sinks about 2.3 uA from a weak
+* PMOS diode 1u/3u, Vsg about 0.4 V above the PMOS cascode's. The fold sources sit at VSD about
+* 0.35 to 0.48 V (VSD - VDSAT >= 0.18 V at every corner).
 XMC vbpc vbnc vss vss sg13_hv_nmos w=0.3u l=3u
 XMCD vbpc vbpc vdd vdd sg13_hv_pmos w=1u l=3u
 
 * ---- vbn: cascoded PMOS mirror (unit, 10 uA) into the NMOS low-voltage cascode diode
-* (sink unit 5u/1u with its gate at the cascode's drain, cascode unit 10u/1u)
+* (sink unit 5u/1u with its gate at the cascode's drain, cascode unit 10u/1u, as in the OTA's tail)
 XMD0 d0 vbp vdd vdd sg13_hv_pmos w=12u l=1u
 XMD0C vbn vbpc d0 vdd sg13_hv_pmos w=10u l=0.5u
 XMND0C vbn vbnc nd0 vss sg13_hv_nmos w=10u l=1u
 XMND0 nd0 vbn vss vss sg13_hv_nmos w=5u l=1u
 
-* ---- vcmfb: the same replica at half width and half current (5 uA), own branch
+* ---- vcmfb: the same replica at half width and half current (5 uA), on its own branch so that the
+* CMFB refresh kicks do not reach the tail's gate; it is the gate voltage the CMFB sinks need for
+* nominal current
 XME0 e0 vbp vdd vdd sg13_hv_pmos w=6u l=1u
 XME0C vcmfb vbpc e0 vdd sg13_hv_pmos w=5u l=0.5u
 XMNE0C vcmfb vbnc ne0 vss sg13_hv_nmos w=5u l=1u
@@ -70,18 +60,12 @@ XRL4 rl3 vss vss rppd w=0.5u l=77u b=0
 XCVU vcm vdd cap_cmim w=57.5u l=57.5u
 XCVL vcm vss cap_cmim w=57.5u l=57.5u
 
-* ---- estimated wire loads on the bias lines to the OTAs
-* estimated wire load
+* ---- Estimated wire loads, 50 fF on each bias line to the OTAs
 CWBP vbp vss 50f
-* estimated wire load
 CWBPC vbpc vss 50f
-* estimated wire load
 CWBNC vbnc vss 50f
-* estimated wire load
 CWBN vbn vss 50f
-* estimated wire load
 CWCF vcmfb vss 50f
-* estimated wire load
 CWCM vcm vss 50f
 
 .ends bias

@@ -1,36 +1,22 @@
-* Beglif biquad: low-Q Fleischer-Laker switched-capacitor biquad, fully differential, all-pole.
-* Hand-written.
-*
-* Capacitors are whole unit plates, Cu = 0.25 pF (cap_cmim 12.86 um x 12.86 um: 1.5 fF/um^2 * 165.4 um^2
-* + 40 aF/um * 51.4 um = 0.250 pF), each plate its own instance so that every plate draws its own mismatch:
-*   CA = 45 Cu (OTA1 integrating), CB = 21 Cu (OTA2 integrating),
-*   K1*CA = K6*CA = K5*CB = K4*CB = 4 Cu   (K1 = K6 = 4/45, K4 = K5 = 4/21).
-* H(z) = K1*K5*z / [(1+K4) z^2 + (K5*K6 - K4 - 2) z + 1]  (non-inverting: the output pins are crossed):
-* 0 dB at DC, -0.23 dB at 10 kHz, -2.99 dB at 20 kHz, -27.8 dB at 100 kHz at fs = 1 MHz.
-*
-* Timing (one half circuit; the other is its mirror, p <-> n):
-*   phase 1: OTA2 integrates: K5 (from V1, non-delayed, inverting) and K4 (damping, across OTA2) dump into
-*            OTA2's summing node; OTA1 holds; K1 samples the input; K6 is reset.
-*   phase 2: OTA1 integrates: K1 (delayed, non-inverting) and K6 (from the crossed output, non-delayed)
-*            dump into OTA1's summing node; OTA2 holds and the ADC samples it (phs); K5 and K4 are reset.
-*   V1(n+1/2) = V1(n-1/2) + K1 Vin(n) + K6 Vo2(n);  (1+K4) Vo2(n+1) = Vo2(n) - K5 V1(n+1/2);  out = -Vo2.
-* Bottom-plate sampling: the OTA-side plate (top plate, PLUS) switches on p1/p2, which open first; the
-* driven plate (bottom plate, MINUS, with the larger parasitic) switches on the delayed p1d/p2d.
-* Every switch is a tgate (en = phase, enb = its complement).
-*
-* Nets: s1p/s1n, s2p/s2n summing nodes (tied to the OTAs' inp/inn); v1p/v1n OTA1 outputs;
-* OTA2's outp drives port outn and its outn drives port outp.
+* Biquad: Fleischer-Laker, fully differential
+
 .subckt biquad inp inn outp outn p1 p1b p1d p1db p2 p2b p2d p2db vcm vbp vbpc vbnc vbn vcmfb vdd vss
 
-* ---- OTAs ----
+* ---- OTAs, on the summing nodes s1p/s1n and s2p/s2n. OTA2's outputs are crossed onto the ports
+* (its outp drives port outn), so the filter is non-inverting.
 XOTA1 s1p s1n v1p v1n p1 p1b p2 p2b vcm vcmfb vbp vbpc vbnc vbn vdd vss ota
 XOTA2 s2p s2n outn outp p1 p1b p2 p2b vcm vcmfb vbp vbpc vbnc vbn vdd vss ota
 
-* ---- integrating capacitors: top plate on the summing node, bottom plate on the driven output ----
+* ---- integrating capacitors, CA = 45 Cu across OTA1, CB = 21 Cu across OTA2: top plate on the summing
+* node, bottom plate on the driven output
 XCAP s1n v1p bq_cu45
 XCAN s1p v1n bq_cu45
 XCBP s2n outn bq_cu21
 XCBN s2p outp bq_cu21
+
+* Each switched branch is 4 Cu: K1 = K6 = 4/45, K4 = K5 = 4/21. Bottom-plate sampling: the OTA-side
+* (top) plate switches on p1/p2, which open first, and the driven (bottom) plate, with the larger
+* parasitic, on the delayed p1d/p2d. So charge injection does not depend on the signal.
 
 * ---- K1: input branch into OTA1 (samples the input on p1d, dumps on p2) ----
 XC1P k1bp k1ap bq_cu4
@@ -44,7 +30,8 @@ XS1BN  vcm k1bn p1 p1b vdd vss tgate
 XS1GP  s1n k1bp p2 p2b vdd vss tgate      $ OTA side to the summing node while dumping
 XS1GN  s1p k1bn p2 p2b vdd vss tgate
 
-* ---- K6: feedback from the (crossed) output into OTA1, non-delayed, during phase 2 ----
+* ---- K6: feedback from the (crossed) output into OTA1, non-delayed, during phase 2; OTA1 integrates
+* K1 and K6 in phase 2 and holds in phase 1 ----
 XC6P k6bp k6ap bq_cu4
 XC6N k6bn k6an bq_cu4
 XS6AP  outp k6ap p2d p2db vdd vss tgate   $ half p takes OTA2's outn pin (port outp): +K6 in V1
@@ -56,7 +43,8 @@ XS6GN  s1p k6bn p2 p2b vdd vss tgate
 XS6BP  vcm k6bp p1 p1b vdd vss tgate
 XS6BN  vcm k6bn p1 p1b vdd vss tgate
 
-* ---- K5: from V1 into OTA2, non-delayed, during phase 1 ----
+* ---- K5: from V1 into OTA2, non-delayed, inverting, during phase 1; OTA2 integrates K5 and K4 in
+* phase 1 and holds in phase 2, while the ADC samples it (phs) ----
 XC5P k5bp k5ap bq_cu4
 XC5N k5bn k5an bq_cu4
 XS5AP  v1p k5ap p1d p1db vdd vss tgate
@@ -80,37 +68,41 @@ XS4GN  s2p k4bn p1 p1b vdd vss tgate
 XS4BP  vcm k4bp p2 p2b vdd vss tgate
 XS4BN  vcm k4bn p2 p2b vdd vss tgate
 
-* ---- estimated wire loads (until drawn): summing nodes short, branch plates and outputs longer ----
-CWS1P s1p vss 15f    $ estimated wire load
-CWS1N s1n vss 15f    $ estimated wire load
-CWS2P s2p vss 15f    $ estimated wire load
-CWS2N s2n vss 15f    $ estimated wire load
-CWV1P v1p vss 60f    $ estimated wire load, incl. CA bottom plate to substrate (~0.8 fF/plate)
-CWV1N v1n vss 60f    $ estimated wire load
-CWOP outp vss 60f    $ estimated wire load, incl. CB bottom plate to substrate
-CWON outn vss 60f    $ estimated wire load
-CWK1AP k1ap vss 20f  $ estimated wire load, bottom plate and switch wiring of each branch
-CWK1AN k1an vss 20f  $ estimated wire load
-CWK6AP k6ap vss 20f  $ estimated wire load
-CWK6AN k6an vss 20f  $ estimated wire load
-CWK5AP k5ap vss 20f  $ estimated wire load
-CWK5AN k5an vss 20f  $ estimated wire load
-CWK4AP k4ap vss 20f  $ estimated wire load
-CWK4AN k4an vss 20f  $ estimated wire load
-CWK1BP k1bp vss 10f  $ estimated wire load, top-plate side
-CWK1BN k1bn vss 10f  $ estimated wire load
-CWK6BP k6bp vss 10f  $ estimated wire load
-CWK6BN k6bn vss 10f  $ estimated wire load
-CWK5BP k5bp vss 10f  $ estimated wire load
-CWK5BN k5bn vss 10f  $ estimated wire load
-CWK4BP k4bp vss 10f  $ estimated wire load
-CWK4BN k4bn vss 10f  $ estimated wire load
+* ---- Estimated wire loads, 15 fF on each summing node (short runs)
+CWS1P s1p vss 15f
+CWS1N s1n vss 15f
+CWS2P s2p vss 15f
+CWS2N s2n vss 15f
+* 60 fF on each OTA output, with the CA and CB bottom plates to substrate, about 0.8 fF a plate
+CWV1P v1p vss 60f
+CWV1N v1n vss 60f
+CWOP outp vss 60f
+CWON outn vss 60f
+* 20 fF on each branch's driven side, its bottom plate and switch wiring
+CWK1AP k1ap vss 20f
+CWK1AN k1an vss 20f
+CWK6AP k6ap vss 20f
+CWK6AN k6an vss 20f
+CWK5AP k5ap vss 20f
+CWK5AN k5an vss 20f
+CWK4AP k4ap vss 20f
+CWK4AN k4an vss 20f
+* 10 fF on each branch's top-plate side
+CWK1BP k1bp vss 10f
+CWK1BN k1bn vss 10f
+CWK6BP k6bp vss 10f
+CWK6BN k6bn vss 10f
+CWK5BP k5bp vss 10f
+CWK5BN k5bn vss 10f
+CWK4BP k4bp vss 10f
+CWK4BN k4bn vss 10f
 .ends biquad
 
-* Unit-plate arrays of the biquad (top plate first). One instance per plate: no m=, so each plate is drawn
-* and mismatched on its own.
+* Unit-plate arrays (top plate first). One instance a plate, no m=, so each plate is drawn and draws
+* its own mismatch.
+* Cu = 0.25 pF: cap_cmim 12.86 um square, 1.5 fF/um^2 * 165.4 um^2 + 40 aF/um * 51.4 um
 .subckt bq_cu4 top bot
-XU1 top bot cap_cmim w=12.86u l=12.86u   $ Cu = 0.25 pF
+XU1 top bot cap_cmim w=12.86u l=12.86u
 XU2 top bot cap_cmim w=12.86u l=12.86u
 XU3 top bot cap_cmim w=12.86u l=12.86u
 XU4 top bot cap_cmim w=12.86u l=12.86u

@@ -1,21 +1,8 @@
-* clkgen: non-overlapping four-phase clock generator of Beglif, from a 0/VDD logic clock.
-* p1 is high while clk is high, p2 while clk is low; p1d / p2d are the delayed phases for the
-* input-side switches, so that the bottom-plate switches (p1, p2) open first. pNb is the
-* complement of pN, for the PMOS of each transmission gate. phs is high inside p2 (it rises
-* after p2 and falls before it) and drives the sampling switches of the ADC.
-*
-* Structure: input buffer; cross-coupled NOR latch (NOR1 = p1 side, NOR2 = p2 side), each
-* NOR fed back from the delayed phase of the other side at the TG gates, so a phase rises only
-* after the opposite delayed phase has fallen; in each side a delay stage A (sets the
-* non-overlap gap), a pre-driver and drivers for pN / pNb, a delay stage B (sets the fall of
-* pN -> pNd; pNd rises with pN) and drivers for pNd / pNdb. A delay stage is a long-channel
-* inverter loaded by a MOS gate capacitor, then a restoring gate (an inverter in A, a NAND in B).
-* Figures (benches/clkgen.sp, schematic): non-overlap p1d -> p2 and p2d -> p1 6.3 ns (ff, 3.6 V,
-* -40 C) to 15.2 ns (ss, 3.0 V, 125 C); widest conducting pair (p1 off -> p2d on) 10.3 to 23.8 ns;
-* pN -> pNd fall 3.8 to 8.4 ns; skew pN / pNb under 0.25 ns; supply 7.4 to 12 uA.
-* Load seen by each output: 12 TG gates of the matching kind (3.4 fF NMOS, 7.2 fF PMOS) plus
-* about 100 fF of wire, i.e. about 140 fF on pN / pNd and 190 fF on pNb / pNdb.
-* All devices: NMOS bulk at vss, PMOS bulk at vdd; sg13_hv for the 3.0-3.6 V supply.
+* Four-phase non-overlapping clock generator
+
+* p1 is high while clk is high, p2 while clk is low. The delayed phases p1d/p2d drive the input-side
+* switches, so that the bottom-plate switches on p1/p2 open first. pNb is the complement of pN,
+* for the PMOS of each transmission gate.
 
 .subckt clkgen clk p1 p1b p1d p1db p2 p2b p2d p2db phs vdd vss
 
@@ -26,7 +13,9 @@ Xib_p ckb clk vdd vdd sg13_hv_pmos w=1.5u l=0.4u
 Xic_n ck ckb vss vss sg13_hv_nmos w=0.6u l=0.45u
 Xic_p ck ckb vdd vdd sg13_hv_pmos w=1.5u l=0.4u
 
-*** NOR1: s1 = NOR(ckb, p2d). s1 high = phase 1 requested (clk high and p2d already low).
+*** NOR1: s1 = NOR(ckb, p2d). s1 high = phase 1 requested (clk high and p2d already low). The two
+* NORs form a latch, each fed back from the other side's delayed phase at the TG gates, so a phase
+* rises only after the opposite delayed phase has fallen.
 * NMOS in parallel at the small-inverter width; series PMOS doubled (3 um) to keep the rise
 * near the small inverter's. The fed-back input sits next to the output: it arrives last.
 Xn1a_n s1 ckb vss vss sg13_hv_nmos w=0.6u l=0.45u
@@ -41,22 +30,25 @@ Xn2a_p m2 ck vdd vdd sg13_hv_pmos w=3u l=0.4u
 Xn2b_p s2 p1d m2 vdd sg13_hv_pmos w=3u l=0.4u
 
 *** Side 1, delay stage A: s1 -> d1 (slow) -> a1. Sets the non-overlap gap (p2d falls -> p1 rises).
-* Long channel (L = 4 um) limits the current into the delay capacitor; the restoring inverter squares the edge.
+* Long channel (L = 4 um) limits the current into the delay capacitor; the restoring inverter
+* squares the edge.
 Xda1_n d1 s1 vss vss sg13_hv_nmos w=0.3u l=4u
 Xda1_p d1 s1 vdd vdd sg13_hv_pmos w=0.8u l=4u
 * Delay capacitor, about 100 fF: NMOS gate to vss and PMOS gate to vdd (78-114 fF over the swing: each
-* is in inversion over the half where the other is depleted). A MOS load, not a cmim: the cmim's 55 mOhm
-* series resistor on this weakly driven node stopped the whole-filter transient (doc/failures.md).
+* is in inversion over the half where the other is depleted). Use MOS gates, not a cmim: the cmim's
+* 55 mOhm series resistor on this weakly driven node stops the whole-filter transient (doc/failures.md).
 Xca1n vss d1 vss vss sg13_hv_nmos w=3.2u l=4u
 Xca1p vdd d1 vdd vdd sg13_hv_pmos w=3.2u l=4u
 Xra1_n a1 d1 vss vss sg13_hv_nmos w=0.6u l=0.45u
 Xra1_p a1 d1 vdd vdd sg13_hv_pmos w=1.5u l=0.4u
 
 *** Side 1, drivers for p1 / p1b. p1b is one inversion of a1, p1 two (through the pre-driver);
-* the pre-driver is fast (it drives only one driver input) to keep the complement skew small.
+* the pre-driver is fast (it drives only one driver input) to keep the pN / pNb skew under
+* 0.25 ns (clkgen bench, schematic).
 Xpd1_n a1n a1 vss vss sg13_hv_nmos w=1u l=0.45u
 Xpd1_p a1n a1 vdd vdd sg13_hv_pmos w=2.5u l=0.4u
-* Drivers: 2 um / 5 um switch 140-190 fF in about 1 ns at tt.
+* Drivers: 2 um / 5 um switch 140-190 fF in about 1 ns at tt. Each line carries 12 TG gates of its
+* kind (3.4 fF NMOS, 7.2 fF PMOS) and about 100 fF of wire: about 140 fF on pN / pNd, 190 fF on pNb / pNdb.
 Xdp1_n p1 a1n vss vss sg13_hv_nmos w=2u l=0.45u
 Xdp1_p p1 a1n vdd vdd sg13_hv_pmos w=5u l=0.4u
 Xdp1b_n p1b a1 vss vss sg13_hv_nmos w=2u l=0.45u
@@ -128,7 +120,8 @@ Xhs_na h s2 hm vss sg13_hv_nmos w=1.2u l=0.45u
 Xhs_nb hm p2d vss vss sg13_hv_nmos w=1.2u l=0.45u
 Xhs_pa h s2 vdd vdd sg13_hv_pmos w=1.5u l=0.4u
 Xhs_pb h p2d vdd vdd sg13_hv_pmos w=1.5u l=0.4u
-* phs driver: 2 NMOS TG gates plus about 50 fF of wire, about 57 fF: a third of the main drivers.
+* phs drives the ADC's sampling switches: 2 NMOS TG gates plus about 50 fF of wire, about 57 fF.
+* Its driver is a third of the main drivers.
 Xdhs_n phs h vss vss sg13_hv_nmos w=0.8u l=0.45u
 Xdhs_p phs h vdd vdd sg13_hv_pmos w=2u l=0.4u
 

@@ -1,23 +1,8 @@
-* Beglif: fully differential folded-cascode OTA with switched-capacitor common-mode feedback
-*
-* NMOS input pair folded into PMOS cascodes; the output branches sink through NMOS cascodes
-* into the two CMFB-controlled NMOS current sinks (gate net cmc).
-* Currents (tt): tail 100 uA, each fold source 100 uA, each output branch 50 uA -> 200 uA per OTA;
-* the CMFB draws no static current.
-* Bias nets come from the bias block, where each is the gate of a replica of the device it
-* drives here (same L, same width per finger, same current density): vbp (PMOS sources),
-* vbn (tail), vcmfb (the sinks' gate voltage at nominal current); vbpc and vbnc are the
-* cascode gates from diode-connected devices in the bias block.
-*
-* CMFB: sense caps Cs from each output to cmc; two sets of refresh caps Cr per side.
-* Set A is charged to (vcm - vcmfb) in p1 and placed across (out, cmc) in p2;
-* set B the other way round, so the common mode is refreshed in every half period.
-* Steady state: v(out) - v(cmc) = vcm - vcmfb on every Cs, so the output common mode
-* equals vcm when the sinks need exactly vcmfb.
+* Folded-cascode OTA with switched-capacitor CMFB
 
 .subckt ota inp inn outp outn p1 p1b p2 p2b vcm vcmfb vbp vbpc vbnc vbn vdd vss
 
-* ---- input pair and tail
+* ---- input pair and tail. The OTA draws 200 uA at tt; its CMFB draws no static current.
 * 50 uA each, moderate inversion (12.5 uA per 15 um finger, gm/Id about 15 at tt, 12 at ss_hot);
 * L = 0.7u for output resistance at the fold node (the pair's ro loads it). Four fingers each, drawn
 * as one common-centroid row ABBAABBA with a dummy at each end
@@ -38,7 +23,8 @@ XMPCP outp vbpc fp vdd sg13_hv_pmos w=50u l=0.5u ng=5
 * NMOS side sets the output resistance: about 90 against 50 at L = 0.5u)
 XMNCN outn vbnc sn vss sg13_hv_nmos w=50u l=1u ng=5
 XMNCP outp vbnc sp vss sg13_hv_nmos w=50u l=1u ng=5
-* ---- CMFB-controlled sinks, 50 uA each: five bias units (5u/1u at 10 uA), gate cmc ~ vcmfb
+* ---- CMFB-controlled sinks, 50 uA each: five bias units (5u/1u at 10 uA), gate cmc ~ vcmfb. The bias
+* block's vcmfb is the gate voltage these sinks need for nominal current.
 XMSN sn cmc vss vss sg13_hv_nmos w=25u l=1u ng=5
 XMSP sp cmc vss vss sg13_hv_nmos w=25u l=1u ng=5
 
@@ -49,7 +35,10 @@ XCSN cmc outn cap_cmim w=12.8u l=12.8u
 XCSP cmc outp cap_cmim w=12.8u l=12.8u
 
 * ---- refresh caps, 152 fF each (Cr/Cs = 0.6: the CM error falls to about 0.67 of itself each
-* half period, calc, counting half the cmc gate load beside each Cs)
+* half period, calc, counting half the cmc gate load beside each Cs). Each set holds vcm - vcmfb and is
+* placed across (out, cmc) in the other phase, so the common mode is refreshed every half period and
+* settles where v(out) - v(cmc) = vcm - vcmfb on every Cs: the output common mode is vcm when the
+* sinks need exactly vcmfb.
 * set A: charged in p1 between vcm (bottom) and vcmfb (top), across outX/cmc in p2
 XCRAN ran_t ran_b cap_cmim w=10u l=10u
 XCRAP rap_t rap_b cap_cmim w=10u l=10u
