@@ -1,11 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the specification and the plan; they
-worked concrete cases by hand (no simulation) and reported faults with their failing cases. Each finding
-below was checked against the z-domain equations and the plan was changed before design. A second reading
-of the plan added case S1. "Covered by" names the test or run that holds the design to the fix; where that
-test is not built yet, the row says so and the item stands in ``signoff/pending``.
+This is the project's review table. Each finding gives its failing case, its severity, the fix and the
+test or run that holds the design to the fix. Where that test is not built yet, the row says so, and the
+item stands in ``signoff/pending``.
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan. They
+worked concrete cases by hand, without simulation, and reported faults with their failing cases. Each
+finding below was checked against the z-domain equations, and the plan was changed before design. A
+second reading of the plan added case S1.
 
 .. list-table::
    :header-rows: 1
@@ -17,88 +20,93 @@ test is not built yet, the row says so and the item stands in ``signoff/pending`
      - Fix
      - Covered by
    * - R1
-     - Arrays of one 1 pF unit: CA = CB = 7.60 Cu and K4*CB = 1.48 Cu round to 8/8/1 (-0.05 dB at 20 kHz),
-       8/8/2 (-6.06 dB) or 7/7/1 (+0.97 dB), outside -3.5 to -2.5 dB; the gain at 20 kHz equals Q and moves
-       0.09 dB per 1 % of K4.
+     - With arrays of one 1 pF unit, CA = CB = 7.60 Cu and K4*CB = 1.48 Cu round to 8/8/1 (-0.05 dB at
+       20 kHz), 8/8/2 (-6.06 dB) or 7/7/1 (+0.97 dB). All lie outside -3.5 to -2.5 dB. The gain at 20 kHz
+       equals Q and moves 0.09 dB per 1 % of K4.
      - blocks gain_20k
-     - Cu = 0.25 pF whole plates: CA = 45, CB = 21, every switched branch 4 units; -2.99 dB at 20 kHz,
-       -27.8 dB at 100 kHz.
+     - Use whole plates of Cu = 0.25 pF, with CA = 45, CB = 21 and 4 units in every switched branch. That
+       gives -2.99 dB at 20 kHz and -27.8 dB at 100 kHz.
      - ``tests/test_model.py`` reads the plate counts from ``spice/biquad.spice`` and checks the response
-       within 0.05 dB; rows dc_gain, gain_20k, stopband (response bench) at every corner.
+       within 0.05 dB. Rows dc_gain, gain_20k and stopband (response bench) run at every corner.
    * - R2
-     - K5 = K6 gives V1 a DC gain of 1.48 and a peak of 1.52 near 10 kHz: +-0.38 V a side at 1 Vpp, +-0.76 V
-       at 2 Vpp, beyond the OTA's VCM +- 0.5 V.
+     - K5 = K6 gives V1 a DC gain of 1.48 and a peak of 1.52 near 10 kHz. That is +-0.38 V a side at
+       1 Vpp and +-0.76 V at 2 Vpp, beyond the OTA's VCM +- 0.5 V.
      - risks thd, function_tt
-     - K5 = K4 (V1 peaks at 1.035 times the input); full scale is the specification's 1 Vpp; 2 Vpp is
-       datasheet headroom.
-     - The thd bench prints ``v1_peak_swing_v``; rows thd and function_tt. ``make thd-2vpp`` runs the
+     - Set K5 = K4, so that V1 peaks at 1.035 times the input. Full scale is the specification's 1 Vpp,
+       and 2 Vpp is datasheet headroom.
+     - The thd bench prints ``v1_peak_swing_v``, with rows thd and function_tt. ``make thd-2vpp`` runs the
        same transient at 2 Vpp once at tt and records it in ``doc/thd_2vpp.md``.
    * - R3
-     - Input loading (Rs + Rpre)*fs*K1CA = 2 % at 20 kOhm; a 2 % trim of a 1 pF branch is not buildable;
-       uncorrected, -0.18 dB at ss_hot plus the other allocations fails dc_gain.
+     - Input loading, (Rs + Rpre)*fs*K1CA, is 2 % at 20 kOhm. A 2 % trim of a 1 pF branch is not
+       buildable. Uncorrected, it costs -0.18 dB at ss_hot, which with the other allocations fails
+       dc_gain.
      - risks dc_gain
-     - Rs + Rpre <= 5 kOhm: Rpre = 3.0 kOhm rppd per leg (4.3 kOhm with Rs at res wcs), loss <= 0.5 %, no
-       correction.
-     - Row dc_gain at every corner (response bench); ``make crossings`` runs the prefilter and the other
+     - Keep Rs + Rpre <= 5 kOhm. Rpre is 3.0 kOhm rppd per leg (4.3 kOhm with Rs at res wcs), so the loss
+       is at most 0.5 % and needs no correction.
+     - Row dc_gain at every corner (response bench). ``make crossings`` runs the prefilter and the other
        blocks with ss and bcs, and ff and wcs, passives (``doc/crossings.md``).
    * - R4
-     - Switches frozen for AC or .noise leave the summing nodes and the SC CMFB node on capacitors only:
-       ``.op`` sets them from leakage, the open CM loop takes the output common mode to a rail and the phase
-       margin is read on cascodes in triode. OTA2's transfer phase has no ADC load, so attaching 2 pF
-       overstates its margin.
+     - Switches frozen for AC or .noise leave the summing nodes and the SC CMFB node on capacitors only.
+       ``.op`` then sets them from leakage, the open CM loop takes the output common mode to a rail, and
+       the phase margin is read on cascodes in triode. OTA2's transfer phase has no ADC load, so attaching
+       2 pF overstates its margin.
      - risks all pm rows and the noise model
-     - Settle by a transient, hold every capacitor-only node at its settled value (bench only), fail unless
-       ``.op`` matches the transient within 20 mV; the ADC switch is frozen with phs. As built: every net
-       of the filter is held through 1 GOhm, not 1 TOhm (with 1 TOhm the ``.op`` has no solution, see
-       ``doc/failures.md``; at the MHz crossovers 1 GOhm is 1e-4 of the smallest node impedance), and the
-       nets that no DC path sets in a frozen phase (the summing nodes and the plates that join them, each
-       OTA's outputs, the CMFB node and its refresh plates) are pinned through 1e12 H, open across the
-       sweep; the 20 mV check runs on every other net.
-     - ``benches/stability.py`` prints ``op_error_mv`` over every other net and fails past 20 mV; rows
-       pm_*. ``benches/noise.py`` freezes and holds the filter with the same functions for row noise.
+     - Settle by a transient, hold every capacitor-only node at its settled value (bench only), and fail
+       unless ``.op`` matches the transient within 20 mV. Freeze the ADC switch with phs. As built, every
+       net of the filter is held through 1 GOhm, not 1 TOhm, since with 1 TOhm the ``.op`` has no
+       solution (``doc/failures.md``). At the MHz crossovers 1 GOhm is 1e-4 of the smallest node
+       impedance. The nets that no DC path sets in a frozen phase are pinned through 1e12 H, open across
+       the sweep. They are the summing nodes and the plates that join them, each OTA's outputs, and the
+       CMFB node and its refresh plates. The 20 mV check runs on every other net.
+     - ``benches/stability.py`` prints ``op_error_mv`` over every other net and fails past 20 mV, with
+       rows pm_*. ``benches/noise.py`` freezes and holds the filter with the same functions for row noise.
    * - R5
-     - The ageing flow passes with nothing aged: shifts keyed to renamed instances, a PMOS shift with the
+     - The ageing flow passes with nothing aged. Shifts keyed to renamed instances, a PMOS shift with the
        NMOS sign, or a short but well-formed raw file read as a full period all give about 0 dB drift.
      - risks aged_drift, silently
-     - One shift per MOS, unmatched device raises, the raw file's time axis spans exactly one period, NMOS
-       and PMOS current drop about gm*dVth, the bench checks that the worst device moved.
-     - ``tests/test_stress.py``, ``tests/test_aged.py``, ``tests/test_raw.py``; the planted patch
-       ``tests/faults/pmos_shift_sign.patch`` (a deliberate test bug) must fail them; the ageing bench.
+     - One shift per MOS, and an unmatched device raises. The raw file's time axis spans exactly one
+       period. NMOS and PMOS current drop about gm*dVth, and the bench checks that the worst device moved.
+     - ``tests/test_stress.py``, ``tests/test_aged.py``, ``tests/test_raw.py``. The planted patch
+       ``tests/faults/pmos_shift_sign.patch`` (a deliberate test bug) must fail them. The ageing bench.
    * - R6
      - With the input at VCM the differential output stays at zero by symmetry, so half the start-up row
-       can never fail; the filter's own settling (52 cycles to 1 %) was not budgeted against 50 us.
+       can never fail. The filter's own settling (52 cycles to 1 %) was not budgeted against 50 us.
      - risks startup
-     - 0.1 V differential DC input; 20 cycles for bias and CMFB plus 30 for the filter.
-     - Row startup (startup bench) at every corner. ``make mc`` (``doc/mc.md``): with five seeds at tt the
-       reading misses for three seeds, whose output offsets (up to -12.4 mV) keep them beyond 5 mV of the
-       nominal 0.1 V, though each settles to its own final value in 17 to 18.3 us; open in
-       ``signoff/pending`` (``mismatch_startup``).
+     - Apply a 0.1 V differential DC input. Budget 20 cycles for bias and CMFB plus 30 for the filter.
+     - Row startup (startup bench) at every corner. ``make mc`` (``doc/mc.md``) runs five seeds at tt.
+       The reading misses for three seeds, whose output offsets (up to -12.4 mV) keep them beyond 5 mV of
+       the nominal 0.1 V, though each settles to its own final value in 17 to 18.3 us. This stands open
+       in ``signoff/pending`` as ``mismatch_startup``.
    * - R7
-     - A 30 us stress window is 3 % off settled (58 % with CMFB start-up first); under the exponential law
-       that skews the relative shifts by tens of percent.
+     - A 30 us stress window is 3 % off settled (58 % with CMFB start-up first). Under the exponential
+       law that skews the relative shifts by tens of percent.
      - minor
-     - Settle >= 100 us; two consecutive periods agree within 1 mV. As built, judged on what the flow
-       integrates: each device's damage over the two periods, as the gate voltage that would make the
-       difference (node-wise, clock-edge placement alone reads 7 to 27 mV).
-     - ``benches/ageing.py`` prints ``stress_settle_mv`` and fails past 1 mV;
+     - Settle for at least 100 us, and check that two consecutive periods agree within 1 mV. As built,
+       this is judged on what the flow integrates: each device's damage over the two periods, as the
+       gate voltage that would make the difference. Node-wise, clock-edge placement alone reads 7 to
+       27 mV.
+     - ``benches/ageing.py`` prints ``stress_settle_mv`` and fails past 1 mV.
        ``tests/test_ageing_bench.py`` holds its known answers.
    * - R8
-     - Block currents 250 + 300 + 60 + 30 uA = 2.11 mW exceed the top block's 2.0 mW budget.
+     - Block currents of 250 + 300 + 60 + 30 uA, 2.11 mW, exceed the top block's 2.0 mW budget.
      - minor
-     - OTA1 230, OTA2 270, bias and divider 50, clock 30 uA: <= 1.95 mW.
-     - Row power (response bench). Each block's current is printed inside sign-off at every corner: each
-       OTA's and the bias block's by the model bench (``i_ota_ua``, ``i_bias_ua``, from its OTA deck), the
-       clock generator's by its own bench, held to 30 uA by the project's row ``clk_current``.
+     - Budget OTA1 230, OTA2 270, bias and divider 50 and clock 30 uA, at most 1.95 mW.
+     - Row power (response bench). Each block's current is printed inside sign-off at every corner. The
+       model bench prints each OTA's and the bias block's (``i_ota_ua``, ``i_bias_ua``, from its OTA
+       deck). The clock generator's bench prints its own, held to 30 uA by the project's row
+       ``clk_current``.
    * - S1
-     - The start-up row times the output to "its final value"; read as the record's last sample, a filter
-       stuck at 0 V differential (or a slow tail still 15 mV off at 50 us) meets it and passes.
+     - The start-up row times the output to "its final value". Read as the record's last sample, a filter
+       stuck at 0 V differential, or a slow tail still 15 mV off at 50 us, meets it and passes.
      - risks startup, silently
-     - The final value is the 0.1 V input times the nominal DC gain (+1, non-inverting); the output must
-       stay within 5 mV of it, and its common mode within 50 mV of VCM, from the reported time to the end.
-     - ``benches/startup.py``; row startup at every corner; the project's own row ``startup_final``
+     - The final value is the 0.1 V input times the nominal DC gain (+1, non-inverting). The output must
+       stay within 5 mV of it, and its common mode within 50 mV of VCM, from the reported time to the
+       end.
+     - ``benches/startup.py`` and row startup at every corner. The project's own row ``startup_final``
        in ``signoff/beglif.toml`` holds ``startup.final_dm_v`` within 5 mV of 0.1 V. The planted fault
-       ``tests/faults/input_crossed.patch`` (the prefilter's outputs crossed into the biquad: a running
-       filter that settles at -0.1 V, which a last-sample reading would pass) must fail row startup.
+       ``tests/faults/input_crossed.patch`` crosses the prefilter's outputs into the biquad. That gives a
+       running filter that settles at -0.1 V, which a last-sample reading would pass, and it must fail
+       row startup.
 
 Review of the first landed circuit
 ----------------------------------
@@ -116,72 +124,101 @@ files were read. Each finding below has its failing case, the fix and what now c
      - Fix
      - Covered by
    * - V1
-     - ``phase_margin`` assumed negative feedback: a loop of the wrong sign read about 260 deg and passed,
+     - ``phase_margin`` assumed negative feedback. A loop of the wrong sign read about 260 deg and passed,
        and a loop already past -180 deg at the sweep start read 280 deg.
      - risks every pm row, silently
-     - The loop must have arg T within +-90 deg and \|T\| > 1 at the sweep start; the margin is the worst
-       over every unity crossing and must lie within 0 to 180 deg. A loop that fails this, or a common-mode
-       loop whose sinks' gates are not on the CMFB node, reads 0 deg with a ``stability_fail:`` line, so
-       its row fails; the bench still stops on a simulation that fails.
-     - ``tests/test_stability.py``: ``loop_gain`` against an analytic loop, one- and two-pole margins, a
-       wrong-sign loop, a loop past -180 deg, a loop with no crossing, \|T\| < 1 at the start, the worse
-       phase picked in both orders, the sinks off the CMFB node. The planted fault ``cmfb_open`` fails rows
-       pm_cm1 and pm_cm2 (two entries).
+     - The loop must have arg T within +-90 deg and \|T\| > 1 at the sweep start. The margin is the worst
+       over every unity crossing and must lie within 0 to 180 deg. A loop that fails this, or a
+       common-mode loop whose sinks' gates are not on the CMFB node, reads 0 deg with a
+       ``stability_fail:`` line, so its row fails. The bench still stops on a simulation that fails.
+     - ``tests/test_stability.py`` checks ``loop_gain`` against an analytic loop, one- and two-pole
+       margins, a wrong-sign loop, a loop past -180 deg, a loop with no crossing, \|T\| < 1 at the start,
+       the worse phase picked in both orders, and the sinks off the CMFB node. The planted fault
+       ``cmfb_open`` fails rows pm_cm1 and pm_cm2 (two entries).
    * - V2
-     - The post scripts of psrr, thd and startup had no known answers: reading the ripple peak to peak
+     - The post scripts of psrr, thd and startup had no known answers. Reading the ripple peak to peak
        would move psrr by 6 dB unseen, and a slow drift in the psrr record leaked into the tone.
      - risks psrr, thd, startup
-     - Each post script reads through a function of arrays; psrr fits the tone with an offset and a
+     - Each post script reads through a function of arrays. psrr fits the tone with an offset and a
        linear term.
      - ``tests/test_psrr_post.py`` (a known ripple, a factor of 2, a drift beside the tone),
        ``tests/test_thd_post.py`` (known second and third harmonics), ``tests/test_startup_post.py``
        (outputs stuck at 0 V, settled at -0.1 V, common mode 60 mV off).
    * - V3
-     - Every time-varying known answer of the stress integrator was on a uniform grid: an integrator that
-       ignored the time spacing passed them all and was 67 times off on a 10 ns gate pulse in 2 ns steps;
-       the trapezoid overstated a steep exponential 2.9 times on a 0.72 V step.
+     - Every time-varying known answer of the stress integrator was on a uniform grid. An integrator that
+       ignored the time spacing passed them all and was 67 times off on a 10 ns gate pulse in 2 ns steps.
+       The trapezoid overstated a steep exponential 2.9 times on a 0.72 V step.
      - risks aged_drift
      - Each linear segment of the exponent is integrated exactly, h (e^x1 - e^x0) / (x1 - x0).
-     - ``tests/test_stress.py``: a ramp on a cubic grid and the 10 ns pulse, with tolerances the old
+     - ``tests/test_stress.py`` has a ramp on a cubic grid and the 10 ns pulse, with tolerances the old
        integrators fail.
    * - V4
-     - With the project's coefficients every OTA and bias device moves by about 1 mV or less, so the drift
-       row alone shows a sub-millivolt perturbation.
+     - With the project's coefficients every OTA and bias device moves by about 1 mV or less, so the
+       drift row alone shows a sub-millivolt perturbation.
      - evidence gap
-     - ``beglif/stress.py`` and the README state n, gamma_G and gamma_D as the project's assumptions;
+     - ``beglif/stress.py`` and the README state n, gamma_G and gamma_D as the project's assumptions.
        ``make ageing-bound`` runs 50 mV on every MOS, on the OTAs alone, and the law at gamma_G = 1/V,
        beside the numerical floor.
      - ``doc/ageing_bound.md`` (recorded run).
    * - V5
-     - The whole check cost 419 CPU-minutes (63 minutes on 8 cores); on 2 cores it would pass CI's 120
-       minutes, and the extracted OTA adds to every run.
+     - The whole check cost 419 CPU-minutes (63 minutes on 8 cores). On 2 cores it would run past CI's
+       120 minutes, and the extracted OTA adds to every run.
      - blocks the drawn core
-     - The clock pin driven by a clock buffer in every top-level bench; 10 ns maximum step in place of 5 ns;
-       records cut to settling plus whole periods where a longer record read the same; ``cmfb_open`` on the
-       stability bench. Looser step control and a clock generator with fewer groups of transitions were
-       tried and not taken (``doc/failures.md``). The extracted OTA is simulated with each device's
-       fingers merged into one instance (``layout/merge_fingers.py``): Magic's finger-by-finger netlist
-       cost 63 % more CPU in the response bench, the merged one the same as the schematic.
-     - The check's wall and user time in ``doc/failures.md``; row ``ci_time`` in ``signoff/pending``
-       while it stands above 240 CPU-minutes.
+     - Every top-level bench drives the clock pin through a clock buffer, with a 10 ns maximum step in
+       place of 5 ns. Records are cut to settling plus whole periods where a longer record read the same,
+       and ``cmfb_open`` runs on the stability bench. Looser step control and a clock generator with fewer
+       groups of transitions were tried and not taken (``doc/failures.md``). The extracted OTA is
+       simulated with each device's fingers merged into one instance (``layout/merge_fingers.py``).
+       Magic's finger-by-finger netlist cost 63 % more CPU in the response bench, and the merged one the
+       same as the schematic.
+     - The check's wall and user time in ``doc/failures.md``. Row ``ci_time`` stands in
+       ``signoff/pending`` while the check costs more than 240 CPU-minutes.
    * - V6
      - The planted fault ``cmfb_open`` was aimed at the start-up row, which the replica-biased sinks still
        met at ss_hot.
      - fault not caught
-     - Aimed at the common-mode loop's stability rows, one entry for each OTA (pm_cm1, pm_cm2). With the
-       OTA drawn, the patch makes the slip in the schematic and the layout alike, so LVS matches and the
-       extracted netlist carries it; the stability bench finds the sinks by their nets.
+     - Aim it at the common-mode loop's stability rows, one entry for each OTA (pm_cm1, pm_cm2). With the
+       OTA drawn, the patch makes the slip in the schematic and the layout alike. LVS then matches, and
+       the extracted netlist carries it. The stability bench finds the sinks by their nets.
      - The faults check of the whole run, at every corner.
    * - V7
-     - The noise bench accepted any positive variance, so silent devices would read 15 to 20 uV and pass;
-       the OTA's noise reaches C1 and C6 coherently but is summed as independent.
+     - The noise bench accepted any positive variance, so silent devices would read 15 to 20 uV and pass.
+       The OTA's noise reaches C1 and C6 coherently but was summed as independent.
      - risks noise
      - Each integrator's sampled variance, summed over the two phases, must reach kT/C of its branches'
-       plates at the corner; the 20 mV operating-point check of the stability bench. The bench reads the
-       charge each integrator receives, (C1 v1 + C6 v6) / CA and (C5 v5 + C4 v4) / CB, differential, so an
-       OTA's noise on every plate of its summing node adds coherently and VCM's cancels; the output as the
-       ADC samples it and its covariance with what C6 samples enter with their correlation; each OTA's
-       1/f noise enters as a slow offset through its own transfer.
-     - ``tests/test_noise_bench.py`` (the floor, the probes, the covariance, the 1/f fit),
+       plates at the corner, and the stability bench's 20 mV operating-point check applies. The bench
+       reads the charge each integrator receives, (C1 v1 + C6 v6) / CA and (C5 v5 + C4 v4) / CB,
+       differential. An OTA's noise on every plate of its summing node then adds coherently, and VCM's
+       cancels. The output as the ADC samples it and its covariance with what C6 samples enter with their
+       correlation. Each OTA's 1/f noise enters as a slow offset through its own transfer.
+     - ``tests/test_noise_bench.py`` (the floor, the probes, the covariance, the 1/f fit) and
        ``tests/test_model.py`` (the charge equations against each transfer, known answers for each part,
-       a wrong sign of the covariance caught); the noise bench at every corner.
+       a wrong sign of the covariance caught). The noise bench runs at every corner.
+
+Review of the drawn OTA, the model and the datasheet
+----------------------------------------------------
+
+Each finding below has its failing case, the fix and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 26 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W10
+     - Style. A quarter of the block files' comments were bare labels, 34 of them "estimated wire load".
+       The block files opened with 16 to 22 lines of summary. The documents never addressed the reader
+       and began with provenance.
+     - low
+     - Each block file opens with a title a few words long. Group labels that carry the value replace
+       the repeated wire-load notes, and each size keeps its reason beside its device, without history.
+       The README runs from the design to its results, what you need, how you run it and the folders. It
+       links to the datasheet's table instead of copying its numbers. The datasheet begins with the IP,
+       its pins and conditions, and states its netlist source once above the results. Each note of
+       ``doc/failures.md`` reads as a guide, grouped by topic.
+     - Comments only in ``spice/``: every netlist line, name, value and order is unchanged.
+       ``tests/test_datasheet.py`` holds the datasheet generator.
