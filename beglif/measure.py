@@ -130,7 +130,8 @@ def tones_ringing(samples, fs: float, freqs, poles, drift: bool = False, spread:
 
     `poles` are the design's z-plane poles, one of each conjugate pair (angle in [0, pi)). Each starts
     the search and moves within +-spread of its decay rate -ln|p| and of its angle, so a filter whose
-    poles lie off the design's has its ringing fitted at its own poles and not read into its tones. The
+    poles lie off the design's has its ringing fitted at its own poles and not read into its tones.
+    With spread = 0 the ringing is fitted at the poles given (found on another window of the same run). The
     linear part is solved exactly for each trial of the poles (variable projection). A window shorter
     than twice the number of unknowns, a pole outside the unit circle or a tone outside (0, fs/2) raises.
     """
@@ -142,7 +143,7 @@ def tones_ringing(samples, fs: float, freqs, poles, drift: bool = False, spread:
     for p in poles:
         if not 0 < abs(p) < 1 or not 0 <= np.angle(p) < np.pi:
             raise MeasureError(f"pole {p:.6g} is not inside the unit circle on the upper half plane")
-    if not 0 < spread < 1:
+    if not 0 <= spread < 1:
         raise MeasureError(f"spread {spread} is not between 0 and 1")
     for f in freqs:
         if not 0 < f < fs / 2:
@@ -166,14 +167,14 @@ def tones_ringing(samples, fs: float, freqs, poles, drift: bool = False, spread:
         coef, *_ = np.linalg.lstsq(basis, x, rcond=None)
         return trial_poles, coef, x - basis @ coef
 
-    if poles:
+    if poles and spread > 0:
         lo = np.concatenate([(1 - spread) * sigma0, (1 - spread) * theta0])
         hi = np.concatenate([(1 + spread) * sigma0, (1 + spread) * theta0 + (theta0 == 0) * 1e-12])
         q0 = np.concatenate([sigma0, theta0])
         q = least_squares(lambda q: trial(q)[2], q0, bounds=(lo, hi), x_scale=np.abs(q0) + 1e-12,
                           ftol=1e-15, xtol=1e-12, gtol=1e-15, max_nfev=500).x
     else:
-        q = np.zeros(0)
+        q = np.concatenate([sigma0, theta0])
     fitted, coef, res = trial(q)
     n0 = 2 if drift else 1
     tones = []

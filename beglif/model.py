@@ -24,6 +24,7 @@ import numpy as np
 from .netlist import flatten
 
 FS = 1e6
+SPICE = Path(__file__).resolve().parent.parent / "spice"
 
 # each capacitor of the biquad by the nets of its plates (top plate, bottom plate), as in spice/biquad.spice
 BRANCHES = {
@@ -75,6 +76,11 @@ class Biquad:
 def plate_counts(files, top: str = "biquad") -> Biquad:
     """Count the unit cap_cmim plates of each branch in the biquad's netlist (both halves must agree)."""
     return _plates(files, top)[0]
+
+
+def design_biquad() -> Biquad:
+    """The plate counts of spice/biquad.spice, flattened with the schematic's tgate and ota."""
+    return plate_counts([SPICE / "tgate.spice", SPICE / "ota.spice", SPICE / "biquad.spice"])
 
 
 def unit_plate(files, top: str = "biquad") -> tuple[float, float]:

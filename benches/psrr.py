@@ -19,23 +19,20 @@ HERE = Path(__file__).resolve().parent
 
 RIPPLE = 0.1                     # peak ripple on VDD
 F_RIPPLE = 10e3
-T_RECORD = 160e-6                # the deck's record length
-PERIODS = 1                      # whole ripple periods read, the last ones of the record
-T_END = T_RECORD
-T_START = T_END - PERIODS / F_RIPPLE
-N_SAMPLES = round(PERIODS * pl.FS / F_RIPPLE)
+T_START = 35e-6                  # 2.5 time constants of the filter's pole pair after the start-up
+N_SAMPLES = 50                   # half a ripple period, to the end of the deck's 85 us record
+T_END = T_START + N_SAMPLES * pl.PERIOD
 
 
 def reading(ts, out) -> dict:
     """psrr_db and the output ripple (V peak) from the ADC's samples of the differential output.
 
-    The tone is fitted with an offset and a linear term, so that the slow settling of the offset stays
-    out of it."""
+    The tone is fitted with an offset beside the free ringing of the biquad's pole pair, so that the
+    settling of the offset stays out of it."""
     rec = pl.window(ts, out, T_START, T_END)
     if len(rec) != N_SAMPLES:
-        raise SystemExit(f"psrr: expected {N_SAMPLES} samples ({PERIODS} periods of {F_RIPPLE:g} Hz) "
-                         f"from {T_START * 1e6:g} us, found {len(rec)}")
-    a = measure.tone_drift(rec, pl.FS, F_RIPPLE, periods=PERIODS).amplitude
+        raise SystemExit(f"psrr: expected {N_SAMPLES} samples from {T_START * 1e6:g} us, found {len(rec)}")
+    a = measure.tones_ringing(rec, pl.FS, [F_RIPPLE], model.design_biquad().poles()).tones[0].amplitude
     if not a > 0:
         raise SystemExit("psrr: no ripple at the output")
     return {"psrr_db": float(20 * np.log10(RIPPLE / a)), "ripple_out_v": a}

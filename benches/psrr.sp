@@ -1,9 +1,8 @@
 * Beglif psrr: 100 mV peak 10 kHz on VDD, input at VCM; differential supply rejection, transistors
-* Record: 160 clock cycles; the ripple starts at 0.5 us; 60 us to settle, then one 10 kHz period
-* (100 samples) from the ADC's 2 pF load at the end of phs (post script psrr.py). The ADC has its own supply.
-* Settling: the differential offset of a mismatch sample settles with the filter (11 us); post script psrr.py
-* fits an offset and a linear term beside the tone. Windows of one period from 40 or 50 us read up to 3.5 dB
-* off the one from 60 us (tt, both seeds, doc/failures.md), so the record is not shorter.
+* Record: 85 clock cycles; the ripple starts at 0.5 us. One window of 50 samples from 35 us, 2.5 time
+* constants (11.5 us) of the filter's pole pair after the start-up, read from the ADC's 2 pF load at the end
+* of phs; post script psrr.py fits the ripple's tone and the offset beside that pair's ringing, which carries
+* the settling of a mismatch sample's offset. The ADC has its own supply.
 .include $ROOT/spice/biquad.spice
 .include $ROOT/spice/beglif.spice
 .include $ROOT/benches/harness.spice
@@ -32,7 +31,7 @@ XADCN voutn adcn phs vref vdda 0 adcload
 .control
 set num_threads=1
 save v(adcp) v(adcn) v(phs)
-tran 5n 160u 0 10n uic
+tran 5n 85u 0 10n uic
 wrdata psrr.dat v(adcp) v(adcn) v(phs)
 .endc
 .end

@@ -1,9 +1,9 @@
 * Beglif response: DC gain from two DC levels, gain at 20 kHz and 100 kHz, power, whole circuit on transistors
-* Record (240 clock cycles): a 20 kHz + 100 kHz two-tone of 0.25 V peak each from 2.2 us, on a differential DC
-* level of +0.25 V to 110 us and -0.25 V after it. Two windows of 50 samples, each one 20 kHz period and five
-* 100 kHz periods, 60 us after the start and 80 us after the DC step: over whole periods the DC level and the
-* two tones are orthogonal, so each window gives its DC mean and both tone amplitudes. Figures from the ADC's
-* 2 pF load at the end of phs (post script response.py).
+* Record (145 clock cycles): a 20 kHz + 100 kHz two-tone of 0.25 V peak each from 2.2 us, on a differential DC
+* level of +0.25 V to 75 us and -0.25 V after it. Two windows of 40 samples, from 35 us and from 30 us after
+* the DC step, each at least 2.5 time constants (11.5 us) of the filter's pole pair after the start-up or
+* the step; post script response.py fits the DC level and both tones beside that pair's ringing. Figures
+* from the ADC's 2 pF load at the end of phs.
 .include $ROOT/spice/biquad.spice
 .include $ROOT/spice/beglif.spice
 .include $ROOT/benches/harness.spice
@@ -14,7 +14,7 @@ VIDD vdds vdd 0                     $ ammeter: the IP's supply current
 BVDDA vdda 0 V = {vdd} * v(ramp)
 BVREF vref 0 V = {vdd/2} * v(ramp)
 * input: differential signal through the front end's 1 kOhm per side, common mode at VDD/2
-VSIGDC sigdc 0 PWL(0 0.25 110u 0.25 110.2u -0.25)
+VSIGDC sigdc 0 PWL(0 0.25 75u 0.25 75.2u -0.25)
 BSIGAC sigac 0 V = time > 2.2u ? 0.25*sin(2*pi*20e3*(time-2.2u)) + 0.25*sin(2*pi*100e3*(time-2.2u)) : 0
 ESIGP sp cm sigdc 0 0.5
 ESIGQ spx sp sigac 0 0.5
@@ -38,7 +38,7 @@ XADCN voutn adcn phs vref vdda 0 adcload
 .control
 set num_threads=1
 save v(adcp) v(adcn) v(phs) v(sigdc) v(sigac) i(vidd) v(vdd) v(xdut.xbq.v1p) v(xdut.xbq.v1n)
-tran 5n 240u 0 10n uic
+tran 5n 145u 0 10n uic
 wrdata response.dat v(adcp) v(adcn) v(phs) i(vidd) v(vdd)
 .endc
 .end
