@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # the main job: the filter's response at typical, with its plot (schematic, transistors)
 sim: extracted
 	signoff sim signoff/beglif.toml response --corner tt
-	$(PY) doc/plot_response.py build/signoff/beglif.sim.response/spec/response/tt
+	$(PY) -m doc.plot_response build/signoff/beglif.sim.response/spec/response/tt
 
 test:
 	$(PY) -m pytest -q tests
@@ -22,19 +22,19 @@ test:
 check: test extracted
 	$(PY) layout/rules.py build/layout/ota.gds
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
-	$(PY) doc/datasheet.py --out build/datasheet/datasheet.md --plots build/datasheet/plots
+	$(PY) -m doc.datasheet --out build/datasheet/datasheet.md --plots build/datasheet/plots
 
 # the ageing flow at ss_hot (stress at tt, 3.6 V, 125 C), then the table of the top ten shifts and its PNG
 ageing: extracted
 	signoff sim signoff/beglif.toml ageing --corner ss_hot
-	$(PY) benches/ageing_plot.py build/signoff/beglif.sim.ageing/spec/ageing/ss_hot
+	$(PY) -m benches.ageing_plot build/signoff/beglif.sim.ageing/spec/ageing/ss_hot
 
 # bounds on the aged drift at ss_hot: the ageing bench, then its tone run with 50 mV on every MOS, on the OTAs
 # only, and with the law at gamma_G = 1/V, beside the floor of half the maximum step (about 65 CPU-minutes,
 # 2 ngspice at a time; runs under build/ageing_bound/, the record in doc/ageing_bound.md)
 ageing-bound: extracted
 	signoff sim signoff/beglif.toml ageing --corner ss_hot
-	$(PY) benches/ageing_bound.py build/signoff/beglif.sim.ageing/spec/ageing/ss_hot build/ageing_bound
+	$(PY) -m benches.ageing_bound build/signoff/beglif.sim.ageing/spec/ageing/ss_hot build/ageing_bound
 
 # the OTA drawn from the kit's PCells (build/layout/ota.gds), and its picture doc/plots/ota_layout.png
 layout:
@@ -52,12 +52,12 @@ layout-plot: layout
 # doc/datasheet.md and its plots (response over corners, noise density, supply rejection) from the last
 # `signoff run signoff/beglif.toml` (build/signoff/beglif, as `make check` leaves it) and the model; seconds
 datasheet:
-	$(PY) doc/datasheet.py
+	$(PY) -m doc.datasheet
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI (about 9 CPU-minutes,
 # 2 ngspice at a time); runs under build/crossings/, the table in build/crossings/table.md (doc/crossings.md)
 crossings: extracted
-	$(PY) benches/crossings.py
+	$(PY) -m benches.crossings
 
 # the fixed-seed mismatch run at tt, outside CI: start-up and response for the nominal models and each of
 # MC_SAMPLES seeds, 2 ngspice at a time (about 170 CPU-minutes for 5 seeds); the table in build/mc/table.md
@@ -66,15 +66,15 @@ MC_SAMPLES ?= 5
 MC_BENCHES ?= startup response
 mc: extracted
 	-signoff sim signoff/beglif.toml $(MC_BENCHES) --corner tt --samples $(MC_SAMPLES) -j 2 --out build/mc
-	$(PY) benches/mc.py build/mc --samples $(MC_SAMPLES) --benches "$(MC_BENCHES)"
+	$(PY) -m benches.mc build/mc --samples $(MC_SAMPLES) --benches "$(MC_BENCHES)"
 
-# the thd bench's transient with a 2 Vpp differential tone, the datasheet's headroom, once at tt outside CI
+# the thd deck with a 2 Vpp differential tone (amp=1), the datasheet's headroom, once at tt outside CI
 # (18 CPU-minutes beside other runs, one ngspice): the script runs `signoff sim benches/records.toml
 # thd_2vpp --corner tt -j 1 --out build/thd_2vpp` (no configuration in signoff/ holds the bench) and records
 # THD, gain at 10 kHz, V1's and the output's peak swing a side and the CPU time in doc/thd_2vpp.md. A THD
 # above -60 dB is recorded; a run that fails or prints no figures is recorded too, and fails the target.
 thd-2vpp: extracted
-	$(PY) benches/thd_2vpp.py build/thd_2vpp doc/thd_2vpp.md
+	$(PY) -m benches.thd_2vpp build/thd_2vpp doc/thd_2vpp.md
 
 clean:
 	rm -rf build spec

@@ -1,4 +1,5 @@
-"""Beglif: ngspice raw reader, netlist flattening, ageing flow and measurements."""
+"""Beglif: ngspice raw reader, netlist flattening, ageing flow and measurements, and what the benches share
+(the harness around the IP, post-script reading, the frozen filter, the figures reader)."""
 
 from .raw import Raw, RawError, SimError, read_plots, read_raw, run_ngspice
 from .netlist import FlatNetlist, Mos, NetlistError, flatten

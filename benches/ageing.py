@@ -29,26 +29,21 @@ from pathlib import Path
 
 import numpy as np
 
-HERE = Path(__file__).resolve().parent
-ROOT = HERE.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(HERE))
-
-from beglif.aged import source_name, write_aged, write_fresh  # noqa: E402
-from beglif.measure import MeasureError, tone  # noqa: E402
-from beglif.netlist import NetlistError, flatten  # noqa: E402
-from beglif.raw import TRAN_MAX_STEPS, Raw, RawError, SimError, read_raw, run_ngspice, run_transient  # noqa: E402
-from beglif.stress import (AgeingParams, StressError, check_period, log_damage_integral, shifts,  # noqa: E402
+from beglif import rig
+from beglif.aged import source_name, write_aged, write_fresh
+from beglif.ageing_runs import (GAIN_20K_DESIGN_DB, GAIN_20K_SANE_DB, PERIOD, PORTS_IN_BENCH, STRESS_T0, TONE_T0,
+                                TONE_T1, BenchError, gain_20k, includes, tone_deck, window)
+from beglif.measure import MeasureError
+from beglif.netlist import NetlistError, flatten
+from beglif.raw import TRAN_MAX_STEPS, Raw, RawError, SimError, read_raw, run_ngspice, run_transient
+from beglif.stress import (AgeingParams, StressError, check_period, log_damage_integral, shifts,
                            worst)
-import postlib as pl  # noqa: E402
-import rig  # noqa: E402
 
-PORTS_IN_BENCH = ["vinp", "vinn", "voutp", "voutn", "clk", "phs", "iref", "vdd", "0"]   # vss is ground
-PERIOD = 1e-6               # clock period
+ROOT = Path(__file__).resolve().parents[1]
+
 STRESS_VDD = 3.6            # V, the top of the supply range
 STRESS_TEMP = 125.0         # C, the top of the temperature range
 STRESS_VIN = 0.5            # V differential DC during stress
-STRESS_T0 = 100e-6          # start of the two saved periods (>= 100 us of settling)
 SETTLE_MAX_MV = 1.0         # two consecutive stress periods agree within this at every saved node
 SETTLE_SLACK = 10e-12       # s, edge placement allowed to differ between the two periods (steps land ~1 ps apart)
 STRESS_PRESAVE = 20e-9         # saving starts this much before the window: ngspice keeps no point at tstart itself
@@ -59,22 +54,11 @@ STRESS_PRESAVE = 20e-9         # saving starts this much before the window: ngsp
 # is therefore judged on the damage integral (stress_settle_mv), which edge placement moves by far less
 # than 1 mV of equivalent gate voltage, and the stress run keeps reltol 1e-4.
 STRESS_OPTIONS = rig.TRAN_OPTIONS
-TONE_OPTIONS = rig.TRAN_OPTIONS
-TONE_F = 20e3
-TONE_AMP = 0.25             # V peak differential
-TONE_T0 = 70e-6             # start from rest (about 15 us) plus 5 time constants of the filter (11 us each)
-TONE_T1 = TONE_T0 + 1 / TONE_F
 GATE_SHIFT_MAX_MV = 1.0
-GAIN_20K_DESIGN_DB = -2.99  # the biquad's design gain at 20 kHz (spice/biquad.spice)
-GAIN_20K_SANE_DB = 1.5      # the fresh run must be a working filter: within this of the design value
 # the stress run keeps its 2 ns maximum step; a run that stops with "timestep too small" is run again with
 # the next step of this list (beglif.raw.run_transient)
 STRESS_MAX_STEPS = ("2n", "1.5n", "1n")
 TYPICAL = {"mos": "tt", "res": "typ", "cap": "typ", "hbt": "typ", "dio": "tt"}
-
-
-class BenchError(Exception):
-    """A check of this bench that failed."""
 
 
 # ---------------------------------------------------------------- pure functions (tests/test_ageing_bench.py)
@@ -170,18 +154,6 @@ def period_mismatch(t, v, t0: float, period: float, dt: float = 0.0) -> float:
     return float(np.max(d))
 
 
-def window(raw: Raw, t0: float, t1: float) -> Raw:
-    """The part of a transient plot from t0 to t1; the points nearest t0 and t1 must lie within 1 ppb of
-    the span of them (simulator points on a breakpoint), else BenchError."""
-    t = raw.time
-    tol = 1e-9 * (t1 - t0)
-    i0, i1 = int(np.argmin(np.abs(t - t0))), int(np.argmin(np.abs(t - t1)))
-    if abs(t[i0] - t0) > tol or abs(t[i1] - t1) > tol or i1 <= i0:
-        raise BenchError(f"no time point at {t0:.9g} s and at {t1:.9g} s (is the breakpoint there?)")
-    sl = slice(i0, i1 + 1)
-    return Raw(raw.plotname, list(raw.names), list(raw.types), {k: v[sl].copy() for k, v in raw.data.items()})
-
-
 def gate_shift_error(t_fresh, vgs_fresh, t_aged, vgs_aged, t0: float, t1: float, expected: float) -> float:
     """|median over [t0, t1] of (Vgs_aged - Vgs_fresh) - expected|, on the union of both runs' points.
 
@@ -234,15 +206,10 @@ def source_prime(vd, vs, vb):
 
 # ---------------------------------------------------------------- decks
 
-def _includes(header: Path, cells: Path, flat: Path) -> str:
-    return (f".include {header}\n.include {cells}\n.include {ROOT / 'benches' / 'harness.spice'}\n"
-            f".include {flat}\n")
-
-
 def stress_deck(header: Path, cells: Path, flat: Path, save: str, max_step: str = "2n") -> str:
     t0, t2 = STRESS_T0, STRESS_T0 + 2 * PERIOD
     return f"""* Beglif ageing: stress run, typical process, {STRESS_VDD:g} V, {STRESS_TEMP:g} C, {STRESS_VIN:g} V differential DC
-{_includes(header, cells, flat)}{rig.sources(f"dc {STRESS_VIN / 2:g}", f"dc {-STRESS_VIN / 2:g}")}
+{includes(header, cells, flat)}{rig.sources(f"dc {STRESS_VIN / 2:g}", f"dc {-STRESS_VIN / 2:g}")}
 * window marks: a bench pulse whose edges put a time point at the start of each compared clock period
 VMARK mark 0 PULSE(0 1 {t0:.9g} 1n 1n 0.5u 1u)
 RMARK mark 0 1k
@@ -258,22 +225,6 @@ write stress.raw
 """
 
 
-def tone_deck(label: str, header: Path, cells: Path, flat: Path, save: list[str], max_step: str = "10n") -> str:
-    a = TONE_AMP / 2
-    return f"""* Beglif ageing: {label} filter at the sign-off corner, 20 kHz tone of {TONE_AMP:g} V peak differential
-{_includes(header, cells, flat)}{rig.sources(f"SIN(0 {a:g} {TONE_F:g})", f"SIN(0 {-a:g} {TONE_F:g})")}
-.option {TONE_OPTIONS}
-.control
-set num_threads=1
-set filetype=binary
-save {' '.join(save)}
-tran 5n {TONE_T1 + 0.5e-6:.9g} 0 {max_step} uic
-write {label}.raw
-.endc
-.end
-"""
-
-
 # ---------------------------------------------------------------- the bench
 
 def _env(name: str) -> str:
@@ -281,16 +232,6 @@ def _env(name: str) -> str:
     if not v:
         raise BenchError(f"{name} is not set (run through signoff)")
     return v
-
-
-def _gain_20k(raw: Raw, vdd: float) -> float:
-    t = raw.time
-    ts, out = pl.sampled(t, raw["adcp"] - raw["adcn"], raw["phs"], vdd)
-    x = out[(ts >= TONE_T0) & (ts < TONE_T1)]
-    n = int(round((TONE_T1 - TONE_T0) / PERIOD))
-    if len(x) != n:
-        raise BenchError(f"expected {n} ADC samples in the measured period, found {len(x)}")
-    return float(20 * np.log10(tone(x, pl.FS, TONE_F, periods=1).amplitude / TONE_AMP))
 
 
 def _vgs_internal(raw: Raw, m, gate: str) -> np.ndarray:
@@ -391,8 +332,8 @@ def main() -> int:
             print(f"{label}_note: run again with the {common} maximum step of the other run")
             run_ngspice(tone_deck(label, header, cells, nl, save, common), run, label)
     res = {label: read_raw(run / f"{label}.raw") for label, _ in jobs}
-    g_fresh = _gain_20k(res["fresh"], vdd)
-    g_aged = _gain_20k(res["aged"], vdd)
+    g_fresh = gain_20k(res["fresh"], vdd)
+    g_aged = gain_20k(res["aged"], vdd)
     drift = abs(g_aged - g_fresh)
 
     # 5. the worst device's gate moved by its shift

@@ -1,8 +1,8 @@
-"""Bounds on the aged drift: `python3 benches/ageing_bound.py AGEING_RUN_DIR OUT_DIR` (make ageing-bound).
+"""Bounds on the aged drift: `python3 -m benches.ageing_bound AGEING_RUN_DIR OUT_DIR` (make ageing-bound).
 
 AGEING_RUN_DIR is the ageing bench's run folder (signoff sim ... ageing --corner ss_hot): its header.spice and
 cells.spice, its stress record and its fresh and aged tone runs. This script adds, with the same header, cells and
-tone deck (benches/ageing.py), one tone run a case in OUT_DIR/CASE:
+tone deck (beglif.ageing_runs), one tone run a case in OUT_DIR/CASE:
 
     all_50mv     50 mV on every MOS (|Vth| up, as in the aged netlist)
     ota_50mv     50 mV on the devices of the two OTAs, 0 V elsewhere
@@ -22,18 +22,15 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-HERE = Path(__file__).resolve().parent
-ROOT = HERE.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(HERE))
+from beglif import ageing_runs as runs
+from beglif.aged import write_aged, write_fresh
+from beglif.ageing_runs import BenchError
+from beglif.measure import MeasureError
+from beglif.netlist import NetlistError, flatten
+from beglif.raw import RawError, SimError, read_raw, run_ngspice
+from beglif.stress import AgeingParams, StressError, check_period, shifts, worst
 
-import ageing  # noqa: E402
-from ageing import BenchError  # noqa: E402
-from beglif.aged import write_aged, write_fresh  # noqa: E402
-from beglif.measure import MeasureError  # noqa: E402
-from beglif.netlist import NetlistError, flatten  # noqa: E402
-from beglif.raw import RawError, SimError, read_raw, run_ngspice  # noqa: E402
-from beglif.stress import AgeingParams, StressError, check_period, shifts, worst  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 BOUND_V = 0.050
 OTA_INSTANCES = ("xdut.xbq.xota1", "xdut.xbq.xota2")
@@ -92,22 +89,22 @@ def _need(path: Path) -> Path:
 
 def main(argv: list[str]) -> int:
     if len(argv) != 3:
-        print("usage: python3 benches/ageing_bound.py AGEING_RUN_DIR OUT_DIR", file=sys.stderr)
+        print("usage: python3 -m benches.ageing_bound AGEING_RUN_DIR OUT_DIR", file=sys.stderr)
         return 2
     bench, out = Path(argv[1]).resolve(), Path(argv[2]).resolve()
     header, cells = _need(bench / "header.spice"), _need(bench / "cells.spice")
     vdd = header_vdd(header.read_text())
 
     flat = flatten([cells, ROOT / "spice" / "biquad.spice", ROOT / "spice" / "beglif.spice"], "beglif",
-                   connections=ageing.PORTS_IN_BENCH)
+                   connections=runs.PORTS_IN_BENCH)
     if flat.spice() != _need(bench / "beglif_flat.spice").read_text():
         raise BenchError("the flat netlist differs from the bench's (spice/biquad.spice or beglif.spice changed since)")
     names = [m.name for m in flat.mos]
-    raw = ageing.window(read_raw(_need(bench / "stress.raw")), ageing.STRESS_T0, ageing.STRESS_T0 + 2 * ageing.PERIOD)
-    last = ageing.window(raw, ageing.STRESS_T0 + ageing.PERIOD, ageing.STRESS_T0 + 2 * ageing.PERIOD)
-    check_period(last, ageing.PERIOD)
-    law = shifts(last, flat.mos, AgeingParams(period_s=ageing.PERIOD))
-    law_g1 = shifts(last, flat.mos, AgeingParams(gamma_g=GAMMA_G_BOUND, period_s=ageing.PERIOD))
+    raw = runs.window(read_raw(_need(bench / "stress.raw")), runs.STRESS_T0, runs.STRESS_T0 + 2 * runs.PERIOD)
+    last = runs.window(raw, runs.STRESS_T0 + runs.PERIOD, runs.STRESS_T0 + 2 * runs.PERIOD)
+    check_period(last, runs.PERIOD)
+    law = shifts(last, flat.mos, AgeingParams(period_s=runs.PERIOD))
+    law_g1 = shifts(last, flat.mos, AgeingParams(gamma_g=GAMMA_G_BOUND, period_s=runs.PERIOD))
     ota = devices_under(names, OTA_INSTANCES)
     bias = devices_under(names, BIAS_INSTANCES)
     for tag, s in (("project", law), ("gamma_g_1", law_g1)):
@@ -117,10 +114,10 @@ def main(argv: list[str]) -> int:
     print(f"n_mos = {len(names)}")
     print(f"n_ota_mos = {len(ota)}")
 
-    # the bench's fresh deck must come out again as it ran: same surroundings (rig.py) and options as now
+    # the bench's fresh deck must come out again as it ran: same surroundings (beglif.rig) and options as now
     ran = _need(bench / "fresh.cir").read_text()
     saved = re.search(r"(?m)^save (.+)$", ran)
-    if saved is None or ran != ageing.tone_deck("fresh", header, cells, bench / "beglif_fresh.spice",
+    if saved is None or ran != runs.tone_deck("fresh", header, cells, bench / "beglif_fresh.spice",
                                                 saved.group(1).split()):
         raise BenchError(f"{bench / 'fresh.cir'} differs from the tone deck written now: run the ageing bench again")
 
@@ -132,20 +129,20 @@ def main(argv: list[str]) -> int:
         folder.mkdir(parents=True, exist_ok=True)
         if s is None:
             nl = write_fresh(flat, folder / "beglif_fresh.spice")
-            decks[case] = ageing.tone_deck(case, header, cells, nl, SAVE, max_step=HALF_STEP)
+            decks[case] = runs.tone_deck(case, header, cells, nl, SAVE, max_step=HALF_STEP)
         else:
             nl = write_aged(flat, s, folder / "beglif_aged.spice")
-            decks[case] = ageing.tone_deck(case, header, cells, nl, SAVE)
+            decks[case] = runs.tone_deck(case, header, cells, nl, SAVE)
     with ThreadPoolExecutor(max_workers=2) as pool:
         done = [pool.submit(run_ngspice, deck, out / case, case) for case, deck in decks.items()]
         for d in done:
             d.result()
 
-    g_fresh = ageing._gain_20k(read_raw(_need(bench / "fresh.raw")), vdd)
-    if abs(g_fresh - ageing.GAIN_20K_DESIGN_DB) > ageing.GAIN_20K_SANE_DB:
+    g_fresh = runs.gain_20k(read_raw(_need(bench / "fresh.raw")), vdd)
+    if abs(g_fresh - runs.GAIN_20K_DESIGN_DB) > runs.GAIN_20K_SANE_DB:
         raise BenchError(f"fresh gain at 20 kHz {g_fresh:.3f} dB is not a working filter's")
-    gains = {"project": ageing._gain_20k(read_raw(_need(bench / "aged.raw")), vdd)}
-    gains.update({case: ageing._gain_20k(read_raw(out / case / f"{case}.raw"), vdd) for case in cases})
+    gains = {"project": runs.gain_20k(read_raw(_need(bench / "aged.raw")), vdd)}
+    gains.update({case: runs.gain_20k(read_raw(out / case / f"{case}.raw"), vdd) for case in cases})
     floor = abs(gains.pop("fresh_half") - g_fresh)
     print(f"gain_20k_fresh_db = {g_fresh:.6f}")
     for case, g in gains.items():

@@ -1,4 +1,4 @@
-"""Table and plot of the ageing bench's threshold shifts: `python3 benches/ageing_plot.py RUN_DIR`.
+"""Table and plot of the ageing bench's threshold shifts: `python3 -m benches.ageing_plot RUN_DIR`.
 
 Reads RUN_DIR/shifts.csv (written by benches/ageing.py), prints the ten largest shifts as a table and
 writes build/plots/ageing_shifts.png: the distribution of dVth over all devices, NMOS and PMOS apart (the
@@ -39,7 +39,7 @@ def read_shifts(path: Path) -> list[dict]:
 
 def main(argv: list[str]) -> int:
     if len(argv) != 2:
-        raise SystemExit("usage: python3 benches/ageing_plot.py RUN_DIR")
+        raise SystemExit("usage: python3 -m benches.ageing_plot RUN_DIR")
     rows = read_shifts(Path(argv[1]) / "shifts.csv")
 
     print(f"Threshold shifts after ten years ({LABEL}); {len(rows)} devices")

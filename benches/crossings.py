@@ -6,7 +6,7 @@ with its own .lib, .temp and .param vdd lines replaced by a header written here 
 libraries, in its own folder under build/crossings/, two ngspice at a time. A miss of a budget is recorded;
 a run that does not simulate or does not print its figures makes the script exit 1.
 
-    python3 benches/crossings.py [--out build/crossings] [--only NAME,...]
+    python3 -m benches.crossings [--out build/crossings] [--only NAME,...]
 """
 from __future__ import annotations
 
@@ -22,19 +22,19 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from beglif import rig
+from beglif.figures import FigureError, read_figures
+from beglif.raw import SimError, run_ngspice
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
-sys.path.insert(0, str(ROOT))
-from beglif.raw import SimError, run_ngspice  # noqa: E402
-sys.path.insert(0, str(HERE))
-import rig  # noqa: E402
 
 IREF = 10e-6               # the bench's nominal iref
 RS = 1e3                   # the bench's source resistance per side
 
 
 class CrossingError(Exception):
-    """A deck that cannot be put at a crossing, or a log that lacks a figure."""
+    """A deck that cannot be put at a crossing, or a figure that cannot be judged."""
 
 
 @dataclass(frozen=True)
@@ -90,23 +90,6 @@ class Budget:
 
 
 # ------------------------------------------------------------------------------------------------ readings
-
-def read_figures(log: str, names: list[str]) -> dict[str, float]:
-    """The last value printed as `name = number` for each name; a missing or non-numeric one raises."""
-    out = {}
-    for name in names:
-        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.M)
-        if not found:
-            raise CrossingError(f"'{name}' was not printed")
-        try:
-            value = float(found[-1])
-        except ValueError:
-            raise CrossingError(f"'{name}' printed as '{found[-1]}', not a number") from None
-        if not math.isfinite(value):
-            raise CrossingError(f"'{name}' printed as {found[-1]}")
-        out[name] = value
-    return out
-
 
 def tgate_figures(raw: dict[str, float]) -> dict[str, float]:
     return {"ron_max_kohm": raw["ron_max"] / 1e3, "ron_vcm_kohm": raw["ron_vcm"] / 1e3}
@@ -209,7 +192,7 @@ class Bench:
     def text(self, c: Crossing, models: Path) -> str:
         if self.deck is None:
             return at_crossing(prefilter_deck(), c, models, ROOT / "benches", False)
-        deck = (HERE / self.deck).read_text()
+        deck = (HERE / self.deck).read_text().replace("$ROOT", str(ROOT))
         title, _, body = deck.partition("\n")
         cells = "".join(f".include {ROOT / 'spice' / f'{cell}.spice'}\n" for cell in self.cells)
         return at_crossing(f"{title}\n{cells}{body}", c, models, HERE, self.iref)
@@ -232,7 +215,8 @@ BENCHES = [
            Budget("dc_gain_swing_db", 70.0, None, "block budget: DC gain >= 70 dB, linear swing VCM +- 0.5 V"),
            Budget("pm_deg", 60.0, None, "specification: phase margin >= 60 deg (3 pF a side, a lower bound)"),
            Budget("i_ota_ua", None, 230.0, "block budget: OTA1 <= 230 uA (the tighter of the two)"),
-           Budget("i_bias_ua", None, 50.0, "block budget: bias with the divider <= 50 uA")], iref=True),
+           Budget("i_bias_ua", None, 50.0, "block budget: bias with the divider <= 50 uA")], iref=True,
+          cells=("ota",)),
     Bench("ota_settle", "ota_settle.sp", ["t_settle_ns", "step_v", "cm_err_mv"], ota_settle_figures,
           [Budget("t_settle_ns", None, 250.0, "block budget: settling to 0.05 % in 250 ns"),
            Budget("step_v", 0.95, 1.05, "ota_settle.sp: the output steps by 1 V differential")], iref=True),
@@ -277,7 +261,7 @@ def simulate(c: Crossing, bench: Bench, out: Path, models: Path) -> Result:
         fig = bench.figures(read_figures(log, bench.printed))
         judge(bench, fig)
         return Result(c, bench, fig)
-    except (SimError, CrossingError, OSError) as e:
+    except (SimError, CrossingError, FigureError, OSError) as e:
         return Result(c, bench, error=str(e))
 
 
@@ -342,7 +326,7 @@ def main(argv: list[str]) -> int:
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
     crossings = "\n".join(f"| {c.name} | {c.label()} | {c.about} |" for c in chosen)
-    report = (f"Command: `python3 benches/crossings.py{' --only ' + args.only if args.only else ''}`, "
+    report = (f"Command: `python3 -m benches.crossings{' --only ' + args.only if args.only else ''}`, "
               f"{datetime.date.today().isoformat()}, on commit {commit} (with the working tree's changes); "
               f"schematic (transistors, estimated wire loads); {len(todo)} runs, "
               f"{(cpu.ru_utime + cpu.ru_stime) / 60:.1f} CPU-minutes of ngspice.\n\n"

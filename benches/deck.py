@@ -1,12 +1,15 @@
-"""Run one of the plain top-level decks as a command bench: `python3 benches/deck.py NAME`.
+"""Run one of the plain top-level decks as a command bench: `python3 -m benches.deck NAME [PARAM=VALUE ...]`.
 
-The deck is benches/NAME.sp as written; this runner puts signoff's header ($SIGNOFF_HEADER: the corner's
-models, temperature, seed and .param vdd) and cells ($SIGNOFF_NETLIST) under its title line, replaces
-$ROOT by the project's folder and runs it with ngspice in $SIGNOFF_DIR. If the run stops with "timestep
-too small", it is run again from t = 0 with the next maximum step of beglif.raw.TRAN_MAX_STEPS, in place
-of the one on the deck's `tran` line (a count, not a time, bounds the retries). Then the post script
-benches/NAME.py reads the run's data and prints the bench's figures; a `NAME_note:` line names each
-stopped run. Exits non-zero when no run reaches its end or the post script fails.
+The deck is benches/NAME.sp as written, each PARAM=VALUE in place of the value of its own `.param PARAM=`
+line; each of the deck's own parameters is written out as its number at the deck's marks {PARAM} (ngspice
+steps a transient otherwise for a .param in a B source's expression than for the number itself). This
+runner puts signoff's header ($SIGNOFF_HEADER: the corner's models, temperature, seed and .param vdd)
+and cells ($SIGNOFF_NETLIST) under its title line, replaces $ROOT by the project's folder and runs it with
+ngspice in $SIGNOFF_DIR. If the run stops with "timestep too small", it is run again from t = 0 with the
+next maximum step of beglif.raw.TRAN_MAX_STEPS, in place of the one on the deck's `tran` line (a count, not
+a time, bounds the retries). Then the post script benches/NAME.py, given the same PARAM=VALUE arguments,
+reads the run's data and prints the bench's figures; a `NAME_note:` line names each stopped run. Exits
+non-zero when no run reaches its end or the post script fails.
 """
 from __future__ import annotations
 
@@ -16,26 +19,40 @@ import subprocess
 import sys
 from pathlib import Path
 
+from beglif.raw import SimError, run_transient
+
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
-sys.path.insert(0, str(ROOT))
-from beglif.raw import SimError, run_transient  # noqa: E402
 
 # the deck's one transient: tran TSTEP TSTOP TSTART TMAX uic
 TRAN_LINE = re.compile(r"^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s+uic\s*)$", re.MULTILINE | re.IGNORECASE)
+PARAM = re.compile(r"([a-z][a-z0-9_]*)=(\S+)")
+OWN_PARAM = re.compile(r"^\.param\s+([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
 
 
 class DeckError(Exception):
     """A deck this runner cannot run as written."""
 
 
-def deck_text(deck: str, header: str, cells: str, root: Path) -> str:
-    """The deck with the header and cells under its title and $ROOT resolved; `{max_step}` marks the
-    maximum step of its one transient."""
+def deck_text(deck: str, header: str, cells: str, root: Path, params: dict[str, str] | None = None) -> str:
+    """The deck with the header and cells under its title and $ROOT resolved; each of params in place of the
+    value of the deck's one `.param NAME=VALUE` line, and each of the deck's own parameters written out at
+    its marks {NAME}; `{max_step}` marks the maximum step of its one transient."""
     lines = deck.splitlines()
     if not lines or not lines[0].startswith("*"):
         raise DeckError("a deck starts with its title line, a comment")
     body = "\n".join(lines[1:]).replace("$ROOT", str(root))
+    own = OWN_PARAM.findall(body)
+    values = dict(own)
+    if len(values) != len(own):
+        raise DeckError("the deck sets one of its parameters twice")
+    for name, value in (params or {}).items():
+        if name not in values:
+            raise DeckError(f"expected one '.param {name}=VALUE' line, found none")
+        values[name] = value
+    body = OWN_PARAM.sub(lambda m: f".param {m.group(1)}={values[m.group(1)]}", body)
+    for name, value in values.items():
+        body = body.replace(f"{{{name}}}", value)
     if "{max_step}" in body:
         raise DeckError("the deck already holds the text {max_step}")
     found = TRAN_LINE.findall(body)
@@ -46,10 +63,11 @@ def deck_text(deck: str, header: str, cells: str, root: Path) -> str:
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) != 2 or not re.fullmatch(r"[a-z0-9_]+", argv[1]):
-        print("usage: deck.py NAME (runs benches/NAME.sp, then benches/NAME.py)", file=sys.stderr)
+    if len(argv) < 2 or not re.fullmatch(r"[a-z0-9_]+", argv[1]) or not all(PARAM.fullmatch(a) for a in argv[2:]):
+        print("usage: python3 -m benches.deck NAME [PARAM=VALUE ...] (runs benches/NAME.sp, then "
+              "benches/NAME.py)", file=sys.stderr)
         return 2
-    name = argv[1]
+    name, args = argv[1], argv[2:]
     try:
         run = Path(os.environ["SIGNOFF_DIR"])
         header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -57,7 +75,8 @@ def main(argv: list[str]) -> int:
         print(f"{name}: {e.args[0]} is not set (run through signoff)", file=sys.stderr)
         return 2
     try:
-        text = deck_text((HERE / f"{name}.sp").read_text(), header, cells, ROOT)
+        params = dict(PARAM.fullmatch(a).groups() for a in args)
+        text = deck_text((HERE / f"{name}.sp").read_text(), header, cells, ROOT, params)
         # the deck's braces ({vdd}) stay: only the marker is filled
         _, step, notes = run_transient(lambda s: text.replace("{max_step}", s), run, name)
     except (OSError, DeckError, SimError) as e:
@@ -65,7 +84,10 @@ def main(argv: list[str]) -> int:
         return 1
     for note in notes:
         print(f"{name}_note: {note}; the figures come from the run with a {step} maximum step")
-    post = subprocess.run([sys.executable, str(HERE / f"{name}.py")], cwd=run, capture_output=True, text=True)
+    # the post script runs in the run folder, and finds the package through PYTHONPATH
+    env = dict(os.environ, PYTHONPATH=os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])))
+    post = subprocess.run([sys.executable, "-m", f"benches.{name}", *args], cwd=run, env=env,
+                          capture_output=True, text=True)
     sys.stdout.write(post.stdout)
     sys.stderr.write(post.stderr)
     return post.returncode

@@ -1,6 +1,12 @@
 * Beglif bench harness: what surrounds the IP on the chip, for every top-level bench. Hand-written.
-* Not part of the IP. Included by the benches through $ROOT.
-*
+* Not part of the IP. Take it by part, `.lib $ROOT/benches/harness.spice PART` (an .include of the whole
+* file fails): cells, supplies, clock, logic, chip, adc, in that order among the deck's own lines. The deck
+* brings its ramp (node ramp, 0 to 1), the IP's supply (vdd), the input common mode (cm) and its input
+* through the front end's 1 kOhm per side, and its own clock and logic supply where it does not take them.
+* Keep the voltage sources (V, and B with V =) of the parts and the deck in this order: another order
+* changes the transient's time steps.
+
+.lib cells
 * adcload: the ADC's sampling input on one side: a tgate closed while phs is high onto a 2 pF cap_cmim,
 * which a second tgate resets to the ADC's own reference (vref) while phs is low. phsb comes from an
 * inverter of the ADC's own supply (vdda), so the ADC draws nothing from the IP's supply.
@@ -22,3 +28,35 @@ XN2 out inb vss vss sg13_hv_nmos w=2u l=0.45u
 XP2 out inb vddd vddd sg13_hv_pmos w=5u l=0.4u
 CW out vss 20f
 .ends clkdrv
+.endl cells
+
+.lib supplies
+* the ADC's own supply and reference, from rest with the deck's ramp
+BVDDA vdda 0 V = {vdd} * v(ramp)
+BVREF vref 0 V = {vdd/2} * v(ramp)
+.endl supplies
+
+.lib clock
+* clock: 0/VDD logic, 1 MHz, 2 ns edges, ramped in with the deck's ramp
+VCLKN clkn 0 PULSE(0 1 0.5u 2n 2n 498n 1u)
+BCLK clks 0 V = {vdd} * v(ramp) * v(clkn)
+.endl clock
+
+.lib logic
+* the clock buffer's digital supply (vddd) and iref, ramped in with the deck's ramp
+BVDDD vddd 0 V = {vdd} * v(ramp)
+BIREF iref 0 I = 10u * v(ramp)
+.endl logic
+
+.lib chip
+* the clock (clks) through the chip's clock buffer on vddd; iref sunk with 10 MOhm beside it; the IP
+XCLKDRV clks clk vddd 0 clkdrv
+RIREF iref 0 10meg
+XDUT vinp vinn voutp voutn clk phs iref vdd 0 beglif
+.endl chip
+
+.lib adc
+* the ADC's two sampling inputs, on its own supply and reference
+XADCP voutp adcp phs vref vdda 0 adcload
+XADCN voutn adcn phs vref vdda 0 adcload
+.endl adc

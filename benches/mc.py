@@ -7,7 +7,7 @@ differential output (startup), DC gain, gain at 20 kHz and the differential outp
 mean of the outputs at the +0.25 V and -0.25 V DC levels). A run that is missing or did not print its
 figures makes the script exit 1; a figure outside its row is recorded.
 
-    python3 benches/mc.py OUT --samples N [--benches "startup response"]
+    python3 -m benches.mc OUT --samples N [--benches "startup response"]
 """
 from __future__ import annotations
 
@@ -19,11 +19,13 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from beglif.figures import FigureError, read_figures
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
 class McError(Exception):
-    """A run folder that is missing, or a figure that was not printed or is not a number."""
+    """A run folder that is missing, or a deck without its one seed line."""
 
 
 @dataclass(frozen=True)
@@ -42,23 +44,6 @@ COLUMNS = [
     Column("response", "gain_20k_db", -3.5, -2.5, "gain_20k"),
     Column("response", "offset_mv", None, None, ""),
 ]
-
-
-def read_figures(text: str, names: list[str]) -> dict[str, float]:
-    """The last value printed as `name = number` for each name; a missing or non-numeric one raises."""
-    out = {}
-    for name in names:
-        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
-        if not found:
-            raise McError(f"'{name}' was not printed")
-        try:
-            value = float(found[-1])
-        except ValueError:
-            raise McError(f"'{name}' printed as '{found[-1]}', not a number") from None
-        if not math.isfinite(value):
-            raise McError(f"'{name}' printed as {found[-1]}")
-        out[name] = value
-    return out
 
 
 def bench_figures(bench: str, post_log: str) -> dict[str, float]:
@@ -103,7 +88,7 @@ def collect(out: Path, benches: list[str], samples: int) -> tuple[dict, dict, li
                     seed = seed_of(deck.read_text())
                     if seeds.setdefault(name, seed) != seed:
                         raise McError(f"seed {seed} differs from the other bench's {seeds[name]}")
-            except (McError, OSError) as e:
+            except (McError, FigureError, OSError) as e:
                 errors.append(f"{bench} {name}: {e}")
     return figures, seeds, errors
 
@@ -172,7 +157,7 @@ def main(argv: list[str]) -> int:
     out = Path(args.out)
     figures, seeds, errors = collect(out, benches, args.samples)
     text = (f"Command: `signoff sim signoff/beglif.toml {' '.join(benches)} --corner tt --samples {args.samples}"
-            f" -j 2 --out {args.out}`, then `python3 benches/mc.py {args.out} --samples {args.samples}"
+            f" -j 2 --out {args.out}`, then `python3 -m benches.mc {args.out} --samples {args.samples}"
             f" --benches \"{' '.join(benches)}\"`; tabulated {datetime.date.today().isoformat()}; "
             f"schematic (transistors, estimated wire loads; the kit's mismatch models, tt, 3.3 V, 27 C).\n\n"
             f"{table(figures, seeds, benches, args.samples)}\n")

@@ -20,22 +20,18 @@ from __future__ import annotations
 import dataclasses
 import json
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-HERE = Path(__file__).resolve().parent
-ROOT = HERE.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(HERE))
+from beglif import model, rig
+from beglif import post as pl
+from beglif.figures import figure
+from beglif.measure import tone
+from beglif.raw import read_raw, run_ngspice, run_transient
 
-from beglif import model  # noqa: E402
-from beglif.measure import tone  # noqa: E402
-from beglif.raw import read_raw, run_ngspice, run_transient  # noqa: E402
-import postlib as pl  # noqa: E402
-import rig  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 F = 20e3
 AMP = 0.25                 # V peak differential
@@ -81,7 +77,6 @@ def tone_deck(head: str, max_step: str = "10n") -> str:
 {head}
 .include {ROOT / 'spice' / 'biquad.spice'}
 .include {ROOT / 'spice' / 'beglif.spice'}
-.include {ROOT / 'benches' / 'harness.spice'}
 {rig.sources(f"SIN(0 {a:g} {F:g})", f"SIN(0 {-a:g} {F:g})")}.option {rig.TRAN_OPTIONS}
 .control
 set num_threads=1
@@ -96,14 +91,6 @@ write tone.raw
 def ota_deck(head: str) -> str:
     """benches/ota_ac.sp with its own model and cell lines replaced by the corner's."""
     return rig.at_corner("ota_ac.sp", head)
-
-
-def figure(log: str, name: str) -> float:
-    """The value printed as `name = number` in an ngspice log (the last one); missing raises."""
-    found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
-    if not found:
-        raise SystemExit(f"model: '{name}' was not printed")
-    return float(found[-1])
 
 
 def main() -> int:

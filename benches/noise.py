@@ -2,9 +2,9 @@
 sampled noise estimated from .noise. An estimate: ngspice has no periodic noise analysis, and its devices
 are silent in transient.
 
-1. The whole filter, flattened, settles as in the stability bench (its functions are reused), and is
-   frozen in each phase with every net held at its settled value (benches/stability.py: hold_lines).
-   The frozen .op must match the settled transient within 20 mV (stability.op_check).
+1. The whole filter, flattened, settles as in the stability bench, and is frozen in each phase with every
+   net held at its settled value (beglif.frozen: hold_lines). The frozen .op must match the settled
+   transient within 20 mV (beglif.frozen.op_check).
 2. In each frozen phase, .noise gives, integrated from 1 kHz to 10 GHz (the switches' bandwidth is about
    100 MHz), the variance that the phase's end leaves on the charge each integrator receives (the model's
    nA = (C1 v1 + C6 v6) / CA and nB = (C5 v5 + C4 v4) / CB, differential, read by bench-only probes that
@@ -27,21 +27,17 @@ from __future__ import annotations
 import dataclasses
 import json
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-HERE = Path(__file__).resolve().parent
-ROOT = HERE.parent
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(HERE))
+from beglif import frozen, model, rig
+from beglif.figures import FigureError, read_figures
+from beglif.netlist import flatten
+from beglif.raw import read_raw, run_ngspice
 
-from beglif import model  # noqa: E402
-from beglif.raw import read_raw, run_ngspice  # noqa: E402
-import rig  # noqa: E402
-import stability as st  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
 
 K_BOLTZMANN = 1.380649e-23
 
@@ -100,15 +96,15 @@ RADCP voutp adcp 1k noisy=0
 RADCN voutn adcn 1k noisy=0
 XCSP adcp 0 cap_cmim w=36.5u l=36.5u
 XCSN adcn 0 cap_cmim w=36.5u l=36.5u"""
-ADC_LINES = ("XADCP voutp adcp phs vref vdda 0 adcload", "XADCN voutn adcn phs vref vdda 0 adcload")
+ADC_LINE = rig.harness("adc")
 
 
 def quiet_adc(bench: str) -> str:
-    """The bench's lines with the ADC loads replaced by QUIET_ADC; the bench must hold both ADC lines."""
-    for line in ADC_LINES:
-        if bench.count(line) != 1:
-            raise NoiseError(f"the bench does not hold '{line}' once")
-    return bench.replace(ADC_LINES[0], QUIET_ADC).replace(ADC_LINES[1] + "\n", "")
+    """The bench's lines with the ADC loads (the harness's adc part) replaced by QUIET_ADC; the bench must
+    take that part once."""
+    if bench.count(ADC_LINE + "\n") != 1:
+        raise NoiseError(f"the bench does not hold '{ADC_LINE}' once")
+    return bench.replace(ADC_LINE, QUIET_ADC)
 
 
 def noise_deck(head: str, flat, held: dict[str, float], clk_level: float, plates: model.Biquad,
@@ -131,7 +127,7 @@ def noise_deck(head: str, flat, held: dict[str, float], clk_level: float, plates
 {head}
 {flat.spice()}
 {bench}
-{chr(10).join(st.hold_lines(held))}
+{chr(10).join(frozen.hold_lines(held))}
 {chr(10).join(probe_lines(plates))}
 * the input that .noise refers to: a source of its own, apart from the circuit (only output noise is read)
 VNIN nin 0 dc 0 ac 1
@@ -149,17 +145,15 @@ write op.raw all
 
 
 def printed(log: str, prefix: str, names) -> dict[str, float]:
-    """The last `PREFIX_<name> = value` line of the log for each name; each a positive number."""
+    """The figure `PREFIX_<name>` of the log for each name (beglif.figures); each a positive number."""
+    try:
+        found = read_figures(log, [f"{prefix}_{name}" for name in names])
+    except FigureError as e:
+        raise NoiseError(str(e)) from None
     out = {}
     for name in names:
-        found = re.findall(rf"^{prefix}_{name}\s*=\s*(\S+)\s*$", log, re.M)
-        if not found:
-            raise NoiseError(f"{prefix}_{name} was not printed")
-        try:
-            x = float(found[-1])
-        except ValueError:
-            raise NoiseError(f"{prefix}_{name} = {found[-1]} is not a number") from None
-        if not (np.isfinite(x) and x > 0):
+        x = found[f"{prefix}_{name}"]
+        if not x > 0:
             raise NoiseError(f"{prefix}_{name} = {x} is not a positive number")
         out[name] = x
     return out
@@ -243,26 +237,26 @@ def main() -> int:
     run = Path(os.environ["SIGNOFF_DIR"])
     header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    head = f".include {header}\n.include {cells}\n.include {ROOT / 'benches' / 'harness.spice'}"
-    flat = st.flatten([cells, ROOT / "spice" / "biquad.spice", ROOT / "spice" / "beglif.spice"], "beglif")
+    head = f".include {header}\n.include {cells}"
+    flat = flatten([cells, ROOT / "spice" / "biquad.spice", ROOT / "spice" / "beglif.spice"], "beglif")
     plates = model.plate_counts([cells, ROOT / "spice" / "biquad.spice"])
     try:
         plate_names = branch_plates(flat, plates)
     except NoiseError as e:
         raise SystemExit(f"noise: {e}") from None
-    values = st.settled_values(run, head + "\n" + flat.spice(), flat, vdd)
+    values = frozen.settled_values(run, head + "\n" + flat.spice(), flat, vdd)
 
     s2, cap = {}, {}
     worst_op = 0.0
     failures = []
-    for phase, clk_level in zip(st.PHASES, (vdd, 0.0)):
+    for phase, clk_level in zip(frozen.PHASES, (vdd, 0.0)):
         sub = run / f"noise_{phase}"
         sub.mkdir(exist_ok=True)
         deck = noise_deck(head, flat, values[phase], clk_level, plates, plate_names, MEASURED[phase])
         log = run_ngspice(deck, sub, "noise")
         try:
-            worst_op = max(worst_op, st.op_check(read_raw(sub / "op.raw"), values[phase], f"noise {phase}"))
-        except st.OpError as e:
+            worst_op = max(worst_op, frozen.op_check(read_raw(sub / "op.raw"), values[phase], f"noise {phase}"))
+        except frozen.OpError as e:
             if e.error_v is None:
                 raise SystemExit(f"noise: {e}") from None
             worst_op = max(worst_op, e.error_v)

@@ -1,21 +1,15 @@
 * Beglif OTA open-loop AC: differential DC gain, unity-gain frequency and phase with 3 pF a side, current
-*
-* The OTA and its bias block as transistors. DC: each output is fed back to the opposite input
-* through 1e12 H (a short at DC, open above 1 Hz), and the output common mode is held at vcm by a
-* bench servo on the CMFB control net x1.cmc through 1e12 H (the switched-capacitor CMFB has no DC
-* path of its own). AC: the inputs are driven differentially through 1 F. Clock frozen in p1.
-* Load: 3 pF a side straight on each output (OTA2's holding-phase load, 1 pF branch + 2 pF ADC,
-* without the switches' resistance, so the phase read here is a lower bound).
-* Gain is also read with the outputs held at VCM +-0.5 V a side (vod = +-1 V), the linear range.
-
-.param vdd=3.3
+* The OTA and its bias block as transistors: the signoff/ota.toml bench (ota_gain) on the drawn OTA, and the
+* model, noise and crossings benches' OTA at their corners (beglif.rig.at_corner). The OTA is a cell: it
+* comes with the corner's cells. DC: each output is fed back to the opposite input through 1e12 H (a short
+* at DC, open above 1 Hz), and the output common mode is held at vcm by a bench servo on the CMFB control
+* net x1.cmc through 1e12 H (the switched-capacitor CMFB has no DC path of its own). AC: the inputs are
+* driven differentially through 1 F. Clock frozen in p1. Load: 3 pF a side straight on each output (OTA2's
+* holding-phase load, 1 pF branch + 2 pF ADC, without the switches' resistance, so the phase read here is a
+* lower bound). Gain is also read with the outputs held at VCM +-0.5 V a side (vod = +-1 V), the linear
+* range: dc_gain_swing_db is the lower of the two.
 .param vod=0
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.temp 27
-.include ../spice/ota.spice
-.include ../spice/bias.spice
+.include $ROOT/spice/bias.spice
 .option rshunt=1e12
 
 Vdd vdd 0 {vdd}

@@ -4,15 +4,14 @@ and seed (benches/ota_supply.sp). Whether the seed draws the same values for tha
 filter's is not checked."""
 import json
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-import postlib as pl
-import rig
-from beglif import measure, model
+from beglif import measure, model, rig
+from beglif import post as pl
+from beglif.figures import FigureError, read_figures
 from beglif.raw import SimError, run_ngspice
 
 HERE = Path(__file__).resolve().parent
@@ -55,19 +54,11 @@ def supply_deck(head: str) -> str:
 
 def supply_errors(log: str) -> tuple[complex, complex]:
     """(e1, e2) from the supply deck's log: each `eK_re = x` and `eK_im = y`; missing or garbled raises."""
-    out = []
-    for k in (1, 2):
-        parts = []
-        for part in ("re", "im"):
-            found = re.findall(rf"^e{k}_{part}\s*=\s*(\S+)\s*$", log, re.M)
-            if not found:
-                raise SystemExit(f"psrr: e{k}_{part} was not printed by the supply deck")
-            try:
-                parts.append(float(found[-1]))
-            except ValueError:
-                raise SystemExit(f"psrr: e{k}_{part} = {found[-1]} is not a number") from None
-        out.append(complex(*parts))
-    return out[0], out[1]
+    try:
+        e = read_figures(log, ["e1_re", "e1_im", "e2_re", "e2_im"])
+    except FigureError as err:
+        raise SystemExit(f"psrr: the supply deck: {err}") from None
+    return complex(e["e1_re"], e["e1_im"]), complex(e["e2_re"], e["e2_im"])
 
 
 def model_figures(run: Path, header: str, cells: str) -> dict:

@@ -3,8 +3,8 @@ import os
 
 import numpy as np
 
-import postlib as pl
 from beglif import measure
+from beglif import post as pl
 
 AMP = 0.25                       # peak differential amplitude of each tone, and the DC levels
 T_STEP = 110e-6                  # the deck's DC step from +AMP to -AMP; the record ends 130 us after it

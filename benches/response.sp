@@ -6,13 +6,12 @@
 * 2 pF load at the end of phs (post script response.py).
 .include $ROOT/spice/biquad.spice
 .include $ROOT/spice/beglif.spice
-.include $ROOT/benches/harness.spice
+.lib $ROOT/benches/harness.spice cells
 * start from rest: every supply and bias ramps from 0 in 2 us (uic: no operating point is computed)
 VRAMP ramp 0 PWL(0 0 2u 1)
 BVDD vdds 0 V = {vdd} * v(ramp)
 VIDD vdds vdd 0                     $ ammeter: the IP's supply current
-BVDDA vdda 0 V = {vdd} * v(ramp)
-BVREF vref 0 V = {vdd/2} * v(ramp)
+.lib $ROOT/benches/harness.spice supplies
 * input: differential signal through the front end's 1 kOhm per side, common mode at VDD/2
 VSIGDC sigdc 0 PWL(0 0.25 110u 0.25 110.2u -0.25)
 BSIGAC sigac 0 V = time > 2.2u ? 0.25*sin(2*pi*20e3*(time-2.2u)) + 0.25*sin(2*pi*100e3*(time-2.2u)) : 0
@@ -23,17 +22,10 @@ ESIGR snx sn sigac 0 -0.5
 BCMIN cm 0 V = {vdd/2} * v(ramp)
 RSP spx vinp 1k
 RSN snx vinn 1k
-* clock: 0/VDD logic, 1 MHz, 2 ns edges, into the chip's clock buffer (clkdrv) on the digital supply vddd;
-* iref sunk with 10 MOhm beside it; both ramp in
-VCLKN clkn 0 PULSE(0 1 0.5u 2n 2n 498n 1u)
-BCLK clks 0 V = {vdd} * v(ramp) * v(clkn)
-BVDDD vddd 0 V = {vdd} * v(ramp)
-XCLKDRV clks clk vddd 0 clkdrv
-BIREF iref 0 I = 10u * v(ramp)
-RIREF iref 0 10meg
-XDUT vinp vinn voutp voutn clk phs iref vdd 0 beglif
-XADCP voutp adcp phs vref vdda 0 adcload
-XADCN voutn adcn phs vref vdda 0 adcload
+.lib $ROOT/benches/harness.spice clock
+.lib $ROOT/benches/harness.spice logic
+.lib $ROOT/benches/harness.spice chip
+.lib $ROOT/benches/harness.spice adc
 .option method=gear reltol=1e-4 rshunt=1e10 cshunt=1e-15
 .control
 set num_threads=1

@@ -1,14 +1,12 @@
 """Beglif stability bench (command): phase margin of every OTA loop, with the switches frozen per phase.
 
 Method (design review R4):
-1. The whole filter, flattened, starts from rest (supplies and bias ramped in 2 us) and settles by a
-   transient with its input at VCM (40 clock cycles); every net of the filter is recorded late in phase 1
-   and late in phase 2. The transient runs with rshunt = 10 GOhm and cshunt = 1 fF (as every top-level
-   bench); the AC runs do not, since the holds set every net.
+1. The whole filter, flattened, settles from rest by a transient with its input at VCM, and every net of the
+   filter is recorded late in phase 1 and late in phase 2 (beglif.frozen).
 2. For each phase the clock input is held (high: phase 1, low: phase 2), so the clock generator holds its
    switches, the ADC's switch included (phs), as in that phase. Every net of the filter is held at its
-   settled value (bench only: `hold_lines`) and starts .op from it (.nodeset). The bench fails unless .op
-   matches the settled transient within 20 mV at every checked net (`op_check`).
+   settled value and starts .op from it; the bench fails unless .op matches the settled transient within
+   20 mV at every checked net (beglif.frozen: hold_lines, op_check).
 3. Each loop is broken by Tian's method (a 0 V source in series and a current injection at the break,
    two AC runs): the differential loop of each OTA at its input pair's gates, driven differentially;
    the common-mode loop of each OTA at the gates of its CMFB-controlled sinks (net cmc). Devices are
@@ -26,30 +24,21 @@ from __future__ import annotations
 
 import copy
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "benches"))
-from beglif.netlist import Element, flatten  # noqa: E402
-from beglif.raw import read_raw, run_ngspice, run_transient  # noqa: E402
-import rig  # noqa: E402
+from beglif import rig
+from beglif.frozen import PHASES, OpError, hold_lines, op_check, settled_values
+from beglif.netlist import Element, flatten
+from beglif.raw import read_raw, run_ngspice
 
-T_SETTLE = 40e-6           # clock cycles to settle (bias, CMFB and summing nodes within 1 mV)
-T_P1 = T_SETTLE + 0.97e-6  # late in phase 1 (clk high from k+0.5 us to k+1.0 us)
-T_P2 = T_SETTLE + 1.47e-6  # late in phase 2
-# Hold through 1 GOhm, not 1 TOhm. With 1 TOhm the frozen-phase .op finds no solution.
-R_HOLD = "1e9"
-OP_LIMIT_MV = 20.0
+ROOT = Path(__file__).resolve().parents[1]
 # The AC sweep of each injection: 25 points a decade read a one- or two-pole margin within 0.1 deg.
 AC_START, AC_STOP, AC_PER_DECADE = 10e3, 2e9, 25
 # Accept a loop only if arg T lies within +-90 deg at the sweep start (see `phase_margin`).
 START_PHASE_DEG = 90.0
-PHASES = ("p1", "p2")
 
 LOOPS = {
     # name: (OTA instance, kind, which devices' gates move to the break net)
@@ -58,62 +47,6 @@ LOOPS = {
     "cm1": ("xdut.xbq.xota1", "cm"),
     "cm2": ("xdut.xbq.xota2", "cm"),
 }
-
-
-def dut_nets(flat) -> list[str]:
-    """Every net inside the filter and its two outputs (the other ports are driven by the bench)."""
-    nets = {n for leaf in flat.leaves for n in leaf.nets} | {n for el in flat.elements for n in el.nets}
-    return sorted(n for n in nets if n.startswith(flat.instance + ".") or n in ("voutp", "voutn"))
-
-
-# Nets whose DC no path sets in a frozen phase: each OTA's outputs (its feedback is capacitive), the
-# summing nodes and the switched plates that join them, the CMFB node and the refresh plates that join
-# it. They are pinned at DC through 1e12 H to their settled values (0.04 Hz with their capacitance, an
-# open circuit across the sweep), so that neither an OTA's DC gain nor the junction leakage of the off
-# switches at 125 C (tens of pA, 51 mV through a 1 GOhm hold) moves them; every other net finds its own
-# operating point and is checked against the transient.
-DC_OPEN = ("xdut.xbq.v1p", "xdut.xbq.v1n", "voutp", "voutn", "xdut.xbq.xota1.cmc", "xdut.xbq.xota2.cmc")
-DC_OPEN_PATTERN = re.compile(r"xdut\.xbq\.(s[12][pn]|k[1456]b[pn]|xota[12]\.r[ab][pn]_t)$")
-
-
-def dc_open(net: str) -> bool:
-    return net in DC_OPEN or bool(DC_OPEN_PATTERN.match(net))
-
-
-# The clock generator is frozen by construction: its inner nets (series-stack nodes that float between two
-# off devices read 31 mV off the transient, set by leakage) are held like any other net but left out of the
-# 20 mV check; its outputs, the phases, are checked.
-UNCHECKED_PREFIX = "xdut.xclk."
-
-
-def checked(net: str) -> bool:
-    return not dc_open(net) and not net.startswith(UNCHECKED_PREFIX)
-
-
-def settled_values(run: Path, head: str, flat, vdd: float) -> dict[str, dict[str, float]]:
-    """Transient with the clock running; every filter net late in phase 1 and late in phase 2."""
-    nets = dut_nets(flat)
-
-    def deck(max_step: str) -> str:
-        return f"""* stability: settling transient
-{head}
-.option {rig.TRAN_OPTIONS}
-{rig.sources()}
-.control
-set num_threads=1
-save {' '.join(f'v({n})' for n in nets)}
-tran 5n {T_P2 + 0.02e-6} {T_P1 - 0.05e-6} {max_step} uic
-write settle.raw
-.endc
-.end
-"""
-    _, step, notes = run_transient(deck, run, "settle")
-    for note in notes:
-        print(f"settle_note: {note}; the settled values come from the run with a {step} maximum step")
-    raw = read_raw(run / "settle.raw")
-    t = raw.time
-    return {ph: {n: float(np.interp(tp, t, raw[n])) for n in nets}
-            for ph, tp in (("p1", T_P1), ("p2", T_P2))}
 
 
 def loop_devices(flat, ota: str, kind: str) -> list[tuple[str, int, str]]:
@@ -179,19 +112,6 @@ def cm_gate_fault(flat, loop: str) -> str | None:
     if not any(m.g == cmc for m in flat.mos):
         return f"no device's gate sits on the CMFB node {cmc}"
     return None
-
-
-def hold_lines(held: dict[str, float]) -> list[str]:
-    """Each net of the filter held at its settled value: pinned at DC through 1e12 H where no DC path
-    sets it, else through R_HOLD; the settled values are also the operating point's starting guess."""
-    lines = []
-    for k, (net, v) in enumerate(sorted(held.items())):
-        if dc_open(net):
-            lines.append(f"LH{k} {net} hold{k} 1e12\nVH{k} hold{k} 0 {v:.6f}")
-        else:
-            lines.append(f"RH{k} {net} hold{k} {R_HOLD}\nVH{k} hold{k} 0 {v:.6f}")
-    lines += [f".nodeset v({net})={v:.6f}" for net, v in sorted(held.items())]
-    return lines
 
 
 def loop_deck(head: str, flat, points, held: dict[str, float], vdd: float, clk_level: float,
@@ -292,42 +212,6 @@ def worse_phase(margins: dict[str, tuple[float, float]]) -> tuple[str, float, fl
     return phase, *margins[phase]
 
 
-class OpError(Exception):
-    """The frozen-phase .op does not reproduce the settled transient (`error_v` set), or cannot be
-    compared with it (`error_v` None)."""
-
-    def __init__(self, message: str, error_v: float | None = None):
-        super().__init__(message)
-        self.error_v = error_v
-
-
-def op_error(op, held: dict[str, float]) -> tuple[float, str]:
-    """(largest |.op - settled value| in V, its net) over the checked nets (`checked`).
-
-    `op` maps a net name to its .op vector (a Raw); a checked net missing from it or not finite raises."""
-    free = {n: v for n, v in held.items() if checked(n)}
-    if not free:
-        raise OpError("no checked net in the settled values")
-    missing = [n for n in free if n not in op]
-    if missing:
-        raise OpError(f"{len(missing)} checked nets missing from the .op, e.g. {missing[0]}")
-    err = {n: abs(float(np.asarray(op[n]).real.ravel()[0]) - v) for n, v in free.items()}
-    bad = [n for n, e in err.items() if not np.isfinite(e)]
-    if bad:
-        raise OpError(f".op or settled value of {bad[0]} is not finite")
-    net = max(err, key=err.get)
-    return err[net], net
-
-
-def op_check(op, held: dict[str, float], where: str) -> float:
-    """The .op error (V) of one frozen phase; raises OpError past OP_LIMIT_MV (design review R4)."""
-    err, net = op_error(op, held)
-    if err * 1e3 > OP_LIMIT_MV:
-        raise OpError(f"{where}: .op differs from the settled transient by {err * 1e3:.1f} mV at {net} "
-                      f"(limit {OP_LIMIT_MV:g} mV)", err)
-    return err
-
-
 def main() -> int:
     run = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dev" / "stability"))
     run.mkdir(parents=True, exist_ok=True)
@@ -337,7 +221,7 @@ def main() -> int:
         print("stability: SIGNOFF_HEADER and SIGNOFF_NETLIST must be set", file=sys.stderr)
         return 2
     vdd = float(os.environ["SIGNOFF_VDD"])
-    head = f".include {header}\n.include {netlist}\n.include {ROOT / 'benches' / 'harness.spice'}"
+    head = f".include {header}\n.include {netlist}"
     flat = flatten([netlist, ROOT / "spice" / "biquad.spice", ROOT / "spice" / "beglif.spice"], "beglif")
     # the settling run uses the same flat netlist as the loop runs
     head_flat = head + "\n" + flat.spice()

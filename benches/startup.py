@@ -9,8 +9,8 @@ import os
 
 import numpy as np
 
-import postlib as pl
 from beglif import measure
+from beglif import post as pl
 
 T_RAMP = 10e-6                   # the deck's supply ramp
 T_RECORD = 75e-6                 # the deck's record length

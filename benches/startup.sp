@@ -3,7 +3,7 @@
 * record runs 65 clock cycles past the ramp. Post script startup.py reads the ADC's samples at the end of phs.
 .include $ROOT/spice/biquad.spice
 .include $ROOT/spice/beglif.spice
-.include $ROOT/benches/harness.spice
+.lib $ROOT/benches/harness.spice cells
 VDD vdd 0 PWL(0 0 10u {vdd})
 VDDA vdda 0 {vdd}
 VREF vref 0 {vdd/2}
@@ -16,13 +16,10 @@ RSN sn vinn 1k
 VCLKN clkn 0 PULSE(0 1 0.5u 2n 2n 498n 1u)
 BCLK clks 0 V = v(vdd) * v(clkn)
 BVDDD vddd 0 V = v(vdd)
-XCLKDRV clks clk vddd 0 clkdrv
 * iref ramps with VDD: 10 uA at full supply
 BIREF iref 0 I = 10u * min(1, max(0, v(vdd) / {vdd}))
-RIREF iref 0 10meg
-XDUT vinp vinn voutp voutn clk phs iref vdd 0 beglif
-XADCP voutp adcp phs vref vdda 0 adcload
-XADCN voutn adcn phs vref vdda 0 adcload
+.lib $ROOT/benches/harness.spice chip
+.lib $ROOT/benches/harness.spice adc
 .option method=gear reltol=1e-4 rshunt=1e10 cshunt=1e-15
 .control
 set num_threads=1

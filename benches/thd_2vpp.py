@@ -1,7 +1,6 @@
-"""The 2 Vpp headroom run: the thd bench's transient with its tone doubled (bench thd_2vpp of benches/records.toml).
+"""The 2 Vpp headroom record: the thd deck with its tone doubled, amp=1 (bench thd_2vpp of benches/records.toml).
 
-    python3 benches/thd_2vpp.py            post script: the figures from thd_2vpp.dat in the run folder
-    python3 benches/thd_2vpp.py OUT DOC    `make thd-2vpp`: the bench once at tt under OUT, then its record DOC
+    python3 -m benches.thd_2vpp OUT DOC    `make thd-2vpp`: the bench once at tt under OUT, then its record DOC
 
 The record says whether THD is below -60 dB either way; a run that fails or prints no figures is recorded
 as failed, and exits 1.
@@ -9,7 +8,6 @@ as failed, and exits 1.
 from __future__ import annotations
 
 import datetime
-import math
 import os
 import re
 import resource
@@ -19,64 +17,18 @@ import textwrap
 import time
 from pathlib import Path
 
-import numpy as np
-
-import postlib as pl
-import thd
-from beglif import measure
+from beglif.figures import FigureError, read_figures
 
 ROOT = Path(__file__).resolve().parents[1]
-AMP = 1.0                        # peak differential input: 2 Vpp
 LINEAR = 0.5                     # the OTAs' linear range a side, about VCM
 THD_MAX = -60.0                  # the thd row's bar, which judges 1 Vpp
 FIGURES = ("thd_db", "gain_10k_db", "v1_peak_swing_v", "out_peak_swing_v")
-COLUMNS = ["adcp", "adcn", "phs", "v1p", "v1n", "vcm", "outp", "outn"]
 CONFIG, BENCH, CORNER = "benches/records.toml", "thd_2vpp", "tt"
+DECK = "thd"                     # the deck the bench runs, and the prefix of the runner's notes
 
 
 class RecordError(Exception):
     """A run that is missing, failed, or printed no figures."""
-
-
-def peak_swing(t, p, n, vcm) -> float:
-    """The larger excursion of the two sides from VCM over the thd bench's window, on the transient."""
-    settled = (t >= thd.T_START) & (t <= thd.T_END)
-    return float(max(np.max(np.abs(p[settled] - vcm[settled])), np.max(np.abs(n[settled] - vcm[settled]))))
-
-
-def reading(t, v: dict, vdd: float) -> dict:
-    """The four figures from the deck's vectors on their time axis t; the window and harmonics are thd.py's."""
-    ts, out = pl.sampled(t, v["adcp"] - v["adcn"], v["phs"], vdd)
-    rec = pl.window(ts, out, thd.T_START, thd.T_END)
-    if len(rec) != thd.N_SAMPLES:
-        raise SystemExit(f"thd_2vpp: expected {thd.N_SAMPLES} samples ({thd.PERIODS} periods of {thd.F_TONE:g} Hz) "
-                         f"from {thd.T_START * 1e6:g} us, found {len(rec)}")
-    a1 = measure.tone(rec, pl.FS, thd.F_TONE, periods=thd.PERIODS).amplitude
-    return {"thd_db": measure.thd_db(rec, pl.FS, thd.F_TONE, periods=thd.PERIODS, nharm=thd.NHARM),
-            "gain_10k_db": float(20 * np.log10(a1 / AMP)),
-            "v1_peak_swing_v": peak_swing(t, v["v1p"], v["v1n"], v["vcm"]),
-            "out_peak_swing_v": peak_swing(t, v["outp"], v["outn"], v["vcm"])}
-
-
-def figures(vdd: float) -> dict:
-    t, v = pl.load("thd_2vpp.dat", COLUMNS)
-    return reading(t, v, vdd)
-
-
-def read_figures(text: str) -> dict:
-    """The last value printed as `name = number` for each figure; a missing or non-finite one raises."""
-    out = {}
-    for name in FIGURES:
-        found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
-        if not found:
-            raise RecordError(f"'{name}' was not printed")
-        try:
-            out[name] = float(found[-1])
-        except ValueError:
-            raise RecordError(f"'{name}' printed as '{found[-1]}', not a number") from None
-        if not math.isfinite(out[name]):
-            raise RecordError(f"'{name}' printed as {found[-1]}")
-    return out
 
 
 def collect(out: Path, returncode: int, printed: str) -> tuple[dict, list[str], list[str]]:
@@ -91,8 +43,11 @@ def collect(out: Path, returncode: int, printed: str) -> tuple[dict, list[str], 
     if not found:
         raise RecordError("signoff sim did not say which cells were extracted")
     plain = [name.strip() for name in (found[1] or "").split(",") if name.strip()]
-    notes = [line.split(":", 1)[1].strip() for line in text.splitlines() if line.startswith(f"{BENCH}_note:")]
-    return read_figures(text), notes, plain
+    notes = [line.split(":", 1)[1].strip() for line in text.splitlines() if line.startswith(f"{DECK}_note:")]
+    try:
+        return read_figures(text, FIGURES), notes, plain
+    except FigureError as e:
+        raise RecordError(str(e)) from None
 
 
 def netlists(plain: list[str]) -> str:
@@ -184,11 +139,4 @@ def main(argv: list[str], run=run_signoff, state=source_state) -> int:
 
 
 if __name__ == "__main__":
-    if len(sys.argv) == 1:
-        fig = figures(float(os.environ.get("SIGNOFF_VDD", "3.3")))
-        print(f"thd_db = {fig['thd_db']:.3f}")
-        print(f"gain_10k_db = {fig['gain_10k_db']:.4f}")
-        print(f"v1_peak_swing_v = {fig['v1_peak_swing_v']:.4f}")
-        print(f"out_peak_swing_v = {fig['out_peak_swing_v']:.4f}")
-    else:
-        sys.exit(main(sys.argv[1:]))
+    sys.exit(main(sys.argv[1:]))

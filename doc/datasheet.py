@@ -1,7 +1,7 @@
 """Beglif datasheet generator (`make datasheet`): doc/datasheet.md and its plots, from one sign-off run of
 the filter and the model.
 
-    python3 doc/datasheet.py [--run build/signoff/beglif] [--name "what run this is"]
+    python3 -m doc.datasheet [--run build/signoff/beglif] [--name "what run this is"]
 
 Reads, from the run folder of `signoff run signoff/beglif.toml` (or `make check`): spec/values.csv (every
 row at every corner and sample), and beside the model and noise benches' runs, model.json and noise.json
@@ -24,10 +24,10 @@ from pathlib import Path
 
 import numpy as np
 
+from beglif import model
+from beglif.stress import AgeingParams
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-from beglif import model  # noqa: E402
-from beglif.stress import AgeingParams  # noqa: E402
 
 import matplotlib  # noqa: E402
 matplotlib.use("Agg")

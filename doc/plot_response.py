@@ -1,24 +1,23 @@
 """Plot of the response bench (make sim): the ADC's samples of the differential output against the input.
 
-Usage: python3 doc/plot_response.py RUN_DIR  (the folder of one response run, holding response.dat)
+Usage: python3 -m doc.plot_response RUN_DIR  (the folder of one response run, holding response.dat)
 Writes build/plots/response_tt.png, labelled with the run that made it; the figure is schematic (transistors).
 The committed doc/plots/response_tt.png is a copy made on purpose, never by `make sim`.
 """
 import os
 import sys
 
+import matplotlib
 import numpy as np
 
-HERE = os.path.dirname(os.path.abspath(__file__))
-sys.path.insert(0, os.path.join(HERE, "..", "benches"))
-import postlib as pl  # noqa: E402
-import response  # noqa: E402
+from beglif import model
+from beglif import post as pl
+from benches import response
 
-import matplotlib  # noqa: E402
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-from beglif import model  # noqa: E402
+HERE = os.path.dirname(os.path.abspath(__file__))
 
 
 def main(run_dir: str) -> None:
@@ -56,5 +55,5 @@ def main(run_dir: str) -> None:
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:
-        raise SystemExit("usage: plot_response.py RUN_DIR")
+        raise SystemExit("usage: python3 -m doc.plot_response RUN_DIR")
     main(sys.argv[1])

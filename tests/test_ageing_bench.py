@@ -1,21 +1,19 @@
 """The ageing bench's own functions: header rewrite, two-period comparison, window, gate-shift check; the
 bound runs' device pick and supply."""
 
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
-import ageing  # noqa: E402
-from ageing import (BenchError, damage_settle_mv, gate_shift_error, period_mismatch, source_prime,  # noqa: E402
-                    stress_header, window)
-import ageing_bound  # noqa: E402
-from ageing_bound import devices_under, flat_shifts, header_vdd  # noqa: E402
-from beglif.netlist import flatten  # noqa: E402
-from beglif.raw import Raw  # noqa: E402
-from beglif.stress import check_period  # noqa: E402
+from beglif import ageing_runs as runs
+from beglif.ageing_runs import BenchError, window
+from beglif.netlist import flatten
+from beglif.raw import Raw
+from beglif.stress import check_period
+from benches import ageing, ageing_bound
+from benches.ageing import damage_settle_mv, gate_shift_error, period_mismatch, source_prime, stress_header
+from benches.ageing_bound import devices_under, flat_shifts, header_vdd
 
 SS_HOT = """* ss_hot
 .lib /k/models/cornerMOSlv.lib mos_ss
@@ -184,9 +182,9 @@ def test_source_prime_takes_the_diffusion_nearer_the_bulk():
 
 
 def test_bench_constants_hold_a_whole_tone_period_of_samples():
-    n = (ageing.TONE_T1 - ageing.TONE_T0) * 1e6
+    n = (runs.TONE_T1 - runs.TONE_T0) * 1e6
     assert n == pytest.approx(50, abs=1e-9)
-    assert ageing.STRESS_T0 >= 100e-6
+    assert runs.STRESS_T0 >= 100e-6
 
 
 # ---------------------------------------------------------------- two periods with an edge time slack
@@ -236,7 +234,7 @@ def test_slack_out_of_range_raises():
 
 def test_stress_deck_marks_the_window_and_saves_from_before_it():
     deck = ageing.stress_deck(Path("h.spice"), Path("c.spice"), Path("f.spice"), ".save v(x)\n")
-    t0 = ageing.STRESS_T0
+    t0 = runs.STRESS_T0
     assert f"VMARK mark 0 PULSE(0 1 {t0:.9g} 1n 1n 0.5u 1u)" in deck        # edges at t0 and t0 + 1 us
     assert f"tran 2n {t0 + 2e-6:.9g} {t0 - ageing.STRESS_PRESAVE:.9g} 2n" in deck
     assert "set num_threads=1" in deck and ".save v(x)" in deck
@@ -244,10 +242,10 @@ def test_stress_deck_marks_the_window_and_saves_from_before_it():
 
 
 def test_tone_deck_amplitude_and_length():
-    deck = ageing.tone_deck("aged", Path("h.spice"), Path("c.spice"), Path("f.spice"), ["v(adcp)"])
+    deck = runs.tone_deck("aged", Path("h.spice"), Path("c.spice"), Path("f.spice"), ["v(adcp)"])
     assert "SIN(0 0.125 20000)" in deck and "SIN(0 -0.125 20000)" in deck   # 0.25 V peak differential
     stop = float(deck.split("tran 5n ")[1].split()[0])
-    assert stop > ageing.TONE_T1 and "write aged.raw" in deck and "set num_threads=1" in deck
+    assert stop > runs.TONE_T1 and "write aged.raw" in deck and "set num_threads=1" in deck
 
 
 # ---------------------------------------------------------------- settling judged on the damage
@@ -298,7 +296,7 @@ def test_damage_settle_missing_net_raises():
 
 def test_tone_deck_max_step_changes_only_the_tran_line():
     args = ("fresh_half", Path("h.spice"), Path("c.spice"), Path("f.spice"), ["v(adcp)"])
-    base, half = ageing.tone_deck(*args), ageing.tone_deck(*args, max_step="5n")
+    base, half = runs.tone_deck(*args), runs.tone_deck(*args, max_step="5n")
     assert " 0 10n uic" in base and " 0 5n uic" in half
     assert [a for a, b in zip(base.splitlines(), half.splitlines()) if a != b] == \
         [ln for ln in base.splitlines() if ln.startswith("tran ")]
@@ -319,9 +317,9 @@ def test_ota_devices_are_exactly_those_under_the_ota_instances(names):
 
 
 def test_device_pick_from_the_real_netlist():
-    files = [ageing.ROOT / "spice" / f"{c}.spice"
+    files = [Path(ageing.__file__).resolve().parents[1] / "spice" / f"{c}.spice"
              for c in ("tgate", "clkgen", "ota", "bias", "prefilter", "biquad", "beglif")]
-    flat = flatten(files, "beglif", connections=ageing.PORTS_IN_BENCH)
+    flat = flatten(files, "beglif", connections=runs.PORTS_IN_BENCH)
     names = [m.name for m in flat.mos]
     ota = devices_under(names, ageing_bound.OTA_INSTANCES)
     assert len(ota) == 70                                    # 35 MOS in each OTA (spice/ota.spice)

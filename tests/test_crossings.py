@@ -1,27 +1,14 @@
 """Known answers for the crossings script (benches/crossings.py): its readings, its decks and its judging."""
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-import crossings as cx  # noqa: E402
+from benches import crossings as cx
 
 MODELS = Path("/kit/models")
 SS_HOT_M20 = next(c for c in cx.CROSSINGS if c.name == "ss_hot_iref_m20")
 FF_HOT = next(c for c in cx.CROSSINGS if c.name == "ff_hot_3v0")
-
-
-def test_read_figures_takes_the_printed_value():
-    log = "noise line\nron_max = 1.790000e+03\nron_vcm             =  9.1e+02\nron_max = 1.8e+03\n"
-    assert cx.read_figures(log, ["ron_max", "ron_vcm"]) == {"ron_max": 1.8e3, "ron_vcm": 910.0}
-
-
-@pytest.mark.parametrize("log", ["ron_vcm = 1\n", "ron_max = nan\n", "ron_max = 1.2k\n", "ron_max_x = 1\n", ""])
-def test_read_figures_fails_on_a_missing_or_garbled_figure(log):
-    with pytest.raises(cx.CrossingError):
-        cx.read_figures(log, ["ron_max"])
 
 
 def test_deck_at_a_crossing_takes_the_header_and_iref():

@@ -2,15 +2,13 @@
 answers, the worst margin in both orders, and inputs that are missing or garbled."""
 import json
 import os
-import sys
 
 import numpy as np
 import pytest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-sys.path.insert(0, os.path.join(ROOT, "doc"))
 
-import datasheet as ds  # noqa: E402
+from doc import datasheet as ds
 
 PLATES = {"CA": 45, "CB": 21, "C1": 4, "C6": 4, "C5": 4, "C4": 4}
 IDEAL = {"plates": PLATES, "r_source_ohm": 0.0, "c_unit_f": 0.25e-12, "a0_db": 300.0, "gbw_hz": 1e12,

@@ -1,13 +1,10 @@
 """The runner of the plain top-level decks (benches/deck.py): how it writes the deck it runs."""
-import os
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-import deck  # noqa: E402
+from benches import deck
 
 DECK = """* a bench
 .include $ROOT/spice/biquad.spice
@@ -49,3 +46,13 @@ def test_runner_outside_signoff_fails(monkeypatch):
         monkeypatch.delenv(var, raising=False)
     assert deck.main(["deck.py", "response"]) == 2
     assert deck.main(["deck.py"]) == 2
+
+
+def test_own_parameters_are_written_out_at_their_marks():
+    own = DECK.replace("V1 a 0 {vdd}", ".param amp=0.5\nB1 a 0 V = {amp}*sin(time) + {vdd}")
+    text = deck.deck_text(own, "h", "c", Path("/proj"))
+    assert "B1 a 0 V = 0.5*sin(time) + {vdd}" in text and ".param amp=0.5" in text
+    text = deck.deck_text(own, "h", "c", Path("/proj"), {"amp": "1"})
+    assert "B1 a 0 V = 1*sin(time) + {vdd}" in text and ".param amp=1" in text and "0.5" not in text
+    with pytest.raises(deck.DeckError, match="once|twice"):
+        deck.deck_text(own.replace(".param amp=0.5", ".param amp=0.5\n.param amp=1"), "h", "c", Path("/proj"))

@@ -1,12 +1,11 @@
 """Known answers for the mismatch table (benches/mc.py) on run folders written here."""
-import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
-import mc  # noqa: E402
+from beglif.figures import FigureError
+from benches import mc
 
 
 def _run(out, bench, name, post, seed=None):
@@ -37,7 +36,7 @@ def test_offset_is_the_mean_of_the_two_dc_outputs():
 @pytest.mark.parametrize("text", ["settle_us = 18.2\n", "settle_us = 18.2\nfinal_dm_v = abc\n",
                                   "settle_us = inf\nfinal_dm_v = 0.1\n", ""])
 def test_a_missing_or_garbled_figure_fails(text):
-    with pytest.raises(mc.McError):
+    with pytest.raises(FigureError):
         mc.bench_figures("startup", text)
 
 

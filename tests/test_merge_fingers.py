@@ -6,8 +6,7 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "layout"))
-import merge_fingers as mf  # noqa: E402
+from layout import merge_fingers as mf
 
 CASE = os.path.join(ROOT, "tests", "cases", "fingers.spice")
 

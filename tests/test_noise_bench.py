@@ -2,19 +2,17 @@
 probes, the covariance, the OTA's 1/f fit, the printed values it reads, and the frozen-phase .op check it
 shares with the stability bench."""
 import os
-import sys
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-sys.path[:0] = [ROOT, os.path.join(ROOT, "benches")]
-
-import noise  # noqa: E402
-from beglif.model import Biquad  # noqa: E402
-from beglif.netlist import Leaf  # noqa: E402
-from beglif.raw import Raw  # noqa: E402
+from beglif import frozen
+from beglif.model import Biquad
+from beglif.netlist import Leaf
+from beglif.raw import Raw
+from benches import noise
 
 KT_300 = 1.380649e-23 * 300.15        # 27 C
 
@@ -76,12 +74,14 @@ def test_probe_reads_each_branch_half_p_less_half_n():
     assert "0.1904761905*(v(xdut.xbq.k5bp)" in nb and "k4bp" in nb and "k1bp" not in nb
 
 
-def test_the_adc_becomes_quiet_only_where_both_loads_are():
+def test_the_adc_becomes_quiet_only_where_the_bench_takes_its_loads_once():
     bench = noise.rig.sources(clk_level="0")
     quiet = noise.quiet_adc(bench)
     assert "adcload" not in quiet and quiet.count("noisy=0") == 2
-    with pytest.raises(noise.NoiseError, match="XADCN"):
-        noise.quiet_adc(bench.replace(noise.ADC_LINES[1], ""))
+    with pytest.raises(noise.NoiseError, match="adc"):
+        noise.quiet_adc(bench.replace(noise.ADC_LINE, ""))
+    with pytest.raises(noise.NoiseError, match="adc"):
+        noise.quiet_adc(bench + noise.ADC_LINE + "\n")
 
 
 def _density(white, kf, f=None):
@@ -137,8 +137,8 @@ def test_printed_values_are_read():
 
 
 @pytest.mark.parametrize("log, match", [
-    (LOG.replace("s2_nb = 6.15834E-10\n", ""), "s2_nb was not printed"),
-    (LOG.replace("6.15834E-10", "nan"), "not a positive number"),
+    (LOG.replace("s2_nb = 6.15834E-10\n", ""), "'s2_nb' was not printed"),
+    (LOG.replace("6.15834E-10", "nan"), "s2_nb' printed as nan"),
     (LOG.replace("6.15834E-10", "-6.15834E-10"), "not a positive number"),
     (LOG.replace("6.15834E-10", "0"), "not a positive number"),
     (LOG.replace("6.15834E-10", "1.0x"), "not a number"),
@@ -156,11 +156,11 @@ def _op(values):
 
 def test_op_beyond_20_mv_fails_and_within_passes():
     held = {"xdut.xbq.xota1.tail": 0.40, "xdut.vcm": 1.65}
-    assert noise.st.op_check(_op({**held, "xdut.vcm": 1.669}), held, "noise p1") == pytest.approx(0.019)
-    with pytest.raises(noise.st.OpError, match="21.0 mV at xdut.vcm"):
-        noise.st.op_check(_op({**held, "xdut.vcm": 1.671}), held, "noise p1")
-    with pytest.raises(noise.st.OpError, match="21.0 mV at xdut.vcm"):
-        noise.st.op_check(_op({**held, "xdut.vcm": 1.629}), held, "noise p1")
+    assert frozen.op_check(_op({**held, "xdut.vcm": 1.669}), held, "noise p1") == pytest.approx(0.019)
+    with pytest.raises(frozen.OpError, match="21.0 mV at xdut.vcm"):
+        frozen.op_check(_op({**held, "xdut.vcm": 1.671}), held, "noise p1")
+    with pytest.raises(frozen.OpError, match="21.0 mV at xdut.vcm"):
+        frozen.op_check(_op({**held, "xdut.vcm": 1.629}), held, "noise p1")
 
 
 def _flat(counts):

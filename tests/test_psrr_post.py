@@ -12,7 +12,6 @@ import numpy as np
 import pytest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from beglif import measure  # noqa: E402
 
@@ -23,7 +22,7 @@ F = 10e3
 
 def _record(path, amp=50e-6, offset=2e-3, slope=0.0, t_end=None):
     """Write psrr.dat: a differential output offset + slope*t + amp*sin(2 pi F t), sampled by phs."""
-    import psrr
+    from benches import psrr
     t = np.arange(int(round((t_end or psrr.T_RECORD) / STEP)) + 1) * STEP
     d = offset + slope * t + amp * np.sin(2 * np.pi * F * t)
     phs = np.where(np.arange(len(t)) % 200 < 100, VDD, 0.0)
@@ -34,7 +33,7 @@ def _record(path, amp=50e-6, offset=2e-3, slope=0.0, t_end=None):
 @pytest.fixture
 def post(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    import psrr
+    from benches import psrr
     return importlib.reload(psrr), tmp_path
 
 
@@ -62,7 +61,7 @@ def test_drift_stays_out_of_the_tone(post):
     fig = psrr.figures(VDD)
     assert fig["psrr_db"] == pytest.approx(66.02, abs=0.1)
     # the tone fitted without the linear term takes part of the drift (D / pi in its sine term)
-    import postlib as pl
+    from beglif import post as pl
     t, v = pl.load("psrr.dat", ["adcp", "adcn", "phs"])
     ts, out = pl.sampled(t, v["adcp"] - v["adcn"], v["phs"], VDD)
     rec = pl.window(ts, out, psrr.T_START, psrr.T_END)
@@ -105,11 +104,10 @@ def test_missing_and_garbled_records_fail(post):
 
 def test_script_prints_its_figures(tmp_path):
     _record(tmp_path / "psrr.dat", amp=50e-6)
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD),
-               PYTHONPATH=os.pathsep.join([ROOT, os.path.join(ROOT, "benches")]))
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
     env.pop("SIGNOFF_HEADER", None)
     env.pop("SIGNOFF_NETLIST", None)
-    run = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "psrr.py")], env=env,
+    run = subprocess.run([sys.executable, "-m", "benches.psrr"], cwd=ROOT, env=env,
                          capture_output=True, text=True)
     assert run.stdout.splitlines() == ["psrr_db = 66.021", "ripple_out_uv = 50.000"]
     # without the corner the model's part can't run: the script fails
@@ -125,7 +123,7 @@ e2_im = 2.998777e-08
 
 
 def test_supply_errors_are_read():
-    import psrr
+    from benches import psrr
     e1, e2 = psrr.supply_errors(SUPPLY_LOG)
     assert e1 == complex(6.292705e-05, -1.88914e-07) and e2 == complex(1.511316e-05, 2.998777e-08)
 
@@ -133,7 +131,7 @@ def test_supply_errors_are_read():
 @pytest.mark.parametrize("log", [SUPPLY_LOG.replace("e2_im = 2.998777e-08\n", ""),
                                  SUPPLY_LOG.replace("6.292705e-05", "6.29x"), ""])
 def test_supply_log_missing_or_garbled_fails(log):
-    import psrr
+    from benches import psrr
     with pytest.raises(SystemExit):
         psrr.supply_errors(log)
 

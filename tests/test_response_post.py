@@ -6,13 +6,11 @@ plus the 20 kHz and 100 kHz tones at known gains, sampled by the end of phs.
 """
 import importlib
 import os
-import sys
 
 import numpy as np
 import pytest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 VDD = 3.3
 STEP = 5e-9                      # 200 points a clock period
@@ -38,7 +36,7 @@ def _record(path, g_dc=0.98, g20=0.7071, g100=0.04, mix=0.0, t_end=T_END, idd=0.
 @pytest.fixture
 def post(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    import response
+    from benches import response
     return importlib.reload(response), tmp_path
 
 

@@ -1,10 +1,8 @@
-"""benches/rig.py: a block deck put at the corner keeps its circuit and drops its own model lines."""
-import os
-import sys
+"""beglif.rig: the harness around the IP, taken by part; a block deck put at the corner keeps its circuit and
+drops its own model lines."""
+import re
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
-
-import rig  # noqa: E402
+from beglif import rig
 
 HEAD = ".include header.spice\n.include cells.spice"
 
@@ -23,3 +21,20 @@ def test_control_replaces_the_decks_own():
     assert text.count(".control") == 1 and "meas ac dc_gain_db" not in text
     assert text.rstrip().endswith(".control\nop\n.endc\n.end")
     assert "X1 inp inn outp outn" in text
+
+
+def _parts(text):
+    return re.findall(r"^\.lib\s+\S*benches/harness\.spice\s+(\w+)\s*$", text, re.M)
+
+
+def test_every_part_the_benches_take_is_in_the_harness_once():
+    harness = rig.HARNESS.read_text()
+    defined = re.findall(r"^\.lib\s+(\w+)\s*$", harness, re.M)
+    assert defined == re.findall(r"^\.endl\s+(\w+)\s*$", harness, re.M) and len(set(defined)) == len(defined)
+    assert not re.search(r"^[^*.\s]", harness.split(".lib ", 1)[0], re.M)     # no line outside a part
+    running, frozen = rig.sources(), rig.sources(clk_level="3.3")
+    assert _parts(running) == ["cells", "supplies", "clock", "logic", "chip", "adc"]
+    assert _parts(frozen) == ["cells", "supplies", "logic", "chip", "adc"] and "VCLK clks 0 3.3" in frozen
+    for name in ("response", "thd", "psrr", "startup"):
+        taken = _parts((rig.BENCHES / f"{name}.sp").read_text())
+        assert taken[0] == "cells" and taken[-2:] == ["chip", "adc"] and set(taken) <= set(defined), name

@@ -4,17 +4,15 @@ the pick of the worse phase, the break points, and the frozen-phase .op check.
 Loops are analytic, on the bench's own sweep (25 points a decade from 10 kHz to 2 GHz).
 """
 import os
-import sys
 
 import numpy as np
 import pytest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-sys.path[:0] = [ROOT, os.path.join(ROOT, "benches")]
-
-import stability as st  # noqa: E402
-from beglif.netlist import flatten  # noqa: E402
-from beglif.raw import Raw  # noqa: E402
+from beglif import frozen
+from beglif.netlist import flatten
+from beglif.raw import Raw
+from benches import stability as st
 
 CASE = os.path.join(ROOT, "tests", "cases", "ota_loops.spice")
 DECADES = np.log10(st.AC_STOP / st.AC_START)
@@ -253,7 +251,7 @@ HELD = {"xdut.xbq.xota1.tail": 0.40, "xdut.bias.vbn": 0.85,
 def test_op_within_20_mv_passes_and_unchecked_nets_are_ignored():
     op = _op({**HELD, "xdut.xbq.xota1.tail": 0.415, "voutp": 0.2, "xdut.xbq.s1p": 0.0,
               "xdut.xclk.x1.mid": 0.0})
-    assert st.op_check(op, HELD, "p1 ota1") == pytest.approx(0.015, abs=1e-12)
+    assert frozen.op_check(op, HELD, "p1 ota1") == pytest.approx(0.015, abs=1e-12)
 
 
 @pytest.mark.parametrize("off", [{"xdut.xbq.xota1.tail": 0.425, "xdut.bias.vbn": 0.855},
@@ -261,19 +259,19 @@ def test_op_within_20_mv_passes_and_unchecked_nets_are_ignored():
 def test_op_beyond_20_mv_fails_at_the_worse_net(off):
     op = _op({**HELD, **off})
     bad = max(off, key=lambda n: abs(off[n] - HELD[n]))
-    with pytest.raises(st.OpError, match=f"25.0 mV at {bad}") as e:
-        st.op_check(op, HELD, "p2 cm1")
+    with pytest.raises(frozen.OpError, match=f"25.0 mV at {bad}") as e:
+        frozen.op_check(op, HELD, "p2 cm1")
     assert e.value.error_v == pytest.approx(0.025, abs=1e-12)
 
 
 def test_op_with_a_missing_or_nan_net_fails():
-    with pytest.raises(st.OpError, match="missing") as e:
-        st.op_check(_op({"xdut.xbq.xota1.tail": 0.40}), HELD, "p1 ota1")
+    with pytest.raises(frozen.OpError, match="missing") as e:
+        frozen.op_check(_op({"xdut.xbq.xota1.tail": 0.40}), HELD, "p1 ota1")
     assert e.value.error_v is None
-    with pytest.raises(st.OpError, match="not finite"):
-        st.op_check(_op({**HELD, "xdut.bias.vbn": float("nan")}), HELD, "p1 ota1")
-    with pytest.raises(st.OpError, match="no checked net"):
-        st.op_check(_op(HELD), {"voutp": 1.65}, "p1 ota1")
+    with pytest.raises(frozen.OpError, match="not finite"):
+        frozen.op_check(_op({**HELD, "xdut.bias.vbn": float("nan")}), HELD, "p1 ota1")
+    with pytest.raises(frozen.OpError, match="no checked net"):
+        frozen.op_check(_op(HELD), {"voutp": 1.65}, "p1 ota1")
 
 
 def test_garbled_sweep_fails():

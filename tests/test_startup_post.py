@@ -12,7 +12,6 @@ import numpy as np
 import pytest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 VDD = 3.3
 STEP = 5e-9
@@ -39,7 +38,7 @@ def _record(path, dm=None, cm=None, t_end=T_END):
 @pytest.fixture
 def post(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    import startup
+    from benches import startup
     return importlib.reload(startup), tmp_path
 
 
@@ -112,7 +111,7 @@ def test_missing_and_garbled_records_fail(post):
 def test_script_prints_its_figures(tmp_path, stuck):
     _record(tmp_path / "startup.dat", dm=(lambda t: 0.0 * t) if stuck else None)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
-    out = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "startup.py")], env=env,
+    out = subprocess.run([sys.executable, "-m", "benches.startup"], cwd=ROOT, env=env,
                          capture_output=True, text=True, check=True).stdout.splitlines()
     names = [line.split(" = ")[0].split(":")[0] for line in out]
     assert names == (["settle_us", "startup_note", "final_dm_v", "final_cm_v"] if stuck

@@ -1,4 +1,5 @@
-"""Known answers for the 2 Vpp headroom run (benches/thd_2vpp.py), its deck and its place outside CI.
+"""Known answers for the 2 Vpp headroom run: the thd deck and its post script at amp=1 (benches/thd.sp,
+benches/thd.py), its record (benches/thd_2vpp.py) and its place outside CI.
 
 Synthetic records are written as the deck writes them (wrdata: each vector beside its own time column): the
 ADC's two inputs, phs (falling at k + 0.5 us), V1's two sides, VCM and the filter's two outputs.
@@ -14,8 +15,9 @@ import tomllib
 import numpy as np
 import pytest
 
+from benches import deck
+
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 VDD = 3.3
 STEP = 5e-9
@@ -24,7 +26,7 @@ T_END = 220e-6
 
 
 def _record(path, a1=0.96, a2=0.0, a3=0.0, v1=(1.0, 1.0), out=(0.5, 0.5), early=0.0, t_end=T_END, vectors=8):
-    """Write thd_2vpp.dat: the ADC samples a1 sin + a2 sin(2.) + a3 sin(3.); V1 and the outputs swing
+    """Write thd.dat: the ADC samples a1 sin + a2 sin(2.) + a3 sin(3.); V1 and the outputs swing
     v1 / 2 and out a side about VCM (their peaks, as given); `early` adds an excursion before the window."""
     t = np.arange(int(round(t_end / STEP)) + 1) * STEP
     w = 2 * np.pi * F * t
@@ -40,51 +42,60 @@ def _record(path, a1=0.96, a2=0.0, a3=0.0, v1=(1.0, 1.0), out=(0.5, 0.5), early=
 @pytest.fixture
 def post(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    import thd_2vpp
+    from benches import thd_2vpp
     return importlib.reload(thd_2vpp), tmp_path
 
 
-def test_gain_is_read_against_a_2_vpp_input(post):
-    mod, d = post
+@pytest.fixture
+def thd(tmp_path, monkeypatch):
+    """The thd post script read for a 2 Vpp tone, as the runner calls it with amp=1."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    from benches import thd
+    thd = importlib.reload(thd)
+    return (lambda vdd: thd.figures(vdd, thd.amplitude(["amp=1"]))), tmp_path
+
+
+def test_gain_is_read_against_a_2_vpp_input(thd):
+    figures, d = thd
     a1, a2, a3 = 0.96, 0.96e-3, 0.48e-3
-    _record(d / "thd_2vpp.dat", a1=a1, a2=a2, a3=a3)
-    fig = mod.figures(VDD)
+    _record(d / "thd.dat", a1=a1, a2=a2, a3=a3)
+    fig = figures(VDD)
     assert fig["gain_10k_db"] == pytest.approx(-0.355, abs=1e-3)           # 20 log10(0.96 / 1.0)
     assert fig["thd_db"] == pytest.approx(-59.03, abs=0.01)                 # hypot(a2, a3) / a1
 
 
 @pytest.mark.parametrize("v1, out, early", [((1.04, 1.0), (0.49, 0.47), 0.0), ((1.0, 1.04), (0.47, 0.49), 0.0),
                                             ((1.04, 1.0), (0.49, 0.47), 0.3)])
-def test_swings_are_the_larger_side_in_the_window(post, v1, out, early):
-    mod, d = post
-    _record(d / "thd_2vpp.dat", v1=v1, out=out, early=early)
-    fig = mod.figures(VDD)
+def test_swings_are_the_larger_side_in_the_window(thd, v1, out, early):
+    figures, d = thd
+    _record(d / "thd.dat", v1=v1, out=out, early=early)
+    fig = figures(VDD)
     assert fig["v1_peak_swing_v"] == pytest.approx(0.52, abs=1e-4)
     assert fig["out_peak_swing_v"] == pytest.approx(0.49, abs=1e-4)
 
 
-def test_short_missing_and_garbled_records_fail(post):
-    mod, d = post
+def test_short_missing_and_garbled_records_fail(thd):
+    figures, d = thd
     with pytest.raises(SystemExit, match="missing"):
-        mod.figures(VDD)
-    _record(d / "thd_2vpp.dat", t_end=T_END - 10e-6)
+        figures(VDD)
+    _record(d / "thd.dat", t_end=T_END - 10e-6)
     with pytest.raises(SystemExit, match="expected 100 samples"):
-        mod.figures(VDD)
-    _record(d / "thd_2vpp.dat", vectors=6)                                  # the thd deck's six vectors
+        figures(VDD)
+    _record(d / "thd.dat", vectors=6)                                  # six vectors, not eight
     with pytest.raises(SystemExit, match="expected 16 columns"):
-        mod.figures(VDD)
-    _record(d / "thd_2vpp.dat")
-    text = (d / "thd_2vpp.dat").read_text().splitlines()
+        figures(VDD)
+    _record(d / "thd.dat")
+    text = (d / "thd.dat").read_text().splitlines()
     text[100] = " ".join(["nan"] * 16)
-    (d / "thd_2vpp.dat").write_text("\n".join(text) + "\n")
+    (d / "thd.dat").write_text("\n".join(text) + "\n")
     with pytest.raises(SystemExit, match="non-finite"):
-        mod.figures(VDD)
+        figures(VDD)
 
 
 def test_script_prints_its_figures(tmp_path):
-    _record(tmp_path / "thd_2vpp.dat", a1=1.0, a2=2e-3)
+    _record(tmp_path / "thd.dat", a1=1.0, a2=2e-3)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
-    out = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "thd_2vpp.py")], env=env,
+    out = subprocess.run([sys.executable, "-m", "benches.thd", "amp=1"], cwd=ROOT, env=env,
                          capture_output=True, text=True, check=True).stdout
     assert [line.split(" = ")[0] for line in out.splitlines()] == list(
         ("thd_db", "gain_10k_db", "v1_peak_swing_v", "out_peak_swing_v"))
@@ -92,15 +103,12 @@ def test_script_prints_its_figures(tmp_path):
 
 
 def test_deck_is_the_thd_deck_with_the_tone_doubled():
-    read = lambda name: open(os.path.join(ROOT, "benches", name)).read().splitlines()
-    body = lambda lines: [line for line in lines if not line.startswith("*")]
-    thd, variant = body(read("thd.sp")), body(read("thd_2vpp.sp"))
-    vectors = " v(voutp) v(voutn)"
-    expected = [line.replace("0.5*sin(", "1.0*sin(") if line.startswith("BSIG") else
-                line + vectors if line.startswith("save ") else
-                line.replace("wrdata thd.dat", "wrdata thd_2vpp.dat") + vectors if line.startswith("wrdata ") else
-                line for line in thd]
-    assert variant == expected
+    text = open(os.path.join(ROOT, "benches", "thd.sp")).read()
+    one, two = (deck.deck_text(text, "h", "c", ROOT, params) for params in ({}, {"amp": "1"}))
+    assert one.count(".param amp=0.5\n") == 1 and one.count("? 0.5*sin(") == 1 and "{amp}" not in one
+    assert two == one.replace(".param amp=0.5\n", ".param amp=1\n").replace("? 0.5*sin(", "? 1*sin(")
+    with pytest.raises(deck.DeckError, match="param vod"):
+        deck.deck_text(text, "h", "c", ROOT, {"vod": "1"})
 
 
 SIM_SAYS = "Not a sign-off. Schematic of tgate, clkgen, bias, prefilter; runs in build/thd_2vpp/spec\n"
@@ -170,6 +178,6 @@ def test_the_bench_stands_outside_every_ci_configuration():
     with open(os.path.join(ROOT, "benches", "records.toml"), "rb") as f:
         records = tomllib.load(f)
     bench = {b["name"]: b for b in records["bench"]}["thd_2vpp"]
-    assert bench["command"] == "python3 benches/deck.py thd_2vpp"
+    assert bench["command"] == "python3 -m benches.deck thd amp=1"
     for path in glob.glob(os.path.join(ROOT, "signoff", "*.toml")):
         assert not re.search(r"thd_2vpp|records\.toml", open(path).read()), path

@@ -12,7 +12,6 @@ import numpy as np
 import pytest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 VDD = 3.3
 STEP = 5e-9
@@ -22,23 +21,24 @@ F = 10e3
 T_END = 220e-6                   # the deck's record (benches/thd.sp)
 
 
-def _record(path, a1=0.48, a2=0.0, a3=0.0, v1=(0.50, 0.50), early=0.0, t_end=T_END):
-    """Write thd.dat: the output a1 sin + a2 sin(2.) + a3 sin(3.), V1 +-v1 sin around VCM; `early` adds
-    an excursion of V1 before the window."""
+def _record(path, a1=0.48, a2=0.0, a3=0.0, v1=(0.50, 0.50), out=(0.24, 0.24), early=0.0, t_end=T_END):
+    """Write thd.dat: the ADC's samples a1 sin + a2 sin(2.) + a3 sin(3.), V1 +-v1 sin and the filter's outputs
+    +-out sin around VCM; `early` adds an excursion of V1 and of the positive output before the window."""
     t = np.arange(int(round(t_end / STEP)) + 1) * STEP
     w = 2 * np.pi * F * t
     d = a1 * np.sin(w) + a2 * np.sin(2 * w + 0.4) + a3 * np.sin(3 * w - 1.1)
     phs = np.where(np.arange(len(t)) % 200 < 100, VDD, 0.0)
     vcm = np.full_like(t, VDD / 2)
     bump = early * (t < 20e-6)
-    vectors = [vcm + d / 2, vcm - d / 2, phs, vcm + v1[0] * np.sin(w) + bump, vcm - v1[1] * np.sin(w), vcm]
+    vectors = [vcm + d / 2, vcm - d / 2, phs, vcm + v1[0] * np.sin(w) + bump, vcm - v1[1] * np.sin(w), vcm,
+               vcm + out[0] * np.sin(w) + bump, vcm - out[1] * np.sin(w)]
     np.savetxt(path, np.column_stack([x for c in vectors for x in (t, c)]))
 
 
 @pytest.fixture
 def post(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    import thd
+    from benches import thd
     return importlib.reload(thd), tmp_path
 
 
@@ -87,12 +87,12 @@ def test_missing_and_garbled_records_fail(post):
     with pytest.raises(SystemExit, match="missing"):
         thd.figures(VDD)
     t = np.arange(1000) * STEP
-    np.savetxt(d / "thd.dat", np.column_stack([t] * 10))            # five vectors, not six
-    with pytest.raises(SystemExit, match="expected 12 columns"):
+    np.savetxt(d / "thd.dat", np.column_stack([t] * 12))            # six vectors, not eight
+    with pytest.raises(SystemExit, match="expected 16 columns"):
         thd.figures(VDD)
     _record(d / "thd.dat")
     text = (d / "thd.dat").read_text().splitlines()
-    text[100] = " ".join(["nan"] * 12)
+    text[100] = " ".join(["nan"] * 16)
     (d / "thd.dat").write_text("\n".join(text) + "\n")
     with pytest.raises(SystemExit, match="non-finite"):
         thd.figures(VDD)
@@ -101,7 +101,17 @@ def test_missing_and_garbled_records_fail(post):
 def test_script_prints_its_figures(tmp_path):
     _record(tmp_path / "thd.dat", a1=0.5, a2=1e-3)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
-    out = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "thd.py")], env=env,
+    out = subprocess.run([sys.executable, "-m", "benches.thd"], cwd=ROOT, env=env,
                          capture_output=True, text=True, check=True).stdout
-    assert [line.split(" = ")[0] for line in out.splitlines()] == ["thd_db", "gain_10k_db", "v1_peak_swing_v"]
+    assert [line.split(" = ")[0] for line in out.splitlines()] == ["thd_db", "gain_10k_db", "v1_peak_swing_v",
+                                                                   "out_peak_swing_v"]
     assert out.splitlines()[0] == "thd_db = -53.979"
+
+
+@pytest.mark.parametrize("args", [["amp=x"], ["vdd=1"], ["amp"]])
+def test_script_refuses_arguments_other_than_a_number_for_amp(tmp_path, args):
+    _record(tmp_path / "thd.dat", a1=0.5)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
+    run = subprocess.run([sys.executable, "-m", "benches.thd", *args], cwd=ROOT, env=env, capture_output=True,
+                         text=True)
+    assert run.returncode != 0 and run.stdout == ""

@@ -1,19 +1,25 @@
-"""What surrounds the IP in the command benches' decks: supplies, input, clock, iref and the ADC loads; and
-the block decks (ota_ac.sp, ota_supply.sp) put at the corner (`at_corner`).
-
-The plain decks (response.sp, thd.sp, psrr.sp, startup.sp) write the same lines out by hand; the command
-benches (stability, noise, model, ageing) take them from here. Values refer to the header's .param vdd.
+"""What surrounds the IP in the command benches' decks (benches/harness.spice, taken by `sources`), and the
+block decks of benches/ (ota_ac.sp, ota_supply.sp) put at the corner (`at_corner`). Values refer to the
+header's .param vdd.
 """
 from pathlib import Path
 
+BENCHES = Path(__file__).resolve().parents[1] / "benches"
+HARNESS = BENCHES / "harness.spice"
 
 # Options of every top-level transient that starts from rest (the plain decks write the same line by hand):
 # 10 GOhm and 1 fF from every net to ground keep the matrix solvable in the supply ramp (doc/failures.md).
 TRAN_OPTIONS = "method=gear reltol=1e-4 rshunt=1e10 cshunt=1e-15"
 
 
+def harness(part: str) -> str:
+    """The line that takes one part of benches/harness.spice: cells, supplies, clock, logic, chip or adc."""
+    return f".lib {HARNESS} {part}"
+
+
 def sources(vin_p: str = "dc 0", vin_n: str = "dc 0", clk_level: str | None = None) -> str:
-    """The bench around `XDUT ... beglif`.
+    """The bench around `XDUT ... beglif`, with the harness's cells: a deck that takes it includes no other
+    part of benches/harness.spice.
 
     vin_p, vin_n: each input side's source against the common mode (VDD/2), through 1 kOhm.
     clk_level None: the 1 MHz clock runs (2 ns edges, through the chip's clock buffer) and every supply, bias
@@ -22,31 +28,25 @@ def sources(vin_p: str = "dc 0", vin_n: str = "dc 0", clk_level: str | None = No
     """
     if clk_level is None:
         ramp = "VRAMP ramp 0 PWL(0 0 2u 1)"
-        clock = "VCLKN clkn 0 PULSE(0 1 0.5u 2n 2n 498n 1u)\nBCLK clks 0 V = {vdd} * v(ramp) * v(clkn)"
+        clock = harness("clock")
     else:
         ramp = "VRAMP ramp 0 1"
         clock = f"VCLK clks 0 {clk_level}"
-    return f"""* supplies, bias and input common mode (the ADC has its own supply and reference)
+    return f"""{harness('cells')}
+* supplies, bias and input common mode (the ADC has its own supply and reference)
 {ramp}
 BVDD vdd 0 V = {{vdd}} * v(ramp)
-BVDDA vdda 0 V = {{vdd}} * v(ramp)
-BVREF vref 0 V = {{vdd/2}} * v(ramp)
+{harness('supplies')}
 BCMIN cm 0 V = {{vdd/2}} * v(ramp)
 * input through the front end's 1 kOhm per side
 VSP sp cm {vin_p}
 VSN sn cm {vin_n}
 RSP sp vinp 1k
 RSN sn vinn 1k
-* clock: 0/VDD logic through the chip's clock buffer on the digital supply (vddd); iref sunk with 10 MOhm
-* beside it
 {clock}
-BVDDD vddd 0 V = {{vdd}} * v(ramp)
-XCLKDRV clks clk vddd 0 clkdrv
-BIREF iref 0 I = 10u * v(ramp)
-RIREF iref 0 10meg
-XDUT vinp vinn voutp voutn clk phs iref vdd 0 beglif
-XADCP voutp adcp phs vref vdda 0 adcload
-XADCN voutn adcn phs vref vdda 0 adcload
+{harness('logic')}
+{harness('chip')}
+{harness('adc')}
 """
 
 
@@ -71,7 +71,7 @@ def at_corner(deck: str, head: str, control: str | None = None) -> str:
     (the lines that include the corner's header and cells) under its title; with `control`, that text in
     place of its .control section and all after it."""
     keep = []
-    for line in (Path(__file__).resolve().parent / deck).read_text().splitlines():
+    for line in (BENCHES / deck).read_text().splitlines():
         low = line.strip().lower()
         if control is not None and low.startswith(".control"):
             break

@@ -1,15 +1,13 @@
-"""Shared reading for the benches' post scripts: the deck's wrdata table, sampled at the end of phs.
+"""Reading for the benches' post scripts: the deck's wrdata table, sampled at the end of phs.
 
 Each top-level deck writes `wrdata NAME.dat v1 v2 ...`; ngspice writes each vector beside its own copy of the
 time axis, so column 0 is time and the vectors sit in columns 1, 3, 5, ...
 """
 import os
-import sys
 
 import numpy as np
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from beglif import measure  # noqa: E402
+from beglif import measure
 
 FS = 1e6          # clock frequency
 PERIOD = 1 / FS
