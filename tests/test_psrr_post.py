@@ -12,7 +12,6 @@ import numpy as np
 import pytest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 from beglif import measure  # noqa: E402
 
@@ -21,11 +20,17 @@ STEP = 5e-9                      # 200 points a clock period
 F = 10e3
 
 
-def _record(path, amp=50e-6, offset=2e-3, slope=0.0, t_end=None):
-    """Write psrr.dat: a differential output offset + slope*t + amp*sin(2 pi F t), sampled by phs."""
-    import psrr
-    t = np.arange(int(round((t_end or psrr.T_RECORD) / STEP)) + 1) * STEP
-    d = offset + slope * t + amp * np.sin(2 * np.pi * F * t)
+T_RECORD = 85e-6                 # the deck's record (benches/psrr.sp)
+
+
+def _record(path, amp=50e-6, offset=2e-3, slope=0.0, t_end=None, ring=0.0):
+    """Write psrr.dat: a differential output offset + slope*t + amp*sin(2 pi F t), sampled by phs, plus the
+    free ringing of the design's pole pair from t = 0 with peak `ring`."""
+    from beglif import model
+    t = np.arange(int(round((t_end or T_RECORD) / STEP)) + 1) * STEP
+    p = model.design_biquad().poles()[0]
+    n = t * 1e6                                                   # clock cycles, the ringing's time base
+    d = offset + slope * t + amp * np.sin(2 * np.pi * F * t) + ring * np.abs(p) ** n * np.cos(np.angle(p) * n)
     phs = np.where(np.arange(len(t)) % 200 < 100, VDD, 0.0)
     vectors = [VDD / 2 + d / 2, VDD / 2 - d / 2, phs]
     np.savetxt(path, np.column_stack([x for c in vectors for x in (t, c)]))
@@ -34,7 +39,7 @@ def _record(path, amp=50e-6, offset=2e-3, slope=0.0, t_end=None):
 @pytest.fixture
 def post(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    import psrr
+    from benches import psrr
     return importlib.reload(psrr), tmp_path
 
 
@@ -55,32 +60,34 @@ def test_doubled_ripple_reads_6_02_db_less(post):
     assert high - psrr.figures(VDD)["psrr_db"] == pytest.approx(6.0206, abs=1e-3)
 
 
-def test_drift_stays_out_of_the_tone(post):
+def test_settling_offset_stays_out_of_the_tone(post):
     psrr, d = post
-    # 40 uV of drift across the 100 us window, beside a 50 uV tone
-    _record(d / "psrr.dat", amp=50e-6, slope=40e-6 / 100e-6)
+    # an offset settling as the filter rings, 5 mV at the start (as a mismatch sample's offset settles)
+    _record(d / "psrr.dat", amp=50e-6, ring=5e-3)
     fig = psrr.figures(VDD)
-    assert fig["psrr_db"] == pytest.approx(66.02, abs=0.1)
-    # the tone fitted without the linear term takes part of the drift (D / pi in its sine term)
-    import postlib as pl
+    assert fig["psrr_db"] == pytest.approx(66.02, abs=0.02)
+    # a tone read without the ringing over the same window takes part of it
+    from beglif import post as pl
     t, v = pl.load("psrr.dat", ["adcp", "adcn", "phs"])
     ts, out = pl.sampled(t, v["adcp"] - v["adcn"], v["phs"], VDD)
     rec = pl.window(ts, out, psrr.T_START, psrr.T_END)
-    old = 20 * np.log10(0.1 / measure.tone(rec, pl.FS, F, periods=1).amplitude)
-    assert abs(old - 66.02) > 1.0
+    k = np.arange(len(rec))
+    w = 2 * np.pi * F * k / 1e6
+    coef, *_ = np.linalg.lstsq(np.column_stack([np.ones_like(w), np.cos(w), np.sin(w)]), rec, rcond=None)
+    assert abs(20 * np.log10(0.1 / np.hypot(coef[1], coef[2])) - 66.02) > 1.0
 
 
-def test_window_is_the_last_whole_period_of_the_record(post):
+def test_window_is_50_samples_from_35_us_to_the_record_end(post):
     psrr, _ = post
-    assert psrr.T_END == psrr.T_RECORD
-    assert psrr.T_END - psrr.T_START == pytest.approx(psrr.PERIODS / F)
-    assert psrr.N_SAMPLES == 100
+    assert psrr.T_START == pytest.approx(35e-6)
+    assert psrr.T_END == pytest.approx(T_RECORD)
+    assert psrr.N_SAMPLES == 50
 
 
 def test_short_record_fails(post):
     psrr, d = post
-    _record(d / "psrr.dat", t_end=150e-6)
-    with pytest.raises(SystemExit, match="expected 100 samples"):
+    _record(d / "psrr.dat", t_end=80e-6)
+    with pytest.raises(SystemExit, match="expected 50 samples"):
         psrr.figures(VDD)
 
 
@@ -88,7 +95,7 @@ def test_missing_and_garbled_records_fail(post):
     psrr, d = post
     with pytest.raises(SystemExit, match="missing"):
         psrr.figures(VDD)
-    t = np.arange(32001) * STEP
+    t = np.arange(17001) * STEP
     np.savetxt(d / "psrr.dat", np.column_stack([t, t, t, t]))         # two vectors, not three
     with pytest.raises(SystemExit, match="expected 6 columns"):
         psrr.figures(VDD)
@@ -105,11 +112,10 @@ def test_missing_and_garbled_records_fail(post):
 
 def test_script_prints_its_figures(tmp_path):
     _record(tmp_path / "psrr.dat", amp=50e-6)
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD),
-               PYTHONPATH=os.pathsep.join([ROOT, os.path.join(ROOT, "benches")]))
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD=str(VDD))
     env.pop("SIGNOFF_HEADER", None)
     env.pop("SIGNOFF_NETLIST", None)
-    run = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "psrr.py")], env=env,
+    run = subprocess.run([sys.executable, "-m", "benches.psrr"], cwd=ROOT, env=env,
                          capture_output=True, text=True)
     assert run.stdout.splitlines() == ["psrr_db = 66.021", "ripple_out_uv = 50.000"]
     # without the corner the model's part can't run: the script fails
@@ -125,7 +131,7 @@ e2_im = 2.998777e-08
 
 
 def test_supply_errors_are_read():
-    import psrr
+    from benches import psrr
     e1, e2 = psrr.supply_errors(SUPPLY_LOG)
     assert e1 == complex(6.292705e-05, -1.88914e-07) and e2 == complex(1.511316e-05, 2.998777e-08)
 
@@ -133,7 +139,7 @@ def test_supply_errors_are_read():
 @pytest.mark.parametrize("log", [SUPPLY_LOG.replace("e2_im = 2.998777e-08\n", ""),
                                  SUPPLY_LOG.replace("6.292705e-05", "6.29x"), ""])
 def test_supply_log_missing_or_garbled_fails(log):
-    import psrr
+    from benches import psrr
     with pytest.raises(SystemExit):
         psrr.supply_errors(log)
 
