@@ -9,7 +9,8 @@ import numpy as np
 
 from beglif import post as pl
 from beglif import rig
-from beglif.measure import tone
+from beglif import model
+from beglif.measure import tones_ringing
 from beglif.raw import Raw
 
 PORTS_IN_BENCH = ["vinp", "vinn", "voutp", "voutn", "clk", "phs", "iref", "vdd", "0"]   # vss is ground
@@ -18,7 +19,9 @@ STRESS_T0 = 100e-6          # start of the two saved periods (>= 100 us of settl
 TONE_OPTIONS = rig.TRAN_OPTIONS
 TONE_F = 20e3
 TONE_AMP = 0.25             # V peak differential
-TONE_T0 = 70e-6             # start from rest (about 15 us) plus 5 time constants of the filter (11 us each)
+# one 20 kHz period of ADC samples from 25 us, read beside the ringing of the filter's pole pair: the drift is
+# a difference of two runs, so what is left of the settling cancels in it
+TONE_T0 = 25e-6
 TONE_T1 = TONE_T0 + 1 / TONE_F
 GAIN_20K_DESIGN_DB = -2.99  # the biquad's design gain at 20 kHz (spice/biquad.spice)
 GAIN_20K_SANE_DB = 1.5      # the fresh run must be a working filter: within this of the design value
@@ -62,11 +65,13 @@ write {label}.raw
 
 
 def gain_20k(raw: Raw, vdd: float) -> float:
-    """Gain at 20 kHz of a tone run: one whole period of ADC samples from TONE_T0."""
+    """Gain at 20 kHz of a tone run: one whole period of ADC samples from TONE_T0, the tone fitted beside
+    the free ringing of the biquad's pole pair."""
     t = raw.time
     ts, out = pl.sampled(t, raw["adcp"] - raw["adcn"], raw["phs"], vdd)
     x = out[(ts >= TONE_T0) & (ts < TONE_T1)]
     n = int(round((TONE_T1 - TONE_T0) / PERIOD))
     if len(x) != n:
         raise BenchError(f"expected {n} ADC samples in the measured period, found {len(x)}")
-    return float(20 * np.log10(tone(x, pl.FS, TONE_F, periods=1).amplitude / TONE_AMP))
+    fit = tones_ringing(x, pl.FS, [TONE_F], model.design_biquad().poles())
+    return float(20 * np.log10(fit.tones[0].amplitude / TONE_AMP))

@@ -3,15 +3,16 @@
 1. Flatten the cells and the levels above (biquad, beglif) into one subcircuit `beglif` with the same ports;
    it stands in for the hierarchical include in every deck of this bench.
 2. Stress run at typical process, 3.6 V, 125 C (the corner's header with its sections and .param vdd / .temp
-   rewritten), +0.5 V differential DC input, settled for 100 us; every MOS terminal net saved over the last two
-   clock periods (max step 2 ns). Two consecutive periods must agree within 1 mV (design review R7), judged on
+   rewritten), +0.5 V differential DC input, settled for 100 us at a 10 ns maximum step; every MOS terminal
+   net saved over the last two clock periods, at a 2 ns maximum step. Two consecutive periods must agree within 1 mV (design review R7), judged on
    what the flow integrates: each device's damage integral over the two periods, expressed as the constant
    gate voltage that would make that difference, |ln(I2/I1)| * n / gamma_G (damage_settle_mv). The node-wise
    figure (period_mismatch, an edge allowed 10 ps of placement) is printed beside it. The last period is
    integrated into a threshold shift per device (beglif.stress).
 3. The aged flat netlist (one gate source per MOS) and the fresh one (the same sources at 0 V).
 4. Fresh and aged runs at the sign-off corner (its header as given): 20 kHz tone of 0.25 V peak differential,
-   80 us to settle, then one 20 kHz period (50 ADC samples): gain at 20 kHz of each, and their drift.
+   one 20 kHz period (50 ADC samples) from 25 us read beside the filter's ringing: gain at 20 kHz of each,
+   and their drift.
 5. The worst device's internal gate-source voltage must move by its shift between the two runs (1 mV).
 6. shifts.csv (device, polarity, w, l, dVth) for benches/ageing_plot.py.
 
@@ -55,9 +56,9 @@ STRESS_PRESAVE = 20e-9         # saving starts this much before the window: ngsp
 # than 1 mV of equivalent gate voltage, and the stress run keeps reltol 1e-4.
 STRESS_OPTIONS = rig.TRAN_OPTIONS
 GATE_SHIFT_MAX_MV = 1.0
-# the stress run keeps its 2 ns maximum step; a run that stops with "timestep too small" is run again with
-# the next step of this list (beglif.raw.run_transient)
-STRESS_MAX_STEPS = ("2n", "1.5n", "1n")
+# The stress run settles with the transients' 10 ns maximum step. In the saved periods a bench source with a
+# corner every 2 ns holds the step to 2 ns, since the simulator does not step over a corner.
+STRESS_STEP = 2e-9
 TYPICAL = {"mos": "tt", "res": "typ", "cap": "typ", "hbt": "typ", "dio": "tt"}
 
 
@@ -206,14 +207,26 @@ def source_prime(vd, vs, vb):
 
 # ---------------------------------------------------------------- decks
 
-def stress_deck(header: Path, cells: Path, flat: Path, save: str, max_step: str = "2n") -> str:
+def step_marks(t_from: float, t_to: float, step: float) -> str:
+    """A bench PWL source (through 1 kOhm, apart from the circuit) with a corner every `step` from t_from to
+    t_to: the simulator's step stays at or below `step` there."""
+    n = int(round((t_to - t_from) / step))
+    if n < 1 or abs(n * step - (t_to - t_from)) > 1e-6 * step:
+        raise BenchError(f"{t_to - t_from:.6g} s is not a whole number of {step:.3g} s steps")
+    points = [f"{t_from + k * step:.12g} {k % 2}" for k in range(n + 1)]
+    lines = ["+ " + " ".join(points[i:i + 8]) for i in range(0, len(points), 8)]
+    return "VSTEP stepmark 0 PWL(0 0\n" + "\n".join(lines) + ")\nRSTEP stepmark 0 1k\n"
+
+
+def stress_deck(header: Path, cells: Path, flat: Path, save: str, max_step: str = "10n") -> str:
     t0, t2 = STRESS_T0, STRESS_T0 + 2 * PERIOD
     return f"""* Beglif ageing: stress run, typical process, {STRESS_VDD:g} V, {STRESS_TEMP:g} C, {STRESS_VIN:g} V differential DC
 {includes(header, cells, flat)}{rig.sources(f"dc {STRESS_VIN / 2:g}", f"dc {-STRESS_VIN / 2:g}")}
 * window marks: a bench pulse whose edges put a time point at the start of each compared clock period
 VMARK mark 0 PULSE(0 1 {t0:.9g} 1n 1n 0.5u 1u)
 RMARK mark 0 1k
-.option {STRESS_OPTIONS}
+* the saved periods at a 2 ns maximum step, from where saving starts
+{step_marks(t0 - STRESS_PRESAVE, t2, STRESS_STEP)}.option {STRESS_OPTIONS}
 {save}
 .control
 set num_threads=1
@@ -261,7 +274,7 @@ def main() -> int:
     stress_hdr = run / "stress_header.spice"
     stress_hdr.write_text(stress_header(header.read_text(), STRESS_VDD, STRESS_TEMP))
     _, step, notes = run_transient(lambda s: stress_deck(stress_hdr, cells, flat_file, flat.save_lines(), s),
-                                   run, "stress", STRESS_MAX_STEPS)
+                                   run, "stress")
     for note in notes:
         print(f"stress_note: {note}; the stress comes from the run with a {step} maximum step")
     raw = window(read_raw(run / "stress.raw"), STRESS_T0, STRESS_T0 + 2 * PERIOD)

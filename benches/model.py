@@ -10,7 +10,8 @@ Block simulations at the corner give the model its parameters:
 The model (beglif.model.Filter): |H(z)| from the netlist's plate counts, times |P(f)|, times the input
 loading (1 - fs C1 R), times the finite-gain and settling factors of the two integrators; the plates'
 mismatch as a 3-sigma spread. The transistors: the whole filter with a 20 kHz tone of 0.25 V peak
-differential, read from the ADC's 2 pF load (as the response bench). Figures: model_gain_20k_db,
+differential, read from the ADC's 2 pF load from 35 us beside the ringing of the pole pair (as the response
+bench). Figures: model_gain_20k_db,
 tran_gain_20k_db, gain_20k_err_db = |model - transistors|, each factor of the model in dB, the model at DC
 and 100 kHz, the gain from 980 kHz to its 20 kHz alias, and the parameters. Exits non-zero when a
 simulation fails.
@@ -28,15 +29,16 @@ import numpy as np
 from beglif import model, rig
 from beglif import post as pl
 from beglif.figures import figure
-from beglif.measure import tone
+from beglif.measure import tones_ringing
 from beglif.raw import read_raw, run_ngspice, run_transient
 
 ROOT = Path(__file__).resolve().parents[1]
 
 F = 20e3
 AMP = 0.25                 # V peak differential
-T0 = 70e-6                 # start from rest (about 15 us) and five time constants of the filter
-T1 = T0 + 1 / F            # one whole 20 kHz period: 50 ADC samples
+T0 = 35e-6                 # 2.5 time constants of the filter's pole pair after the start from rest
+N_WINDOW = 40              # ADC samples read, beside the pole pair's ringing
+T1 = T0 + N_WINDOW / model.FS
 RS = 1e3                   # the bench's source resistance per side
 FS = model.FS
 # the kit's cap_cmim mismatch law, under PDK_ROOT (beglif.model.cmim_sigma reads it)
@@ -122,9 +124,10 @@ def main() -> int:
     raw = read_raw(run / "tone.raw")
     ts, out = pl.sampled(raw.time, raw["adcp"] - raw["adcn"], raw["phs"], vdd)
     x = out[(ts >= T0) & (ts < T1)]
-    if len(x) != 50:
-        raise SystemExit(f"model: expected 50 ADC samples in the 20 kHz period, found {len(x)}")
-    g_tran = float(20 * np.log10(tone(x, pl.FS, F, periods=1).amplitude / AMP))
+    if len(x) != N_WINDOW:
+        raise SystemExit(f"model: expected {N_WINDOW} ADC samples from {T0 * 1e6:g} us, found {len(x)}")
+    fit = tones_ringing(x, pl.FS, [F], plates.poles())
+    g_tran = float(20 * np.log10(fit.tones[0].amplitude / AMP))
 
     print(f"rleg_kohm = {rleg / 1e3:.4f}")
     print(f"prefilter_20k_db = {20 * np.log10(p_mag):.5f}")

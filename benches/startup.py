@@ -13,7 +13,7 @@ from beglif import measure
 from beglif import post as pl
 
 T_RAMP = 10e-6                   # the deck's supply ramp
-T_RECORD = 75e-6                 # the deck's record length
+T_RECORD = 65e-6                 # the deck's record length
 N_SAMPLES = round((T_RECORD - T_RAMP) * pl.FS)     # clock cycles past the ramp
 FINAL = 0.1 * 1.0                # input times the nominal DC gain, with its sign
 TOL_DM = 5e-3

@@ -1,6 +1,7 @@
 * Beglif startup: 10 us supply ramp with a 0.1 V differential DC input; settling of both outputs
 * The supply, iref and the input common mode ramp together from 0 (the front end shares the supply); the
-* record runs 65 clock cycles past the ramp. Post script startup.py reads the ADC's samples at the end of phs.
+* record runs 55 clock cycles past the ramp, 5 past the 50 us row, so a run that never settles fails it.
+* Post script startup.py reads the ADC's samples at the end of phs.
 .include $ROOT/spice/biquad.spice
 .include $ROOT/spice/beglif.spice
 .lib $ROOT/benches/harness.spice cells
@@ -24,7 +25,7 @@ BIREF iref 0 I = 10u * min(1, max(0, v(vdd) / {vdd}))
 .control
 set num_threads=1
 save v(adcp) v(adcn) v(phs)
-tran 5n 75u 0 10n uic
+tran 5n 65u 0 10n uic
 wrdata startup.dat v(adcp) v(adcn) v(phs)
 .endc
 .end

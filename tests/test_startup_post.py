@@ -22,7 +22,7 @@ def _exp(t, t0, tau):
     return np.where(t > t0, 1 - np.exp(-np.clip(t - t0, 0, None) / tau), 0.0)
 
 
-T_END = 75e-6                    # the deck's record (benches/startup.sp)
+T_END = 65e-6                    # the deck's record (benches/startup.sp)
 
 
 def _record(path, dm=None, cm=None, t_end=T_END):
@@ -49,7 +49,8 @@ def test_clean_exponential_settles_at_its_known_time(post):
     fig = startup.figures(VDD)
     assert fig["settled"]
     assert fig["settle_us"] == pytest.approx(2 + 5 * np.log(20), abs=1.0)        # 16.98 us, one sample
-    assert fig["final_dm_v"] == pytest.approx(0.1, abs=1e-6)
+    # the last sample, 5 ns before phs falls at 64.5 us
+    assert fig["final_dm_v"] == pytest.approx(0.1 * (1 - np.exp(-(64.495e-6 - 12e-6) / 5e-6)), abs=1e-8)
     assert fig["final_cm_v"] == pytest.approx(VDD / 2, abs=1e-6)
 
 
@@ -74,20 +75,20 @@ def test_wrong_outputs_fail_the_50_us_row(post, dm, cm):
     _record(d / "startup.dat", dm=dm, cm=cm)
     fig = startup.figures(VDD)
     assert not fig["settled"]
-    assert fig["settle_us"] == pytest.approx(65.0)              # the record past the ramp, a lower bound
+    assert fig["settle_us"] == pytest.approx(55.0)              # the record past the ramp, a lower bound
     assert fig["settle_us"] > 50
 
 
 def test_window_follows_the_record(post):
     startup, _ = post
     assert startup.T_RECORD == T_END
-    assert startup.N_SAMPLES == round((startup.T_RECORD - startup.T_RAMP) * 1e6) == 65
+    assert startup.N_SAMPLES == round((startup.T_RECORD - startup.T_RAMP) * 1e6) == 55
 
 
 def test_short_record_fails(post):
     startup, d = post
     _record(d / "startup.dat", t_end=60e-6)
-    with pytest.raises(SystemExit, match="expected 65 samples"):
+    with pytest.raises(SystemExit, match="expected 55 samples"):
         startup.figures(VDD)
 
 
@@ -117,4 +118,4 @@ def test_script_prints_its_figures(tmp_path, stuck):
     assert names == (["settle_us", "startup_note", "final_dm_v", "final_cm_v"] if stuck
                      else ["settle_us", "final_dm_v", "final_cm_v"])
     # settled throughout: the first sample past the ramp
-    assert out[0] == ("settle_us = 65.00" if stuck else "settle_us = 0.49")
+    assert out[0] == ("settle_us = 55.00" if stuck else "settle_us = 0.49")
