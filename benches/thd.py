@@ -6,17 +6,15 @@ import sys
 
 import numpy as np
 
-from beglif import measure
+from beglif import measure, model
 from beglif import post as pl
 
 AMP = 0.5                        # peak differential input: 1 Vpp, the deck's amp
 F_TONE = 10e3
 NHARM = 5                        # harmonics 2 to 5 in the THD
-T_RECORD = 220e-6                # the deck's record length
-PERIODS = 1                      # whole tone periods read, the last ones of the record
-T_END = T_RECORD
-T_START = T_END - PERIODS / F_TONE
-N_SAMPLES = round(PERIODS * pl.FS / F_TONE)
+T_START = 35e-6                  # 2.5 time constants of the filter's pole pair after the start from rest
+N_SAMPLES = round(pl.FS / F_TONE)    # one whole tone period, to the end of the deck's 135 us record
+T_END = T_START + N_SAMPLES * pl.PERIOD
 COLUMNS = ["adcp", "adcn", "phs", "v1p", "v1n", "vcm", "outp", "outn"]
 
 
@@ -32,11 +30,16 @@ def reading(t, v: dict, vdd: float, amp: float = AMP) -> dict:
     ts, out = pl.sampled(t, v["adcp"] - v["adcn"], v["phs"], vdd)
     rec = pl.window(ts, out, T_START, T_END)
     if len(rec) != N_SAMPLES:
-        raise SystemExit(f"thd: expected {N_SAMPLES} samples ({PERIODS} periods of {F_TONE:g} Hz) "
+        raise SystemExit(f"thd: expected {N_SAMPLES} samples (one period of {F_TONE:g} Hz) "
                          f"from {T_START * 1e6:g} us, found {len(rec)}")
-    a1 = measure.tone(rec, pl.FS, F_TONE, periods=PERIODS).amplitude
-    thd = measure.thd_db(rec, pl.FS, F_TONE, periods=PERIODS, nharm=NHARM)
-    return {"thd_db": thd, "gain_10k_db": float(20 * np.log10(a1 / amp)),
+    # the tone and its harmonics 2 to NHARM, fitted beside the free ringing of the biquad's pole pair
+    fit = measure.tones_ringing(rec, pl.FS, [h * F_TONE for h in range(1, NHARM + 1)],
+                                model.design_biquad().poles())
+    a = np.array([tone.amplitude for tone in fit.tones])
+    if not a[0] > 0:
+        raise SystemExit("thd: no fundamental")
+    thd = float(20 * np.log10(np.sqrt(np.sum(a[1:] ** 2)) / a[0]))
+    return {"thd_db": thd, "gain_10k_db": float(20 * np.log10(a[0] / amp)),
             "v1_peak_swing_v": peak_swing(t, v["v1p"], v["v1n"], v["vcm"]),
             "out_peak_swing_v": peak_swing(t, v["outp"], v["outn"], v["vcm"])}
 

@@ -1,6 +1,7 @@
 * Beglif thd: differential 10 kHz tone, 1 Vpp (amp=0.5), THD and gain at 10 kHz, whole circuit on transistors
-* Record: 220 clock cycles; the tone starts at 0.5 us; 120 us to settle, then one 10 kHz period
-* (100 samples) from the ADC's 2 pF load at the end of phs (post script thd.py). Also V1's and the output's
+* Record: 135 clock cycles; the tone starts at 0.5 us. One 10 kHz period (100 samples) from 35 us, 2.5 time
+* constants (11.5 us) of the filter's pole pair after the start, from the ADC's 2 pF load at the end of phs;
+* post script thd.py fits the tone and its harmonics beside that pair's ringing. Also V1's and the output's
 * swing per side. The 2 Vpp headroom record (benches/records.toml, bench thd_2vpp) runs it with amp=1.
 .param amp=0.5
 .include $ROOT/spice/biquad.spice
@@ -25,7 +26,7 @@ RSN sn vinn 1k
 .control
 set num_threads=1
 save v(adcp) v(adcn) v(phs) v(xdut.xbq.v1p) v(xdut.xbq.v1n) v(xdut.vcm) v(voutp) v(voutn)
-tran 5n 220u 0 10n uic
+tran 5n 135u 0 10n uic
 wrdata thd.dat v(adcp) v(adcn) v(phs) v(xdut.xbq.v1p) v(xdut.xbq.v1n) v(xdut.vcm) v(voutp) v(voutn)
 .endc
 .end

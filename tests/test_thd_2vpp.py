@@ -22,7 +22,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 VDD = 3.3
 STEP = 5e-9
 F = 10e3
-T_END = 220e-6
+T_END = 135e-6
 
 
 def _record(path, a1=0.96, a2=0.0, a3=0.0, v1=(1.0, 1.0), out=(0.5, 0.5), early=0.0, t_end=T_END, vectors=8):

@@ -18,7 +18,7 @@ STEP = 5e-9
 F = 10e3
 
 
-T_END = 220e-6                   # the deck's record (benches/thd.sp)
+T_END = 135e-6                   # the deck's record (benches/thd.sp)
 
 
 def _record(path, a1=0.48, a2=0.0, a3=0.0, v1=(0.50, 0.50), out=(0.24, 0.24), early=0.0, t_end=T_END):
@@ -68,11 +68,27 @@ def test_v1_swing_is_the_larger_side_in_the_window(post, v1, early):
     assert thd.figures(VDD)["v1_peak_swing_v"] == pytest.approx(0.52, abs=1e-4)
 
 
-def test_window_is_the_last_whole_period_of_the_record(post):
+def test_window_is_one_period_from_35_us_to_the_record_end(post):
     thd, _ = post
-    assert thd.T_END == thd.T_RECORD
-    assert thd.T_END - thd.T_START == pytest.approx(thd.PERIODS / F)
+    assert thd.T_START == pytest.approx(35e-6)
+    assert thd.T_END == pytest.approx(T_END)
     assert thd.N_SAMPLES == 100
+
+
+def test_ringing_of_the_pole_pair_stays_out_of_the_thd(post):
+    thd, d = post
+    from beglif import model
+    p = model.design_biquad().poles()[0]
+    _record(d / "thd.dat", a1=0.48, a2=0.48e-4)                   # -80 dB of second harmonic
+    t, v = np.loadtxt(d / "thd.dat")[:, 0], np.loadtxt(d / "thd.dat")
+    n = t * 1e6
+    ring = 0.2 * np.abs(p) ** n * np.cos(np.angle(p) * n)          # 0.2 V at the start, 1.3 mV at 35 us
+    v[:, 1] += ring / 2
+    v[:, 3] -= ring / 2
+    np.savetxt(d / "thd.dat", v)
+    fig = thd.figures(VDD)
+    assert fig["thd_db"] == pytest.approx(-80.0, abs=0.1)
+    assert fig["gain_10k_db"] == pytest.approx(20 * np.log10(0.48 / 0.5), abs=1e-4)
 
 
 def test_short_record_fails(post):
