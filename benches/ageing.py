@@ -56,9 +56,11 @@ STRESS_PRESAVE = 20e-9         # saving starts this much before the window: ngsp
 # than 1 mV of equivalent gate voltage, and the stress run keeps reltol 1e-4.
 STRESS_OPTIONS = rig.TRAN_OPTIONS
 GATE_SHIFT_MAX_MV = 1.0
-# The stress run settles with the transients' 10 ns maximum step. In the saved periods a bench source with a
-# corner every 2 ns holds the step to 2 ns, since the simulator does not step over a corner.
+# The stress run settles with the transients' 10 ns maximum step. From STRESS_LEAD before the saved periods a
+# bench source with a corner every 2 ns holds the step to 2 ns, since the simulator does not step over a
+# corner; the lead lets the step control reach the pattern it repeats from period to period.
 STRESS_STEP = 2e-9
+STRESS_LEAD = 5e-6
 TYPICAL = {"mos": "tt", "res": "typ", "cap": "typ", "hbt": "typ", "dio": "tt"}
 
 
@@ -225,8 +227,8 @@ def stress_deck(header: Path, cells: Path, flat: Path, save: str, max_step: str 
 * window marks: a bench pulse whose edges put a time point at the start of each compared clock period
 VMARK mark 0 PULSE(0 1 {t0:.9g} 1n 1n 0.5u 1u)
 RMARK mark 0 1k
-* the saved periods at a 2 ns maximum step, from where saving starts
-{step_marks(t0 - STRESS_PRESAVE, t2, STRESS_STEP)}.option {STRESS_OPTIONS}
+* a 2 ns maximum step from 5 periods before the saved ones
+{step_marks(t0 - STRESS_LEAD, t2, STRESS_STEP)}.option {STRESS_OPTIONS}
 {save}
 .control
 set num_threads=1

@@ -237,10 +237,10 @@ def test_stress_deck_marks_the_window_and_saves_from_before_it():
     t0 = runs.STRESS_T0
     assert f"VMARK mark 0 PULSE(0 1 {t0:.9g} 1n 1n 0.5u 1u)" in deck        # edges at t0 and t0 + 1 us
     assert f"tran 2n {t0 + 2e-6:.9g} {t0 - ageing.STRESS_PRESAVE:.9g} 10n" in deck
-    # a corner every 2 ns from where saving starts to the end: 1011 corners, alternately 0 and 1
+    # a corner every 2 ns from 5 us before the saved periods to the end: 3501 corners, alternately 0 and 1
     marks = deck.split("VSTEP stepmark 0 PWL(0 0\n")[1].split(")")[0].split()
     times = [float(x) for x in marks if x != "+"][0::2]
-    assert len(times) == 1011 and times[0] == pytest.approx(t0 - ageing.STRESS_PRESAVE, abs=1e-15)
+    assert len(times) == 3501 and times[0] == pytest.approx(t0 - 5e-6, abs=1e-15)
     assert max(np.diff(times)) == pytest.approx(2e-9, rel=1e-6) and times[-1] == pytest.approx(t0 + 2e-6)
     assert "set num_threads=1" in deck and ".save v(x)" in deck
     assert "VSP sp cm dc 0.25" in deck and "VSN sn cm dc -0.25" in deck     # +0.5 V differential
