@@ -209,6 +209,31 @@ Each finding below has its failing case, the fix and what covers it.
      - Severity
      - Fix
      - Covered by
+   * - W4
+     - The model bench's own transistor record read the 20 kHz gain 0.010 dB above the response bench at
+       every corner. It was read over one period from 70 us and had not settled. About 40 % of the model
+       row's 0.021 to 0.028 dB was that record.
+     - medium
+     - Every transistor record that reads a gain fits the tones beside the free ringing of the biquad's
+       pole pair (``beglif.measure.tones_ringing``), from 2.5 time constants after the last disturbance.
+       The pole pair starts at the design's and moves freely, so a wrong filter's ringing is fitted at
+       its own poles. The model bench reads 40 samples from 35 us, the response bench two windows of 40
+       samples, the thd bench one period from 35 us, the psrr bench 50 samples from 35 us.
+     - ``tests/test_ringing.py`` (the design filter read exactly, and filters with K4 or the corner 20 %
+       off read at their own true gain within 0.02 dB). At tt the model bench's record now reads
+       -3.0077 dB against the response bench's -3.0073 dB. ``doc/failures.md`` ("Fitted windows")
+       holds the short readings against the long records at every corner.
+   * - W9
+     - The fault stage took 20 of the check's 57.5 minutes. Each fault got one core, so
+       ``input_crossed`` ran the start-up bench at four corners one after another, and the two
+       ``cmfb_open`` entries ran a 42-cycle transient before a catch that needs no simulation.
+     - medium: CI time
+     - ``input_crossed`` is aimed at the project row ``startup_tt``, the start-up figure at tt alone; the
+       row ``startup`` keeps the figure at every corner. The stability bench reads a common-mode loop
+       whose sinks' gates are off the CMFB node as 0 deg before its settling run, and simulates nothing
+       else.
+     - The check's wall and user time in ``doc/failures.md``. ``signoff run --only faults`` catches all
+       six faults.
    * - W10
      - Style. A quarter of the block files' comments were bare labels, 34 of them "estimated wire load".
        The block files opened with 16 to 22 lines of summary. The documents never addressed the reader
@@ -222,3 +247,43 @@ Each finding below has its failing case, the fix and what covers it.
        ``doc/failures.md`` reads as a guide, grouped by topic.
      - Comments only in ``spice/``: every netlist line, name, value and order is unchanged.
        ``tests/test_datasheet.py`` holds the datasheet generator.
+   * - W10 (benches)
+     - One ``name = number`` reader was copied into four benches, ``ota_gain.sp`` repeated 58 of
+       ``ota_ac.sp``'s 60 lines, ``thd_2vpp.sp`` copied ``thd.sp``, five decks repeated the stimulus
+       block, and benches imported other benches.
+     - low
+     - What the benches share lives in the package: ``beglif.rig`` (the bench surroundings),
+       ``beglif.post`` (the post scripts' reading), ``beglif.frozen`` (the frozen phase and its holds),
+       ``beglif.ageing_runs`` (the ageing bench's runs that its bounds repeat) and ``beglif.figures``
+       (the one reader). Benches run as modules from the project's root, and none imports another.
+       ``ota_ac.sp`` is the one OTA circuit, ``thd.sp`` takes the tone's amplitude as a parameter, and
+       ``benches/harness.spice`` holds the stimulus by part.
+     - The decks were written out before and after and their element lines compared, in order. The
+       stability, start-up and OTA gain benches gave identical figures and waveforms at tt.
+       ``tests/test_figures.py`` holds the reader.
+
+Review of the plan's later work
+-------------------------------
+
+The fourth-order cascade, the rail current density and the capacitor arrays are not built yet. One
+finding of that review already bears on the second-order filter's benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 26 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X5
+     - A fit of the known pole pair beside the tone can absorb a wrong filter. With one pair fitted at the
+       design's poles, a filter with K4 20 % low reads -1.25 dB against its true -1.00 dB with a small
+       residual.
+     - medium-low
+     - ``tones_ringing`` fits the ringing at poles that start at the design's and move within half their
+       decay rate and angle, solved with the tones for each trial, and every window starts at least 2.5
+       time constants after the last disturbance.
+     - ``tests/test_ringing.py``: K4 20 % low and high, and the corner 20 % low and high, each read at its
+       own true gain at 20 kHz and 100 kHz within 0.02 dB, with the fitted pole at the filter's own.

@@ -55,7 +55,7 @@ budget, the noise by part, the supply rejection beside the model's, the response
 alias rejection. `signoff/pending` lists what is still open.
 
 The drawn OTA alone has a row of its own, the open-loop DC gain with the outputs at VCM +- 0.5 V a side
-(`benches/ota_gain.sp`, extracted). At its limit of 60 dB the finite gain takes about a ninth of the DC
+(`benches/ota_ac.sp`, extracted). At its limit of 60 dB the finite gain takes about a ninth of the DC
 gain row's 0.2 dB. It read 75.5 dB at tt, 73.7 dB at ss_hot, 74.4 dB at ss_cold and 75.1 dB at ff_cold
 in `signoff run signoff/ota.toml` on 98ebced, 2026-12-24. The checks of 90a3f6a, 1c3911a and bdf4bba
 passed the same row.
@@ -119,7 +119,7 @@ OpenROAD flow, no Icarus reset test and no Liberty view.
 - Run `make test` for pytest alone, about 20 s.
 - `.ci/run` installs what the project uses (`requirements.txt`), prints `signoff/pending` and runs
   `make check`.
-- Run `make sim` to simulate the response at the typical corner on transistors. It takes about 20 minutes
+- Run `make sim` to simulate the response at the typical corner on transistors. It takes about 10 minutes
   and writes its plot under `build/plots/`. The committed `doc/plots/response_tt.png` is a copy made on
   purpose.
 - Run `make layout` to draw the OTA into `build/layout/ota.gds`, in a few seconds. Run `make extracted` for
@@ -127,7 +127,7 @@ OpenROAD flow, no Icarus reset test and no Liberty view.
 - Run `make datasheet` after `make check` (or `signoff run signoff/beglif.toml`) to write
   `doc/datasheet.md` and its plots from that run and the model. It takes seconds.
 - Run `make ageing` for the ageing flow at ss_hot, with the table of the largest threshold shifts. It
-  takes about 21 minutes and writes its plot under `build/plots/`.
+  takes about 12 minutes and writes its plot under `build/plots/`.
 - Run `make ageing-bound` for the drift with 50 mV on every MOS, on the OTAs alone and with
   gamma_G = 1/V, beside the numerical floor (`doc/ageing_bound.md`). It runs the ageing bench, then four
   tone runs two at a time, in about 74 CPU-minutes and 44 minutes.
@@ -139,8 +139,15 @@ OpenROAD flow, no Icarus reset test and no Liberty view.
   (`doc/mc.md`). It takes about 150 CPU-minutes, 12 runs of about 6 and 19 minutes each. The run of
   `doc/mc.md` took 37 minutes with six side by side, and `make mc` runs two at a time.
 
-The top-level decks (`benches/response.sp`, `thd.sp`, `psrr.sp`, `startup.sp`) are plain ngspice decks.
-`benches/deck.py` runs each one with the corner's models and cells. A whole-filter transient can stop with
+The top-level decks (`benches/response.sp`, `thd.sp`, `psrr.sp`, `startup.sp`) are plain ngspice decks, and
+`benches/harness.spice` holds what surrounds the IP in them, by part. `python3 -m benches.deck NAME` runs
+one with the corner's models and cells, then its post script. Every bench runs as a module from the
+project's root, as `signoff/beglif.toml` names them.
+
+Each transistor record that reads a gain or a tone starts at least 2.5 time constants (11.5 us) of the
+filter's pole pair after the start or the last step. Its reading fits the DC level and the tones beside
+the free ringing of that pair (`beglif.measure.tones_ringing`), whose poles start at the design's and
+move to the filter's own. A whole-filter transient can stop with
 "timestep too small" at a point that its step sequence happens to hit (`doc/failures.md`). The runner then
 runs it again from the start with a 5 ns, then a 4 ns maximum step in place of 10 ns. It prints a note that
 names the stopped run, and takes the figures from the run that reached its end. The command benches'
@@ -152,7 +159,7 @@ transients do the same.
 |---|---|
 | `spice/` | the blocks, hand-written subcircuits |
 | `benches/` | ngspice decks and their post scripts, the deck runner `deck.py`, the command benches (`stability`, `noise`, `model`, `ageing`), the crossing and mismatch scripts and the block decks |
-| `beglif/` | Python: raw reader, netlist flattening, measurements, ageing law, aged netlist, model |
+| `beglif/` | Python: raw reader, netlist flattening, measurements, ageing law, aged netlist, model, and what the benches share (`rig`, `post`, `frozen`, `figures`, `ageing_runs`) |
 | `layout/` | the OTA's layout script, the finger merge of its extraction, the project's own rule script (LU.b, wide-metal space) |
 | `tests/` | pytest known answers, with their inputs in `cases/` and the planted test bugs in `faults/` |
 | `signoff/` | `beglif.toml`, the locked limits' copy, `ota.toml` and its own limits, `pending` |

@@ -521,3 +521,50 @@ about 4.9 s on a loaded machine.
 In this check the start-up run at ff_cold stopped in the supply ramp with a 10 ns maximum step and ran
 through with 5 ns. Every other run went through on its first step. The check of b182db8 had given the same
 figures for every row but the supply rejection, which had no value at ff_cold seed 2 there.
+
+### Records read beside the filter's ringing (attempt 4 at ci_time)
+
+The records were as long as they were because each reading waited for the filter to settle: five time
+constants of the pole pair (11.5 us each) before a window of whole tone periods. A fit removes that wait.
+`beglif.measure.tones_ringing` reads the DC level and the tones beside the free ringing of the biquad's
+pole pair. The pair starts at the design's poles and moves within half its decay rate and angle, and the
+linear part is solved exactly for each trial. A filter whose poles are 20 % off (K4 or the corner, either
+way) is read at its own true gain within 0.02 dB in `tests/test_ringing.py`, so the fit cannot absorb a
+wrong filter. Every window starts at least 2.5 time constants after the last disturbance.
+
+On 40 samples the fit is steady. On 25 to 30 samples the free poles wander and the DC level moves by up to
+0.01 dB from one start to the next. Half a 10 kHz period of THD does not work at all: the harmonics and the
+ringing are then nearly the same function (-90 dB read on 80 samples where the whole period reads -105 dB).
+
+Each new reading was checked on the records of the old benches at every corner, run once in full
+(`signoff sim`, 2026-12-25, OTA extracted, the other blocks schematic):
+
+| bench | old record, reading | new record, reading | short reading minus the old one |
+|---|---|---|---|
+| response | 240 cycles, windows from 60 us and 80 us after the step | 145 cycles, 40 samples from 35 us and from 30 us after the step | DC +0.0023 to +0.0027 dB, 20 kHz +0.0031 to +0.0047 dB, 100 kHz -0.0022 to -0.0010 dB |
+| psrr | 160 cycles, one period from 60 us with an offset and a linear term | 85 cycles, 50 samples from 35 us | -0.06 to +0.12 dB over the eight runs |
+| model | 121 cycles, one period from 70 us | 76 cycles, 40 samples from 35 us | -0.0076 dB at tt: the old record had not settled |
+| thd | 220 cycles, one period from 120 us | 135 cycles, one period from 35 us, harmonics 2 to 5 fitted | gain at 10 kHz within 1e-5 dB, THD -105.0 dB against -103.2 dB (ringing had leaked into the harmonics) |
+
+The old readings carried their own settling. Fitted over the late windows of the same records, the
+response reads within 0.0013 dB of the short reading at every corner, while the old readings lay 0.0027 to
+0.0035 dB below the late fit at DC and 20 kHz. The model bench's record now reads -3.0077 dB at tt against the response bench's
+-3.0073 dB, where it read 0.010 dB above it.
+
+The new decks at tt gave the same figures: response -0.0216, -3.0073 and -27.912 dB, psrr 54.41 and
+59.68 dB for the two seeds (54.44 and 59.73 from the old record), model row 0.0186 dB (0.026 before), thd
+-0.2485 dB and -105.0 dB.
+
+The ageing bench reads its fresh and aged tones over one period from 25 us with the same fit. Its stress run
+settles at the transients' 10 ns maximum step. A bench source with a corner every 2 ns holds the step to
+2 ns from 5 us before the two saved periods, since the simulator does not step over a corner. With the
+corners only from the saved periods on, the two periods differed by 1.18 mV of equivalent gate stress on
+the clock generator's `xdhs_n`, past the bench's 1 mV. The step control had not yet reached the pattern it
+repeats from period to period. With 5 us of lead they differ by 0.59 mV (0.58 mV with 2 ns throughout). The
+shifts of all 218 devices agree with the 2 ns-throughout run within 0.031 mV (0.1 %), and the largest OTA
+shift is 1.109 mV in both. The drift at ss_hot reads 5.62e-5 dB against 5.19e-5 dB from the old bench, 0.43e-5
+dB apart, within the numerical floor of 1.9e-5 dB (`doc/ageing_bound.md`).
+
+The faults run shorter. `input_crossed` is aimed at `startup_tt`, the start-up row at tt alone, and the
+stability bench reads a common-mode loop whose sinks are off the CMFB node as 0 deg before its settling run.
+The start-up record is 65 cycles, 5 past the 50 us row.
