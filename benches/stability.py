@@ -17,8 +17,7 @@ Method (design review R4):
 
 Figures: stability.pm_ota1_p1_deg ... pm_ota2_p2_deg (differential), pm_cm1_deg, pm_cm2_deg (worse phase),
 op_error_mv, and the unity-gain frequencies of the worst crossings. A loop that is not a working
-negative-feedback loop reads 0 deg, with a `stability_fail:` line that says why; a common-mode loop whose
-sinks' gates are off the CMFB node reads 0 deg before anything is simulated. Exits non-zero when a
+negative-feedback loop reads 0 deg, with a `stability_fail:` line that says why. Exits non-zero when a
 simulation fails or the operating-point check fails.
 """
 from __future__ import annotations
@@ -225,18 +224,6 @@ def main() -> int:
     head = f".include {header}\n.include {netlist}"
     flat = flatten([netlist, ROOT / "spice" / "biquad.spice", ROOT / "spice" / "beglif.spice"], "beglif")
 
-    # A common-mode loop whose sinks' gates are off the CMFB node cannot regulate: it reads 0 deg at once,
-    # before the settling run, and nothing else is simulated. The other loops print no figure, so their
-    # rows fail as not measured.
-    open_loops = {loop: why for loop in LOOPS if (why := cm_gate_fault(flat, loop))}
-    if open_loops:
-        for loop, why in open_loops.items():
-            print(f"stability_fail: {loop}: {why}")
-            print(f"stability: {loop}: {why}", file=sys.stderr)
-            print(f"pm_{loop}_deg = 0.00")
-        print("stability_fail: no loop was simulated, since a common-mode loop is open by construction")
-        return 0
-
     # the settling run uses the same flat netlist as the loop runs
     head_flat = head + "\n" + flat.spice()
     values = settled_values(run, head_flat, flat, vdd)
@@ -247,6 +234,10 @@ def main() -> int:
     for phase, clk_level in zip(PHASES, (vdd, 0.0)):
         held = values[phase]
         for loop in LOOPS:
+            fault = cm_gate_fault(flat, loop)
+            if fault:
+                broken_loops[(phase, loop)] = fault
+                continue
             cut, points = broken(flat, loop)
             raws = {}
             for inject in ("v", "i"):
@@ -269,8 +260,8 @@ def main() -> int:
             except LoopError as e:
                 broken_loops[(phase, loop)] = str(e)
 
-    # A loop that is not a working negative-feedback loop (wrong sign, no gain, no unity crossing, or a
-    # margin outside 0 to 180 deg) has no margin: its figure is printed as
+    # A loop that is not a working negative-feedback loop (wrong sign, no gain, no unity crossing, a
+    # margin outside 0 to 180 deg, or sinks off the CMFB node) has no margin: its figure is printed as
     # 0 deg, which fails its row, with the reason beside it. The simulations themselves ran.
     for (phase, loop), why in broken_loops.items():
         pm[(phase, loop)] = (0.0, float("nan"))

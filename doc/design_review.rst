@@ -228,12 +228,12 @@ Each finding below has its failing case, the fix and what covers it.
        ``input_crossed`` ran the start-up bench at four corners one after another, and the two
        ``cmfb_open`` entries ran a 42-cycle transient before a catch that needs no simulation.
      - medium: CI time
-     - ``input_crossed`` is aimed at the project row ``startup_tt``, the start-up figure at tt alone; the
-       row ``startup`` keeps the figure at every corner. The stability bench reads a common-mode loop
-       whose sinks' gates are off the CMFB node as 0 deg before its settling run, and simulates nothing
-       else.
-     - The check's wall and user time in ``doc/failures.md``. ``signoff run --only faults`` catches all
-       six faults.
+     - ``input_crossed`` is aimed at the project row ``startup_tt``, the start-up figure at tt alone, and
+       the two ``cmfb_open`` entries at ``pm_cm1_tt`` and ``pm_cm2_tt``. The rows ``startup``,
+       ``pm_cm1`` and ``pm_cm2`` keep the figures at every corner. A catch before the settling run is
+       not taken: signoff voids a figure that the command prints alike at every corner without reading
+       the corner (``doc/failures.md``, "A catch made before any simulation is no catch").
+     - The check's wall and user time in ``doc/failures.md``, where every fault is caught.
    * - W10
      - Style. A quarter of the block files' comments were bare labels, 34 of them "estimated wire load".
        The block files opened with 16 to 22 lines of summary. The documents never addressed the reader

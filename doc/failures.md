@@ -565,6 +565,23 @@ shifts of all 218 devices agree with the 2 ns-throughout run within 0.031 mV (0.
 shift is 1.109 mV in both. The drift at ss_hot reads 5.62e-5 dB against 5.19e-5 dB from the old bench, 0.43e-5
 dB apart, within the numerical floor of 1.9e-5 dB (`doc/ageing_bound.md`).
 
-The faults run shorter. `input_crossed` is aimed at `startup_tt`, the start-up row at tt alone, and the
-stability bench reads a common-mode loop whose sinks are off the CMFB node as 0 deg before its settling run.
-The start-up record is 65 cycles, 5 past the 50 us row.
+The faults run shorter. `input_crossed` is aimed at `startup_tt`, the start-up row at tt alone, and the two
+`cmfb_open` entries at `pm_cm1_tt` and `pm_cm2_tt`, the common-mode rows at tt alone (see the next note).
+Each fault then runs one record. The start-up record is 65 cycles, 5 past the 50 us row.
+
+### A catch made before any simulation is no catch
+
+The first cut of the faults' fix let the stability bench read a common-mode loop whose sinks' gates are off
+the CMFB node as 0 deg at once, before its settling run, and simulate nothing else. The clean-clone check
+of 66a9b8c (2026-12-25) then failed on both `cmfb_open` entries. signoff reported "the command never read
+$SIGNOFF_HEADER and printed the same at every corner", and a figure that no corner bears on is no catch.
+
+Keep the bench's settling run and frozen-phase AC for every run, so that each figure is simulated at its
+corner. The structural check still names the reason beside the 0 deg of a loop that is open by
+construction. To keep the fault stage short, aim each entry at a row of one corner instead (`pm_cm1_tt`,
+`pm_cm2_tt`), as `input_crossed` is. Each entry then runs the stability bench once, at tt.
+
+That check otherwise ran through. It met all 23 rows in 1376 s of its specification stage, and the fault
+stage took 240 s with 4 of 6 faults caught. It took 27.4 minutes of wall time and 9952 s of user time (166
+CPU-minutes) up to the failed faults, without the drawn OTA's configuration, which `make check` runs after
+the filter's.
