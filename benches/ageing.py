@@ -58,7 +58,7 @@ STRESS_OPTIONS = rig.TRAN_OPTIONS
 GATE_SHIFT_MAX_MV = 1.0
 # The stress run settles with the transients' 10 ns maximum step. From STRESS_LEAD before the saved periods a
 # bench source with a corner every 2 ns holds the step to 2 ns, since the simulator does not step over a
-# corner; the lead lets the step control reach the pattern it repeats from period to period.
+# corner. Those 5 us let the step control reach the pattern it repeats from period to period.
 STRESS_STEP = 2e-9
 STRESS_LEAD = 5e-6
 TYPICAL = {"mos": "tt", "res": "typ", "cap": "typ", "hbt": "typ", "dio": "tt"}
