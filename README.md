@@ -42,8 +42,8 @@ simulates the OTA as Magic extracts it, with each device's fingers merged back i
 
 ## Results
 
-Every figure of the datasheet comes from one run of `make check` on a clean clone of commit bdf4bba,
-2026-12-25. The run ended SIGNOFF PASS for both configurations. The filter met all 22 rows and caught all
+Every figure of the datasheet comes from one run of `make check` on a clean clone of commit cd48a36,
+2026-12-25. The run ended SIGNOFF PASS for both configurations. The filter met all 25 rows and caught all
 6 planted faults. The drawn OTA passed the kit's DRC deck, LVS and its own row, and its planted layout
 fault was caught. The whole filter is simulated with both OTAs extracted and every other block schematic.
 The clock generator's own rows come from its bench alone, schematic. Some rows come from the model, and
@@ -57,8 +57,7 @@ alias rejection. `signoff/pending` lists what is still open.
 The drawn OTA alone has a row of its own, the open-loop DC gain with the outputs at VCM +- 0.5 V a side
 (`benches/ota_ac.sp`, extracted). At its limit of 60 dB the finite gain takes about a ninth of the DC
 gain row's 0.2 dB. It read 75.5 dB at tt, 73.7 dB at ss_hot, 74.4 dB at ss_cold and 75.1 dB at ff_cold
-in `signoff run signoff/ota.toml` on 98ebced, 2026-12-24. The checks of 90a3f6a, 1c3911a and bdf4bba
-passed the same row.
+in the check of cd48a36, as in every check since 98ebced.
 The project's own rule script (`layout/rules.py`) checks two of the kit's rules on the GDS. LU.b is met,
 with the farthest N+ 14.5 um from a tie. No space beside wide metal is under its limit.
 
@@ -113,9 +112,8 @@ OpenROAD flow, no Icarus reset test and no Liberty view.
   (about 20 s), draws and extracts the layout from source, and measures two of the kit's rules on it with
   `layout/rules.py` (LU.b and the space beside wide metal). Then it runs `signoff run` on every
   configuration in `signoff/` and writes the datasheet into `build/datasheet/`, so a generator that fails
-  fails the check. On 8 cores it took 57.5 minutes on a clean clone of bdf4bba (2026-12-25): 37 minutes
-  for the specification rows and 20 for the planted faults, which run one after another. It cost 326
-  CPU-minutes, more than the 240 aimed for (`ci_time` in `signoff/pending`).
+  fails the check. On 8 cores it took 24.7 minutes and 161 CPU-minutes on a clean clone of cd48a36
+  (2026-12-25): 21 minutes for the specification rows and 3.4 for the planted faults, which run after them.
 - Run `make test` for pytest alone, about 20 s.
 - `.ci/run` installs what the project uses (`requirements.txt`), prints `signoff/pending` and runs
   `make check`.

@@ -585,3 +585,24 @@ That check otherwise ran through. It met all 23 rows in 1376 s of its specificat
 stage took 240 s with 4 of 6 faults caught. It took 27.4 minutes of wall time and 9952 s of user time (166
 CPU-minutes) up to the failed faults, without the drawn OTA's configuration, which `make check` runs after
 the filter's.
+
+### The check of cd48a36: 161 CPU-minutes and 24.7 minutes (ci_time met)
+
+`.ci/run` ran on a clean clone of cd48a36 with `../shared` beside it (2026-12-25, 8 cores, empty HOME,
+nothing else running, `/usr/bin/time`). It ended SIGNOFF PASS for `beglif` (lock 2 of 2, spec 25 of 25 in
+1248 s, faults 6 of 6 in 204 s) and for `ota`, wrote the datasheet into build/datasheet/ and exited 0. It
+took 24.7 minutes of wall time and 9,683 s of user time (161 CPU-minutes), within the 30 minutes and 240
+CPU-minutes of the budget, so `ci_time` has left `signoff/pending`.
+
+The check simulates about 2,700 clock cycles of the whole filter: response 4 x 145, psrr 8 x 85, model
+4 x 76, ageing 102 and 2 x 76, startup 4 x 65, thd 135, stability and noise 4 x 42 each, and the faults'
+start-up and two stability runs at tt. With the AC and noise analyses, pytest and the layout counted in,
+that is about 3.6 s of CPU a clock cycle on a full machine. The specification rows start in the order of
+the locked rows, so the ageing bench (12 minutes from its stress run to its tone runs) starts about 10
+minutes in and ends with the model benches, about 21 minutes in.
+
+The new records read within 0.005 dB of the check of bdf4bba at every corner: DC gain +0.0022 to +0.0032
+dB, 20 kHz +0.0030 to +0.0046 dB, 100 kHz -0.0021 to -0.0011 dB. The supply rejection reads within 0.12 dB
+of it for every seed, the model row 0.014 to 0.020 dB (0.021 to 0.028 before), THD -105.0 dB (-103.2
+before), and every other row as before. The start-up run at ff_cold stopped in the supply ramp with a 10 ns
+maximum step and ran through with 5 ns, as in the check of bdf4bba.
