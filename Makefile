@@ -30,7 +30,7 @@ ageing: extracted
 	$(PY) -m benches.ageing_plot build/signoff/beglif.sim.ageing/spec/ageing/ss_hot
 
 # bounds on the aged drift at ss_hot: the ageing bench, then its tone run with 50 mV on every MOS, on the OTAs
-# only, and with the law at gamma_G = 1/V, beside the floor of half the maximum step (about 65 CPU-minutes,
+# only, and with the law at gamma_G = 1/V, beside the floor of half the maximum step (an estimated 40 CPU-minutes,
 # 2 ngspice at a time; runs under build/ageing_bound/, the record in doc/ageing_bound.md)
 ageing-bound: extracted
 	signoff sim signoff/beglif.toml ageing --corner ss_hot
@@ -60,7 +60,7 @@ crossings: extracted
 	$(PY) -m benches.crossings
 
 # the fixed-seed mismatch run at tt, outside CI: start-up and response for the nominal models and each of
-# MC_SAMPLES seeds, 2 ngspice at a time (about 170 CPU-minutes for 5 seeds); the table in build/mc/table.md
+# MC_SAMPLES seeds, 2 ngspice at a time (an estimated 85 CPU-minutes for 5 seeds); the table in build/mc/table.md
 # (doc/mc.md). A figure outside its row is recorded; a run that is missing or printed no figures fails the target.
 MC_SAMPLES ?= 5
 MC_BENCHES ?= startup response
@@ -69,7 +69,7 @@ mc: extracted
 	$(PY) -m benches.mc build/mc --samples $(MC_SAMPLES) --benches "$(MC_BENCHES)"
 
 # the thd deck with a 2 Vpp differential tone (amp=1), the datasheet's headroom, once at tt outside CI
-# (18 CPU-minutes beside other runs, one ngspice): the script runs `signoff sim benches/records.toml
+# (an estimated 10 CPU-minutes, one ngspice): the script runs `signoff sim benches/records.toml
 # thd_2vpp --corner tt -j 1 --out build/thd_2vpp` (no configuration in signoff/ holds the bench) and records
 # THD, gain at 10 kHz, V1's and the output's peak swing a side and the CPU time in doc/thd_2vpp.md. A THD
 # above -60 dB is recorded; a run that fails or prints no figures is recorded too, and fails the target.

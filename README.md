@@ -128,14 +128,15 @@ OpenROAD flow, no Icarus reset test and no Liberty view.
   takes about 12 minutes and writes its plot under `build/plots/`.
 - Run `make ageing-bound` for the drift with 50 mV on every MOS, on the OTAs alone and with
   gamma_G = 1/V, beside the numerical floor (`doc/ageing_bound.md`). It runs the ageing bench, then four
-  tone runs two at a time, in about 74 CPU-minutes and 44 minutes.
+  tone runs two at a time. The run that `doc/ageing_bound.md` records, on the 121-cycle tone records of
+  that time, took 74 CPU-minutes and 44 minutes; the tone records are now 76 cycles.
 - Run `make thd-2vpp` for the 2 Vpp headroom run at tt (design review R2), recorded in
-  `doc/thd_2vpp.md`. It is one whole-filter transient of about 10 to 18 CPU-minutes.
+  `doc/thd_2vpp.md`. It is one whole-filter transient of 135 cycles, an estimated 8 to 10 CPU-minutes.
 - Run `make crossings` for each block's bench at the crossings of the specification's ranges
   (`doc/crossings.md`). It takes about 9 CPU-minutes, 5 minutes on 2 cores.
 - Run `make mc` for the start-up and response benches at tt with five fixed mismatch seeds
-  (`doc/mc.md`). It takes about 150 CPU-minutes, 12 runs of about 6 and 19 minutes each. The run of
-  `doc/mc.md` took 37 minutes with six side by side, and `make mc` runs two at a time.
+  (`doc/mc.md`). It is 12 runs of 65 and 145 cycles, an estimated 4 and 10 minutes each, two at a time. The
+  run that `doc/mc.md` records, on the 75- and 240-cycle records of that time, took 150 CPU-minutes.
 
 The top-level decks (`benches/response.sp`, `thd.sp`, `psrr.sp`, `startup.sp`) are plain ngspice decks, and
 `benches/harness.spice` holds what surrounds the IP in them, by part. `python3 -m benches.deck NAME` runs
