@@ -30,8 +30,8 @@ ageing: extracted
 	$(PY) -m benches.ageing_plot build/signoff/beglif.sim.ageing/spec/ageing/ss_hot
 
 # bounds on the aged drift at ss_hot: the ageing bench, then its tone run with 50 mV on every MOS, on the OTAs
-# only, and with the law at gamma_G = 1/V, beside the floor of half the maximum step (an estimated 40 CPU-minutes,
-# 2 ngspice at a time; runs under build/ageing_bound/, the record in doc/ageing_bound.md)
+# only, and with the law at gamma_G = 1/V, beside the floor of half the maximum step (an estimated 40
+# CPU-minutes, 2 ngspice at a time; runs under build/ageing_bound/, the record in doc/ageing_bound.md)
 ageing-bound: extracted
 	signoff sim signoff/beglif.toml ageing --corner ss_hot
 	$(PY) -m benches.ageing_bound build/signoff/beglif.sim.ageing/spec/ageing/ss_hot build/ageing_bound
@@ -60,8 +60,8 @@ crossings: extracted
 	$(PY) -m benches.crossings
 
 # the fixed-seed mismatch run at tt, outside CI: start-up and response for the nominal models and each of
-# MC_SAMPLES seeds, 2 ngspice at a time (an estimated 85 CPU-minutes for 5 seeds); the table in build/mc/table.md
-# (doc/mc.md). A figure outside its row is recorded; a run that is missing or printed no figures fails the target.
+# MC_SAMPLES seeds, 2 ngspice at a time (an estimated 85 CPU-minutes for 5 seeds); the table in
+# build/mc/table.md (doc/mc.md). A figure outside its row is recorded; a run that is missing or printed no figures fails the target.
 MC_SAMPLES ?= 5
 MC_BENCHES ?= startup response
 mc: extracted
