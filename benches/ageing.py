@@ -4,11 +4,12 @@
    it stands in for the hierarchical include in every deck of this bench.
 2. Stress run at typical process, 3.6 V, 125 C (the corner's header with its sections and .param vdd / .temp
    rewritten), +0.5 V differential DC input, settled for 100 us at a 10 ns maximum step; every MOS terminal
-   net saved over the last two clock periods, at a 2 ns maximum step. Two consecutive periods must agree within 1 mV (design review R7), judged on
-   what the flow integrates: each device's damage integral over the two periods, expressed as the constant
-   gate voltage that would make that difference, |ln(I2/I1)| * n / gamma_G (damage_settle_mv). The node-wise
-   figure (period_mismatch, an edge allowed 10 ps of placement) is printed beside it. The last period is
-   integrated into a threshold shift per device (beglif.stress).
+   net saved over the last two clock periods, at a 2 ns maximum step from 5 us before them. Two consecutive
+   periods must agree within 1 mV (design review R7), judged on what the flow integrates: each device's
+   damage integral over the two periods, expressed as the constant gate voltage that would make that
+   difference, |ln(I2/I1)| * n / gamma_G (damage_settle_mv). The node-wise figure (period_mismatch, an edge
+   allowed 10 ps of placement) is printed beside it. The last period is integrated into a threshold shift
+   per device (beglif.stress).
 3. The aged flat netlist (one gate source per MOS) and the fresh one (the same sources at 0 V).
 4. Fresh and aged runs at the sign-off corner (its header as given): 20 kHz tone of 0.25 V peak differential,
    one 20 kHz period (50 ADC samples) from 25 us read beside the filter's ringing: gain at 20 kHz of each,

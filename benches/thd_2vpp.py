@@ -75,7 +75,8 @@ def record(sim: str, when: str, state: str, outcome: dict) -> str:
         "(3.3 V, 27 C) on transistors, outside CI, and reads it as the thd bench does: THD of harmonics 2 to 5 and\n"
         "the gain at 10 kHz from the ADC's samples over one 10 kHz period from 35 us, fitted beside the filter's\n"
         "ringing, and the peak swing a side of V1 (the first integrator's output) and of the filter's output\n"
-        "about VCM on the transient over that period. No other corner and no mismatch sample was run. You repeat it with `make thd-2vpp`.\n\n"
+        "about VCM on the transient over that period. No other corner and no mismatch sample was run. You repeat\n"
+        "it with `make thd-2vpp`.\n\n"
         + _fill(f"Run: `make thd-2vpp` (`{sim}`), {when}, on the {state}. "
                 f"Netlists: {outcome.get('netlists', f'as {CONFIG} configures them')}.") + "\n\n")
     if "error" in outcome:
