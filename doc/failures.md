@@ -606,3 +606,13 @@ dB, 20 kHz +0.0030 to +0.0046 dB, 100 kHz -0.0021 to -0.0011 dB. The supply reje
 of it for every seed, the model row 0.014 to 0.020 dB (0.021 to 0.028 before), THD -105.0 dB (-103.2
 before), and every other row as before. The start-up run at ff_cold stopped in the supply ramp with a 10 ns
 maximum step and ran through with 5 ns, as in the check of bdf4bba.
+
+### The check of 0b5b380: 176 CPU-minutes and 27.8 minutes
+
+`.ci/run` ran again on a clean clone of 0b5b380, which changed only text and comments after cd48a36
+(2026-12-25, same conditions). It ended SIGNOFF PASS for `beglif` (spec 25 of 25 in 1427 s, faults 6 of 6
+in 208 s) and for `ota`, and exited 0. It took 27.8 minutes of wall time and 10,560 s of user time
+(176 CPU-minutes). Every figure in spec/values.csv equals that of cd48a36, and the same start-up run at
+ff_cold was retried with a 5 ns step. The same work thus took 9 % more CPU time than in the check of
+cd48a36, so the wall time varies from about 25 to 28 minutes on this machine: about 2 minutes of margin to
+the 30 minutes.
