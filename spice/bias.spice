@@ -31,7 +31,7 @@ XMC vbpc vbnc vss vss sg13_hv_nmos w=0.3u l=3u
 XMCD vbpc vbpc vdd vdd sg13_hv_pmos w=1u l=3u
 
 * ---- vbn: cascoded PMOS mirror (unit, 10 uA) into the NMOS low-voltage cascode diode
-* (sink unit 5u/1u with its gate at the cascode's drain, cascode unit 10u/1u, as in the OTA's tail)
+* (sink unit 5u/1u with its gate at the cascode's drain, cascode unit 10u/1u: the OTA's tail and its cascode)
 XMD0 d0 vbp vdd vdd sg13_hv_pmos w=12u l=1u
 XMD0C vbn vbpc d0 vdd sg13_hv_pmos w=10u l=0.5u
 XMND0C vbn vbnc nd0 vss sg13_hv_nmos w=10u l=1u
