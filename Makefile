@@ -7,7 +7,7 @@ PYKL ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim check test signoff ageing ageing-bound layout extracted layout-plot datasheet crossings mc thd-2vpp clean
+.PHONY: sim check test signoff ageing ageing-bound layout extracted layout-plot datasheet crossings mc psrr-mc thd-2vpp clean
 
 # the main job: the filter's response at typical, with its plot (schematic, transistors)
 sim: extracted
@@ -61,12 +61,21 @@ crossings: extracted
 
 # the fixed-seed mismatch run at tt, outside CI: start-up and response for the nominal models and each of
 # MC_SAMPLES seeds, 2 ngspice at a time (an estimated 85 CPU-minutes for 5 seeds); the table in
-# build/mc/table.md (doc/mc.md). A figure outside its row is recorded; a run that is missing or printed no figures fails the target.
+# build/mc/table.md (doc/mc.md): each seed's start-up to the nominal and to its own final value, its own
+# final value less its output offset, and the offsets' mean and sigma. A figure outside its row is
+# recorded; a run that is missing or printed no figures fails the target.
 MC_SAMPLES ?= 5
 MC_BENCHES ?= startup response
 mc: extracted
 	-signoff sim signoff/beglif.toml $(MC_BENCHES) --corner tt --samples $(MC_SAMPLES) -j 2 --out build/mc
 	$(PY) -m benches.mc build/mc --samples $(MC_SAMPLES) --benches "$(MC_BENCHES)"
+
+# the psrr bench at ss_cold on ten seeds that are not the check's (--seed 2: seeds 20001 to 20010), outside
+# CI, 2 ngspice at a time (an estimated 50 CPU-minutes); each seed's supply rejection, their mean and sigma
+# and how many meet 45 and 60 dB in build/psrr_mc/table.md (doc/mc.md). A seed that misses stays in it.
+psrr-mc: extracted
+	-signoff sim signoff/beglif.toml psrr --corner ss_cold --samples 10 --seed 2 -j 2 --out build/psrr_mc
+	$(PY) -m benches.mc build/psrr_mc --samples 10 --benches psrr --corner ss_cold --seed 2
 
 # the thd deck with a 2 Vpp differential tone (amp=1), the datasheet's headroom, once at tt outside CI
 # (an estimated 10 CPU-minutes, one ngspice): the script runs `signoff sim benches/records.toml

@@ -73,20 +73,31 @@ CROSSINGS = [
 
 @dataclass(frozen=True)
 class Budget:
+    """A block budget. per_iref: a current that mirrors iref, so its budget, written at the nominal 10 uA,
+    scales with the crossing's iref (architecture, blocks and ports)."""
     figure: str
     lo: float | None       # inclusive
     hi: float | None       # inclusive
     source: str
+    per_iref: bool = False
 
-    def met(self, value: float) -> bool:
+    def limits(self, iref: float = IREF) -> tuple[float | None, float | None]:
+        k = iref / IREF if self.per_iref else 1.0
+        return (None if self.lo is None else self.lo * k), (None if self.hi is None else self.hi * k)
+
+    def met(self, value: float, iref: float = IREF) -> bool:
         if not math.isfinite(value):
             return False
-        return (self.lo is None or value >= self.lo) and (self.hi is None or value <= self.hi)
+        lo, hi = self.limits(iref)
+        return (lo is None or value >= lo) and (hi is None or value <= hi)
 
-    def text(self) -> str:
-        if self.lo is not None and self.hi is not None:
-            return f"{self.lo:g} to {self.hi:g}"
-        return f">= {self.lo:g}" if self.lo is not None else f"<= {self.hi:g}"
+    def text(self, iref: float = IREF) -> str:
+        lo, hi = self.limits(iref)
+        if lo is not None and hi is not None:
+            s = f"{lo:g} to {hi:g}"
+        else:
+            s = f">= {lo:g}" if lo is not None else f"<= {hi:g}"
+        return s + (" at 10 uA, x iref/10 uA" if self.per_iref and iref == IREF else "")
 
 
 # ------------------------------------------------------------------------------------------------ readings
@@ -214,8 +225,10 @@ BENCHES = [
           [Budget("dc_gain_db", 70.0, None, "block budget: OTA DC gain >= 70 dB"),
            Budget("dc_gain_swing_db", 70.0, None, "block budget: DC gain >= 70 dB, linear swing VCM +- 0.5 V"),
            Budget("pm_deg", 60.0, None, "specification: phase margin >= 60 deg (3 pF a side, a lower bound)"),
-           Budget("i_ota_ua", None, 230.0, "block budget: OTA1 <= 230 uA (the tighter of the two)"),
-           Budget("i_bias_ua", None, 50.0, "block budget: bias with the divider <= 50 uA")], iref=True,
+           Budget("i_ota_ua", None, 230.0, "block budget: OTA1 <= 230 uA at iref 10 uA (the tighter of the two)",
+                  per_iref=True),
+           Budget("i_bias_ua", None, 50.0, "block budget: bias with the divider <= 50 uA at iref 10 uA",
+                  per_iref=True)], iref=True,
           cells=("ota",)),
     Bench("ota_settle", "ota_settle.sp", ["t_settle_ns", "step_v", "cm_err_mv"], ota_settle_figures,
           [Budget("t_settle_ns", None, 250.0, "block budget: settling to 0.05 % in 250 ns"),
@@ -243,15 +256,15 @@ class Result:
     error: str | None = None
 
     def misses(self) -> list[tuple[Budget, float]]:
-        return [] if self.figures is None else judge(self.bench, self.figures)
+        return [] if self.figures is None else judge(self.bench, self.figures, self.crossing.iref)
 
 
-def judge(bench: Bench, figures: dict[str, float]) -> list[tuple[Budget, float]]:
-    """The budgets that figures miss (a budget's figure that is absent raises)."""
+def judge(bench: Bench, figures: dict[str, float], iref: float = IREF) -> list[tuple[Budget, float]]:
+    """The budgets that figures miss at the crossing's iref (a budget's figure that is absent raises)."""
     for b in bench.budgets:
         if b.figure not in figures:
             raise CrossingError(f"{bench.name}: no figure '{b.figure}' to judge")
-    return [(b, figures[b.figure]) for b in bench.budgets if not b.met(figures[b.figure])]
+    return [(b, figures[b.figure]) for b in bench.budgets if not b.met(figures[b.figure], iref)]
 
 
 def simulate(c: Crossing, bench: Bench, out: Path, models: Path) -> Result:
@@ -259,7 +272,7 @@ def simulate(c: Crossing, bench: Bench, out: Path, models: Path) -> Result:
     try:
         log = run_ngspice(bench.text(c, models), folder, bench.name, timeout_s=None)
         fig = bench.figures(read_figures(log, bench.printed))
-        judge(bench, fig)
+        judge(bench, fig, c.iref)
         return Result(c, bench, fig)
     except (SimError, CrossingError, FigureError, OSError) as e:
         return Result(c, bench, error=str(e))
@@ -296,7 +309,7 @@ def miss_list(results: list[Result]) -> str:
             lines.append(f"- {r.crossing.name} ({r.crossing.label()}), {r.bench.name}: run failed: {r.error}")
         for b, v in r.misses():
             lines.append(f"- {r.crossing.name} ({r.crossing.label()}), {r.bench.name}: {b.figure} = {v:.4g}"
-                         f" against {b.text()} ({b.source})")
+                         f" against {b.text(r.crossing.iref)} ({b.source})")
     return "\n".join(lines) if lines else "- none"
 
 

@@ -1,13 +1,16 @@
-"""Beglif fixed-seed mismatch run (`make mc`, outside CI): the table of each seed's start-up and response.
+"""Beglif fixed-seed mismatch runs (`make mc`, `make psrr-mc`, outside CI): the table of each seed's figures.
 
-Reads the run folders that `signoff sim signoff/beglif.toml startup response --corner tt --samples N`
-leaves under OUT/spec/BENCH/: `tt` (nominal models) and `tt_sample_K` (mismatch models, `.option seed`
-as its deck states), each with the post script's figures in post.log. Per run: start-up time and final
-differential output (startup), DC gain, gain at 20 kHz and the differential output offset (response: the
-mean of the outputs at the +0.25 V and -0.25 V DC levels). A run that is missing or did not print its
-figures makes the script exit 1; a figure outside its row is recorded.
+Reads the run folders that `signoff sim signoff/beglif.toml BENCHES --corner C --samples N` leaves under
+OUT/spec/BENCH/: `C` (nominal models; startup and response only, since the psrr rows run mismatch
+samples alone) and `C_sample_K` (mismatch models, `.option seed` as its deck states), each with the post
+script's figures. Per run: start-up time to the nominal final value and to the run's own, and the final
+differential output (startup); DC gain, gain at 20 kHz and the differential output offset (response: the
+mean of the outputs at the +0.25 V and -0.25 V DC levels); with both, the run's own final value less its
+offset, which holds the filter's polarity and gain apart from its offset; supply rejection (psrr). Below
+the runs: the mean and sigma of each figure over the seeds, and how many seeds meet each limit. A run that
+is missing or did not print its figures makes the script exit 1; a figure outside its row is recorded.
 
-    python3 -m benches.mc OUT --samples N [--benches "startup response"]
+    python3 -m benches.mc OUT --samples N [--benches "startup response"] [--corner tt]
 """
 from __future__ import annotations
 
@@ -37,23 +40,33 @@ class Column:
     row: str               # the specification's row it is judged on, or "" for none
 
 
+# bench "startup+response": a figure from both runs of one seed
 COLUMNS = [
     Column("startup", "settle_us", None, 50.0, "startup"),
     Column("startup", "final_dm_v", 0.095, 0.105, "startup_final"),
+    Column("startup", "settle_own_us", None, 50.0, "startup to its own final value"),
     Column("response", "dc_gain_db", -0.2, 0.2, "dc_gain"),
     Column("response", "gain_20k_db", -3.5, -2.5, "gain_20k"),
     Column("response", "offset_mv", None, None, ""),
+    Column("startup+response", "final_less_offset_v", 0.095, 0.105, "own final value less offset"),
+    Column("psrr", "psrr_db", 45.0, None, "psrr"),
 ]
+# further limits counted below the table: (figure, limit, row)
+COUNTS = [("psrr_db", 60.0, "psrr_stretch")]
+# benches whose rows run without mismatch as well, so that the run has a nominal folder
+NOMINAL = {"startup", "response"}
 
 
 def bench_figures(bench: str, post_log: str) -> dict[str, float]:
     """The table's figures of one run of bench from its post script's output."""
     if bench == "startup":
-        return read_figures(post_log, ["settle_us", "final_dm_v"])
+        return read_figures(post_log, ["settle_us", "final_dm_v", "settle_own_us", "own_final_v"])
     if bench == "response":
         f = read_figures(post_log, ["dc_gain_db", "gain_20k_db", "out_hi_v", "out_lo_v"])
         return {"dc_gain_db": f["dc_gain_db"], "gain_20k_db": f["gain_20k_db"],
                 "offset_mv": 0.5 * (f["out_hi_v"] + f["out_lo_v"]) * 1e3}
+    if bench == "psrr":
+        return read_figures(post_log, ["psrr_db"])
     raise McError(f"no reading for bench '{bench}'")
 
 
@@ -64,17 +77,21 @@ def seed_of(run_sp: str) -> int:
     return int(m[0])
 
 
-def run_names(samples: int) -> list[str]:
-    return ["tt"] + [f"tt_sample_{k}" for k in range(1, samples + 1)]
+def run_names(samples: int, corner: str = "tt", nominal: bool = True, seed: int | None = None) -> list[str]:
+    """The run folders' names: signoff sim names sample K of draw S (--seed S) C_sample_{S*10000 + K}."""
+    base = 0 if seed is None else seed * 10000
+    return [corner] * nominal + [f"{corner}_sample_{base + k}" for k in range(1, samples + 1)]
 
 
-def collect(out: Path, benches: list[str], samples: int) -> tuple[dict, dict, list[str]]:
+def collect(out: Path, benches: list[str], samples: int, corner: str = "tt",
+            seed: int | None = None) -> tuple[dict, dict, list[str]]:
     """Figures and seeds of each run name; errors as text (a run that cannot be read)."""
-    figures: dict[str, dict[str, float]] = {n: {} for n in run_names(samples)}
+    names = run_names(samples, corner, nominal=bool(NOMINAL & set(benches)), seed=seed)
+    figures: dict[str, dict[str, float]] = {n: {} for n in names}
     seeds: dict[str, int] = {}
     errors = []
     for bench in benches:
-        for name in run_names(samples):
+        for name in run_names(samples, corner, nominal=bench in NOMINAL, seed=seed):
             folder = out / "spec" / bench / name
             try:
                 # a command bench (benches/deck.py) leaves command.log and header.spice; a plain deck
@@ -84,12 +101,15 @@ def collect(out: Path, benches: list[str], samples: int) -> tuple[dict, dict, li
                 if not post.is_file():
                     raise McError(f"{post} is missing (the run did not finish)")
                 figures[name].update(bench_figures(bench, post.read_text()))
-                if name != "tt":
-                    seed = seed_of(deck.read_text())
-                    if seeds.setdefault(name, seed) != seed:
-                        raise McError(f"seed {seed} differs from the other bench's {seeds[name]}")
+                if name != corner:
+                    drawn = seed_of(deck.read_text())
+                    if seeds.setdefault(name, drawn) != drawn:
+                        raise McError(f"seed {drawn} differs from the other bench's {seeds[name]}")
             except (McError, FigureError, OSError) as e:
                 errors.append(f"{bench} {name}: {e}")
+    for f in figures.values():
+        if "own_final_v" in f and "offset_mv" in f:
+            f["final_less_offset_v"] = f["own_final_v"] - f["offset_mv"] * 1e-3
     return figures, seeds, errors
 
 
@@ -109,25 +129,70 @@ def worst(col: Column, values: list[float]) -> float:
     return min(values, key=margin)
 
 
-def table(figures: dict, seeds: dict, benches: list[str], samples: int) -> str:
-    cols = [c for c in COLUMNS if c.bench in benches]
+def stats(values: list[float]) -> tuple[float, float]:
+    """Mean and sample standard deviation (n - 1) of the seeds' values."""
+    if len(values) < 2:
+        raise McError(f"a mean and sigma need at least 2 values, got {len(values)}")
+    m = sum(values) / len(values)
+    return m, math.sqrt(sum((v - m) ** 2 for v in values) / (len(values) - 1))
+
+
+def table(figures: dict, seeds: dict, benches: list[str], samples: int, corner: str = "tt",
+          seed: int | None = None) -> str:
+    cols = [c for c in COLUMNS if set(c.bench.split("+")) <= set(benches)]
+    nominal = bool(NOMINAL & set(benches))
+    names = run_names(samples, corner, nominal, seed)
     lines = ["| run | seed | " + " | ".join(c.name for c in cols) + " |",
              "|---|---|" + "---|" * len(cols),
              "| row | | " + " | ".join(_limit(c) for c in cols) + " |"]
-    for name in run_names(samples):
-        label = "nominal (no mismatch)" if name == "tt" else name.replace("tt_", "")
-        seed = str(seeds.get(name, "")) if name != "tt" else "-"
+    for name in names:
+        label = "nominal (no mismatch)" if name == corner else name.replace(f"{corner}_", "")
+        seed = str(seeds.get(name, "")) if name != corner else "-"
         cells = []
         for c in cols:
             v = figures[name].get(c.name)
-            cells.append("failed" if v is None else (f"{v:.4g}" if met(c, v) else f"**{v:.4g}**"))
+            if v is None:
+                cells.append("-" if name == corner and c.bench not in NOMINAL else "failed")
+            else:
+                cells.append(f"{v:.4g}" if met(c, v) else f"**{v:.4g}**")
         lines.append(f"| {label} | {seed} | " + " | ".join(cells) + " |")
-    worst_cells = []
+    sampled = names[1:] if nominal else names
+    summary = {"worst sample": [], "mean": [], "sigma": [], "seeds within the row": []}
     for c in cols:
-        vals = [figures[n][c.name] for n in run_names(samples)[1:] if c.name in figures[n]]
-        worst_cells.append(f"{worst(c, vals):.4g}" if vals else "-")
-    lines.append("| worst sample | | " + " | ".join(worst_cells) + " |")
+        vals = [figures[n][c.name] for n in sampled if c.name in figures[n]]
+        if len(vals) < 2:
+            for v in summary.values():
+                v.append("-")
+            continue
+        m, sd = stats(vals)
+        summary["worst sample"].append(f"{worst(c, vals):.4g}")
+        summary["mean"].append(f"{m:.4g}")
+        summary["sigma"].append(f"{sd:.3g}")
+        summary["seeds within the row"].append(
+            f"{sum(met(c, v) for v in vals)} of {len(sampled)}" if c.row else "-")
+    lines += [f"| {k} | | " + " | ".join(v) + " |" for k, v in summary.items()]
+    for name, limit, row in COUNTS:
+        if any(c.name == name for c in cols):
+            vals = [figures[n][name] for n in sampled if name in figures[n]]
+            lines.append(f"\n{name}: {sum(v >= limit for v in vals)} of {len(sampled)} seeds at or above "
+                         f"{limit:g} ({row}).")
     return "\n".join(lines)
+
+
+def netlist_of(out: Path, benches: list[str]) -> str:
+    """How the runs simulated the OTA, from the cells each run was given (cells.spice)."""
+    kinds = set()
+    for bench in benches:
+        for cells in (out / "spec" / bench).glob("*/cells.spice"):
+            text = cells.read_text()
+            kinds.add("extracted" if re.search(r"^\* ota, extracted", text, re.M) else "schematic")
+    if not kinds:
+        raise McError("no run left its cells (cells.spice): the netlist is unknown")
+    if kinds == {"extracted"}:
+        return "the OTA extracted, the other blocks schematic with estimated wire loads"
+    if kinds == {"schematic"}:
+        return "schematic, with estimated wire loads"
+    raise McError("some runs simulated the extracted OTA and others its schematic")
 
 
 def _limit(c: Column) -> str:
@@ -145,22 +210,30 @@ def main(argv: list[str]) -> int:
     ap.add_argument("out")
     ap.add_argument("--samples", type=int, required=True)
     ap.add_argument("--benches", default="startup response")
+    ap.add_argument("--corner", default="tt")
+    ap.add_argument("--seed", type=int, default=None, help="the draw of samples passed to signoff sim")
     args = ap.parse_args(argv)
     benches = args.benches.split()
-    unknown = set(benches) - {c.bench for c in COLUMNS}
-    if not benches or unknown:
-        print(f"mc: benches must be among startup, response (got {args.benches!r})", file=sys.stderr)
+    known = {b for c in COLUMNS for b in c.bench.split("+")}
+    if not benches or set(benches) - known:
+        print(f"mc: benches must be among {', '.join(sorted(known))} (got {args.benches!r})", file=sys.stderr)
         return 1
     if args.samples < 2:
         print("mc: at least 2 samples", file=sys.stderr)
         return 1
     out = Path(args.out)
-    figures, seeds, errors = collect(out, benches, args.samples)
-    text = (f"Command: `signoff sim signoff/beglif.toml {' '.join(benches)} --corner tt --samples {args.samples}"
-            f" -j 2 --out {args.out}`, then `python3 -m benches.mc {args.out} --samples {args.samples}"
-            f" --benches \"{' '.join(benches)}\"`; tabulated {datetime.date.today().isoformat()}; "
-            f"schematic (transistors, estimated wire loads; the kit's mismatch models, tt, 3.3 V, 27 C).\n\n"
-            f"{table(figures, seeds, benches, args.samples)}\n")
+    figures, seeds, errors = collect(out, benches, args.samples, args.corner, args.seed)
+    try:
+        netlist = netlist_of(out, benches)
+    except McError as e:
+        errors.append(str(e))
+        netlist = "netlist unknown"
+    seed = f" --seed {args.seed}" if args.seed is not None else ""
+    text = (f"Command: `signoff sim signoff/beglif.toml {' '.join(benches)} --corner {args.corner} --samples "
+            f"{args.samples}{seed} -j 2 --out {args.out}`, then `python3 -m benches.mc {args.out} --samples "
+            f"{args.samples} --benches \"{' '.join(benches)}\" --corner {args.corner}{seed}`; tabulated "
+            f"{datetime.date.today().isoformat()}; transistors, {netlist}, the kit's mismatch models.\n\n"
+            f"{table(figures, seeds, benches, args.samples, args.corner, args.seed)}\n")
     if errors:
         text += "\nRuns that could not be read:\n\n" + "\n".join(f"- {e}" for e in errors) + "\n"
     out.mkdir(parents=True, exist_ok=True)

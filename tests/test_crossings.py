@@ -98,3 +98,23 @@ def test_prefilter_reads_kohm_and_khz_and_catches_a_reversed_leg():
                                         (float("nan"), False)])
 def test_a_two_sided_budget(value, met):
     assert cx.Budget("f_pole_khz", 300.0, 1000.0, "").met(value) is met
+
+
+OTA_AC = next(b for b in cx.BENCHES if b.name == "ota_ac")
+OTA_FIG = {"dc_gain_db": 76.0, "dc_gain_swing_db": 75.0, "gbw_mhz": 33.0, "pm_deg": 85.0, "i_ota_ua": 245.0,
+           "i_bias_ua": 48.0}
+
+
+@pytest.mark.parametrize("iref, missed", [(12e-6, []), (10e-6, ["i_ota_ua"]), (8e-6, ["i_ota_ua", "i_bias_ua"])])
+def test_current_budgets_scale_with_iref(iref, missed):
+    # 245 uA against 230 uA x iref/10 uA: 276 at 12 uA (met), 230 at 10 uA and 184 at 8 uA (missed); the bias's
+    # 48 uA against 50 x iref/10 uA: 40 at 8 uA (missed). The gain budgets do not scale.
+    assert [b.figure for b, _ in cx.judge(OTA_AC, OTA_FIG, iref)] == missed
+
+
+def test_scaled_budget_text_names_the_crossings_limit():
+    b = next(b for b in OTA_AC.budgets if b.figure == "i_ota_ua")
+    assert b.text(12e-6) == "<= 276" and b.text() == "<= 230 at 10 uA, x iref/10 uA"
+    assert b.limits(8e-6) == (None, pytest.approx(184.0))
+    gain = next(b for b in OTA_AC.budgets if b.figure == "dc_gain_db")
+    assert gain.limits(12e-6) == (70.0, None)

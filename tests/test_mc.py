@@ -8,17 +8,20 @@ from beglif.figures import FigureError
 from benches import mc
 
 
-def _run(out, bench, name, post, seed=None):
+def _run(out, bench, name, post, seed=None, ota="extracted by the project"):
     d = out / "spec" / bench / name
     d.mkdir(parents=True)
     if post is not None:
         (d / "post.log").write_text(post)
     if seed is not None:
         (d / "run.sp").write_text(f"* run at tt\n.lib x mos_tt_mismatch\n.option seed={seed} \n.temp 27\n")
+    (d / "cells.spice").write_text(f"* The cells of bench {bench}\n* ota, {ota}\n* ota\n.subckt ota a b\n.ends\n")
 
 
-def _startup(settle, dm):
-    return f"settle_us = {settle}\nfinal_dm_v = {dm}\nfinal_cm_v = 1.65\n"
+def _startup(settle, dm, own=None, settle_own=17.5):
+    own = dm if own is None else own
+    return (f"settle_us = {settle}\nfinal_dm_v = {dm}\nfinal_cm_v = 1.65\nsettle_own_us = {settle_own}\n"
+            f"own_final_v = {own}\n")
 
 
 def _response(hi, lo, dc=-0.02, g20=-3.01):
@@ -74,9 +77,12 @@ def test_table_records_each_seed_and_marks_a_miss(tmp_path, capsys):
     _tree(tmp_path, settle2=55.0)
     assert mc.main([str(tmp_path), "--samples", "2", "--benches", "startup"]) == 0
     text = (tmp_path / "table.md").read_text()
-    assert "| sample_1 | 1 | 18 | 0.0995 |" in text
-    assert "| sample_2 | 2 | **55** | 0.099 |" in text
-    assert "| worst sample | | 55 | 0.099 |" in text
+    assert "| sample_1 | 1 | 18 | 0.0995 | 17.5 |" in text
+    assert "| sample_2 | 2 | **55** | 0.099 | 17.5 |" in text
+    assert "| worst sample | | 55 | 0.099 | 17.5 |" in text
+    assert "| mean | | 36.5 | 0.09925 | 17.5 |" in text
+    assert "| seeds within the row | | 1 of 2 | 2 of 2 | 2 of 2 |" in text
+    assert "the OTA extracted" in text
 
 
 def test_a_missing_run_fails_the_table(tmp_path):
@@ -106,9 +112,60 @@ def test_command_bench_runs_are_read_from_command_log_and_header(tmp_path):
             d = tmp_path / "spec" / bench / name
             d.mkdir(parents=True)
             (d / "command.log").write_text("startup_note: the run with a 10n maximum step stopped\n" + text)
+            (d / "cells.spice").write_text("* ota, extracted by the project\n")
             if seed is not None:
                 (d / "header.spice").write_text(f"* tt\n.lib x mos_tt_mismatch\n.option seed={seed} \n.temp 27\n")
     figures, seeds, errors = mc.collect(tmp_path, ["startup", "response"], 1)
     assert errors == []
     assert seeds == {"tt_sample_1": 1}
     assert figures["tt_sample_1"]["settle_us"] == 19.5 and figures["tt_sample_1"]["offset_mv"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("offset_mv, expected", [(-12.0, 0.1), (12.0, 0.076)])
+def test_final_less_offset_takes_the_response_run_of_the_same_seed(tmp_path, offset_mv, expected):
+    # own final value 0.088 V; the offset from the response run's DC outputs (+-0.25 V) of the same seed:
+    # -12 mV leaves 0.1 V (met), +12 mV leaves 0.076 V (missed; a sign error would read 0.1 and pass)
+    for name, seed in (("tt", None), ("tt_sample_1", 1), ("tt_sample_2", 2)):
+        _run(tmp_path, "startup", name, _startup(55.0, 0.0881, own=0.088), seed=seed)
+        o = offset_mv * 1e-3 if name == "tt_sample_1" else 0.0
+        _run(tmp_path, "response", name, _response(0.25 + o, -0.25 + o), seed=seed)
+    figures, _, errors = mc.collect(tmp_path, ["startup", "response"], 2)
+    assert errors == []
+    assert figures["tt_sample_1"]["final_less_offset_v"] == pytest.approx(expected)
+    assert figures["tt_sample_2"]["final_less_offset_v"] == pytest.approx(0.088)
+    assert mc.main([str(tmp_path), "--samples", "2"]) == 0
+    text = (tmp_path / "table.md").read_text()
+    col = next(c for c in mc.COLUMNS if c.name == "final_less_offset_v")
+    assert mc.met(col, expected) == (offset_mv < 0)
+
+
+def test_stats_mean_and_sigma_known_answer():
+    m, sd = mc.stats([50.0, 54.0, 58.0])
+    assert m == pytest.approx(54.0) and sd == pytest.approx(4.0)
+    with pytest.raises(mc.McError):
+        mc.stats([50.0])
+
+
+def test_psrr_runs_have_no_nominal_and_count_both_limits(tmp_path):
+    # seeds at 44, 52 and 63 dB: 2 of 3 meet 45 dB, 1 of 3 meets 60 dB
+    for k, db in enumerate((44.0, 63.0, 52.0), start=1):
+        d = tmp_path / "spec" / "psrr" / f"ss_cold_sample_{20000 + k}"
+        d.mkdir(parents=True)
+        (d / "command.log").write_text(f"psrr_db = {db}\nripple_out_uv = 1.0\n")
+        (d / "header.spice").write_text(f"* ss_cold sample {k}\n.option seed={20000 + k} \n")
+        (d / "cells.spice").write_text("* ota, extracted by the project\n")
+    assert mc.main([str(tmp_path), "--samples", "3", "--benches", "psrr", "--corner", "ss_cold", "--seed", "2"]) == 0
+    text = (tmp_path / "table.md").read_text()
+    assert "nominal (no mismatch)" not in text
+    assert "| sample_20001 | 20001 | **44** |" in text and "| sample_20002 | 20002 | 63 |" in text
+    assert "| worst sample | | 44 |" in text and "| mean | | 53 |" in text
+    assert "| seeds within the row | | 2 of 3 |" in text
+    assert "psrr_db: 1 of 3 seeds at or above 60 (psrr_stretch)." in text
+    assert "--seed 2" in text
+
+
+def test_runs_of_both_netlists_fail(tmp_path):
+    _tree(tmp_path)
+    cells = tmp_path / "spec" / "startup" / "tt_sample_2" / "cells.spice"
+    cells.write_text("* ota\n.subckt ota a b\n.ends\n")
+    assert mc.main([str(tmp_path), "--samples", "2", "--benches", "startup"]) == 1

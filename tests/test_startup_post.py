@@ -79,6 +79,37 @@ def test_wrong_outputs_fail_the_50_us_row(post, dm, cm):
     assert fig["settle_us"] > 50
 
 
+@pytest.mark.parametrize("offset", [+0.012, -0.012])
+def test_an_offset_misses_the_nominal_value_but_settles_to_its_own(post, offset):
+    startup, d = post
+    # (0.1 V + offset) (1 - exp(-(t - 12 us)/5 us)): 12 mV beyond the 5 mV band of 0.1 V for good, within
+    # 5 mV of its own final value from 12 us + 5 us ln(0.112/0.005) = 27.55 us (0.088: 26.91 us)
+    final = 0.1 + offset
+    _record(d / "startup.dat", dm=lambda t: final * _exp(t, 12e-6, 5e-6))
+    fig = startup.figures(VDD)
+    assert not fig["settled"] and fig["settle_us"] == pytest.approx(55.0)
+    assert fig["settled_own"]
+    assert fig["own_final_v"] == pytest.approx(final, abs=2e-5)      # 8 us of tail left: 8 uV
+    assert fig["settle_own_us"] == pytest.approx(2 + 5 * np.log(abs(final) / 0.005), abs=1.0)
+
+
+def test_own_final_value_is_the_mean_of_the_last_samples(post):
+    startup, d = post
+    # a 2 mV ramp over the last five samples (60 to 65 us): their mean, 1 mV above the start of the ramp
+    _record(d / "startup.dat", dm=lambda t: 0.1 + np.clip(t - 60e-6, 0, 5e-6) / 5e-6 * 2e-3)
+    fig = startup.figures(VDD)
+    assert fig["own_final_v"] == pytest.approx(0.1 + np.mean((np.arange(5) + 0.495) / 5 * 2e-3), abs=2e-6)
+    assert fig["own_final_v"] - 0.1 < 1.5e-3                    # not the last sample, 1.8 mV
+
+
+def test_an_inverted_output_settles_to_its_own_value_and_still_fails_the_row(post):
+    startup, d = post
+    _record(d / "startup.dat", dm=lambda t: -0.1 * _exp(t, 12e-6, 5e-6))
+    fig = startup.figures(VDD)
+    assert fig["settled_own"] and fig["own_final_v"] == pytest.approx(-0.1, abs=2e-5)
+    assert not fig["settled"] and fig["settle_us"] > 50
+
+
 def test_window_follows_the_record(post):
     startup, _ = post
     assert startup.T_RECORD == T_END
@@ -115,7 +146,7 @@ def test_script_prints_its_figures(tmp_path, stuck):
     out = subprocess.run([sys.executable, "-m", "benches.startup"], cwd=ROOT, env=env,
                          capture_output=True, text=True, check=True).stdout.splitlines()
     names = [line.split(" = ")[0].split(":")[0] for line in out]
-    assert names == (["settle_us", "startup_note", "final_dm_v", "final_cm_v"] if stuck
-                     else ["settle_us", "final_dm_v", "final_cm_v"])
+    assert names == (["settle_us", "startup_note", "final_dm_v", "final_cm_v", "settle_own_us", "own_final_v"]
+                     if stuck else ["settle_us", "final_dm_v", "final_cm_v", "settle_own_us", "own_final_v"])
     # settled throughout: the first sample past the ramp
     assert out[0] == ("settle_us = 55.00" if stuck else "settle_us = 0.49")
