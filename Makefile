@@ -7,7 +7,7 @@ PYKL ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim check test signoff ageing ageing-bound layout extracted layout-plot datasheet crossings mc psrr-mc thd-2vpp clean
+.PHONY: sim check test signoff ageing ageing-bound layout extracted layout-plot datasheet crossings ota-mismatch mc psrr-mc thd-2vpp clean
 
 # the main job: the filter's response at typical, with its plot (schematic, transistors)
 sim: extracted
@@ -58,6 +58,11 @@ datasheet:
 # 2 ngspice at a time); runs under build/crossings/, the table in build/crossings/table.md (doc/crossings.md)
 crossings: extracted
 	$(PY) -m benches.crossings
+
+# the OTA's supply error under mismatch device by device at every corner (benches/ota_mismatch.py, one
+# device's draw at a time, the schematic; under a CPU-minute, 2 ngspice at a time): doc/ota_mismatch.md
+ota-mismatch:
+	$(PY) -m benches.ota_mismatch --record doc/ota_mismatch.md
 
 # the fixed-seed mismatch run at tt, outside CI: start-up and response for the nominal models and each of
 # MC_SAMPLES seeds, 2 ngspice at a time (an estimated 85 CPU-minutes for 5 seeds); the table in
