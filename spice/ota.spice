@@ -6,17 +6,17 @@
 * 50 uA each, moderate inversion (6.25 uA per 15 um finger, gm/Id about 15 at tt). L = 1.4u: the pair's
 * threshold moves with its source (body effect) and that move depends on L, so a length draw turns the
 * input common mode's 0.72 V per volt of supply into a differential error: 200 uV/V at 1 sigma for each
-* half at L = 0.7u, 33 at 1.4u, 15 at 2u (the OTA alone, one device's draw at a time, doc/failures.md);
-* 1.4u takes most of it at half of 2u's area. Eight fingers each, drawn in two rows ABBA over BAAB with
-* a dummy gate abutted at each row end
+* half at L = 0.7u, 34 at 1.4u, 15 at 2u (make ota-mismatch: the OTA alone, one device's draw at a
+* time); 1.4u takes most of it at half of 2u's area. Eight fingers each, drawn in two rows ABBA over
+* BAAB with a dummy gate abutted at each row end
 XMIP fn inp tail vss sg13_hv_nmos w=120u l=1.4u ng=8
 XMIN fp inn tail vss sg13_hv_nmos w=120u l=1.4u ng=8
 * tail 100 uA: ten bias-unit NMOS (5u/1u at 10 uA) under ten cascode units (10u/1u), gates from the
 * replica's vbn and vbnc (bias.spice), so the tail copies the replica device for device. Without the
 * cascode the tail current moves about 2 % per volt of supply with the input common mode, and the pair's
 * gm with it: the sinks' and fold sources' mismatch, referred to the input through gm ratios, then moves
-* with the supply (70 and 22 uV/V at 1 sigma, 16 and 8 with the cascode, same runs). VDS - VDSAT of each is
-* 0.12 to 0.13 V at ss_cold, as for the sinks
+* with the supply (70 and 22 uV/V at 1 sigma, 17 and 8 with the cascode, make ota-mismatch). VDS - VDSAT
+* of each is 0.12 to 0.13 V at ss_cold, as for the sinks
 XMT tc vbn vss vss sg13_hv_nmos w=50u l=1u ng=10
 XMTC tail vbnc tc vss sg13_hv_nmos w=100u l=1u ng=10
 
