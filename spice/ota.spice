@@ -13,8 +13,8 @@ XMIP fn inp tail vss sg13_hv_nmos w=120u l=1.4u ng=8
 XMIN fp inn tail vss sg13_hv_nmos w=120u l=1.4u ng=8
 * tail 100 uA: ten bias-unit NMOS (5u/1u at 10 uA) under ten cascode units (10u/1u), gates from the
 * replica's vbn and vbnc (bias.spice), so the tail copies the replica device for device. Without the
-* cascode the tail current moves about 2 % per volt of supply with the input common mode, and the pair's
-* gm with it: the sinks' and fold sources' mismatch, referred to the input through gm ratios, then moves
+* cascode the tail current moves with the input common mode, and with the supply, and the pair's gm with
+* it: the sinks' and fold sources' mismatch, referred to the input through gm ratios, then moves
 * with the supply (70 and 22 uV/V at 1 sigma, 17 and 8 with the cascode, make ota-mismatch). VDS - VDSAT
 * of each is 0.12 to 0.13 V at ss_cold, as for the sinks
 XMT tc vbn vss vss sg13_hv_nmos w=50u l=1u ng=10
