@@ -31,7 +31,7 @@ def test_three_fingers_one_turned_round_merge_with_areas_on_their_nets():
     assert p["pre_layout"] == "0"
 
 
-def test_other_gate_stays_apart_and_the_dummy_goes():
+def test_other_gate_stays_apart_and_the_dummies_go():
     lines = mf.merge(open(CASE).read().splitlines())
     dev = _devices(lines)
     assert sorted(dev) == ["X0", "X3"]
