@@ -5,14 +5,17 @@ Run with $PYTHON_EXE (it has the klayout module): python3 layout/ota.py [OUT.gds
 Writes build/layout/ota.gds by default. Every device is one of the kit's PCells, placed one at a
 time; every wire is an explicit segment or via written here.
 
-Floorplan, the OTA's axis at x = 0, from the bottom up: vss tap row, tail, input pair, vss tap row,
-CMFB sinks, NMOS cascodes, vss tap row, then in one NWell the PMOS cascodes, a vdd tap row, the
-PMOS fold sources and the top vdd tap row. The CMFB of outn sits to the left, that of outp its mirror
-image to the right: a channel of horizontal Metal4 tracks, one per net, with the sense and refresh
-capacitors over it and the switches in a row above and below it.
+Floorplan, the OTA's axis at x = 0, from the bottom up: vss tap row, tail, tail cascode, vss tap row,
+the input pair in two rows with its gate lines between them, vss tap row, CMFB sinks, NMOS cascodes,
+vss tap row, then in one NWell the PMOS cascodes, a vdd tap row, the PMOS fold sources and the top
+vdd tap row. Each pair of halves shares one row, interleaved A B B A A B B A A B; the input pair is
+common-centroid over its two rows, the upper row the lower one turned through 180 degrees with the
+halves exchanged. The CMFB of outn sits to the left, that of outp its mirror image to the right: a
+channel of horizontal Metal4 tracks, one per net, with the sense and refresh capacitors over it and
+the switches in a row above and below it.
 
-Layers: Metal1 in the devices, Metal2 the bars that join a device's fingers, Metal3 the vertical
-wires between rows, Metal4 the channel tracks; Metal5 and TopMetal1 are the capacitor plates.
+Layers: Metal1 in the devices, Metal2 the bars that join a row's strips and gates, Metal3 the
+vertical wires between rows, Metal4 the channel tracks; Metal5 and TopMetal1 the capacitor plates.
 """
 import atexit
 import os
@@ -45,9 +48,12 @@ SPACE = {"Metal1": 0.18, "Metal2": 0.21, "Metal3": 0.21, "Metal4": 0.21, "Metal5
          "TopMetal1": 1.64}
 
 VIA = 0.19      # Via1 to Via4 cut
-PAD = 0.32      # metal around a single cut, 0.065 on every side; as wide as a bar, so no notch
+STEP = 0.41     # cut pitch in an array: 0.22 between cuts
+RIM = 0.065     # metal beyond a cut on every side: a pad 0.32 tall, as tall as a bar, so no notch
 BAR = 0.32      # Metal2 bar and Metal3/Metal4 wire width
-LEVEL = 0.55    # pitch of the bar levels below (source/drain) and above (gate) a device
+LEVEL = 0.55    # pitch of the bar levels beside a row
+OFF = 0.85      # active edge to the first bar level: room for a gate head (0.6 of poly)
+PITCH_SD = 0.38  # a strip between two gates of the kit's MOS PCell: finger pitch is l + 0.38
 
 
 class Layout:
@@ -64,17 +70,21 @@ class Layout:
         if net is not None:
             self.nets.setdefault((layer, net), db.Region()).insert(box.to_itype(self.ly.dbu))
 
-    def via(self, lower, x, y, net):
-        """One cut from `lower` to the metal above it, with a pad on both metals."""
+    def via(self, lower, x, y, net, cuts=2):
+        """Cuts in a line along x from `lower` to the metal above it, with a pad on both metals.
+        Two cuts wherever current flows: one missing cut then leaves the other."""
         upper = METALS[METALS.index(lower) + 1]
-        h = PAD / 2
-        self.rect(CUTS[lower], x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-        self.rect(lower, x - h, y - h, x + h, y + h, net)
-        self.rect(upper, x - h, y - h, x + h, y + h, net)
+        span = VIA + STEP * (cuts - 1)
+        for k in range(cuts):
+            xc = x - span / 2 + VIA / 2 + STEP * k
+            self.rect(CUTS[lower], xc - VIA / 2, y - VIA / 2, xc + VIA / 2, y + VIA / 2)
+        hx, hy = span / 2 + RIM, VIA / 2 + RIM
+        self.rect(lower, x - hx, y - hy, x + hx, y + hy, net)
+        self.rect(upper, x - hx, y - hy, x + hx, y + hy, net)
 
-    def stack(self, lower, upper, x, y, net):
+    def stack(self, lower, upper, x, y, net, cuts=2):
         for m in METALS[METALS.index(lower):METALS.index(upper)]:
-            self.via(m, x, y, net)
+            self.via(m, x, y, net, cuts)
 
     def label(self, layer, net, x, y):
         self.top.shapes(self.ly.layer(*TEXT[layer])).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
@@ -84,11 +94,6 @@ class Layout:
         cell = self.ly.create_cell(name, "SG13_dev", params)
         self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
         return cell
-
-    def boxes(self, cell, layer, x, y):
-        region = db.Region(cell.begin_shapes_rec(self.idx[layer])).merged()
-        return sorted((b.to_dtype(self.ly.dbu).moved(x, y) for b in (p.bbox() for p in region.each())),
-                      key=lambda b: b.left)
 
     def shorts(self):
         """Wires of two nets on one metal that touch or stand closer than the metal's spacing."""
@@ -104,61 +109,130 @@ class Layout:
         return found
 
 
-class Mos:
-    """One kit MOS PCell with its fingers joined: source/drain strips of one net by a Metal2 bar
-    below the device (one level a net), gates by a contact head above each finger and a Metal2 bar
-    above the device (one level a net). sd lists the net of each strip from the left, gates the net
-    of each gate."""
+def row_width(pieces, l, gap):
+    """Width of the actives of a row: pieces of ng fingers each, gap apart."""
+    return sum(len(g) * (l + PITCH_SD) + 0.3 for _, g in pieces) + gap * (len(pieces) - 1)
 
-    def __init__(self, L, kind, w, l, sd, gates, x, y):
-        ng = len(gates)
-        assert len(sd) == ng + 1
-        self.cell = L.pcell("nmosHV" if kind == "n" else "pmosHV",
-                            {"w": f"{w}u", "l": f"{l}u", "ng": ng}, x, y)
-        self.strips = L.boxes(self.cell, "Metal1", x, y)
-        self.polys = L.boxes(self.cell, "GatPoly", x, y)
-        act = L.boxes(self.cell, "Activ", x, y)
-        self.x1, self.x2 = act[0].left, act[-1].right
-        self.y0, self.y1 = y, y + w / ng
-        assert len(self.strips) == ng + 1 and len(self.polys) == ng, (len(self.strips), len(self.polys))
+
+class Row:
+    """A row of the kit's MOS PCells centred on xc, actives from y to y + w, with its wires.
+
+    pieces: (strip nets from the left, gate nets) for each PCell: one piece is one diffusion with
+    its strips shared, several are separate diffusions `gap` apart. w is the finger width.
+    sides: net -> (side, level) of the Metal2 bar each strip of that net is led to, "above" or
+    "below" the row; a gate net as "g:" + net, on gate_side. taps: net -> y of a tap row's Metal1,
+    reached straight in Metal1 with no bar. A gate on a strip net (a dummy) is led to that net.
+    lead_dx shifts each gate's contact off the gate's centre (the input pair's two rows share their
+    gate lines, and their leads pass each other). twin: key -> level of a second bar of that key on
+    its side, joined to the first past both ends: the bars of the two halves between them then have
+    the same neighbours, and so the same capacitance."""
+
+    def __init__(self, L, kind, w, l, pieces, xc, y, sides, gate_side, taps=None, gap=0.42,
+                 lead_dx=0.0, extend=None, twin=None):
+        taps = taps or {}
+        self.y0, self.y1 = y, y + w
+        self.l = l
+        x = xc - row_width(pieces, l, gap) / 2
+        self.x1 = x
+        strips, gates = [], []
+        for sd, gs in pieces:
+            assert len(sd) == len(gs) + 1, (sd, gs)
+            cell = L.pcell("nmosHV" if kind == "n" else "pmosHV",
+                           {"w": f"{w * len(gs):.4g}u", "l": f"{l}u", "ng": len(gs)}, x, y)
+            m1 = db.Region(cell.begin_shapes_rec(L.idx["Metal1"])).merged()
+            assert m1.count() == len(sd), (m1.count(), len(sd))
+            pitch = l + PITCH_SD
+            strips += [(x + 0.15 + k * pitch, n) for k, n in enumerate(sd)]
+            gates += [(x + 0.34 + l / 2 + k * pitch, n) for k, n in enumerate(gs)]
+            x += len(gs) * pitch + 0.3 + gap
+        self.x2 = x - gap
+        if kind == "p" and len(pieces) > 1:
+            # one pSD over the row: the PCells' own stand closer than pSD.b across the gaps
+            L.rect("pSD", self.x1 - 0.18, y - 0.4, self.x2 + 0.18, y + w + 0.4)
+        self.strips, self.gates = strips, gates
+        xs = {}                 # bar key -> x of every lead on it
+
+        def edge(side):
+            return self.y0 if side == "below" else self.y1
+
+        def sign(side):
+            return -1 if side == "below" else 1
+
+        def bar_y(side, k):
+            return edge(side) + sign(side) * (OFF + LEVEL * k)
+
+        for xs_, net in strips:
+            if net in taps:
+                yt = taps[net]
+                L.rect("Metal1", xs_ - 0.08, yt, xs_ + 0.08, self.y0 + 0.1 if yt < self.y0 else self.y1 - 0.1, net)
+                continue
+            side, k = sides[net]
+            yb = bar_y(side, k)
+            L.rect("Metal1", xs_ - 0.08, yb, xs_ + 0.08, edge(side) - sign(side) * 0.1, net)
+            L.via("Metal1", xs_, yb, net)
+            xs.setdefault(net, []).append(xs_)
+        sd_nets = {n for _, n in strips}
+        for xg, net in gates:
+            if net in taps:
+                side = "below" if taps[net] < self.y0 else "above"
+                target, key = taps[net], None
+            elif net in sd_nets:
+                # a dummy: its lead ends on a Metal1 bridge between the strips beside it, which carry
+                # its net to the bar; a via of its own would stand too close to theirs
+                side, k = sides[net]
+                target, key = bar_y(side, k), None
+                near = [x_ for x_, n in strips if abs(x_ - xg) < l and n == net]
+                assert len(near) == 2, (net, xg)
+                L.rect("Metal1", min(near), target - BAR / 2, max(near), target + BAR / 2, net)
+            else:
+                side, k = sides["g:" + net]
+                assert side == gate_side, (net, side)
+                target, key = bar_y(side, k), "g:" + net
+            e, s = edge(side), sign(side)
+            xl = xg + lead_dx
+            L.rect("GatPoly", xg - l / 2, e, xg + l / 2, e + s * 0.6)
+            L.rect("Cont", xl - 0.08, e + s * 0.27, xl + 0.08, e + s * 0.43)
+            L.rect("Metal1", xl - 0.13, e + s * 0.22, xl + 0.13, target, net)
+            if key is not None:
+                L.via("Metal1", xl, target, net, cuts=1)
+                xs.setdefault(key, []).append(xl)
         self.bars = {}
-        sd_nets = list(dict.fromkeys(sd))
-        gate_nets = list(dict.fromkeys(gates))
-        self.bottom = self.y0 - 0.6 - LEVEL * (len(sd_nets) - 1) - BAR / 2
-        self.top = self.y1 + 0.85 + LEVEL * (len(gate_nets) - 1) + BAR / 2
-        for k, net in enumerate(sd_nets):
-            yb = self.y0 - 0.6 - LEVEL * k
-            xs = [(s.left + s.right) / 2 for s, n in zip(self.strips, sd) if n == net]
-            for xc in xs:
-                L.rect("Metal1", xc - 0.08, yb, xc + 0.08, self.y0 + 0.1, net)
-                L.via("Metal1", xc, yb, net)
-            L.rect("Metal2", min(xs) - 0.25, yb - BAR / 2, max(xs) + 0.25, yb + BAR / 2, net)
-            self.bars[net] = (min(xs) - 0.25, max(xs) + 0.25, yb)
-        for k, net in enumerate(gate_nets):
-            yb = self.y1 + 0.85 + LEVEL * k
-            xs = [(p.left + p.right) / 2 for p, n in zip(self.polys, gates) if n == net]
-            for xc in xs:
-                L.rect("GatPoly", xc - l / 2, self.y1, xc + l / 2, self.y1 + 0.6)
-                L.rect("Cont", xc - 0.08, self.y1 + 0.27, xc + 0.08, self.y1 + 0.43)
-                L.rect("Metal1", xc - 0.13, self.y1 + 0.22, xc + 0.13, yb, net)
-                L.via("Metal1", xc, yb, net)
-            L.rect("Metal2", min(xs) - 0.25, yb - BAR / 2, max(xs) + 0.25, yb + BAR / 2, net)
-            self.bars["g:" + net] = (min(xs) - 0.25, max(xs) + 0.25, yb)
+        twin = twin or {}
+        for key, lst in xs.items():
+            x1, x2 = min(lst) - 0.4, max(lst) + 0.4
+            if extend and key in extend:
+                x1, x2 = min(x1, extend[key][0]), max(x2, extend[key][1])
+            self.bars[key] = (x1, x2, bar_y(*sides[key]))
+        for key, k in twin.items():
+            side = sides[key][0]
+            others = [b for o, b in self.bars.items() if o != key and sides[o][0] == side]
+            x1 = min(b[0] for b in others) - 0.6 - BAR
+            x2 = max(b[1] for b in others) + 0.6 + BAR
+            ya, yb = self.bars[key][2], bar_y(side, k)
+            net = key[2:] if key.startswith("g:") else key
+            for xe in (x1, x2 - BAR):
+                L.rect("Metal2", xe, ya, xe + BAR, yb, net)
+            self.bars[key] = (x1, x2, ya)
+            self.bars[key + "'"] = (x1, x2, yb)
+        for key, (x1, x2, yb) in self.bars.items():
+            L.rect("Metal2", x1, yb - BAR / 2, x2, yb + BAR / 2, key[2:].rstrip("'") if key.startswith("g:") else key)
+        levels = [b[2] for b in self.bars.values()]
+        self.bottom = min(levels + [self.y0]) - BAR / 2
+        self.top = max(levels + [self.y1]) + BAR / 2
 
     def bar(self, key):
         return self.bars[key]
 
 
-def column(L, net, x, ends, y_from=None, y_to=None):
+def column(L, net, x, ends, y_from=None, y_to=None, cuts=2):
     """A vertical Metal3 wire at x through the Metal2 bars `ends` (each (x1, x2, y)), with a via on
-    each; y_from/y_to stretch it to a track or rail."""
+    each; y_from/y_to stretch it to a track, a rail or past a bar it must cross as its twin does."""
     ys = [e[2] for e in ends]
     for x1, x2, yb in ends:
         assert x1 + 0.15 <= x <= x2 - 0.15, (net, x, x1, x2)
-        L.via("Metal2", x, yb, net)
-    lo = min(ys + ([y_from] if y_from is not None else []) + ([y_to] if y_to is not None else []))
-    hi = max(ys + ([y_from] if y_from is not None else []) + ([y_to] if y_to is not None else []))
-    L.rect("Metal3", x - BAR / 2, lo - BAR / 2, x + BAR / 2, hi + BAR / 2, net)
+        L.via("Metal2", x, yb, net, cuts)
+    extra = [v for v in (y_from, y_to) if v is not None]
+    L.rect("Metal3", x - BAR / 2, min(ys + extra) - BAR / 2, x + BAR / 2, max(ys + extra) + BAR / 2, net)
 
 
 def tap_row(L, kind, net, x1, x2, y):
@@ -166,118 +240,133 @@ def tap_row(L, kind, net, x1, x2, y):
     w = round(x2 - x1, 2)
     L.pcell("ptap1" if kind == "p" else "ntap1", {"w": f"{w}u", "l": "1u"}, x1, y)
     L.rect("Metal1", x1 + 0.08, y + 0.1, x2 - 0.08, y + 0.9, net)
-    xs = [x1 + 0.5 + i for i in range(int(w - 0.6))]
-    for xc in xs:
-        L.via("Metal1", xc, y + 0.5, net)
+    for i in range(int(w - 0.6)):
+        L.via("Metal1", x1 + 0.5 + i, y + 0.5, net, cuts=1)
     L.rect("Metal2", x1 + 0.2, y + 0.2, x2 - 0.2, y + 0.8, net)
     return (x1 + 0.2, x2 - 0.2, y + 0.5)
 
 
-def dummy(L, kind, w, l, x, y, net):
-    """A dummy finger with gate, source and drain on one rail net, at the end of a row."""
-    d = Mos(L, kind, w, l, [net, net], [net], x, y)
-    d.xc = (d.polys[0].left + d.polys[0].right) / 2
-    d.net = net
-    return d
-
-
-def row_ends(L, kind, w, l, inner_x1, inner_x2, y, net, g):
-    """The two dummies of a row whose devices span inner_x1..inner_x2."""
-    width = l + 0.68            # one finger's active: two 0.34 um contact strips beside the gate
-    return [dummy(L, kind, w, l, inner_x1 - g - width, y, net), dummy(L, kind, w, l, inner_x2 + g, y, net)]
+def interleave(units, a, b):
+    """A B B A A B B A A B over `units` places: each half's centre 0.1 of a row from the row's."""
+    order = "ABBAABBAAB" * (units // 10 + 1)
+    return [a if c == "A" else b for c in order[:units]]
 
 
 def core(L):
     """The amplifier: rows centred on x = 0, built from the bottom up. Returns the rows and rails."""
-    g = 1.2                     # gap between devices in a row
-    half = 19.0                 # half width of the tap rows
     r = {}
-    ends = []                   # (dummies, rail) pairs, joined once the rails exist
-    y = 0.0
-    r["rail0"] = tap_row(L, "p", "vss", -half, half, y)
+    # Rows and their widths first: the tap rows span the widest
+    tail_pc = [(["vss"] + ["vss", "tc"] * 5 + ["vss", "vss"], ["vss"] + ["vbn"] * 10 + ["vss"])]
+    # the cascode's strips start and end on tc: its end dummies sit on tc, gate, source and drain
+    tcas_pc = [(["tc"] + ["tc", "tail"] * 5 + ["tc", "tc"], ["tc"] + ["vbnc"] * 10 + ["tc"])]
 
-    # tail, 100 uA: one device of ten 5 um fingers, strips alternate vss/tail
-    y += 3.0
-    mt_w = 10 * 1.38 + 0.3
-    r["mt"] = Mos(L, "n", 50, 1.0, ["vss", "tail"] * 5 + ["vss"], ["vbn"] * 10, -mt_w / 2, y)
-    ends.append((row_ends(L, "n", 5, 1.0, -mt_w / 2, mt_w / 2, y, "vss", g), "rail0"))
-    y = r["mt"].top + 1.5
+    def pair_row(a, b, da, db_):
+        # strips da da tail db tail da tail db tail da da: gates A B B A A B B A with a dummy at
+        # each end whose gate, source and drain are the end strip's net (the drain of A)
+        sd = [da, da, "tail", db_, "tail", da, "tail", db_, "tail", da, da]
+        return [(sd, [da, a, b, b, a, a, b, b, a, da])]
 
-    # input pair ABBA ABBA in one device: strips fn tail fp tail fn tail fp tail fn, gates A = inp
-    pw = 8 * 1.08 + 0.3
-    sd = ["fn", "tail", "fp", "tail"] * 2 + ["fn"]
-    gates = ["inp", "inn", "inn", "inp"] * 2
-    y += 2.0
-    r["pair"] = Mos(L, "n", 120, 0.7, sd, gates, -pw / 2, y)
-    ends.append((row_ends(L, "n", 15, 0.7, -pw / 2, pw / 2, y, "vss", g), "rail1"))
-    y = r["pair"].top + 1.0
-    r["rail1"] = tap_row(L, "p", "vss", -half, half, y)
-    y += 1.0
+    pair1 = pair_row("inp", "inn", "fn", "fp")
+    pair2 = pair_row("inn", "inp", "fp", "fn")
+    # sinks in one diffusion, drains on every other strip: sn vss sp vss sn vss sp vss sn vss sp gives
+    # gates A B B A A B B A A B; with five fingers a half one drain of each ends the row, under a dummy
+    sink_sd = ["sn", "vss", "sp", "vss", "sn", "vss", "sp", "vss", "sn", "vss", "sp"]
+    sink_pc = [(["sn"] + sink_sd + ["sp"], ["sn"] + ["cmc"] * 10 + ["sp"])]
 
-    # CMFB sinks and NMOS cascodes: mirrored pairs side by side, dummies at the row ends
-    nw = 5 * 1.38 + 0.3
-    for row, w, sdn, gate, rail in (("ms", 25, ["sn", "vss"] * 3, "cmc", "rail1"),
-                                    ("mnc", 50, ["outn", "sn"] * 3, "vbnc", "rail2")):
-        sdp = [{"sn": "sp", "outn": "outp"}.get(n, n) for n in sdn[::-1]]
-        y += 2.6
-        r[row + "n"] = Mos(L, "n", w, 1.0, sdn, [gate] * 5, -g / 2 - nw, y)
-        r[row + "p"] = Mos(L, "n", w, 1.0, sdp, [gate] * 5, g / 2, y)
-        ends.append((row_ends(L, "n", w / 5, 1.0, -g / 2 - nw, g / 2 + nw, y, "vss", g), rail))
-        a, b = r[row + "n"].bar("g:" + gate), r[row + "p"].bar("g:" + gate)
-        L.rect("Metal2", a[0], a[2] - BAR / 2, b[1], b[2] + BAR / 2, gate)
-        y = r[row + "n"].top
-    y += 1.0
-    r["rail2"] = tap_row(L, "p", "vss", -half, half, y)
-    y += 1.0 + 3.0
+    def islands(rail, gate, a, b):
+        # cascodes: the halves share no net, so each finger is a diffusion of its own, A B B A A B B A A B,
+        # B the mirror image of A; a dummy diffusion on the rail at each end
+        units = [(a if h == "A" else b, [gate]) for h in interleave(10, "A", "B")]
+        return [([rail, rail], [rail])] + units + [([rail, rail], [rail])]
 
-    # PMOS cascodes and fold sources in one NWell, with a tap row between and above them
-    nwell_y0 = y
-    pc = 5 * 0.88 + 0.3
-    y += 2.6
-    r["mpcn"] = Mos(L, "p", 50, 0.5, ["fn", "outn"] * 3, ["vbpc"] * 5, -g / 2 - pc, y)
-    r["mpcp"] = Mos(L, "p", 50, 0.5, ["outp", "fp"] * 3, ["vbpc"] * 5, g / 2, y)
-    ends.append((row_ends(L, "p", 10, 0.5, -g / 2 - pc, g / 2 + pc, y, "vdd", g), "rail3"))
-    a, b = r["mpcn"].bar("g:vbpc"), r["mpcp"].bar("g:vbpc")
-    L.rect("Metal2", a[0], a[2] - BAR / 2, b[1], b[2] + BAR / 2, "vbpc")
-    y = r["mpcn"].top + 1.0
-    r["rail3"] = tap_row(L, "n", "vdd", -half, half, y)
-    y += 1.0
-    ps = 10 * 1.38 + 0.3
-    y += 2.6
-    r["mpsn"] = Mos(L, "p", 120, 1.0, ["vdd", "fn"] * 5 + ["vdd"], ["vbp"] * 10, -g / 2 - ps, y)
-    r["mpsp"] = Mos(L, "p", 120, 1.0, ["vdd", "fp"] * 5 + ["vdd"], ["vbp"] * 10, g / 2, y)
-    ends.append((row_ends(L, "p", 12, 1.0, -g / 2 - ps, g / 2 + ps, y, "vdd", g), "rail4"))
-    a, b = r["mpsn"].bar("g:vbp"), r["mpsp"].bar("g:vbp")
-    L.rect("Metal2", a[0], a[2] - BAR / 2, b[1], b[2] + BAR / 2, "vbp")
-    y = r["mpsn"].top + 1.0
-    r["rail4"] = tap_row(L, "n", "vdd", -half, half, y)
-    L.rect("NWell", -half - 1.5, nwell_y0, half + 1.5, y + 2.0)
+    ncas_pc = islands("vss", "vbnc", ["outn", "sn"], ["sp", "outp"])
+    pcas_pc = islands("vdd", "vbpc", ["outn", "fn"], ["fp", "outp"])
+    fold_sd = ["vdd"]
+    for h in interleave(10, "A", "B"):
+        fold_sd += ["fn" if h == "A" else "fp", "vdd"]
+    fold_pc = [(["vdd"] + fold_sd + ["vdd"], ["vdd"] + ["vbp"] * 20 + ["vdd"])]
+
+    widths = [row_width(tail_pc, 1.0, 0), row_width(pair1, 1.4, 0), row_width(sink_pc, 1.0, 0),
+              row_width(ncas_pc, 1.0, 0.42), row_width(pcas_pc, 0.5, 0.42), row_width(fold_pc, 1.0, 0)]
+    half = round(max(widths) / 2 + 2.0, 1)
+    r["half"] = half
+
+    def ptap(name, y):
+        r[name] = tap_row(L, "p", "vss", -half, half, y)
+        return y
+
+    y = ptap("rail0", 0.0)
+    # tail, 100 uA: strips alternate vss/tc, the sources led straight into the tap row below
+    r["mt"] = Row(L, "n", 5, 1.0, tail_pc, 0.0, y + 2.5, {"g:vbn": ("above", 0), "tc": ("above", 1)},
+                  "above", taps={"vss": y + 0.5})
+    # its cascode shares the tc bar with it: the bar one level above the tail is one below the cascode
+    y = r["mt"].y1 + 2 * OFF + LEVEL
+    r["mtc"] = Row(L, "n", 10, 1.0, tcas_pc, 0.0, y, {"tc": ("below", 0), "g:vbnc": ("above", 0),
+                                                      "tail": ("above", 1)}, "above",
+                   extend={"g:vbnc": (-6.5, 6.5)})
+    y = ptap("rail1", r["mtc"].top + 0.5)
+    # input pair, two rows: the upper row is the lower one turned through 180 degrees with inp and inn
+    # exchanged, so each half has one row's ends and the same drain area; the gate lines between the
+    # rows serve both
+    y0 = y + 1.0 + 0.5 + OFF + 2 * LEVEL + BAR / 2
+    r["pair1"] = Row(L, "n", 15, 1.4, pair1, 0.0, y0,
+                     {"fn": ("below", 0), "tail": ("below", 1), "fp": ("below", 2),
+                      "g:inp": ("above", 0), "g:inn": ("above", 1)}, "above", lead_dx=0.35)
+    y0 = r["pair1"].y1 + 2 * OFF + LEVEL
+    r["pair2"] = Row(L, "n", 15, 1.4, pair2, 0.0, y0,
+                     {"fp": ("above", 0), "tail": ("above", 1), "fn": ("above", 2),
+                      "g:inn": ("below", 0), "g:inp": ("below", 1)}, "below", lead_dx=-0.35)
+    y = ptap("rail2", r["pair2"].top + 0.5)
+    # sinks: sources straight into the tap row below; sn and sp between two cmc bars, on the levels
+    # the cascodes take the other way round, so each half's leads add up to the same length. The same
+    # for each pair of halves' bars below.
+    r["ms"] = Row(L, "n", 5, 1.0, sink_pc, 0.0, y + 2.5,
+                  {"g:cmc": ("above", 0), "sn": ("above", 1), "sp": ("above", 2)}, "above",
+                  taps={"vss": y + 0.5}, twin={"g:cmc": 3})
+    y0 = r["ms"].top + 0.3 + OFF + 3 * LEVEL + BAR / 2
+    r["mnc"] = Row(L, "n", 10, 1.0, ncas_pc, 0.0, y0,
+                   {"g:vbnc": ("below", 0), "sp": ("below", 1), "sn": ("below", 2),
+                    "outn": ("above", 0), "outp": ("above", 1)}, "below",
+                   taps={"vss": y0 + 10 + OFF + LEVEL + BAR / 2 + 0.5 + 0.5}, twin={"g:vbnc": 3})
+    y = ptap("rail3", r["mnc"].top + 0.5)
+    nwell_y0 = y + 2.0
+    # PMOS cascodes, then a well tap row, fold sources and the top well tap row, in one NWell
+    y0 = nwell_y0 + 1.0
+    ntap1_y = y0 + 10 + OFF + 3 * LEVEL + BAR / 2 + 0.5
+    r["mpc"] = Row(L, "p", 10, 0.5, pcas_pc, 0.0, y0,
+                   {"outp": ("below", 0), "outn": ("below", 1),
+                    "g:vbpc": ("above", 0), "fp": ("above", 1), "fn": ("above", 2)}, "above",
+                   taps={"vdd": ntap1_y + 0.5}, twin={"g:vbpc": 3})
+    r["rail4"] = tap_row(L, "n", "vdd", -half, half, ntap1_y)
+    # fold sources: gates below, sources straight up into the top tap row
+    y0 = ntap1_y + 1.0 + 0.5 + OFF + 3 * LEVEL + BAR / 2
+    ntap2_y = y0 + 12 + 1.3
+    r["mps"] = Row(L, "p", 12, 1.0, fold_pc, 0.0, y0,
+                   {"g:vbp": ("below", 0), "fn": ("below", 1), "fp": ("below", 2)}, "below",
+                   taps={"vdd": ntap2_y + 0.5}, twin={"g:vbp": 3})
+    r["rail5"] = tap_row(L, "n", "vdd", -half, half, ntap2_y)
+    top = ntap2_y + 1.0
+    L.rect("NWell", -half - 1.5, nwell_y0, half + 1.5, top + 1.5)
     # one thick-oxide marker over every device: separate markers would stand closer than TGO.e
-    L.rect("ThickGateOx", -half + 1.0, 2.0, half - 1.0, y - 1.0)
-    r["top"] = y + 2.0
-    for pair, rail in ends:
-        for d in pair:
-            column(L, d.net, d.xc, [d.bar(d.net), d.bar("g:" + d.net), r[rail]])
+    L.rect("ThickGateOx", -half + 1.0, 1.5, half - 1.0, top - 1.0)
+    r["top"] = top + 1.5
     return r
 
 
 def core_wires(L, r):
-    """Metal3 columns between the rows; each mirrored net at -x and +x."""
-    for s, side, fold, out, sink in ((-1, "n", "fn", "outn", "sn"), (1, "p", "fp", "outp", "sp")):
-        # fold node: source's drains, cascode's source, pair's drains
-        column(L, fold, s * 2.15, [r["mps" + side].bar(fold), r["mpc" + side].bar(fold),
-                                  r["pair"].bar(fold)])
-        column(L, out, s * 3.3, [r["mpc" + side].bar(out), r["mnc" + side].bar(out)])
-        column(L, sink, s * 4.3, [r["mnc" + side].bar(sink), r["ms" + side].bar(sink)])
-        # sinks' sources to the tap row below the sinks
-        for x in (s * 1.0, s * 5.6):
-            column(L, "vss", x, [r["ms" + side].bar("vss"), r["rail1"]])
-        # fold sources' sources to the top rail
-        for x in (s * 5.0, s * 9.0, s * 13.0):
-            column(L, "vdd", x, [r["mps" + side].bar("vdd"), r["rail4"]])
-    column(L, "tail", 0.0, [r["pair"].bar("tail"), r["mt"].bar("tail")])
-    for x in (-5.5, -3.0, 3.0, 5.5):
-        column(L, "vss", x, [r["mt"].bar("vss"), r["rail0"]])
+    """Metal3 columns between the rows; each differential net at -x and its twin at +x."""
+    p1, p2 = r["pair1"], r["pair2"]
+    low, high = p1.bar("fp")[2], p2.bar("fn")[2]      # the pair's outermost bar levels
+    for s, side in ((-1, "n"), (1, "p")):
+        fold, out, sink = "f" + side, "out" + side, "s" + side
+        # fold node: the pair's drains, the fold sources' drains, the cascodes' sources. Both columns
+        # run from the lowest to the highest bar of the pair, so the turned rows see the same wires
+        column(L, fold, s * 2.0, [p1.bar(fold), p2.bar(fold), r["mpc"].bar(fold), r["mps"].bar(fold)],
+               y_from=low)
+        column(L, out, s * 3.0, [r["mnc"].bar(out), r["mpc"].bar(out)])
+        column(L, sink, s * 4.0, [r["ms"].bar(sink), r["mnc"].bar(sink)])
+        column(L, "vbnc", s * 6.0, [r["mtc"].bar("g:vbnc"), r["mnc"].bar("g:vbnc'")], cuts=1)
+    column(L, "tail", 0.0, [r["mtc"].bar("tail"), p1.bar("tail"), p2.bar("tail")], y_to=high)
 
 
 # ------------------------------------------------------------------------------------------------
@@ -286,14 +375,15 @@ def core_wires(L, r):
 # run across the core to the other side's block.
 SHARED = ["p1b", "p2b", "p1", "p2", "vdd", "vcm", "vcmfb", "vss", "cmc"]
 OWN = ["out", "rb_b", "ra_b", "rb_t", "ra_t"]
-PITCH = 0.9     # channel track pitch
+TRACK = 0.9     # channel track pitch
+CLOCKS = {"p1", "p1b", "p2", "p2b"}
 
 
 def channel_y(y0):
-    return {net: y0 + PITCH * k for k, net in enumerate(SHARED + OWN)}
+    return {net: y0 + TRACK * k for k, net in enumerate(SHARED + OWN)}
 
 
-def cmfb(L, side, xb, y0):
+def cmfb(L, side, xb, y0, out_x):
     """The CMFB of outn (side 'n', left, x < -xb) or outp (side 'p', right, x > xb).
 
     u is the distance outward from the block's inner edge; x = s * (xb + u)."""
@@ -315,7 +405,7 @@ def cmfb(L, side, xb, y0):
     pmos = [(["ra_b", "vcm"], "p1b"), (["ra_b", "out"], "p2b"), (["rb_b", "vcm"], "p2b"),
             (["rb_b", "out"], "p1b")]
     width = {"n": 0.45 + 0.68, "p": 0.4 + 0.68}
-    yn = top_track + 2.2          # NMOS actives' bottom: two bar levels below it
+    yn = top_track + 2.4          # NMOS actives' bottom: two bar levels below it
     yp = ty["vdd"] - 2.4 - 1.2    # PMOS actives' bottom: gate bar above, 1.2 um active
     nrow_end = 1.5 + 2.8 * len(nmos)
     # the PMOS row starts past the NMOS row: their stubs cross the channel from opposite sides
@@ -324,30 +414,32 @@ def cmfb(L, side, xb, y0):
     for kind, row, yr, w, l, u0 in (("n", nmos, yn, 0.6, 0.45, 1.5), ("p", pmos, yp, 1.2, 0.4, p0)):
         for i, (sd, gate) in enumerate(row):
             u = u0 + 2.8 * i
-            x = X(u) if s > 0 else X(u) - width[kind]
-            m = Mos(L, kind, w, l, [net(n) for n in sd], [net(gate)], x, yr)
+            xc = X(u) + s * width[kind] / 2
+            sdn = [net(n) for n in sd]
+            # the first strip on the inner side: the outp block is the outn block's mirror image
+            m = Row(L, kind, w, l, [(sdn if s > 0 else sdn[::-1], [net(gate)])], xc, yr,
+                    {sdn[0]: ("below", 0), sdn[1]: ("below", 1), "g:" + net(gate): ("above", 0)}, "above")
+            inner, outer = (m.strips[0], m.strips[1]) if s > 0 else (m.strips[1], m.strips[0])
             # stubs at distinct x: each strip's bar pulled 0.45 um out to its own side
-            for strip, n in zip((m.strips[0], m.strips[-1]), sd):
-                xc = (strip.left + strip.right) / 2
-                xo = xc - 0.45 if strip is m.strips[0] else xc + 0.45
-                bx1, bx2, yb = m.bar(net(n))
-                L.rect("Metal2", min(xo - 0.25, bx1), yb - BAR / 2, max(xo + 0.25, bx2), yb + BAR / 2, net(n))
-                column(L, net(n), xo, [(xo - 0.3, xo + 0.3, yb)], y_to=ty[n])
-                L.via("Metal3", xo, ty[n], net(n))
-            xg = (m.polys[0].left + m.polys[0].right) / 2
-            column(L, net(gate), xg, [m.bar("g:" + net(gate))], y_to=ty[gate])
-            L.via("Metal3", xg, ty[gate], net(gate))
+            for (xs_, n), xo, t in zip((inner, outer), (inner[0] - s * 0.45, outer[0] + s * 0.45), sd):
+                bx1, bx2, yb = m.bar(n)
+                L.rect("Metal2", min(xo - 0.4, bx1), yb - BAR / 2, max(xo + 0.4, bx2), yb + BAR / 2, n)
+                column(L, n, xo, [(xo - 0.4, xo + 0.4, yb)], y_to=ty[t])
+                L.via("Metal3", xo, ty[t], n)
+            xg = m.gates[0][0]
+            column(L, net(gate), xg, [m.bar("g:" + net(gate))], y_to=ty[gate], cuts=1)
+            L.via("Metal3", xg, ty[gate], net(gate), cuts=1)
     # substrate taps above the NMOS switches, well taps below the PMOS switches, each to its track
-    tap = tap_row(L, "p", "vss", min(X(0.5), X(nrow_end + 1.5)), max(X(0.5), X(nrow_end + 1.5)), yn + 2.2)
+    tap = tap_row(L, "p", "vss", min(X(0.5), X(nrow_end + 1.5)), max(X(0.5), X(nrow_end + 1.5)), yn + 2.4)
     column(L, "vss", X(nrow_end + 0.8), [tap], y_to=ty["vss"])
     L.via("Metal3", X(nrow_end + 0.8), ty["vss"], "vss")
-    ntap_y = yp - 2.6
+    ntap_y = yp - 2.9
     wtap = tap_row(L, "n", "vdd", min(X(p0 - 1.0), X(prow_end + 1.5)), max(X(p0 - 1.0), X(prow_end + 1.5)), ntap_y)
     column(L, "vdd", X(prow_end + 0.8), [wtap], y_to=ty["vdd"])
     L.via("Metal3", X(prow_end + 0.8), ty["vdd"], "vdd")
     L.rect("NWell", X(p0 - 2.0), ntap_y - 1.0, X(prow_end + 2.5), yp + 1.2 + 1.5)
     L.rect("ThickGateOx", X(p0 - 1.0), yp - 1.0, X(prow_end + 0.5), yp + 2.2)
-    L.rect("ThickGateOx", X(0.5), yn - 0.9, X(nrow_end + 0.5), yn + 1.6)
+    L.rect("ThickGateOx", X(0.5), yn - 0.9, X(nrow_end + 0.5), yn + 1.8)
 
     # capacitors over the channel, the sense capacitor nearest the core; bottom plate (Metal5) tab on
     # the inner side, top plate (TopMetal1) tab on the outer side down to its track
@@ -359,19 +451,18 @@ def cmfb(L, side, xb, y0):
         L.pcell("cmim", {"w": f"{w}u", "l": f"{w}u"}, x, mid - w / 2)
         xin, xout = X(u + 0.3), X(u_mim - 0.6)    # bottom-plate tab
         L.rect("Metal5", xin, ty[bot] - 0.6, xout, ty[bot] + 0.6, net(bot))
-        for dx in (0.5, 1.1):
-            L.stack("Metal4", "Metal5", X(u + 0.3 + dx), ty[bot], net(bot))
+        L.stack("Metal4", "Metal5", X(u + 1.1), ty[bot], net(bot))
         u_edge = u_mim + w + 0.6                  # outer edge of the bottom plate
-        L.rect("TopMetal1", X(u_mim + w - 2.5), ty[top] - 1.0, X(u_edge + 3.2), ty[top] + 1.0)
+        L.rect("TopMetal1", X(u_mim + w - 2.5), ty[top] - 1.0, X(u_edge + 3.4), ty[top] + 1.0)
         xi = X(u_edge + 2.3)
-        L.rect("Metal5", xi - 0.7, ty[top] - 0.7, xi + 0.7, ty[top] + 0.7, net(top))
-        L.rect("TopVia1", xi - 0.21, ty[top] - 0.21, xi + 0.21, ty[top] + 0.21)
-        for dx in (-0.35, 0.35):
-            L.stack("Metal4", "Metal5", xi + dx, ty[top], net(top))
-        u = u_edge + 3.2 + 1.0
+        L.rect("Metal5", xi - 0.8, ty[top] - 0.7, xi + 0.8, ty[top] + 0.7, net(top))
+        for dx in (-0.42, 0.42):
+            L.rect("TopVia1", xi + dx - 0.21, ty[top] - 0.21, xi + dx + 0.21, ty[top] + 0.21)
+        L.stack("Metal4", "Metal5", xi, ty[top], net(top))
+        u = u_edge + 3.4 + 1.0
     u_end = max(u, prow_end + 2.0)
-    for n in OWN:   # the output's track runs on into the core, to its column 3.3 um off the axis
-        track(n, 0.0 if n != "out" else 3.3 - 0.16 - xb, u_end)
+    for n in OWN:   # the output's track runs on into the core, to its column
+        track(n, 0.0 if n != "out" else out_x - 0.16 - xb, u_end)
     return u_end
 
 
@@ -387,29 +478,31 @@ def main(out):
     L = Layout()
     r = core(L)
     core_wires(L, r)
-    y0 = r["mncn"].y0 - 5.0    # the channel beside the NMOS cascodes: short output and cmc columns
-    xb = 23.0                   # the CMFB blocks' inner edge, 2 um outside the core's NWell
-    u_end = max(cmfb(L, "n", xb, y0), cmfb(L, "p", xb, y0))
+    half = r["half"]
+    y0 = r["mnc"].y0 - 5.0      # the channel beside the NMOS cascodes: short output and cmc columns
+    xb = half + 4.0             # the CMFB blocks' inner edge, 2.5 um outside the core's NWell
+    out_x = 3.0
+    u_end = max(cmfb(L, "n", xb, y0, out_x), cmfb(L, "p", xb, y0, out_x))
     ty = channel(L, y0, xb, u_end)
     # core ends: outputs on their columns, cmc from the sinks' gate bar, rails to vdd and vss
     for s, side in ((-1, "n"), (1, "p")):
-        column(L, "out" + side, s * 3.3, [], y_to=ty["out"], y_from=r["mnc" + side].bar("out" + side)[2])
-        L.via("Metal3", s * 3.3, ty["out"], "out" + side)
-        column(L, "cmc", s * 6.2, [r["ms" + side].bar("g:cmc")], y_to=ty["cmc"])
-        L.via("Metal3", s * 6.2, ty["cmc"], "cmc")
+        column(L, "out" + side, s * out_x, [], y_to=ty["out"], y_from=r["mnc"].bar("out" + side)[2])
+        L.via("Metal3", s * out_x, ty["out"], "out" + side)
+        column(L, "cmc", s * 5.0, [r["ms"].bar("g:cmc'")], y_to=ty["cmc"], cuts=1)
+        L.via("Metal3", s * 5.0, ty["cmc"], "cmc", cuts=1)
         # the tap rows of each supply joined in metal, not only through the substrate or well
-        column(L, "vdd", s * 17.5, [r["rail3"], r["rail4"]], y_to=ty["vdd"])
-        L.via("Metal3", s * 17.5, ty["vdd"], "vdd")
-        column(L, "vss", s * 18.3, [r["rail0"], r["rail1"], r["rail2"]], y_to=ty["vss"])
-        L.via("Metal3", s * 18.3, ty["vss"], "vss")
+        column(L, "vdd", s * (half - 1.6), [r["rail4"], r["rail5"]], y_to=ty["vdd"])
+        L.via("Metal3", s * (half - 1.6), ty["vdd"], "vdd")
+        column(L, "vss", s * (half - 0.6), [r["rail0"], r["rail1"], r["rail2"], r["rail3"]], y_to=ty["vss"])
+        L.via("Metal3", s * (half - 0.6), ty["vss"], "vss")
     for n in ("p1", "p1b", "p2", "p2b", "vcm", "vcmfb"):
         L.label("Metal4", n, 0.0, ty[n])
     for s, side in ((-1, "n"), (1, "p")):
-        L.label("Metal4", "out" + side, s * 10.0, ty["out"])
+        L.label("Metal4", "out" + side, s * (xb - 1.0), ty["out"])
     L.label("Metal2", "vss", 0.0, r["rail0"][2])
-    L.label("Metal2", "vdd", 0.0, r["rail4"][2])
-    for key, n in (("pair", "g:inp"), ("pair", "g:inn"), ("mt", "g:vbn"), ("mncn", "g:vbnc"),
-                   ("mpcn", "g:vbpc"), ("mpsn", "g:vbp")):
+    L.label("Metal2", "vdd", 0.0, r["rail5"][2])
+    for key, n in (("pair1", "g:inp"), ("pair1", "g:inn"), ("mt", "g:vbn"), ("mtc", "g:vbnc"),
+                   ("mpc", "g:vbpc"), ("mps", "g:vbp")):
         x1, x2, yb = r[key].bar(n)
         L.label("Metal2", n[2:], (x1 + x2) / 2, yb)
     bad = L.shorts()
