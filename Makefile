@@ -41,10 +41,13 @@ layout:
 	$(PYKL) layout/ota.py build/layout/ota.gds
 
 # Magic's extraction of the drawn OTA (signoff extract), then its parallel fingers merged into one instance
-# each (layout/merge_fingers.py): the netlist every configuration simulates (`extracted` in signoff/*.toml)
+# each (layout/merge_fingers.py): the netlist every configuration simulates (`extracted` in signoff/*.toml).
+# Fails when two halves of a matched pair differ by more than 2 % in drain area or wiring capacitance
+# (layout/balance.py, on Magic's netlist).
 extracted: layout
 	signoff extract layout/extract.toml ota
 	$(PY) layout/merge_fingers.py build/extracted/ota.spice build/extracted/ota_fingers.spice
+	$(PY) layout/balance.py build/extracted/ota.spice
 
 layout-plot: layout
 	$(PY) doc/plot_layout.py build/layout/ota.gds doc/plots/ota_layout.png
