@@ -3,14 +3,14 @@
 
 python3 layout/merge_fingers.py IN.spice OUT.spice
 
-Magic extracts every finger as a device of its own (104 in the OTA against 35 in the schematic), and
+Magic extracts every finger as a device of its own (126 in the OTA against 36 in the schematic), and
 each costs a PSP evaluation at every time point. Fingers in parallel (same model, length, gate and bulk,
 source and drain on the same two nets either way round) become one instance with ng = the number of
 fingers and w = their sum, which the kit's wrappers simulate as the same fingers side by side. Junction
 areas and perimeters are summed on the net they sit on. Dummies carry no current and are left out, as
 LVS leaves them out: those with all four terminals on one net have their junctions shorted; those with
 gate, source and drain on one net (the dummy at a row end that shares the row's end strip) Magic gives
-a junction that is not drawn (on each fold node 34 p and 390 um more than the two dummies' strips),
+a junction that is not drawn (on each fold node 35 p and 470 um more than the two dummies' strips),
 so their own junction goes with it, 16 p on each fold node. Capacitors and every other line are kept.
 """
 import re

@@ -247,7 +247,7 @@ def tap_row(L, kind, net, x1, x2, y):
 
 
 def interleave(units, a, b):
-    """A B B A A B B A A B over `units` places: each half's centre 0.1 of a row from the row's."""
+    """A B B A A B B A A B over `units` places: each half's centre a tenth of a place off the row's."""
     order = "ABBAABBAAB" * (units // 10 + 1)
     return [a if c == "A" else b for c in order[:units]]
 
@@ -324,11 +324,12 @@ def core(L):
                   {"g:cmc": ("above", 0), "sn": ("above", 1), "sp": ("above", 2)}, "above",
                   taps={"vss": y + 0.5}, twin={"g:cmc": 3})
     y0 = r["ms"].top + 0.3 + OFF + 3 * LEVEL + BAR / 2
+    rail3_y = y0 + 10 + OFF + LEVEL + BAR / 2 + 0.5
     r["mnc"] = Row(L, "n", 10, 1.0, ncas_pc, 0.0, y0,
                    {"g:vbnc": ("below", 0), "sp": ("below", 1), "sn": ("below", 2),
                     "outn": ("above", 0), "outp": ("above", 1)}, "below",
-                   taps={"vss": y0 + 10 + OFF + LEVEL + BAR / 2 + 0.5 + 0.5}, twin={"g:vbnc": 3})
-    y = ptap("rail3", r["mnc"].top + 0.5)
+                   taps={"vss": rail3_y + 0.5}, twin={"g:vbnc": 3})
+    y = ptap("rail3", rail3_y)
     nwell_y0 = y + 2.0
     # PMOS cascodes, then a well tap row, fold sources and the top well tap row, in one NWell
     y0 = nwell_y0 + 1.0
@@ -349,7 +350,6 @@ def core(L):
     L.rect("NWell", -half - 1.5, nwell_y0, half + 1.5, top + 1.5)
     # one thick-oxide marker over every device: separate markers would stand closer than TGO.e
     L.rect("ThickGateOx", -half + 1.0, 1.5, half - 1.0, top - 1.0)
-    r["top"] = top + 1.5
     return r
 
 
@@ -376,7 +376,6 @@ def core_wires(L, r):
 SHARED = ["p1b", "p2b", "p1", "p2", "vdd", "vcm", "vcmfb", "vss", "cmc"]
 OWN = ["out", "rb_b", "ra_b", "rb_t", "ra_t"]
 TRACK = 0.9     # channel track pitch
-CLOCKS = {"p1", "p1b", "p2", "p2b"}
 
 
 def channel_y(y0):
