@@ -10,9 +10,10 @@ the input pair in two rows with its gate lines between them, vss tap row, CMFB s
 vss tap row, then in one NWell the PMOS cascodes, a vdd tap row, the PMOS fold sources and the top
 vdd tap row. Each pair of halves shares one row, interleaved A B B A A B B A A B; the input pair is
 common-centroid over its two rows, the upper row the lower one turned through 180 degrees with the
-halves exchanged. The CMFB of outn sits to the left, that of outp its mirror image to the right: a
-channel of horizontal Metal4 tracks, one per net, with the sense and refresh capacitors over it and
-the switches in a row above and below it.
+halves exchanged. The CMFB of outp stands to the right of the core: a channel of Metal4 tracks, one
+per net, running downward, with the sense and refresh capacitors over it and the switches in a line
+on either side. The CMFB of outn, to the left, is its mirror image (one cell, placed twice). The
+tracks the core takes leave both blocks at the top and cross the core beside the NMOS cascodes.
 
 Layers: Metal1 in the devices, Metal2 the bars that join a row's strips and gates, Metal3 the
 vertical wires between rows, Metal4 the channel tracks; Metal5 and TopMetal1 the capacitor plates.
@@ -61,14 +62,16 @@ class Layout:
         self.ly = db.Layout()
         self.ly.dbu = 0.001
         self.top = self.ly.create_cell("ota")
+        self.cell = self.top    # the cell being drawn
         self.idx = {k: self.ly.layer(*v) for k, v in LAYERS.items()}
-        self.nets = {}          # (layer, net) -> Region of the wires drawn here, for the short check
+        self.nets = {}          # (cell, layer, net) -> Region of the wires drawn there, for the short check
 
     def rect(self, layer, x1, y1, x2, y2, net=None):
         box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.top.shapes(self.idx[layer]).insert(box)
+        self.cell.shapes(self.idx[layer]).insert(box)
         if net is not None:
-            self.nets.setdefault((layer, net), db.Region()).insert(box.to_itype(self.ly.dbu))
+            key = (self.cell.name, layer, net)
+            self.nets.setdefault(key, db.Region()).insert(box.to_itype(self.ly.dbu))
 
     def via(self, lower, x, y, net, cuts=2):
         """Cuts in a line along x from `lower` to the metal above it, with a pad on both metals.
@@ -92,20 +95,21 @@ class Layout:
 
     def pcell(self, name, params, x, y):
         cell = self.ly.create_cell(name, "SG13_dev", params)
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
         return cell
 
     def shorts(self):
-        """Wires of two nets on one metal that touch or stand closer than the metal's spacing."""
+        """Wires of two nets on one metal of one cell that touch or stand closer than the metal's spacing."""
         found = []
-        for layer in SPACE:
-            nets = [(n, r.merged()) for (lay, n), r in self.nets.items() if lay == layer]
-            grow = int(round(SPACE[layer] / 2 / self.ly.dbu)) - 1
-            for i, (a, ra) in enumerate(nets):
-                for b, rb in nets[i + 1:]:
-                    hit = ra.sized(grow) & rb.sized(grow)
-                    if not hit.is_empty():
-                        found.append((layer, a, b, hit.bbox().to_dtype(self.ly.dbu)))
+        for cell in {c for c, _, _ in self.nets}:
+            for layer in SPACE:
+                nets = [(n, r.merged()) for (c, lay, n), r in self.nets.items() if c == cell and lay == layer]
+                grow = int(round(SPACE[layer] / 2 / self.ly.dbu)) - 1
+                for i, (a, ra) in enumerate(nets):
+                    for b, rb in nets[i + 1:]:
+                        hit = ra.sized(grow) & rb.sized(grow)
+                        if not hit.is_empty():
+                            found.append((layer, f"{cell}: {a}", b, hit.bbox().to_dtype(self.ly.dbu)))
         return found
 
 
@@ -370,9 +374,10 @@ def core_wires(L, r):
 
 
 # ------------------------------------------------------------------------------------------------
-# The CMFB of one output: channel tracks, switches above (NMOS) and below (PMOS), capacitors over it.
-# Track order from the bottom: the clocks together, vdd and vss between them and cmc; the shared nets
-# run across the core to the other side's block.
+# The CMFB of one output, drawn once as a cell of its own: a channel of tracks along u, switches on
+# one side (NMOS) and the other (PMOS), capacitors over it. Track order from v = 0: the clocks
+# together, vdd and vss between them and cmc, then the output and the refresh capacitors' plates.
+# The cell stands turned beside the core, u downward, for outp; for outn its mirror image.
 SHARED = ["p1b", "p2b", "p1", "p2", "vdd", "vcm", "vcmfb", "vss", "cmc"]
 OWN = ["out", "rb_b", "ra_b", "rb_t", "ra_t"]
 TRACK = 0.9     # channel track pitch
@@ -382,20 +387,12 @@ def channel_y(y0):
     return {net: y0 + TRACK * k for k, net in enumerate(SHARED + OWN)}
 
 
-def cmfb(L, side, xb, y0, out_x):
-    """The CMFB of outn (side 'n', left, x < -xb) or outp (side 'p', right, x > xb).
-
-    u is the distance outward from the block's inner edge; x = s * (xb + u)."""
-    s = -1 if side == "n" else 1
-    name = {"out": "out" + side, "ra_t": "ra%s_t" % side, "ra_b": "ra%s_b" % side,
-            "rb_t": "rb%s_t" % side, "rb_b": "rb%s_b" % side}
-    net = lambda n: name.get(n, n)  # noqa: E731
-    X = lambda u: s * (xb + u)  # noqa: E731
-    ty = channel_y(y0)
+def cmfb(L):
+    """The CMFB block in its own frame: x is u, the distance from the end its tracks leave by, y is v.
+    Returns the cell and the tracks' v."""
+    L.cell = L.ly.create_cell("cmfb")
+    ty = channel_y(0.0)
     top_track = max(ty.values())
-
-    def track(n, u1, u2):
-        L.rect("Metal4", X(u1), ty[n] - BAR / 2, X(u2), ty[n] + BAR / 2, net(n))
 
     # switches: (strip nets, gate); NMOS above the channel, PMOS below
     nmos = [(["ra_b", "vcm"], "p1"), (["ra_t", "vcmfb"], "p1"), (["ra_b", "out"], "p2"),
@@ -413,64 +410,51 @@ def cmfb(L, side, xb, y0, out_x):
     for kind, row, yr, w, l, u0 in (("n", nmos, yn, 0.6, 0.45, 1.5), ("p", pmos, yp, 1.2, 0.4, p0)):
         for i, (sd, gate) in enumerate(row):
             u = u0 + 2.8 * i
-            xc = X(u) + s * width[kind] / 2
-            sdn = [net(n) for n in sd]
-            # the first strip on the inner side: the outp block is the outn block's mirror image
-            m = Row(L, kind, w, l, [(sdn if s > 0 else sdn[::-1], [net(gate)])], xc, yr,
-                    {sdn[0]: ("below", 0), sdn[1]: ("below", 1), "g:" + net(gate): ("above", 0)}, "above")
-            inner, outer = (m.strips[0], m.strips[1]) if s > 0 else (m.strips[1], m.strips[0])
-            # stubs at distinct x: each strip's bar pulled 0.45 um out to its own side
-            for (xs_, n), xo, t in zip((inner, outer), (inner[0] - s * 0.45, outer[0] + s * 0.45), sd):
+            m = Row(L, kind, w, l, [(sd, [gate])], u + width[kind] / 2, yr,
+                    {sd[0]: ("below", 0), sd[1]: ("below", 1), "g:" + gate: ("above", 0)}, "above")
+            # stubs at distinct u: each strip's bar pulled 0.45 um out to its own side
+            for (xs_, n), xo in zip(m.strips, (m.strips[0][0] - 0.45, m.strips[1][0] + 0.45)):
                 bx1, bx2, yb = m.bar(n)
                 L.rect("Metal2", min(xo - 0.4, bx1), yb - BAR / 2, max(xo + 0.4, bx2), yb + BAR / 2, n)
-                column(L, n, xo, [(xo - 0.4, xo + 0.4, yb)], y_to=ty[t])
-                L.via("Metal3", xo, ty[t], n)
+                column(L, n, xo, [(xo - 0.4, xo + 0.4, yb)], y_to=ty[n])
+                L.via("Metal3", xo, ty[n], n)
             xg = m.gates[0][0]
-            column(L, net(gate), xg, [m.bar("g:" + net(gate))], y_to=ty[gate], cuts=1)
-            L.via("Metal3", xg, ty[gate], net(gate), cuts=1)
-    # substrate taps above the NMOS switches, well taps below the PMOS switches, each to its track
-    tap = tap_row(L, "p", "vss", min(X(0.5), X(nrow_end + 1.5)), max(X(0.5), X(nrow_end + 1.5)), yn + 2.4)
-    column(L, "vss", X(nrow_end + 0.8), [tap], y_to=ty["vss"])
-    L.via("Metal3", X(nrow_end + 0.8), ty["vss"], "vss")
+            column(L, gate, xg, [m.bar("g:" + gate)], y_to=ty[gate], cuts=1)
+            L.via("Metal3", xg, ty[gate], gate, cuts=1)
+    # substrate taps beyond the NMOS switches, well taps beyond the PMOS switches, each to its track
+    tap = tap_row(L, "p", "vss", 0.5, nrow_end + 1.5, yn + 2.4)
+    column(L, "vss", nrow_end + 0.8, [tap], y_to=ty["vss"])
+    L.via("Metal3", nrow_end + 0.8, ty["vss"], "vss")
     ntap_y = yp - 2.9
-    wtap = tap_row(L, "n", "vdd", min(X(p0 - 1.0), X(prow_end + 1.5)), max(X(p0 - 1.0), X(prow_end + 1.5)), ntap_y)
-    column(L, "vdd", X(prow_end + 0.8), [wtap], y_to=ty["vdd"])
-    L.via("Metal3", X(prow_end + 0.8), ty["vdd"], "vdd")
-    L.rect("NWell", X(p0 - 2.0), ntap_y - 1.0, X(prow_end + 2.5), yp + 1.2 + 1.5)
-    L.rect("ThickGateOx", X(p0 - 1.0), yp - 1.0, X(prow_end + 0.5), yp + 2.2)
-    L.rect("ThickGateOx", X(0.5), yn - 0.9, X(nrow_end + 0.5), yn + 1.8)
+    wtap = tap_row(L, "n", "vdd", p0 - 1.0, prow_end + 1.5, ntap_y)
+    column(L, "vdd", prow_end + 0.8, [wtap], y_to=ty["vdd"])
+    L.via("Metal3", prow_end + 0.8, ty["vdd"], "vdd")
+    L.rect("NWell", p0 - 2.0, ntap_y - 1.0, prow_end + 2.5, yp + 1.2 + 1.5)
+    L.rect("ThickGateOx", p0 - 1.0, yp - 1.0, prow_end + 0.5, yp + 2.2)
+    L.rect("ThickGateOx", 0.5, yn - 0.9, nrow_end + 0.5, yn + 1.8)
 
     # capacitors over the channel, the sense capacitor nearest the core; bottom plate (Metal5) tab on
-    # the inner side, top plate (TopMetal1) tab on the outer side down to its track
+    # the near side, top plate (TopMetal1) tab on the far side down to its track
     u = 1.0
     mid = (min(ty.values()) + top_track) / 2
     for w, top, bot in ((12.8, "cmc", "out"), (10.0, "ra_t", "ra_b"), (10.0, "rb_t", "rb_b")):
-        u_mim = u + 2.0 + 0.6                     # MIM's inner edge
-        x = X(u_mim) if s > 0 else X(u_mim) - w
-        L.pcell("cmim", {"w": f"{w}u", "l": f"{w}u"}, x, mid - w / 2)
-        xin, xout = X(u + 0.3), X(u_mim - 0.6)    # bottom-plate tab
-        L.rect("Metal5", xin, ty[bot] - 0.6, xout, ty[bot] + 0.6, net(bot))
-        L.stack("Metal4", "Metal5", X(u + 1.1), ty[bot], net(bot))
-        u_edge = u_mim + w + 0.6                  # outer edge of the bottom plate
-        L.rect("TopMetal1", X(u_mim + w - 2.5), ty[top] - 1.0, X(u_edge + 3.4), ty[top] + 1.0)
-        xi = X(u_edge + 2.3)
-        L.rect("Metal5", xi - 0.8, ty[top] - 0.7, xi + 0.8, ty[top] + 0.7, net(top))
+        u_mim = u + 2.0 + 0.6                     # MIM's near edge
+        L.pcell("cmim", {"w": f"{w}u", "l": f"{w}u"}, u_mim, mid - w / 2)
+        L.rect("Metal5", u + 0.3, ty[bot] - 0.6, u_mim - 0.6, ty[bot] + 0.6, bot)
+        L.stack("Metal4", "Metal5", u + 1.1, ty[bot], bot)
+        u_edge = u_mim + w + 0.6                  # far edge of the bottom plate
+        L.rect("TopMetal1", u_mim + w - 2.5, ty[top] - 1.0, u_edge + 3.4, ty[top] + 1.0)
+        xi = u_edge + 2.3
+        L.rect("Metal5", xi - 0.8, ty[top] - 0.7, xi + 0.8, ty[top] + 0.7, top)
         for dx in (-0.42, 0.42):
             L.rect("TopVia1", xi + dx - 0.21, ty[top] - 0.21, xi + dx + 0.21, ty[top] + 0.21)
-        L.stack("Metal4", "Metal5", xi, ty[top], net(top))
+        L.stack("Metal4", "Metal5", xi, ty[top], top)
         u = u_edge + 3.4 + 1.0
     u_end = max(u, prow_end + 2.0)
-    for n in OWN:   # the output's track runs on into the core, to its column
-        track(n, 0.0 if n != "out" else out_x - 0.16 - xb, u_end)
-    return u_end
-
-
-def channel(L, y0, xb, u_end):
-    """The shared tracks, across the whole OTA from one CMFB block's outer end to the other's."""
-    ty = channel_y(y0)
-    for n in SHARED:
-        L.rect("Metal4", -(xb + u_end), ty[n] - BAR / 2, xb + u_end, ty[n] + BAR / 2, n)
-    return ty
+    for n in SHARED + OWN:
+        L.rect("Metal4", 0.0, ty[n] - BAR / 2, u_end, ty[n] + BAR / 2, n)
+    cell, L.cell = L.cell, L.top
+    return cell, ty
 
 
 def main(out):
@@ -478,11 +462,30 @@ def main(out):
     r = core(L)
     core_wires(L, r)
     half = r["half"]
-    y0 = r["mnc"].y0 - 5.0      # the channel beside the NMOS cascodes: short output and cmc columns
-    xb = half + 4.0             # the CMFB blocks' inner edge, 2.5 um outside the core's NWell
+    block, tv = cmfb(L)
+    box = block.dbbox()
+    # The blocks stand beside the core with their tracks' ends upward; each track the core takes leaves
+    # its block there and turns inward, the one farther out the higher, so none crosses another, into
+    # a band of horizontal tracks across the core beside the NMOS cascodes.
+    leave = SHARED + ["out"]
+    xr = half + 1.5 + 2.5 - box.bottom          # 2.5 um between the core's NWell and the block
+    yr = max(r["mnc"].y0 - 5.0, box.right + 1.0)
+    ty = {n: yr + 1.0 + TRACK * k for k, n in enumerate(leave)}
+    for s in (-1, 1):
+        # v becomes x (outward), u becomes -y; outn's block is outp's mirror image
+        L.top.insert(db.DCellInstArray(block.cell_index(), db.DTrans(3, s < 0, db.DVector(s * xr, yr))))
+        for n in leave:
+            x = s * (xr + tv[n])
+            L.rect("Metal4", x - BAR / 2, yr - BAR / 2, x + BAR / 2, ty[n] + BAR / 2,
+                   n if n != "out" else "outn" if s < 0 else "outp")
     out_x = 3.0
-    u_end = max(cmfb(L, "n", xb, y0, out_x), cmfb(L, "p", xb, y0, out_x))
-    ty = channel(L, y0, xb, u_end)
+    for n in leave:
+        x = xr + tv[n] + BAR / 2
+        if n == "out":
+            for s, side in ((-1, "n"), (1, "p")):
+                L.rect("Metal4", s * (out_x - BAR / 2), ty[n] - BAR / 2, s * x, ty[n] + BAR / 2, "out" + side)
+        else:
+            L.rect("Metal4", -x, ty[n] - BAR / 2, x, ty[n] + BAR / 2, n)
     # core ends: outputs on their columns, cmc from the sinks' gate bar, rails to vdd and vss
     for s, side in ((-1, "n"), (1, "p")):
         column(L, "out" + side, s * out_x, [], y_to=ty["out"], y_from=r["mnc"].bar("out" + side)[2])
@@ -497,7 +500,7 @@ def main(out):
     for n in ("p1", "p1b", "p2", "p2b", "vcm", "vcmfb"):
         L.label("Metal4", n, 0.0, ty[n])
     for s, side in ((-1, "n"), (1, "p")):
-        L.label("Metal4", "out" + side, s * (xb - 1.0), ty["out"])
+        L.label("Metal4", "out" + side, s * (half + 1.5), ty["out"])
     L.label("Metal2", "vss", 0.0, r["rail0"][2])
     L.label("Metal2", "vdd", 0.0, r["rail5"][2])
     for key, n in (("pair1", "g:inp"), ("pair1", "g:inn"), ("mt", "g:vbn"), ("mtc", "g:vbnc"),
