@@ -474,9 +474,10 @@ assumed pattern of shifts. You find bounds with 50 mV on every device in doc/age
 
 ## Layout
 
-The OTA with its CMFB is drawn from the kit's PCells (layout/ota.py). It measures 158 x 93 um, 14,621 um2.
-It is DRC clean in the kit's deck and matches in LVS (signoff/ota.toml). The prefilter, switches,
-capacitor arrays, clock generator and bias are not drawn.
+The OTA with its CMFB is drawn from the kit's PCells (layout/ota.py). It measures 85 x 122 um, 10,393 um2.
+It is DRC clean in the kit's deck and matches in LVS (signoff/ota.toml). The halves of every matched
+pair agree within 2 % in drain area and wiring capacitance (layout/balance.py, run by `make extracted`).
+The prefilter, switches, capacitor arrays, clock generator and bias are not drawn.
 
 ![OTA layout](plots/ota_layout.png)
 """

@@ -21,19 +21,20 @@ def main(gds: str, png: str) -> int:
     ly = db.Layout()
     ly.read(gds)
     top = ly.top_cell()
-    fig, ax = plt.subplots(figsize=(8, 5), dpi=100)
+    box = top.dbbox()
+    # the figure takes the layout's shape, with room for the axis and the legend
+    fig, ax = plt.subplots(figsize=(2.0 + 5.5 * box.width() / box.height(), 7.0), dpi=100)
     for (layer, dt), name, colour, alpha in LAYERS:
         region = db.Region(top.begin_shapes_rec(ly.layer(layer, dt))).merged()
         polys = [[(p.x * ly.dbu, p.y * ly.dbu) for p in poly.each_point_hull()] for poly in region.each()]
         if polys:
             ax.add_collection(PolyCollection(polys, facecolor=colour, edgecolor="none", alpha=alpha, label=name))
-    box = top.dbbox()
     ax.set_xlim(box.left - 2, box.right + 2)
     ax.set_ylim(box.bottom - 2, box.top + 2)
     ax.set_aspect("equal")
     ax.set_xlabel("um")
     ax.set_title(f"Beglif OTA with CMFB, {box.width():.0f} x {box.height():.0f} um (layout/ota.py)", fontsize=10)
-    ax.legend(loc="upper center", ncol=9, fontsize=6, bbox_to_anchor=(0.5, -0.12), frameon=False)
+    ax.legend(loc="upper center", ncol=5, fontsize=6, bbox_to_anchor=(0.5, -0.07), frameon=False)
     fig.tight_layout()
     fig.savefig(png)
     print(f"wrote {png}")
