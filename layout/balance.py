@@ -96,8 +96,8 @@ def check(lines):
     """Returns (report lines, failures)."""
     devices, caps = read(lines)
     out, bad = [], []
-    out.append(f"{'pair':14s} {'gate: drain A':15s} {'gate: drain B':15s} {'area A':>9s} {'area B':>9s} {'diff':>7s}"
-               f" {'perim A':>9s} {'perim B':>9s} {'diff':>7s}")
+    out.append(f"{'pair':14s} {'gate: drain A':15s} {'gate: drain B':15s} {'area A':>9s} {'area B':>9s}"
+               f" {'diff':>7s} {'perim A':>9s} {'perim B':>9s} {'diff':>7s}")
     for name, model, a, b in PAIRS:
         aa, pa, na, ga = drain(devices, model, *a)
         ab, pb, nb, gb = drain(devices, model, *b)

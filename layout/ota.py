@@ -135,7 +135,6 @@ class Row:
                  lead_dx=0.0, extend=None, twin=None):
         taps = taps or {}
         self.y0, self.y1 = y, y + w
-        self.l = l
         x = xc - row_width(pieces, l, gap) / 2
         self.x1 = x
         strips, gates = [], []
@@ -168,7 +167,8 @@ class Row:
         for xs_, net in strips:
             if net in taps:
                 yt = taps[net]
-                L.rect("Metal1", xs_ - 0.08, yt, xs_ + 0.08, self.y0 + 0.1 if yt < self.y0 else self.y1 - 0.1, net)
+                ye = self.y0 + 0.1 if yt < self.y0 else self.y1 - 0.1
+                L.rect("Metal1", xs_ - 0.08, yt, xs_ + 0.08, ye, net)
                 continue
             side, k = sides[net]
             yb = bar_y(side, k)
@@ -219,7 +219,8 @@ class Row:
             self.bars[key] = (x1, x2, ya)
             self.bars[key + "'"] = (x1, x2, yb)
         for key, (x1, x2, yb) in self.bars.items():
-            L.rect("Metal2", x1, yb - BAR / 2, x2, yb + BAR / 2, key[2:].rstrip("'") if key.startswith("g:") else key)
+            net = key[2:].rstrip("'") if key.startswith("g:") else key
+            L.rect("Metal2", x1, yb - BAR / 2, x2, yb + BAR / 2, net)
         levels = [b[2] for b in self.bars.values()]
         self.bottom = min(levels + [self.y0]) - BAR / 2
         self.top = max(levels + [self.y1]) + BAR / 2

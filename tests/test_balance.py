@@ -9,6 +9,8 @@ from layout import balance as bl
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASE = os.path.join(ROOT, "tests", "cases", "balance.spice")
+# one half 2.1 % and 1.9 % above the other, and below it
+LIMIT_CASES = [(1.021, True), (1.019, False), (1 / 1.021, True), (1 / 1.019, False)]
 
 
 def lines(*edits):
@@ -23,10 +25,12 @@ def test_known_answers():
     devices, caps = bl.read(lines())
     # drain on d in one finger and on s in the other; the dummy on fn is no part of the pair
     assert bl.drain(devices, "sg13_hv_nmos", "fn", "tail")[:3] == pytest.approx((5e-12, 22e-6, 2))
-    assert bl.drain(devices, "sg13_hv_nmos", "fp", "tail") == (pytest.approx(5e-12), pytest.approx(22e-6), 2, "inn")
+    assert bl.drain(devices, "sg13_hv_nmos", "fp", "tail")[:3] == pytest.approx((5e-12, 22e-6, 2))
+    assert bl.drain(devices, "sg13_hv_nmos", "fp", "tail")[3] == "inn"
     assert bl.drain(devices, "sg13_hv_pmos", "fn", "vdd")[:3] == pytest.approx((12e-12, 60e-6, 2))
     # found by drain and source: the tail cascode shares the NMOS cascodes' gate, not their nets
-    assert bl.drain(devices, "sg13_hv_nmos", "outp", "sp") == (pytest.approx(3.4e-12), pytest.approx(20.68e-6), 1, "vbnc")
+    assert bl.drain(devices, "sg13_hv_nmos", "outp", "sp")[:3] == pytest.approx((3.4e-12, 20.68e-6, 1))
+    assert bl.drain(devices, "sg13_hv_nmos", "outp", "sp")[3] == "vbnc"
     assert bl.drain(devices, "sg13_hv_nmos", "sp", "vss")[:3] == pytest.approx((0.95e-12, 5.38e-6, 1))
     assert caps["fn"] == pytest.approx(10e-15) and caps["fp"] == pytest.approx(10e-15)
     assert caps["rap_t"] == pytest.approx(10e-15) and caps["inp"] == pytest.approx(5e-15)
@@ -37,7 +41,7 @@ def test_known_answers():
     assert bl.diff(1.021, 1.0) == pytest.approx(2.1) and bl.diff(1.0, 1.021) == pytest.approx(2.1)
 
 
-@pytest.mark.parametrize("factor, fails", [(1.021, True), (1.019, False), (1 / 1.021, True), (1 / 1.019, False)])
+@pytest.mark.parametrize("factor, fails", LIMIT_CASES)
 def test_drain_area_limit_either_half(factor, fails):
     # B's fold source against A's 12 p, larger and smaller
     _, bad = bl.check(lines(("ad=12p pd=60u", f"ad={12 * factor:.6f}p pd=60u")))
@@ -46,7 +50,7 @@ def test_drain_area_limit_either_half(factor, fails):
         assert bad[0].startswith("fold sources: drain area")
 
 
-@pytest.mark.parametrize("factor, fails", [(1.021, True), (1.019, False), (1 / 1.021, True), (1 / 1.019, False)])
+@pytest.mark.parametrize("factor, fails", LIMIT_CASES)
 def test_capacitance_limit_either_net(factor, fails):
     for old, new in (("Cw7 outn vss 2e-14", f"Cw7 outn vss {20 * factor:.6f}f"),
                      ("Cw8 outp vss 2e-14", f"Cw8 outp vss {20 * factor:.6f}f")):
@@ -70,7 +74,7 @@ def test_missing_device_or_net_fails():
 
 def test_garbled_netlist_fails(tmp_path):
     with pytest.raises(bl.BalanceError, match="cannot read the value '3.4q'"):
-        bl.check(lines(("X8 outn vbpc fn vdd sg13_hv_pmos ad=3.4p", "X8 outn vbpc fn vdd sg13_hv_pmos ad=3.4q")))
+        bl.check(lines(("fn vdd sg13_hv_pmos ad=3.4p", "fn vdd sg13_hv_pmos ad=3.4q")))
     with pytest.raises(bl.BalanceError, match="X13 has no ad"):
         bl.check(lines(("ad=0.95p pd=5.38u as=1.7p", "pd=5.38u as=1.7p")))
     with pytest.raises(bl.BalanceError, match="capacitor with 2 fields"):
