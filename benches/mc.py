@@ -212,6 +212,7 @@ def main(argv: list[str]) -> int:
     ap.add_argument("--benches", default="startup response")
     ap.add_argument("--corner", default="tt")
     ap.add_argument("--seed", type=int, default=None, help="the draw of samples passed to signoff sim")
+    ap.add_argument("--schematic", action="store_true", help="the runs were made with signoff sim --schematic")
     args = ap.parse_args(argv)
     benches = args.benches.split()
     known = {b for c in COLUMNS for b in c.bench.split("+")}
@@ -225,10 +226,14 @@ def main(argv: list[str]) -> int:
     figures, seeds, errors = collect(out, benches, args.samples, args.corner, args.seed)
     try:
         netlist = netlist_of(out, benches)
+        if args.schematic != netlist.startswith("schematic"):
+            raise McError(f"the runs simulated {netlist.split(',')[0]}, which --schematic "
+                          f"{'claims' if not args.schematic else 'denies'} otherwise")
     except McError as e:
         errors.append(str(e))
         netlist = "netlist unknown"
     seed = f" --seed {args.seed}" if args.seed is not None else ""
+    seed += " --schematic" if args.schematic else ""
     text = (f"Command: `signoff sim signoff/beglif.toml {' '.join(benches)} --corner {args.corner} --samples "
             f"{args.samples}{seed} -j 2 --out {args.out}`, then `python3 -m benches.mc {args.out} --samples "
             f"{args.samples} --benches \"{' '.join(benches)}\" --corner {args.corner}{seed}`; tabulated "

@@ -169,3 +169,12 @@ def test_runs_of_both_netlists_fail(tmp_path):
     cells = tmp_path / "spec" / "startup" / "tt_sample_2" / "cells.spice"
     cells.write_text("* ota\n.subckt ota a b\n.ends\n")
     assert mc.main([str(tmp_path), "--samples", "2", "--benches", "startup"]) == 1
+
+
+def test_schematic_runs_need_the_flag_and_name_it(tmp_path):
+    for name, seed in (("tt", None), ("tt_sample_1", 1), ("tt_sample_2", 2)):
+        _run(tmp_path, "startup", name, _startup(18.0, 0.0995), seed=seed, ota="ota")
+    assert mc.main([str(tmp_path), "--samples", "2", "--benches", "startup"]) == 1
+    assert mc.main([str(tmp_path), "--samples", "2", "--benches", "startup", "--schematic"]) == 0
+    text = (tmp_path / "table.md").read_text()
+    assert "--samples 2 --schematic -j 2" in text and "transistors, schematic" in text

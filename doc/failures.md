@@ -334,6 +334,28 @@ A seed's draws fall on the extracted devices, which differ in name and order fro
 
 Nothing is changed. The pair stays ABBAABBA, and the stretch row gates nothing.
 
+### The OTA's mismatch turns the input common mode's supply ripple into a differential error
+
+The stretch of 60 dB was missed for seed 1 at every corner (54.0 to 54.7 dB, extracted). `make
+ota-mismatch` (`doc/ota_mismatch.md`) shifts one device of the OTA at a time by one sigma of the kit's law
+and reads the OTA's input-referred supply error, with the input common mode moving 0.72 V per volt of
+supply, as in the filter. On the OTA of 2c4288b it read 291 to 328 uV/V at one sigma over the corners:
+
+- the input pair's length draw, 191 to 211 uV/V a half at L = 0.7u. The common mode moves the pair's
+  source, and its threshold moves by body effect, by an amount that depends on L. At an input common mode
+  of 0.5 V/V it read a quarter less, at 1.0 V/V a quarter more.
+- the CMFB sinks' threshold draws, 68 to 86 uV/V a half, and the fold sources' threshold and length, 20
+  to 32. Their mismatch is referred to the input through gm ratios, and the pair's gm moves with the tail
+  current, which the simple tail let follow the common mode.
+
+Fix: the pair at 120u/1.4u (34 uV/V a half; 2u would give 15 at twice the area), and the tail cascoded
+from vbnc, which leaves the sinks at 14 to 26 and the fold sources at 6 to 14 uV/V. The OTA's error is now
+52 to 66 uV/V at one sigma. The psrr bench at ss_cold, schematic, read 70.6 dB for seed 1 and 73.4 dB for
+seed 2 (`signoff sim ... psrr --corner ss_cold --schematic`), against 53.9 and 59.5 dB with the old OTA
+extracted. The OTA alone keeps 74.6 to 76.1 dB of DC gain with the swing (schematic, `signoff sim
+signoff/ota.toml ota_gain --schematic`), and the phase margins at ss_hot and ss_cold are 96.7 to 110.7
+deg. The tail and its cascode keep VDS - VDSAT at 0.12 and 0.13 V at ss_cold.
+
 ## The supply rejection's model
 
 ### The model's supply deck finds no operating point at ff_cold, seed 2
