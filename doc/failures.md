@@ -319,6 +319,31 @@ netlist to 0.0001 dB: -0.0248 dB at DC, and -3.0104 dB at 20 kHz against -3.0105
 whole filter with the extracted OTA costs about 4.9 s of CPU (1173 s for 240 cycles, three runs side by
 side).
 
+### The redrawn OTA: LVS counts a dummy gate on vss as a device
+
+The OTA was redrawn for its new sizes with the pair in two rows (ABBAABBA over BAABBAAB) and each mirror
+and cascode pair in one row (ABBAABBAAB), each row ended by a dummy gate abutted on its diffusion. A dummy
+with its gate on vss and its outer strip on the drain net (fn, fp, sn, sp, tc) is a device to LVS, which
+the schematic does not have. Put the dummy's gate, source and drain all on the end strip's net.
+
+Magic then gives each such dummy a junction that is not drawn, about 35 fF-worth of area (35 pm2, 470 um
+of perimeter) on each fold node. `layout/merge_fingers.py` leaves out every device whose gate, source and
+drain share one net, as LVS does, which also drops their real junction (16 pm2 a fold node). Their gate
+capacitance to the bulk on fn, fp, sn and sp is not simulated.
+
+### The redrawn OTA's halves differ by 5 % in capacitance
+
+In the first balanced drawing fn and fp differed by 5.2 % and sn and sp by 5.9 %: one half's bar lay next
+to the row's gate bar and the other's did not. Each pair of half bars now lies between two copies of the
+gate bar, and the halves swap levels from row to row: 0.11 %. The CMFB blocks were not true mirror images
+(the switches were not mirrored; ran_b and rap_b differed by 1.5 %); the CMFB is now one cell placed
+twice, mirrored, 0.00 %. `layout/balance.py` (run by `make extracted`) prints each matched pair's drain
+area and each differential net pair's wiring capacitance, and fails beyond 2 %.
+
+Two DRC rules broke on the way: the PMOS cascodes' separate diffusions broke pSD.b (one pSD now covers the
+row), and the dummy gates' vias broke M1.b and V1.b (each dummy's lead ends on a Metal1 bridge). With the
+CMFB blocks in a line beside the core the OTA took 18,947 um2; stood beside it, 10,393 um2 (85 x 122 um).
+
 ### With the extracted OTA the supply rejection misses its stretch (54 to 60 dB)
 
 In the check of 98ebced the supply rejection read 54.0 to 59.9 dB at the four corners, with two mismatch
