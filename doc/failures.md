@@ -326,9 +326,9 @@ and cascode pair in one row (ABBAABBAAB), each row ended by a dummy gate abutted
 with its gate on vss and its outer strip on the drain net (fn, fp, sn, sp, tc) is a device to LVS, which
 the schematic does not have. Put the dummy's gate, source and drain all on the end strip's net.
 
-Magic then gives each such dummy a junction that is not drawn, about 35 fF-worth of area (35 pm2, 470 um
-of perimeter) on each fold node. `layout/merge_fingers.py` leaves out every device whose gate, source and
-drain share one net, as LVS does, which also drops their real junction (16 pm2 a fold node). Their gate
+Magic then gives each such dummy a junction that is not drawn, 35 um2 of area and 470 um of perimeter on
+each fold node. `layout/merge_fingers.py` leaves out every device whose gate, source and
+drain share one net, as LVS does, which also drops their real junction (16 um2 a fold node). Their gate
 capacitance to the bulk on fn, fp, sn and sp is not simulated.
 
 ### The redrawn OTA's halves differ by 5 % in capacitance
