@@ -33,12 +33,14 @@ Each block is one file in `spice/`, with the reason for each size beside its dev
 - `beglif`, the top level.
 
 The OTA with its CMFB is drawn. `layout/ota.py` places the kit's PCells one at a time and writes every
-wire as a segment or a via (`make layout`). The input pair is one common-centroid row ABBAABBA with a dummy
-at each end. Each mirrored pair of the folded cascode sits side by side in one orientation with its
-dummies. The CMFB of each output lies to its side, mirrored about the OTA's axis, with its capacitors over
-a channel of Metal4 tracks. `make layout-plot` draws its picture, `doc/plots/ota_layout.png`. Every row
-simulates the OTA as Magic extracts it, with each device's fingers merged back into one instance
-(`layout/merge_fingers.py`, `make extracted`). The datasheet gives its size.
+wire as a segment or a via (`make layout`). The input pair is common-centroid in two rows, ABBA over
+BAAB, with a dummy gate abutted at each row end. Each mirror and cascode pair is interdigitated in one row
+with end dummies, and every via that carries current has two cuts or more. The CMFB is one cell, placed
+mirrored beside each side of the core. `make layout-plot` draws its picture, `doc/plots/ota_layout.png`.
+`make extracted` extracts it with Magic, merges each device's fingers back into one instance
+(`layout/merge_fingers.py`) and checks that the halves of every matched pair agree within 2 % in drain
+area and wiring capacitance (`layout/balance.py`). Every row simulates that netlist. The datasheet gives
+its size.
 
 ## Results
 
