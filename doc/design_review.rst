@@ -223,6 +223,50 @@ Each finding below has its failing case, the fix and what covers it.
        off read at their own true gain within 0.02 dB). At tt the model bench's record now reads
        -3.0077 dB against the response bench's -3.0073 dB. ``doc/failures.md`` ("Fitted windows")
        holds the short readings against the long records at every corner.
+   * - W5
+     - The input pair was one row ABBAABBA. Both row ends, 39 % more drain area (15.9 against
+       11.4 um2) and 50 % more perimeter sat on the inp half, and the dummies were separate actives
+       1.2 um away.
+     - medium
+     - The pair is drawn in two rows, ABBAABBA over BAABBAAB, fingers sharing strips, so each half has
+       one row's ends. A dummy gate is abutted at the finger pitch on each row end, on the same
+       diffusion, with gate, source and drain on the end strip's net (LVS counts a dummy gated to vss).
+     - ``layout/balance.py``, run by ``make extracted`` and so by ``make check``: each half of every
+       matched pair has 22.80 um2 of extracted drain area and 123.0 um of perimeter, and the build fails
+       beyond 2 %. ``tests/test_balance.py`` holds the script (2.1 % fails, 1.9 % passes, in both orders).
+   * - W6
+     - The mirrors and cascodes stood side by side, not interdigitated (pair centres 5.9 to 15.3 um
+       apart). The fold sources refer their mismatch to the input almost one to one, so any gradient
+       becomes offset and supply leakage.
+     - medium
+     - Each mirror and cascode pair is interdigitated in one row, ABBAABBAAB (five units a half; each
+       half's centre is a tenth of a unit off the row's centre), with end dummies. The halves' bars swap
+       levels from row to row and each lies between two copies of its row's gate bar, so the wiring
+       capacitance of fn and fp, sn and sp, outn and outp agrees within 0.16 %.
+     - ``signoff run signoff/ota.toml``: DRC, LVS and the OTA's row at every corner, and the planted
+       fault ``pair_finger_swapped`` caught by LVS. Every row of ``signoff/beglif.toml`` simulates the
+       extracted OTA. ``layout/balance.py`` prints the capacitance of each differential net pair.
+   * - W7
+     - Every bar-to-bar connection had one via: the whole 100 uA tail passed one Via2 at each end of its
+       column, and nothing measured current density.
+     - low
+     - Every via that carries a bias or supply current has two cuts or more; gate connections keep
+       one. The tap rows have a cut every micron.
+     - The drawing (``layout/ota.py``), DRC and LVS. No check measures current density yet: that is the
+       rail current-density row of the specification's later work, open in ``signoff/pending`` as
+       ``rail_current_density``.
+   * - W8
+     - Supply rejection was 54.0 dB for seed 1 at ss_cold (stretch 60 dB missed), and the output offset
+       reached -12.4 mV. ``make ota-mismatch`` found the path: the input pair's length draw, through the
+       body effect of a source that follows the input common mode (0.72 V/V of supply), gave 191 to
+       211 uV/V a half at one sigma; the sinks' and fold sources' threshold draws, referred to the input
+       through a pair gm that followed the simple tail's current, 68 to 86 and 20 to 32.
+     - medium
+     - The pair at 120u/1.4u and the tail cascoded from vbnc: the OTA's supply error is 52 to 66 uV/V at
+       one sigma against 291 to 328 (``doc/ota_mismatch.md``).
+     - Rows psrr and psrr_stretch at every corner for both seeds (extracted: 73.9 to 82.0 dB in
+       ``signoff sim signoff/beglif.toml psrr``, ``doc/failures.md``). ``make psrr-mc``: ten further
+       seeds at ss_cold in ``doc/mc.md``. ``make mc``: each seed's output offset.
    * - W9
      - The fault stage took 20 of the check's 57.5 minutes. Each fault got one core, so
        ``input_crossed`` ran the start-up bench at four corners one after another, and the two
@@ -261,6 +305,14 @@ Each finding below has its failing case, the fix and what covers it.
      - The decks were written out before and after and their element lines compared, in order. The
        stability, start-up and OTA gain benches gave identical figures and waveforms at tt.
        ``tests/test_figures.py`` holds the reader.
+   * - W11
+     - An input near the 1 MHz clock reaches the output at its alias only 6 to 8 dB down (980 kHz), and
+       one at exactly 1 MHz, the chip's own clock among them, lands at DC about 4 dB down: the
+       prefilter's pole (663 to 956 kHz) is the only guard.
+     - application risk, no row
+     - No change to this filter. An input branch sampled on both phases would put a zero at the clock
+       (-30 dB at 980 kHz, -56 dB at 999 kHz, -0.004 dB at 20 kHz); that is a later mode.
+     - The datasheet's alias table (model, every corner) tells the integrator what reaches the output.
 
 Review of the plan's later work
 -------------------------------
