@@ -7,7 +7,8 @@ PYKL ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: sim check test signoff ageing ageing-bound layout extracted layout-plot datasheet crossings ota-mismatch mc psrr-mc thd-2vpp clean
+.PHONY: sim check test signoff ageing ageing-bound layout extracted layout-plot datasheet crossings
+.PHONY: ota-mismatch mc psrr-mc thd-2vpp clean
 
 # the main job: the filter's response at typical, with its plot (schematic, transistors)
 sim: extracted
@@ -68,7 +69,7 @@ ota-mismatch:
 	$(PY) -m benches.ota_mismatch --record doc/ota_mismatch.md
 
 # the fixed-seed mismatch run at tt, outside CI: start-up and response for the nominal models and each of
-# MC_SAMPLES seeds, 2 ngspice at a time (an estimated 85 CPU-minutes for 5 seeds); the table in
+# MC_SAMPLES seeds, 2 ngspice at a time (about 110 CPU-minutes for 5 seeds, 55 minutes); the table in
 # build/mc/table.md (doc/mc.md): each seed's start-up to the nominal and to its own final value, its own
 # final value less its output offset, and the offsets' mean and sigma. A figure outside its row is
 # recorded; a run that is missing or printed no figures fails the target.
@@ -79,8 +80,8 @@ mc: extracted
 	$(PY) -m benches.mc build/mc --samples $(MC_SAMPLES) --benches "$(MC_BENCHES)"
 
 # the psrr bench at ss_cold on ten seeds that are not the check's (--seed 2: seeds 20001 to 20010), outside
-# CI, 2 ngspice at a time (an estimated 50 CPU-minutes); each seed's supply rejection, their mean and sigma
-# and how many meet 45 and 60 dB in build/psrr_mc/table.md (doc/mc.md). A seed that misses stays in it.
+# CI, 2 ngspice at a time (about 70 CPU-minutes, 36 minutes); each seed's supply rejection, their mean and
+# sigma and how many meet 45 and 60 dB in build/psrr_mc/table.md (doc/mc.md). A seed that misses stays in it.
 psrr-mc: extracted
 	-signoff sim signoff/beglif.toml psrr --corner ss_cold --samples 10 --seed 2 -j 2 --out build/psrr_mc
 	$(PY) -m benches.mc build/psrr_mc --samples 10 --benches psrr --corner ss_cold --seed 2

@@ -63,15 +63,14 @@ in the check of cd48a36, as in every check since 98ebced.
 The project's own rule script (`layout/rules.py`) checks two of the kit's rules on the GDS. LU.b is met,
 with the farthest N+ 14.5 um from a tie. No space beside wide metal is under its limit.
 
-The supply rejection meets its 45 dB row and misses its 60 dB stretch. Mismatch sets it. Without mismatch
-the extracted filter reads some 50 dB more, so the layout's own asymmetry lies far below the figure. The
-model's supply coupling follows the transistors for seed 2 but reads far more rejection for seed 1. The
-path that sets seed 1's rejection stands open as `supply_model` in `signoff/pending`. `doc/failures.md`
-has the figures, with the schematic's beside them.
+The supply rejection meets its 60 dB stretch at every corner for both seeds. Mismatch sets it: the OTA's
+input pair, long enough that its length draw moves little with the input common mode, and its cascoded
+tail keep the OTA's supply error at about 60 uV/V at one sigma (`make ota-mismatch`). Ten further seeds at
+ss_cold read 72.2 to 83.4 dB (`make psrr-mc`, `doc/mc.md`).
 
-A fixed-seed mismatch run (`make mc`, `doc/mc.md`) shows each seed's output offset. For three of five seeds
-at tt that offset keeps the start-up reading beyond 5 mV of the nominal output, though each seed settles to
-its own final value in time. This stands open as `mismatch_startup` in `signoff/pending`.
+A fixed-seed mismatch run (`make mc`, `doc/mc.md`) gives each seed's output offset, -0.9 to 3.0 mV over
+five seeds at tt (sigma 1.55 mV). The specification sets no offset, and the datasheet gives it. Every seed
+settles to its own final value within 18.3 us, and its final value less its offset is 0.1001 V.
 
 The ageing run integrates each device's stress over one settled clock period at tt, 3.6 V, 125 C. Two
 periods agree within 0.15 mV of equivalent gate stress. The run shifts the most stressed device by 50 mV
@@ -136,9 +135,12 @@ OpenROAD flow, no Icarus reset test and no Liberty view.
   `doc/thd_2vpp.md`. It is one whole-filter transient of 135 cycles, an estimated 8 to 10 CPU-minutes.
 - Run `make crossings` for each block's bench at the crossings of the specification's ranges
   (`doc/crossings.md`). It takes about 9 CPU-minutes, 5 minutes on 2 cores.
+- Run `make ota-mismatch` for the OTA's supply error under mismatch, device by device at every corner
+  (`doc/ota_mismatch.md`), in under a minute.
 - Run `make mc` for the start-up and response benches at tt with five fixed mismatch seeds
-  (`doc/mc.md`). It is 12 runs of 65 and 145 cycles, an estimated 4 and 10 minutes each, two at a time. The
-  run that `doc/mc.md` records, on the 75- and 240-cycle records of that time, took 150 CPU-minutes.
+  (`doc/mc.md`). It is 12 runs of 65 and 145 cycles, two at a time, about 110 CPU-minutes.
+- Run `make psrr-mc` for the psrr bench at ss_cold on ten seeds that are not the check's (`doc/mc.md`),
+  two at a time, about 70 CPU-minutes.
 
 The top-level decks (`benches/response.sp`, `thd.sp`, `psrr.sp`, `startup.sp`) are plain ngspice decks, and
 `benches/harness.spice` holds what surrounds the IP in them, by part. `python3 -m benches.deck NAME` runs
@@ -161,7 +163,7 @@ transients do the same.
 | `spice/` | the blocks, hand-written subcircuits |
 | `benches/` | ngspice decks and their post scripts, the deck runner `deck.py`, the command benches (`stability`, `noise`, `model`, `ageing`), the crossing and mismatch scripts and the block decks |
 | `beglif/` | Python: raw reader, netlist flattening, measurements, ageing law, aged netlist, model, and what the benches share (`rig`, `post`, `frozen`, `figures`, `ageing_runs`) |
-| `layout/` | the OTA's layout script, the finger merge of its extraction, the project's own rule script (LU.b, wide-metal space) |
+| `layout/` | the OTA's layout script, the finger merge of its extraction, the balance check of its halves, the project's own rule script (LU.b, wide-metal space) |
 | `tests/` | pytest known answers, with their inputs in `cases/` and the planted test bugs in `faults/` |
 | `signoff/` | `beglif.toml`, the locked limits' copy, `ota.toml` and its own limits, `pending` |
-| `doc/` | `datasheet.md` and its generator, `design_review.rst`, `failures.md`, the records of the crossings, the mismatch run, the ageing bounds and the 2 Vpp run, plots |
+| `doc/` | `datasheet.md` and its generator, `design_review.rst`, `failures.md`, the records of the crossings, the mismatch runs, the OTA's mismatch by device, the ageing bounds and the 2 Vpp run, plots |
