@@ -317,8 +317,8 @@ Each finding below has its failing case, the fix and what covers it.
 Review of the plan's later work
 -------------------------------
 
-The fourth-order cascade, the rail current density and the capacitor arrays are not built yet. One
-finding of that review already bears on the second-order filter's benches.
+The fourth-order cascade, the rail current density and the capacitor arrays are not built yet. Two
+findings of that review already bear on the second-order filter.
 
 .. list-table::
    :header-rows: 1
@@ -329,6 +329,18 @@ finding of that review already bears on the second-order filter's benches.
      - Severity
      - Fix
      - Covered by
+   * - X3
+     - The plan's offset budget of 3 sigma 10 mV was below what the sizes gave (3 sigma 13 to 15 mV from
+       the kit's law; 18 to 30 mV for the cascade), and the mismatch run's start-up missed for three of
+       five seeds only because their offsets kept the output beyond 5 mV of the nominal value.
+     - medium
+     - No offset budget: the offset is recorded, and the datasheet gives it. A mismatch run times the
+       start-up to the run's own final value and checks the final value less the same seed's offset
+       against the input times the gain, so polarity and gain stay checked (design review S1).
+     - ``make mc`` (``doc/mc.md``): on the redesigned OTA, extracted, the offsets are -0.9 to 3.0 mV
+       (sigma 1.55 mV over five seeds), every seed settles to its own final value within 18.3 us, and
+       its final value less its offset is 0.1001 V. ``tests/test_mc.py`` and
+       ``tests/test_startup_post.py`` hold the readings (an offset of either sign, an inverted output).
    * - X5
      - A fit of the known pole pair beside the tone can absorb a wrong filter. With one pair fitted at the
        design's poles, a filter with K4 20 % low reads -1.25 dB against its true -1.00 dB with a small
