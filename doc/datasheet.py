@@ -410,6 +410,11 @@ clock generator's bench. The OTA is extracted here and the other blocks are sche
 
 {currents}
 
+The specification sets no limit on the output offset. Over five mismatch seeds at tt the differential
+output offset is -0.9 to 3.0 mV, sigma 1.55 mV, about 4.7 mV at 3 sigma (`make mc` of 2026-12-25 on commit
+47b6718, doc/mc.md; transistors, the OTA extracted). The supply rejection over ten further seeds at
+ss_cold is 72.2 to 83.4 dB (`make psrr-mc`, the same record).
+
 ## Error budget
 
 The model splits each gain figure into the share of each source, in dB at each corner. Compare their sum
