@@ -20,8 +20,8 @@ from beglif import rig
 from beglif.raw import read_raw, run_transient
 
 T_SETTLE = 40e-6           # clock cycles to settle (bias, CMFB and summing nodes within 1 mV)
-T_P1 = T_SETTLE + 0.97e-6  # late in phase 1 (clk high from k+0.5 us to k+1.0 us)
-T_P2 = T_SETTLE + 1.47e-6  # late in phase 2
+P1_LATE = 0.97e-6          # late in phase 1 (clk high from k+0.5 us to k+1.0 us)
+P2_LATE = 1.47e-6          # late in phase 2
 # Hold through 1 GOhm, not 1 TOhm. With 1 TOhm the frozen-phase .op finds no solution.
 R_HOLD = "1e9"
 OP_LIMIT_MV = 20.0
@@ -58,9 +58,10 @@ def checked(net: str) -> bool:
     return not dc_open(net) and not net.startswith(UNCHECKED_PREFIX)
 
 
-def settled_values(run: Path, head: str, flat, vdd: float) -> dict[str, dict[str, float]]:
-    """Transient with the clock running; every filter net late in phase 1 and late in phase 2."""
+def settled_values(run: Path, head: str, flat, vdd: float, t_settle: float = T_SETTLE) -> dict[str, dict[str, float]]:
+    """Transient with the clock running; every filter net late in phase 1 and late in phase 2 after t_settle."""
     nets = dut_nets(flat)
+    t_p1, t_p2 = t_settle + P1_LATE, t_settle + P2_LATE
 
     def deck(max_step: str) -> str:
         return f"""* stability: settling transient
@@ -70,7 +71,7 @@ def settled_values(run: Path, head: str, flat, vdd: float) -> dict[str, dict[str
 .control
 set num_threads=1
 save {' '.join(f'v({n})' for n in nets)}
-tran 5n {T_P2 + 0.02e-6} {T_P1 - 0.05e-6} {max_step} uic
+tran 5n {t_p2 + 0.02e-6} {t_p1 - 0.05e-6} {max_step} uic
 write settle.raw
 .endc
 .end
@@ -81,7 +82,7 @@ write settle.raw
     raw = read_raw(run / "settle.raw")
     t = raw.time
     return {ph: {n: float(np.interp(tp, t, raw[n])) for n in nets}
-            for ph, tp in (("p1", T_P1), ("p2", T_P2))}
+            for ph, tp in (("p1", t_p1), ("p2", t_p2))}
 
 
 def hold_lines(held: dict[str, float]) -> list[str]:

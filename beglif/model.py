@@ -10,8 +10,8 @@ simulated netlist.
 with K1 = C1/CA, K6 = C6/CA, K5 = C5/CB, K4 = C4/CB. The capacitors are counted in unit plates of the
 biquad's netlist. Around H(z): the prefilter, the source loading and the OTAs' finite gain and settling
 (`Filter`), the spread from the unit plates' mismatch (`mismatch_sigma_db`), the noise of every phase
-(`noise_uvrms`), and each OTA's slow input errors, its 1/f noise and its supply error, through
-`offset_transfer` (`supply_rejection_db`).
+(`noise_uvrms`), each OTA's slow input errors and 1/f noise through `offset_transfer`, and the supply's
+paths to the output through mismatch (`supply_coupling`).
 """
 from __future__ import annotations
 
@@ -131,24 +131,53 @@ def prefilter(f, pole: float) -> np.ndarray:
     return 1.0 / np.abs(1.0 + 1j * np.asarray(f, dtype=float) / pole)
 
 
+def sampled_loading(r: float, c_pre: float, c_branch: float, fs: float = FS) -> float:
+    """The input branch's value sampled from the prefilter node, over the source's value, for a slow input.
+
+    Each leg's source R = Rs + Rpre drives the prefilter node, c_pre to AC ground a half circuit. In phase 1
+    (T1 = half a period) the branch c_branch, reset to VCM in phase 2, shares its charge with c_pre and then
+    charges through R with tau1 = R (c_pre + c_branch); in phase 2 the node recovers alone with
+    tau2 = R c_pre. The branch keeps the node's value at the end of phase 1. In the periodic steady state
+
+        L = 1 - a1 (1 - r) / (1 - a1 a2 r),   a1 = exp(-T1 / tau1), a2 = exp(-T2 / tau2),
+        r = c_pre / (c_pre + c_branch).
+
+    With tau far above the period L tends to 1 - fs c_branch R, the average droop; the filter's tau of
+    about 0.2 us leaves about half of it. The clock's 5 to 25 ns of non-overlap shorten T1 and move L by
+    under 1e-4.
+    """
+    for name, x in (("r", r), ("c_pre", c_pre), ("c_branch", c_branch), ("fs", fs)):
+        if not (np.isfinite(x) and x >= 0):
+            raise ModelError(f"{name} = {x} is not a value of the input network")
+    if r == 0 or c_branch == 0:
+        return 1.0
+    half = 0.5 / fs
+    a1 = np.exp(-half / (r * (c_pre + c_branch)))
+    a2 = np.exp(-half / (r * c_pre)) if c_pre > 0 else 0.0
+    ratio = c_pre / (c_pre + c_branch)
+    return float(1.0 - a1 * (1 - ratio) / (1 - a1 * a2 * ratio))
+
+
 @dataclass(frozen=True)
 class Filter:
     """The whole filter: the biquad's H(z), the prefilter, the source loading and the OTAs' finite gain
     and settling.
 
-        gain(f) = |H(z)| * |P(f)| * (1 - fs C1 R) * (1 - eps_A) * (1 - eps_s)
+        gain(f) = |H(z)| * |P(f)| * L * (1 - eps_A) * (1 - eps_s)
 
     |P(f)| is the prefilter's transfer from the source (a block simulation: its value at the figure's
-    frequency, or `prefilter(f, pole)`); 1 - fs C1 R the input branch's load on the source: each period it
-    takes the charge C1 v through R = Rs + Rpre, an average current fs C1 v; eps_A = [(1 + K1 + K6) +
-    (1 + K4 + K5)] / A0, the first-order charge-transfer error of the two integrators at a DC gain A0
-    (about 4e-4 at 76 dB); eps_s the error left by linear settling in each transfer phase, exp(-2 pi GBW
-    beta t) with beta = 1 / (1 + K1 + K6) or 1 / (1 + K4 + K5) and t the phase less its non-overlap.
+    frequency, or `prefilter(f, pole)`); L the input branch's load on the prefilter node, the node's value
+    sampled at the end of phase 1 (`sampled_loading`), its capacitance c_pre = 1 / (2 pi R pole) from the
+    prefilter's pole with the source; eps_A = [(1 + K1 + K6) + (1 + K4 + K5)] / A0, the first-order
+    charge-transfer error of the two integrators at a DC gain A0 (about 4e-4 at 76 dB); eps_s the error left
+    by linear settling in each transfer phase, exp(-2 pi GBW beta t) with beta = 1 / (1 + K1 + K6) or
+    1 / (1 + K4 + K5) and t the phase less its non-overlap.
     """
     plates: Biquad
     prefilter_mag: float | np.ndarray  # |P(f)| at the figure's frequency (or each of them)
     r_source: float          # Rs + Rpre, ohm
     c_unit: float            # one plate at the corner, F
+    prefilter_pole: float    # the prefilter's -3 dB frequency with the source, Hz
     a0: float                # OTA DC gain, V/V
     gbw: float = np.inf      # OTA unity-gain frequency, Hz
     t_settle: float = 0.45e-6
@@ -156,7 +185,10 @@ class Filter:
 
     @property
     def loading(self) -> float:
-        return 1.0 - self.fs * self.plates.C1 * self.c_unit * self.r_source
+        if not self.prefilter_pole > 0:
+            raise ModelError(f"prefilter pole {self.prefilter_pole} Hz is not a frequency")
+        c_pre = 1.0 / (2 * np.pi * self.r_source * self.prefilter_pole) if self.r_source > 0 else 0.0
+        return sampled_loading(self.r_source, c_pre, self.plates.C1 * self.c_unit, self.fs)
 
     @property
     def finite_gain(self) -> float:
@@ -327,21 +359,131 @@ def noise_uvrms(plates: Biquad, sampled: SampledNoise, flicker=(0.0, 0.0), band=
 
 # ---------------------------------------------------------------- supply coupling
 #
-# The supply reaches the differential output through mismatch. An OTA whose devices are mismatched turns a
-# supply ripple into a differential error at its output; over its differential gain, that is an error e at
-# its input, per volt of supply (benches/ota_supply.sp). A ripple at 10 kHz changes little over a clock
-# period, so e enters as a slow offset of that OTA (`offset_transfer`):
-#     Y / Vdd = e1 Y/E1 + e2 Y/E2,        supply rejection = -20 log10 |Y / Vdd|
-# Left out: the capacitors' mismatch against VCM's ripple (about -90 dB) and the clock edges' charge, whose
-# supply dependence meets the switches' mismatch.
+# The supply reaches the differential output only through mismatch. A ripple at 10 kHz changes little over a
+# clock period, so each path acts as a slow charge at the phase ends:
+#
+# - Each OTA's mismatch turns the ripple on its supply, bias lines and pins' common mode into a differential
+#   error e at its input, per volt of supply (benches/psrr.py: the filter frozen in each phase). The error
+#   differs between the phases, since the OTA's load, feedback and pins differ, so each phase's error is
+#   measured in its own phase and enters at its own phase end. The charge equations give, with e at the
+#   end of phase 1 (a) and of phase 2 (b) of a period,
+#       OTA1 a (holds):      Y/E = K5 z (z - 1) / D          V1 steps by the change of e1 in the hold
+#       OTA1 b (integrates): Y/E = K5 (K1 + K6) z / D
+#       OTA2 a (integrates): Y/E = -K5 z (z - 1) / D
+#       OTA2 b (holds):      Y/E = -(z - 1) ((1 + K4) z - 1) / D   the output steps by it as the ADC reads
+#   Each OTA's two sum to `offset_transfer`, which holds for an error alike at both phase ends; only the
+#   integrating phase's error reaches the output at DC.
+# - The capacitors' mismatch meets the common mode that the ripple brings to their plates (VCM, each OTA's
+#   inputs x and outputs o, the filter's input u). With D_k = (C_k of half p - C_k of half n) / C_k, the
+#   charge equations of each half leave, into OTA1 at the end of phase 2, as an input sample does
+#   (transfer K1 K5 z / D),
+#       X = D1 (x1 - vcm_b - vcm_a + u_a) + (C6/C1) D6 (x1 - o2) + (CA/C1) DA (1 - 1/z) (x1 - o1)
+#   and into OTA2 at the end of phase 1, as V1 does (transfer K5 z (z - 1) / D),
+#       W = -[D5 (x2 - o1) + (C4/C5) D4 (x2 - o2) + (CB/C5) DB (1 - 1/z) (x2 - o2)].
+#   C1 samples VCM less the input and gives VCM less the summing node, so a quiet input leaves D1 and D6
+#   against about half the ripple on VCM: with VCM at 0.43 V/V, -76 dB at 1 sigma of the plates' draws.
+#
+# Every ripple is a phasor of the continuous waveform, per volt of the supply's; Y is read at the end of
+# phase 2, so a sample at the end of phase 1, half a period earlier, carries z^(-1/2).
+#
+# Left out: the clock edges. The switches' channel charge follows the supply through their gate swing and
+# their channel's common mode, and their W L mismatch turns it differential.
+
+PHASES = ("p1", "p2")
 
 
-def supply_rejection_db(plates: Biquad, e1: complex, e2: complex, f: float, fs: float = FS) -> float:
-    """Differential supply rejection (dB) at f from each OTA's supply error e_k referred to its input."""
-    for e in (e1, e2):
-        if not np.isfinite(complex(e)):
-            raise ModelError(f"supply error {e} is not a number")
-    y = e1 * offset_transfer(plates, 1, f, fs) + e2 * offset_transfer(plates, 2, f, fs)
+def phase_transfer(plates: Biquad, ota: int, phase: str, f, fs: float = FS) -> np.ndarray:
+    """Y / E at f for a slow error E (the phasor of its waveform) of OTA1 or OTA2 sampled at the end of phase 1
+    ('p1') or phase 2 ('p2') alone."""
+    k1, k4, k5, k6 = plates.k
+    z, d = _zd(plates, f, fs)
+    half = np.exp(-1j * np.pi * np.asarray(f, dtype=float) / fs)
+    terms = {(1, "p1"): k5 * z * (z - 1) * half, (1, "p2"): k5 * (k1 + k6) * z,
+             (2, "p1"): -k5 * z * (z - 1) * half, (2, "p2"): -(z - 1) * ((1 + k4) * z - 1)}
+    if (ota, phase) not in terms:
+        raise ModelError(f"no OTA {ota} at phase {phase!r}")
+    return terms[(ota, phase)] / d
+
+
+@dataclass(frozen=True)
+class CommonMode:
+    """Common-mode ripple at one phase end per volt of supply ripple (complex): VCM, each OTA's inputs (x1,
+    x2) and outputs (o1, o2), and the filter's input (u)."""
+    vcm: complex
+    x1: complex
+    x2: complex
+    o1: complex
+    o2: complex
+    u: complex = 0j
+
+    def check(self) -> None:
+        for name in ("vcm", "x1", "x2", "o1", "o2", "u"):
+            if not np.isfinite(complex(getattr(self, name))):
+                raise ModelError(f"common mode {name} = {getattr(self, name)} is not a number")
+
+
+def plate_mismatch(halves: dict[str, tuple[float, float]]) -> dict[str, float]:
+    """D_k = (C_k,p - C_k,n) / C_k of each branch from its two halves' capacitances (any unit)."""
+    out = {}
+    for name in MISMATCH_BRANCHES:
+        if name not in halves:
+            raise ModelError(f"no capacitance of branch {name}")
+        cp, cn = halves[name]
+        if not (np.isfinite(cp) and np.isfinite(cn) and cp > 0 and cn > 0):
+            raise ModelError(f"{name}: halves {cp}, {cn} are not capacitances")
+        out[name] = float((cp - cn) / ((cp + cn) / 2))
+    return out
+
+
+def capacitor_coupling(plates: Biquad, mismatch: dict[str, float], cm: dict[str, CommonMode], f,
+                       fs: float = FS) -> complex:
+    """Y / Vdd at f from the plates' mismatch (`plate_mismatch`) against the common-mode ripple at the end of
+    phase 1 and phase 2 (cm['p1'], cm['p2'])."""
+    for name in MISMATCH_BRANCHES:
+        if not np.isfinite(mismatch.get(name, np.nan)):
+            raise ModelError(f"no mismatch of branch {name}")
+    for ph in PHASES:
+        if ph not in cm:
+            raise ModelError(f"no common mode at phase {ph}")
+        cm[ph].check()
+    d = mismatch
+    a, b = cm["p1"], cm["p2"]
+    z, den = _zd(plates, f, fs)
+    half = np.exp(-1j * np.pi * float(f) / fs)
+    k1, k4, k5, k6 = plates.k
+    x = (d["C1"] * (b.x1 - b.vcm - half * (a.vcm - a.u)) + plates.C6 / plates.C1 * d["C6"] * (b.x1 - b.o2)
+         + plates.CA / plates.C1 * d["CA"] * (1 - 1 / z) * (b.x1 - b.o1))
+    w = -half * (d["C5"] * (a.x2 - a.o1) + plates.C4 / plates.C5 * d["C4"] * (a.x2 - a.o2)
+                 + plates.CB / plates.C5 * d["CB"] * (1 - 1 / z) * (a.x2 - a.o2))
+    return complex(k1 * k5 * z / den * x + k5 * z * (z - 1) / den * w)
+
+
+def supply_coupling(plates: Biquad, errors: dict[tuple[int, str], complex], f, mismatch=None, cm=None,
+                    fs: float = FS) -> dict[str, complex]:
+    """Y / Vdd at f of each path: 'ota1' and 'ota2' from each OTA's error per volt of supply at each phase end
+    (errors[(ota, 'p1' or 'p2')]), and 'capacitors' (`capacitor_coupling`) when the mismatch and common mode
+    are given."""
+    parts = {}
+    for ota in (1, 2):
+        y = 0j
+        for ph in PHASES:
+            if (ota, ph) not in errors:
+                raise ModelError(f"no supply error of OTA{ota} at phase {ph}")
+            e = complex(errors[(ota, ph)])
+            if not np.isfinite(e):
+                raise ModelError(f"supply error {e} of OTA{ota} at phase {ph} is not a number")
+            y += e * complex(phase_transfer(plates, ota, ph, f, fs))
+        parts[f"ota{ota}"] = y
+    if (mismatch is None) != (cm is None):
+        raise ModelError("the capacitors' path needs both their mismatch and the common mode")
+    if mismatch is not None:
+        parts["capacitors"] = capacitor_coupling(plates, mismatch, cm, f, fs)
+    return parts
+
+
+def supply_rejection_db(parts: dict[str, complex]) -> float:
+    """Differential supply rejection (dB) of the paths together."""
+    y = sum(parts.values())
     if not abs(y) > 0:
         raise ModelError("no supply error reaches the output: is there no mismatch?")
     return float(-20 * np.log10(abs(y)))

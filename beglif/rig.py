@@ -1,6 +1,5 @@
 """What surrounds the IP in the command benches' decks (benches/harness.spice, taken by `sources`), and the
-block decks of benches/ (ota_ac.sp, ota_supply.sp) put at the corner (`at_corner`). Values refer to the
-header's .param vdd.
+block deck benches/ota_ac.sp put at the corner (`at_corner`). Values refer to the header's .param vdd.
 """
 from pathlib import Path
 

@@ -8,13 +8,15 @@ Block simulations at the corner give the model its parameters:
     supply currents (each OTA's, and the bias block's with its divider);
   - the kit's cap_cmim mismatch law (read from its mismatch library) for the unit plate's sigma.
 The model (beglif.model.Filter): |H(z)| from the netlist's plate counts, times |P(f)|, times the input
-loading (1 - fs C1 R), times the finite-gain and settling factors of the two integrators; the plates'
-mismatch as a 3-sigma spread. The transistors: the whole filter with a 20 kHz tone of 0.25 V peak
+loading (the prefilter node as C1 samples it at the end of phase 1, the periodic RC of R, the prefilter's
+capacitance from its pole and C1), times the finite-gain and settling factors of the two integrators; the
+plates' mismatch as a 3-sigma spread. The transistors: the whole filter with a 20 kHz tone of 0.25 V peak
 differential, read from the ADC's 2 pF load from 35 us beside the ringing of the pole pair (as the response
 bench). Figures: model_gain_20k_db,
-tran_gain_20k_db, gain_20k_err_db = |model - transistors|, each factor of the model in dB, the model at DC
-and 100 kHz, the gain from 980 kHz to its 20 kHz alias, and the parameters. Exits non-zero when a
-simulation fails.
+tran_gain_20k_db, gain_20k_err_db = |model - transistors| (the record's reading and what the model leaves
+out: the switches' charge injection and resistance), each factor of the model in dB, the model at DC and
+100 kHz, the gain from 980 kHz to its 20 kHz alias, and the parameters. Exits non-zero when a simulation
+fails.
 """
 from __future__ import annotations
 
@@ -112,12 +114,12 @@ def main() -> int:
     pole = figure(log_pre, "pole_hz")
     a0_db, gbw = figure(log_ota, "dc_gain_db"), figure(log_ota, "gbw_mhz") * 1e6
     plates = model.plate_counts([cells, ROOT / "spice" / "biquad.spice"])
-    filt = model.Filter(plates, prefilter_mag=p_mag, r_source=RS + rleg, c_unit=cu, a0=10 ** (a0_db / 20),
-                        gbw=gbw)
+    filt = model.Filter(plates, prefilter_mag=p_mag, r_source=RS + rleg, c_unit=cu, prefilter_pole=pole,
+                        a0=10 ** (a0_db / 20), gbw=gbw)
     g_model = float(filt.gain_db(F))
     # the same model at DC and 100 kHz, the prefilter as its one pole
     at = {f: model.Filter(plates, prefilter_mag=model.prefilter(f, pole), r_source=RS + rleg, c_unit=cu,
-                          a0=10 ** (a0_db / 20), gbw=gbw) for f in (1.0, 100e3, FS - F)}
+                          prefilter_pole=pole, a0=10 ** (a0_db / 20), gbw=gbw) for f in (1.0, 100e3, FS - F)}
     sigma_unit = (model.cmim_sigma(Path(os.environ["PDK_ROOT"]) / KIT_CAP_MISMATCH)
                   / np.sqrt(unit[0] * unit[1] * 1e12))
 

@@ -1,7 +1,18 @@
 """Post script of the psrr bench: differential supply rejection of a 100 mV peak 10 kHz ripple on VDD, and
-beside it the model's (beglif.model.supply_rejection_db) from the OTAs' supply errors at the same corner
-and seed (benches/ota_supply.sp). Whether the seed draws the same values for that deck's OTAs as for the
-filter's is not checked."""
+beside it the model's (beglif.model.supply_coupling), each path's share and the OTAs' supply errors.
+
+The model's inputs at the run's corner and seed:
+  - the common-mode ripple at each phase end of VCM and of each OTA's inputs and outputs, read from this run's
+    record (psrr_cm.raw) beside the ringing of the filter's poles and of the summing nodes' common mode. In
+    the filter the switched capacitors load VCM, which then carries 0.43 V per volt of supply rather than
+    0.5, and each summing node's common mode follows VCM and the outputs only through CA or CB, a pole at
+    CA / (CA + C1 + C6) = 0.85 a period: OTA1's inputs carry about 0.63 V/V, 12 degrees late.
+  - each OTA's input-referred supply error in each phase, on the filter's own flat netlist frozen in that
+    phase (beglif.supply), its pins' common mode moved to the run's. The settling run before the freeze is
+    15 us: the OTAs' errors read the same within 0.5 % after 15 and after 40 us.
+  - the plates' own draws, printed by the frozen decks and by a run of this deck's netlist that stops before
+    its transient; the bench fails unless both drew the same values for every device.
+"""
 import json
 import os
 import sys
@@ -9,18 +20,21 @@ from pathlib import Path
 
 import numpy as np
 
-from beglif import measure, model, rig
+from beglif import frozen, measure, model, supply
 from beglif import post as pl
-from beglif.figures import FigureError, read_figures
-from beglif.raw import SimError, run_ngspice
+from beglif.netlist import flatten
+from beglif.raw import RawError, SimError, read_raw, run_ngspice
 
 HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
 
 RIPPLE = 0.1                     # peak ripple on VDD
 F_RIPPLE = 10e3
 T_START = 35e-6                  # 2.5 time constants of the filter's pole pair after the start-up
 N_SAMPLES = 50                   # half a ripple period, to the end of the deck's 85 us record
 T_END = T_START + N_SAMPLES * pl.PERIOD
+T_SETTLE = 15e-6                 # settling run before each frozen phase
+PHASE1 = 0.5e-6                  # phase 1 ends half a period before phase 2, as phs falls
 
 
 def reading(ts, out) -> dict:
@@ -44,44 +58,116 @@ def figures(vdd: float) -> dict:
     return reading(ts, out)
 
 
-def supply_deck(head: str) -> str:
-    """benches/ota_supply.sp with the corner's models and cells in place of its own."""
-    return rig.at_corner("ota_supply.sp", head)
+# each common mode of beglif.model.CommonMode as the mean of two of the record's nets
+CM_NETS = {"vcm": ("xdut.vcm", "xdut.vcm"), "x1": ("xdut.xbq.s1p", "xdut.xbq.s1n"),
+           "x2": ("xdut.xbq.s2p", "xdut.xbq.s2n"), "o1": ("xdut.xbq.v1p", "xdut.xbq.v1n"),
+           "o2": ("voutp", "voutn")}
 
 
-def supply_errors(log: str) -> tuple[complex, complex]:
-    """(e1, e2) from the supply deck's log: each `eK_re = x` and `eK_im = y`; missing or garbled raises."""
+def common_mode(raw, vdd: float, plates: model.Biquad) -> dict[str, model.CommonMode]:
+    """Each phase end's common-mode ripple per volt of supply ripple, from the record: the window's samples at
+    the end of phase 2 (as phs falls) and half a period earlier (phase 1), each read beside the ringing of the
+    biquad's pole pair and the summing nodes' common-mode poles (beglif.supply.ripple_phasor). The filter's
+    input comes from a quiet source: u = 0."""
     try:
-        e = read_figures(log, ["e1_re", "e1_im", "e2_re", "e2_im"])
-    except FigureError as err:
-        raise SystemExit(f"psrr: the supply deck: {err}") from None
-    return complex(e["e1_re"], e["e1_im"]), complex(e["e2_re"], e["e2_im"])
+        t, phs = raw.time, raw["phs"]
+        ts2, _ = pl.sampled(t, t, phs, vdd)
+    except (KeyError, measure.MeasureError) as e:
+        raise SystemExit(f"psrr: psrr_cm.raw: {e}") from None
+    ts2 = ts2[(ts2 >= T_START) & (ts2 < T_END)]
+    if len(ts2) != N_SAMPLES:
+        raise SystemExit(f"psrr: psrr_cm.raw: expected {N_SAMPLES} samples from {T_START * 1e6:g} us, "
+                         f"found {len(ts2)}")
+    poles = list(plates.poles()) + [complex(plates.CA / (plates.CA + plates.C1 + plates.C6)),
+                                    complex(plates.CB / (plates.CB + plates.C5 + plates.C4))]
+    out = {}
+    for phase, ts in (("p1", ts2 - PHASE1), ("p2", ts2)):
+        try:
+            def at(net):
+                return np.interp(ts, t, raw[net])
+            ref = supply.ripple_phasor(ts, at("vdd"), poles)
+            cm = {name: supply.ripple_phasor(ts, (at(a) + at(b)) / 2, poles) / ref
+                  for name, (a, b) in CM_NETS.items()}
+        except (KeyError, measure.MeasureError, supply.SupplyError) as e:
+            raise SystemExit(f"psrr: psrr_cm.raw: {e}") from None
+        out[phase] = model.CommonMode(**cm)
+    return out
 
 
-def model_figures(run: Path, header: str, cells: str) -> dict:
-    """The model's supply rejection at the ripple's frequency, from the supply deck run at the corner."""
+def model_figures(run: Path, header: str, cells: str, vdd: float, cm: dict[str, model.CommonMode]) -> dict:
+    """The model's supply coupling at the ripple's frequency: each OTA's error on the filter frozen in each
+    phase, the plates' draws against the common mode."""
+    from benches.deck import DeckError, deck_text
+    head = f".include {header}\n.include {cells}"
+    flat = flatten([cells, ROOT / "spice" / "biquad.spice", ROOT / "spice" / "beglif.spice"], "beglif")
+    plates = model.plate_counts([cells, ROOT / "spice" / "biquad.spice"])
+    draws = supply.draw_lines(flat)
     try:
-        log = run_ngspice(supply_deck(f".include {header}\n.include {cells}"), run / "ota_supply", "ota_supply")
-    except SimError as e:
-        raise SystemExit(f"psrr: the supply deck failed: {e}") from None
-    e1, e2 = supply_errors(log)
-    plates = model.plate_counts([cells, HERE.parent / "spice" / "biquad.spice"])
-    return {"psrr_model_db": model.supply_rejection_db(plates, e1, e2, F_RIPPLE), "e1": e1, "e2": e2}
+        deck = deck_text((HERE / "psrr.sp").read_text(), header, cells, ROOT)
+        psrr_draws = supply.read_draws(run_ngspice(supply.parse_only(deck, draws), run / "draws", "draws"))
+        values = frozen.settled_values(run, head + "\n" + flat.spice(), flat, vdd, T_SETTLE)
+        flat_cut, sources = supply.cut(flat)
+        errors, shown = {}, {}
+        for phase, clk_level in zip(frozen.PHASES, (vdd, 0.0)):
+            sub = run / f"supply_{phase}"
+            log = run_ngspice(supply.supply_deck(head, flat_cut, sources, values[phase], clk_level, draws), sub,
+                              "supply")
+            mine = supply.read_draws(log)
+            count = supply.compare_draws(mine, psrr_draws)
+            frozen.op_check(read_raw(sub / "op.raw"), values[phase], f"psrr model {phase}")
+            target = {"x1": cm[phase].x1, "x2": cm[phase].x2, "o1": cm[phase].o1, "o2": cm[phase].o2}
+            for k, e in supply.ota_errors(supply.read_runs(sub), target).items():
+                errors[(k, phase)] = e
+            shown[phase] = mine
+        mismatch = model.plate_mismatch(supply.branch_halves(flat, psrr_draws, model.BRANCHES))
+        parts = model.supply_coupling(plates, errors, F_RIPPLE, mismatch, cm)
+    except (DeckError, SimError, RawError, frozen.OpError, supply.SupplyError, model.ModelError) as e:
+        raise SystemExit(f"psrr: the model's supply coupling: {e}") from None
+    pair = {f"ota{k}_{tag}": f"{supply.cut_gates(flat, ota)[tag][0]}.delvto_uv"
+            for k, ota in supply.OTAS.items() for tag in ("p", "n")}
+    return {"parts": parts, "errors": errors, "mismatch": mismatch, "draws_compared": count,
+            "pair_draws": {name: (psrr_draws[d], shown["p1"][d], shown["p2"][d]) for name, d in pair.items()},
+            "psrr_model_db": model.supply_rejection_db(parts)}
+
+
+def db(y: complex) -> float:
+    return float(-20 * np.log10(abs(y))) if abs(y) > 0 else float("inf")
 
 
 if __name__ == "__main__":
-    fig = figures(float(os.environ.get("SIGNOFF_VDD", "3.3")))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "3.3"))
+    fig = figures(vdd)
     print(f"psrr_db = {fig['psrr_db']:.3f}")
     print(f"ripple_out_uv = {fig['ripple_out_v'] * 1e6:.3f}")
     sys.stdout.flush()
     if "SIGNOFF_HEADER" not in os.environ or "SIGNOFF_NETLIST" not in os.environ:
         raise SystemExit("psrr: SIGNOFF_HEADER and SIGNOFF_NETLIST are not set: the model's supply coupling "
                          "needs the corner's models and cells")
-    m = model_figures(Path.cwd(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    print(f"ota1_supply_uv_per_v = {abs(m['e1']) * 1e6:.3f}")
-    print(f"ota2_supply_uv_per_v = {abs(m['e2']) * 1e6:.3f}")
+    header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    try:
+        cm_raw = read_raw(Path(pl.run_dir()) / "psrr_cm.raw")
+    except (OSError, RawError) as e:
+        raise SystemExit(f"psrr: psrr_cm.raw: {e}") from None
+    cm = common_mode(cm_raw, vdd, model.plate_counts([cells, ROOT / "spice" / "biquad.spice"]))
+    m = model_figures(Path(pl.run_dir()), header, cells, vdd, cm)
+    # each OTA's pair as the psrr deck and the frozen decks drew it (every device is compared)
+    for name, (in_psrr, in_p1, in_p2) in m["pair_draws"].items():
+        print(f"draw_{name}_psrr_uv = {in_psrr:.3f}")
+        print(f"draw_{name}_frozen_p1_uv = {in_p1:.3f}")
+        print(f"draw_{name}_frozen_p2_uv = {in_p2:.3f}")
+    print(f"draws_compared = {m['draws_compared']}")
+    print(f"vcm_ripple_v_per_v = {abs(cm['p2'].vcm):.4f}")
+    print(f"ota1_input_cm_v_per_v = {abs(cm['p2'].x1):.4f}")
+    print(f"ota1_input_cm_deg = {np.degrees(np.angle(cm['p2'].x1)):.2f}")
+    for (k, phase), e in sorted(m["errors"].items()):
+        print(f"e{k}_{phase}_uv_per_v = {abs(e) * 1e6:.3f}")
+        print(f"e{k}_{phase}_deg = {np.degrees(np.angle(e)):.2f}")
+    for name, y in m["parts"].items():
+        print(f"{name}_db = {db(y):.3f}")
     print(f"psrr_model_db = {m['psrr_model_db']:.3f}")
-    # both figures beside the run, for the datasheet (make datasheet)
-    (Path.cwd() / "supply.json").write_text(json.dumps({
+    # the figures beside the run, for the datasheet (make datasheet)
+    (Path(pl.run_dir()) / "supply.json").write_text(json.dumps({
         "psrr_db": fig["psrr_db"], "psrr_model_db": m["psrr_model_db"],
-        "e1": [m["e1"].real, m["e1"].imag], "e2": [m["e2"].real, m["e2"].imag]}, indent=1))
+        "errors": {f"e{k}_{ph}": [e.real, e.imag] for (k, ph), e in m["errors"].items()},
+        "parts": {name: [y.real, y.imag] for name, y in m["parts"].items()},
+        "mismatch": m["mismatch"]}, indent=1))

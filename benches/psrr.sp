@@ -2,7 +2,8 @@
 * Record: 85 clock cycles; the ripple starts at 0.5 us. One window of 50 samples from 35 us, 2.5 time
 * constants (11.5 us) of the filter's pole pair after the start-up, read from the ADC's 2 pF load at the end
 * of phs; post script psrr.py fits the ripple's tone and the offset beside that pair's ringing, which carries
-* the settling of a mismatch sample's offset. The ADC has its own supply.
+* the settling of a mismatch sample's offset. The ADC has its own supply. psrr_cm.raw keeps the supply, VCM
+* and each OTA's pins, whose common-mode ripple the model's supply coupling takes.
 .include $ROOT/spice/biquad.spice
 .include $ROOT/spice/beglif.spice
 .lib $ROOT/benches/harness.spice cells
@@ -22,8 +23,10 @@ RSN cm vinn 1k
 .option method=gear reltol=1e-4 rshunt=1e10 cshunt=1e-15
 .control
 set num_threads=1
-save v(adcp) v(adcn) v(phs)
+save v(adcp) v(adcn) v(phs) v(vdd) v(xdut.vcm) v(voutp) v(voutn)
+save v(xdut.xbq.s1p) v(xdut.xbq.s1n) v(xdut.xbq.v1p) v(xdut.xbq.v1n) v(xdut.xbq.s2p) v(xdut.xbq.s2n)
 tran 5n 85u 0 10n uic
 wrdata psrr.dat v(adcp) v(adcn) v(phs)
+write psrr_cm.raw
 .endc
 .end

@@ -97,8 +97,8 @@ def read_json(run: Path, bench: str, corner: str, name: str) -> dict:
 def filters(m: dict, f) -> model.Filter:
     """The model filter of one corner (model.json), the prefilter as its pole, at the frequencies f."""
     return model.Filter(model.Biquad(**m["plates"]), prefilter_mag=model.prefilter(f, m["prefilter_pole_hz"]),
-                        r_source=m["r_source_ohm"], c_unit=m["c_unit_f"], a0=10 ** (m["a0_db"] / 20),
-                        gbw=m["gbw_hz"])
+                        r_source=m["r_source_ohm"], c_unit=m["c_unit_f"], prefilter_pole=m["prefilter_pole_hz"],
+                        a0=10 ** (m["a0_db"] / 20), gbw=m["gbw_hz"])
 
 
 def budget(m: dict) -> dict[str, tuple[float, float, float]]:
@@ -177,7 +177,7 @@ def budget_table(models: dict, values) -> str:
             lines.append(f"| {name} | " + " | ".join(fmt(budgets[c][name][k], 4) for c in CORNERS) + " |")
         tran = {c: values[row][c] - offset for c in CORNERS}
         lines.append("| transistors (response bench) | " + " | ".join(fmt(tran[c], 4) for c in CORNERS) + " |")
-        lines.append("| transistors - model: the clock edges and what the model leaves out | "
+        lines.append("| transistors - model: the record's reading, the switches' charge and resistance | "
                      + " | ".join(fmt(tran[c] - budgets[c]["model (sum)"][k], 4) for c in CORNERS) + " |")
         if row == "gain_20k" and "aged_drift" in values:
             lines.append("| ageing, ten years (ageing bench; ss_hot only) | "
@@ -188,11 +188,20 @@ def budget_table(models: dict, values) -> str:
 
 
 def supply_table(supplies: dict) -> str:
-    lines = ["| corner, seed | transistors (psrr bench), dB | model, dB | OTA1, OTA2 supply error at the input, uV/V |",
-             "|---|---|---|---|"]
+    lines = ["| corner, seed | transistors (psrr bench), dB | model, dB | OTAs' share, dB | capacitors' share, dB | "
+             "OTA1, OTA2 error at the input, uV/V (phase 1 / phase 2) |",
+             "|---|---|---|---|---|---|"]
     for (c, k), sup in sorted(supplies.items(), key=lambda x: (CORNERS.index(x[0][0]), x[0][1])):
-        lines.append(f"| {c}, {k} | {sup['psrr_db']:.1f} | {sup['psrr_model_db']:.1f} | "
-                     f"{1e6 * abs(complex(*sup['e1'])):.0f}, {1e6 * abs(complex(*sup['e2'])):.0f} |")
+        try:
+            parts = {name: complex(*sup["parts"][name]) for name in ("ota1", "ota2", "capacitors")}
+            e = {name: abs(complex(*sup["errors"][name])) for name in ("e1_p1", "e1_p2", "e2_p1", "e2_p2")}
+            row = (f"| {c}, {k} | {sup['psrr_db']:.1f} | {sup['psrr_model_db']:.1f} | "
+                   f"{-20 * np.log10(abs(parts['ota1'] + parts['ota2'])):.1f} | "
+                   f"{-20 * np.log10(abs(parts['capacitors'])):.1f} | "
+                   f"{1e6 * e['e1_p1']:.0f} / {1e6 * e['e1_p2']:.0f}, {1e6 * e['e2_p1']:.0f} / {1e6 * e['e2_p2']:.0f} |")
+        except (KeyError, TypeError, ValueError, ZeroDivisionError) as err:
+            raise DatasheetError(f"psrr {c} sample {k}: supply.json lacks or garbles {err}") from None
+        lines.append(row)
     return "\n".join(lines)
 
 
@@ -414,10 +423,11 @@ clock generator's bench. The OTA is extracted here and the other blocks are sche
 
 The model splits each gain figure into the share of each source, in dB at each corner. Compare their sum
 with the transistors and with the row's limit. Capacitor mismatch is the kit's cap_cmim law on the unit
-plate, as a 3-sigma spread of both half circuits, and it is not in the sum. The row "transistors - model"
-is what the model leaves out: charge injection and clock feedthrough at the clock edges, and the
-switches' resistance in each transfer. The model's own row, model_gain_20k, holds it within 0.2 dB at
-20 kHz.
+plate, as a 3-sigma spread of both half circuits, and it is not in the sum. The input loading is the
+prefilter node as C1 samples it at the end of phase 1: the node recovers within the phase, so it loses less
+than the average droop fs C1 R. The row "transistors - model" is what remains: the reading of the response
+bench's record, and what the model leaves out, the switches' charge injection and resistance. The model's
+own row, model_gain_20k, holds it within 0.2 dB at 20 kHz.
 
 {budget}
 
@@ -434,12 +444,19 @@ ngspice has no periodic noise analysis. The ADC's own sampling noise belongs to 
 
 The transistors read a 100 mV 10 kHz tone on VDD, with the input at VCM, for two fixed mismatch seeds at
 each corner (row psrr, at least 45 dB; stretch 60 dB). The supply reaches the differential output only
-through mismatch. Beside each run stands the model's supply coupling (beglif.model.supply_rejection_db).
-Two OTAs with the bias block at the same corner and seed (benches/ota_supply.sp) give each OTA's supply
-error at its input, which reaches the output as that OTA's offset does. Whether a seed draws the same
-values for that deck's OTAs as for the filter's is not checked. The model leaves out the capacitors'
-mismatch against VCM's ripple and the clock edges' supply dependence. Where the model reads far more
-rejection than the transistors, a path it leaves out sets the figure (`supply_model` in signoff/pending).
+through mismatch. Beside each run stands the model's supply coupling (beglif.model.supply_coupling) for
+the same corner and seed, split into its paths:
+
+- Each OTA turns the supply's ripple into an error at its input. This error is measured on the filter's own
+  netlist, frozen in each phase, with the run's mismatch draws (the bench compares them device by device)
+  and with the OTA's pins moved in common mode as the run moves them. Each phase's error reaches the
+  output as that OTA's error at that phase's end does.
+- The capacitors' own draws meet the common-mode ripple on their plates. C1 samples VCM against the quiet
+  input, so VCM's ripple, about 0.43 V per volt of supply in the filter, reaches the output through the
+  C1 and C6 draws.
+
+The model leaves out the clock edges. The switches' channel charge follows the supply through their gate
+swing and their channel's common mode, and their W L mismatch makes it differential.
 
 {supply}
 

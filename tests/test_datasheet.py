@@ -30,11 +30,12 @@ def test_ideal_model_has_only_the_design_share():
     assert b["model (sum)"] == pytest.approx(b["H(z) of the plate counts"], abs=1e-9)
 
 
-def test_loading_share_is_fs_c1_r_and_doubles_with_r():
-    one = ds.budget(dict(IDEAL, r_source_ohm=4e3))["input loading"][0]
-    two = ds.budget(dict(IDEAL, r_source_ohm=8e3))["input loading"][0]
-    assert one == pytest.approx(20 * np.log10(1 - 1e6 * 1e-12 * 4e3), rel=1e-9)
-    assert two == pytest.approx(2 * one, rel=0.01)
+def test_loading_share_is_the_sampled_prefilter_node():
+    """4 kOhm into 50 pF (pole 796 kHz), 1 pF sampled: -0.0148 dB, not the average droop's -0.0348 dB."""
+    one = ds.budget(dict(IDEAL, r_source_ohm=4e3, prefilter_pole_hz=796e3))["input loading"]
+    assert one == pytest.approx((-0.0148,) * 3, abs=2e-4)
+    slow = ds.budget(dict(IDEAL, r_source_ohm=4e3, prefilter_pole_hz=796e3 / 20))["input loading"][0]
+    assert slow == pytest.approx(20 * np.log10(1 - 1e6 * 1e-12 * 4e3), abs=2e-3)
 
 
 def test_prefilter_share_at_its_pole():
@@ -97,16 +98,22 @@ def test_datasheet_is_written_from_a_whole_run(tmp_path):
         assert (tmp_path / "p" / png).stat().st_size > 1000
 
 
-SUPPLY = {"psrr_db": 55.0, "psrr_model_db": 61.0, "e1": [4e-4, 1e-7], "e2": [-1e-4, 0.0]}
+SUPPLY = {"psrr_db": 70.3, "psrr_model_db": 71.0,
+          "errors": {"e1_p1": [3.3e-5, -4e-6], "e1_p2": [3.3e-5, -4e-6], "e2_p1": [5.6e-5, -3e-6],
+                     "e2_p2": [5.6e-5, -4e-6]},
+          "parts": {"ota1": [5.9e-5, -3.6e-5], "ota2": [-4.7e-5, -6.2e-5], "capacitors": [1.1e-4, -1.1e-4]}}
 
 
-@pytest.mark.parametrize("damage", ["model", "noise", "supply", "values", "garbled"])
+@pytest.mark.parametrize("damage", ["model", "noise", "supply", "supply_parts", "values", "garbled"])
 def test_a_missing_or_garbled_input_fails(tmp_path, damage):
     run = _run(tmp_path / "run")
     if damage == "model":
         (run / "spec" / "model" / "ss_cold" / "model.json").unlink()
     elif damage == "supply":
         (run / "spec" / "psrr" / "ff_cold_sample_2" / "supply.json").unlink()
+    elif damage == "supply_parts":
+        bad = {k: v for k, v in SUPPLY.items() if k != "parts"}
+        (run / "spec" / "psrr" / "ss_hot_sample_1" / "supply.json").write_text(json.dumps(bad))
     elif damage == "noise":
         (run / "spec" / "noise" / "tt" / "noise.json").write_text("{not json")
     elif damage == "values":

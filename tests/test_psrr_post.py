@@ -122,44 +122,42 @@ def test_script_prints_its_figures(tmp_path):
     assert run.returncode != 0 and "SIGNOFF_HEADER" in run.stderr
 
 
-SUPPLY_LOG = """Doing analysis at TEMP = 27.000000
-e1_re = 6.292705e-05
-e1_im = -1.88914e-07
-e2_re = 1.511316e-05
-e2_im = 2.998777e-08
-"""
-
-
-def test_supply_errors_are_read():
-    from benches import psrr
-    e1, e2 = psrr.supply_errors(SUPPLY_LOG)
-    assert e1 == complex(6.292705e-05, -1.88914e-07) and e2 == complex(1.511316e-05, 2.998777e-08)
-
-
-@pytest.mark.parametrize("log", [SUPPLY_LOG.replace("e2_im = 2.998777e-08\n", ""),
-                                 SUPPLY_LOG.replace("6.292705e-05", "6.29x"), ""])
-def test_supply_log_missing_or_garbled_fails(log):
-    from benches import psrr
-    with pytest.raises(SystemExit):
-        psrr.supply_errors(log)
-
-
-def test_supply_rejection_known_answer():
-    """OTA1's error reaches the output twice at low frequencies (its offset gain); OTA2's is corrected."""
+def test_common_mode_is_read_at_each_phase_end(tmp_path):
+    """A record whose nets carry known common-mode ripples, sampled as the ADC samples (phs), beside a decay
+    of the summing node's common mode as after the start-up: each phasor per volt of supply comes back."""
     from beglif import model
-    plan = model.Biquad(45, 21, 4, 4, 4, 4)
-    assert model.supply_rejection_db(plan, 1e-3, 0.0, 10.0) == pytest.approx(-20 * np.log10(2e-3), abs=1e-3)
-    assert model.supply_rejection_db(plan, 2e-3, 0.0, 10.0) == pytest.approx(
-        model.supply_rejection_db(plan, 1e-3, 0.0, 10.0) - 6.0206, abs=1e-3)
-    assert model.supply_rejection_db(plan, 0.0, 1e-3, 100.0) > model.supply_rejection_db(plan, 1e-3, 0.0, 100.0) + 20
-    # errors of opposite sign in the two OTAs do not add as if alike
-    alike = model.supply_rejection_db(plan, 1e-3, 1e-3, 10e3)
-    apart = model.supply_rejection_db(plan, 1e-3, -1e-3, 10e3)
-    assert alike != pytest.approx(apart, abs=1e-3)
-    with pytest.raises(model.ModelError):
-        model.supply_rejection_db(plan, 0.0, 0.0, 10e3)
-    with pytest.raises(model.ModelError):
-        model.supply_rejection_db(plan, float("nan"), 0.0, 10e3)
+    from beglif.raw import Raw
+    plates = model.design_biquad()
+    t = np.arange(int(round(T_RECORD / STEP)) + 1) * STEP
+    phs = np.where(np.arange(len(t)) % 200 < 100, VDD, 0.0)
+    rip = np.sin(2 * np.pi * F * (t - 0.5e-6))                # the deck's ripple, 1 V peak here
+    ripple = -1j * np.exp(-2j * np.pi * F * 0.5e-6)            # its phasor: Re(ripple exp(j w t))
+    want = {"vcm": 0.434 * np.exp(-0.058j), "x1": 0.63 * np.exp(-0.2j), "x2": 0.44 * np.exp(-0.13j),
+            "o1": 0.437 * np.exp(-0.134j), "o2": 0.436 * np.exp(-0.135j)}
+
+    def wave(name, diff=0.0):
+        return VDD / 2 + np.real(want[name] * ripple * np.exp(2j * np.pi * F * t)) + diff
+    decay = 0.05 * 0.849 ** (t * 1e6)
+    data = {"time": t, "v(phs)": phs, "v(vdd)": VDD + rip, "v(xdut.vcm)": wave("vcm"),
+            "v(xdut.xbq.s1p)": wave("x1", 1e-5) + decay, "v(xdut.xbq.s1n)": wave("x1", -1e-5) + decay,
+            "v(xdut.xbq.s2p)": wave("x2"), "v(xdut.xbq.s2n)": wave("x2"),
+            "v(xdut.xbq.v1p)": wave("o1", 2e-3), "v(xdut.xbq.v1n)": wave("o1", -2e-3),
+            "v(voutp)": wave("o2", 1e-3), "v(voutn)": wave("o2", -1e-3)}
+    raw = Raw("Transient Analysis", list(data), ["time"] + ["voltage"] * (len(data) - 1), data)
+    from benches import psrr
+    cm = psrr.common_mode(raw, VDD, plates)
+    for phase in ("p1", "p2"):
+        for name, p in want.items():
+            assert getattr(cm[phase], name) == pytest.approx(p, rel=2e-3), (phase, name)
+        assert cm[phase].u == 0
+    short = Raw("Transient Analysis", list(data), ["time"] + ["voltage"] * (len(data) - 1),
+                {k: v[: len(t) * 8 // 10] for k, v in data.items()})
+    with pytest.raises(SystemExit, match="expected 50 samples"):
+        psrr.common_mode(short, VDD, plates)
+    del data["v(xdut.xbq.s2n)"]
+    partial = Raw("Transient Analysis", list(data), ["time"] + ["voltage"] * (len(data) - 1), data)
+    with pytest.raises(SystemExit, match="psrr_cm.raw"):
+        psrr.common_mode(partial, VDD, plates)
 
 
 def test_tone_drift_known_answer():

@@ -8,12 +8,12 @@ HEAD = ".include header.spice\n.include cells.spice"
 
 
 def test_block_deck_at_the_corner_drops_its_own_models_and_cells():
-    text = rig.at_corner("ota_supply.sp", HEAD)
+    text = rig.at_corner("ota_ac.sp", HEAD)
     lines = text.splitlines()
-    assert lines[0].startswith("* Beglif OTA supply sensitivity") and lines[1:3] == HEAD.splitlines()
+    assert lines[0].startswith("* Beglif OTA open-loop AC") and lines[1:3] == HEAD.splitlines()
     low = [line.strip().lower() for line in lines[3:]]
     assert not any(line.startswith((".lib", ".temp", ".include", ".param vdd")) for line in low)
-    assert ".param acs=1" in low and "print e1_re e1_im e2_re e2_im" in low and low[-1] == ".end"
+    assert ".param vod=0" in low and "meas ac dc_gain_db" in " ".join(low) and low[-1] == ".end"
 
 
 def test_control_replaces_the_decks_own():
