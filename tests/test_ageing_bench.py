@@ -327,9 +327,9 @@ def test_device_pick_from_the_real_netlist():
     flat = flatten(files, "beglif", connections=runs.PORTS_IN_BENCH)
     names = [m.name for m in flat.mos]
     ota = devices_under(names, ageing_bound.OTA_INSTANCES)
-    assert len(ota) == 70                                    # 35 MOS in each OTA (spice/ota.spice)
+    assert len(ota) == 72                                    # 36 MOS in each OTA (spice/ota.spice)
     assert all(n.startswith(("xdut.xbq.xota1.", "xdut.xbq.xota2.")) for n in ota)
-    assert sum(n.startswith("xdut.xbq.xota1.") for n in ota) == 35
+    assert sum(n.startswith("xdut.xbq.xota1.") for n in ota) == 36
     assert devices_under(names, ageing_bound.BIAS_INSTANCES)
 
 
