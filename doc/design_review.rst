@@ -209,6 +209,38 @@ Each finding below has its failing case, the fix and what covers it.
      - Severity
      - Fix
      - Covered by
+   * - W1
+     - The model's supply coupling came from ``benches/ota_supply.sp``, whose OTAs draw other mismatch
+       values than the filter's at the same seed (ngspice draws in netlist order). The 22 to 26 dB gap of
+       seed 1 was that; seed 2's agreement was a coincidence.
+     - high
+     - ``beglif.supply`` measures each OTA's input-referred supply error on the filter's own flat
+       netlist frozen in each phase. The frozen decks print every device's draws, and the psrr bench
+       fails unless they equal those of a run of the psrr deck's netlist. ``benches/ota_supply.sp`` is
+       gone.
+     - The psrr bench prints ``psrr_model_db`` beside ``psrr_db`` at every corner and seed, with each
+       path's share; ``tests/test_supply.py``. In the check of bc7943c the model reads 1.5 to 5.1 dB off
+       the transistors, against the 1.5 dB it is held to: ``supply_model`` stays in
+       ``signoff/pending`` (``doc/failures.md``).
+   * - W2
+     - The supply deck moved OTA1's input common mode at 0.5 V per volt of supply; in the filter it
+       moves about 0.72 V/V. Driving it at 0.75 V/V moved seed 1 from 55.4 to 53.2 dB.
+     - medium
+     - Frozen, the switched capacitors set no common mode, so each OTA's inputs and outputs are moved as
+       the psrr record shows them move, by sources in series with the pair's and the sinks' gates.
+       ``make ota-mismatch`` drives the OTA alone at 0.72 V/V.
+     - As W1. ``doc/ota_mismatch.md``.
+   * - W3
+     - The model called VCM's ripple against the capacitor mismatch about -90 dB; it is -74 dB at one
+       sigma. The input-loading term used the average droop of the prefilter node, not its sampled
+       value, so the model read 0.019 dB low at every corner, the whole residual row of the error
+       budget, which was labelled clock edges.
+     - medium, low
+     - The capacitors' own draws against VCM's ripple are a term of the model. The input loading is the
+       prefilter node sampled at the end of phase 1. The error budget's residual row names what it now
+       holds.
+     - ``tests/test_model.py`` (known answers for both terms). The model row reads 0.0013 to 0.0059 dB
+       in the check of bc7943c, against 0.014 to 0.020 dB before.
    * - W4
      - The model bench's own transistor record read the 20 kHz gain 0.010 dB above the response bench at
        every corner. It was read over one period from 70 us and had not settled. About 40 % of the model

@@ -44,7 +44,7 @@ its size.
 
 ## Results
 
-Every figure of the datasheet comes from one run of `make check` on a clean clone of commit cd48a36,
+Every figure of the datasheet comes from one run of `make check` on a clean clone of commit bc7943c,
 2026-12-25. The run ended SIGNOFF PASS for both configurations. The filter met all 25 rows and caught all
 6 planted faults. The drawn OTA passed the kit's DRC deck, LVS and its own row, and its planted layout
 fault was caught. The whole filter is simulated with both OTAs extracted and every other block schematic.
@@ -58,15 +58,18 @@ alias rejection. `signoff/pending` lists what is still open.
 
 The drawn OTA alone has a row of its own, the open-loop DC gain with the outputs at VCM +- 0.5 V a side
 (`benches/ota_ac.sp`, extracted). At its limit of 60 dB the finite gain takes about a ninth of the DC
-gain row's 0.2 dB. It read 75.5 dB at tt, 73.7 dB at ss_hot, 74.4 dB at ss_cold and 75.1 dB at ff_cold
-in the check of cd48a36, as in every check since 98ebced.
+gain row's 0.2 dB. It read 76.1 dB at tt, 75.0 dB at ss_hot, 74.6 dB at ss_cold and 74.7 dB at ff_cold
+in the check of bc7943c, on the redrawn OTA.
 The project's own rule script (`layout/rules.py`) checks two of the kit's rules on the GDS. LU.b is met,
-with the farthest N+ 14.5 um from a tie. No space beside wide metal is under its limit.
+with the farthest N+ 17.6 um from a tie. No space beside wide metal is under its limit.
 
 The supply rejection meets its 60 dB stretch at every corner for both seeds. Mismatch sets it: the OTA's
 input pair, long enough that its length draw moves little with the input common mode, and its cascoded
 tail keep the OTA's supply error at about 60 uV/V at one sigma (`make ota-mismatch`). Ten further seeds at
-ss_cold read 72.2 to 83.4 dB (`make psrr-mc`, `doc/mc.md`).
+ss_cold read 72.2 to 83.4 dB (`make psrr-mc`, `doc/mc.md`). The model's supply coupling now measures each
+OTA's supply error on the filter's own netlist frozen in each phase, with the same mismatch draws as the
+psrr run, and adds the capacitors against VCM's ripple; it still reads 1.5 to 5.1 dB off the transistors,
+which stands open as `supply_model` in `signoff/pending`.
 
 A fixed-seed mismatch run (`make mc`, `doc/mc.md`) gives each seed's output offset, -0.9 to 3.0 mV over
 five seeds at tt (sigma 1.55 mV). The specification sets no offset, and the datasheet gives it. Every seed
@@ -113,8 +116,9 @@ OpenROAD flow, no Icarus reset test and no Liberty view.
   (about 20 s), draws and extracts the layout from source, and measures two of the kit's rules on it with
   `layout/rules.py` (LU.b and the space beside wide metal). Then it runs `signoff run` on every
   configuration in `signoff/` and writes the datasheet into `build/datasheet/`, so a generator that fails
-  fails the check. On 8 cores it took 24.7 minutes and 161 CPU-minutes on a clean clone of cd48a36
-  (2026-12-25): 21 minutes for the specification rows and 3.4 for the planted faults, which run after them.
+  fails the check. On 8 cores it took 35.9 minutes and 193 CPU-minutes on a clean clone of bc7943c
+  (2026-12-25) with two other simulations beside it: 31.8 minutes for the specification rows and 3.4 for
+  the planted faults, which run after them. The check of cd48a36, on a quiet machine, took 24.7 minutes.
 - Run `make test` for pytest alone, about 20 s.
 - `.ci/run` installs what the project uses (`requirements.txt`), prints `signoff/pending` and runs
   `make check`.

@@ -54,7 +54,7 @@ Every result below is given at four corners:
 
 ## Results
 
-Every figure below comes from the clean-clone check of cd48a36 (.ci/run, 2026-12-25).
+Every figure below comes from the clean-clone check of bc7943c (.ci/run, 2026-12-25).
 The netlist is transistors, with both OTAs **extracted** and every other block **schematic**, unless the
 bench column says otherwise. The extracted OTA is Magic's extraction of the drawn layout, with each
 device's fingers merged into one instance. A row marked **model** comes from beglif.model, with its
@@ -64,29 +64,29 @@ margin misses the limit.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | worst margin | bench |
 |---|---|---|---|---|---|---|---|
-| dc_gain: differential DC gain, whole circuit on transistors | >= -0.2 and <= 0.2 dB | -0.0216 | -0.0314 | -0.0297 | -0.0148 | 0.1686 | response |
-| gain_20k: differential gain at 20 kHz, whole circuit on transistors | >= -3.5 and <= -2.5 dB | -3.007 | -3.02 | -3.013 | -2.999 | 0.48 | response |
+| dc_gain: differential DC gain, whole circuit on transistors | >= -0.2 and <= 0.2 dB | -0.0229 | -0.0317 | -0.0307 | -0.0174 | 0.1683 | response |
+| gain_20k: differential gain at 20 kHz, whole circuit on transistors | >= -3.5 and <= -2.5 dB | -3.008 | -3.02 | -3.014 | -3 | 0.48 | response |
 | stopband: main function at every corner: gain at 100 kHz, whole circuit on transistors | <= -25 dB | -27.91 | -27.95 | -27.94 | -27.88 | 2.884 | response |
-| function_tt: main function at typical: the 1 Vpp differential 10 kHz tone passes within 0.3 dB of the ideal Butterworth -0.26 dB | >= -0.56 and <= 0.04 dB | -0.2485 |  |  |  | 0.2885 | thd |
-| thd: THD of a 1 Vpp differential 10 kHz tone, whole circuit on transistors | <= -60 dB | -105 |  |  |  | 45.02 | thd |
-| psrr: differential supply rejection of a 100 mV 10 kHz tone on VDD, fixed-seed mismatch, transistors | >= 45 dB | 54.41 / 59.68 | 54.15 / 59.83 | 53.94 / 59.47 | 54.65 / 59.88 | 8.938 | psrr |
-| psrr_stretch: stretch: supply rejection of 60 dB | >= 60 dB (stretch) | 54.41 / 59.68 | 54.15 / 59.83 | 53.94 / 59.47 | 54.65 / 59.88 | -6.062 | psrr |
-| noise: integrated differential output noise, 10 Hz to 100 kHz, model (kT/C estimated from .noise) | <= 150 uV | 81.82 | 92.51 | 69.83 | 74.32 | 57.49 | noise, **model** |
-| power: supply power of the whole circuit, transistors | <= 2.5 mW | 1.521 |  |  |  | 0.9789 | response |
-| aged_drift: change of the gain at 20 kHz after ten years of modelled ageing, transistors | <= 0.15 dB |  | 5.624e-05 |  |  | 0.1499 | ageing |
-| aged_drift_stretch: stretch: aged drift within 0.05 dB | <= 0.05 dB (stretch) |  | 5.624e-05 |  |  | 0.04994 | ageing |
-| pm_ota1_p1: first OTA, differential loop, phase-1 feedback network | >= 60 deg | 103 | 101.1 | 102.1 | 100.6 | 40.62 | stability |
-| pm_ota1_p2: first OTA, differential loop, phase-2 feedback network | >= 60 deg | 109.9 | 120.9 | 115.6 | 102 | 42.02 | stability |
-| pm_ota2_p1: second OTA, differential loop, phase-1 feedback network, with the ADC load as that phase connects it | >= 60 deg | 104.5 | 103.3 | 104.1 | 101.7 | 41.66 | stability |
-| pm_ota2_p2: second OTA, differential loop, phase-2 feedback network, with the ADC load as that phase connects it | >= 60 deg | 106.9 | 117 | 111.8 | 100.6 | 40.58 | stability |
-| pm_cm1: first OTA, common-mode feedback loop, worse of the two phases | >= 60 deg | 101.3 | 108.5 | 104.7 | 96.85 | 36.85 | stability |
-| pm_cm2: second OTA, common-mode feedback loop, worse of the two phases | >= 60 deg | 100.2 | 106.1 | 103 | 96.65 | 36.65 | stability |
-| startup: with a 0.1 V differential DC input, from the end of a 10 us supply ramp to both outputs settled: common mode within 50 mV of VCM, differential within 5 mV of its final value | <= 50 us | 18.19 | 18.41 | 19.77 | 17.55 | 30.23 | startup |
-| model_gain_20k: the model's gain at 20 kHz against the transistors' at the same corner | <= 0.2 dB | 0.0186 | 0.0139 | 0.0194 | 0.0203 | 0.1797 | model, **model** |
-| startup_final: differential output at the end of the start-up record, within 5 mV of the 0.1 V input times the nominal DC gain (+1) | >= 0.095 and <= 0.105 V | 0.09988 | 0.09978 | 0.09993 | 0.0999 | 0.00478 | startup |
+| function_tt: main function at typical: the 1 Vpp differential 10 kHz tone passes within 0.3 dB of the ideal Butterworth -0.26 dB | >= -0.56 and <= 0.04 dB | -0.2496 |  |  |  | 0.2896 | thd |
+| thd: THD of a 1 Vpp differential 10 kHz tone, whole circuit on transistors | <= -60 dB | -106.4 |  |  |  | 46.39 | thd |
+| psrr: differential supply rejection of a 100 mV 10 kHz tone on VDD, fixed-seed mismatch, transistors | >= 45 dB | 81.7 / 74.34 | 82.04 / 74.38 | 81.63 / 73.91 | 81.45 / 75.35 | 28.91 | psrr |
+| psrr_stretch: stretch: supply rejection of 60 dB | >= 60 dB (stretch) | 81.7 / 74.34 | 82.04 / 74.38 | 81.63 / 73.91 | 81.45 / 75.35 | 13.91 | psrr |
+| noise: integrated differential output noise, 10 Hz to 100 kHz, model (kT/C estimated from .noise) | <= 150 uV | 80.4 | 89.56 | 68.39 | 74.01 | 60.44 | noise, **model** |
+| power: supply power of the whole circuit, transistors | <= 2.5 mW | 1.521 |  |  |  | 0.979 | response |
+| aged_drift: change of the gain at 20 kHz after ten years of modelled ageing, transistors | <= 0.15 dB |  | 5.457e-05 |  |  | 0.1499 | ageing |
+| aged_drift_stretch: stretch: aged drift within 0.05 dB | <= 0.05 dB (stretch) |  | 5.457e-05 |  |  | 0.04995 | ageing |
+| pm_ota1_p1: first OTA, differential loop, phase-1 feedback network | >= 60 deg | 95.25 | 96.72 | 96.15 | 91.8 | 31.8 | stability |
+| pm_ota1_p2: first OTA, differential loop, phase-2 feedback network | >= 60 deg | 100.3 | 109.1 | 104.4 | 94.08 | 34.08 | stability |
+| pm_ota2_p1: second OTA, differential loop, phase-1 feedback network, with the ADC load as that phase connects it | >= 60 deg | 95.96 | 97.92 | 97.08 | 92.39 | 32.39 | stability |
+| pm_ota2_p2: second OTA, differential loop, phase-2 feedback network, with the ADC load as that phase connects it | >= 60 deg | 99.9 | 108 | 103.5 | 94.73 | 34.73 | stability |
+| pm_cm1: first OTA, common-mode feedback loop, worse of the two phases | >= 60 deg | 98.94 | 105.2 | 102 | 95 | 35 | stability |
+| pm_cm2: second OTA, common-mode feedback loop, worse of the two phases | >= 60 deg | 98.87 | 103.6 | 101.5 | 95.52 | 35.52 | stability |
+| startup: with a 0.1 V differential DC input, from the end of a 10 us supply ramp to both outputs settled: common mode within 50 mV of VCM, differential within 5 mV of its final value | <= 50 us | 18.19 | 18.42 | 19.78 | 17.56 | 30.22 | startup |
+| model_gain_20k: the model's gain at 20 kHz against the transistors' at the same corner | <= 0.2 dB | 0.0025 | 0.0059 | 0.0013 | 0.0014 | 0.1941 | model, **model** |
+| startup_final: differential output at the end of the start-up record, within 5 mV of the 0.1 V input times the nominal DC gain (+1) | >= 0.095 and <= 0.105 V | 0.09987 | 0.09979 | 0.09992 | 0.0999 | 0.00479 | startup |
 | startup_tt: start-up at tt, as the row startup: the planted fault input_crossed is judged on it | <= 50 us | 18.19 |  |  |  | 31.81 | startup |
-| pm_cm1_tt: first OTA's common-mode loop at tt, as the row pm_cm1: the planted fault cmfb_open is judged on it | >= 60 deg | 101.3 |  |  |  | 41.35 | stability |
-| pm_cm2_tt: second OTA's common-mode loop at tt, as the row pm_cm2: the planted fault cmfb_open_ota2 is judged on it | >= 60 deg | 100.2 |  |  |  | 40.25 | stability |
+| pm_cm1_tt: first OTA's common-mode loop at tt, as the row pm_cm1: the planted fault cmfb_open is judged on it | >= 60 deg | 98.94 |  |  |  | 38.94 | stability |
+| pm_cm2_tt: second OTA's common-mode loop at tt, as the row pm_cm2: the planted fault cmfb_open_ota2 is judged on it | >= 60 deg | 98.87 |  |  |  | 38.87 | stability |
 | clk_gap: clock generator: smallest non-overlap between conducting pairs of opposite phases (p1d off to p2 on, p2d off to p1 on), at the gates of both TG devices | >= 5 ns | 9.582 | 15.12 | 8.573 | 6.343 | 1.343 | clkgen, clock generator alone, schematic |
 | clk_span: clock generator: widest non-overlap between conducting pairs of opposite phases (p1 off to p2d on, p2 off to p1d on), at the gates of both TG devices | <= 25 ns | 15.15 | 23.79 | 13.78 | 10.31 | 1.207 | clkgen, clock generator alone, schematic |
 | clk_delay: clock generator: p1 pair fully off to p1d pair starting to turn off, and the same for p2 to p2d, the smaller of the two | >= 3 ns | 5.231 | 8.149 | 4.859 | 3.739 | 0.739 | clkgen, clock generator alone, schematic |
@@ -101,14 +101,20 @@ clock generator's bench. The OTA is extracted here and the other blocks are sche
 | bias block with its VCM divider | 50 | 41 | 39 | 39 | 43 |
 | clock generator | 30 | 9.8 | 8.3 | 7.4 | 12.0 |
 
+The specification sets no limit on the output offset. Over five mismatch seeds at tt the differential
+output offset is -0.9 to 3.0 mV, sigma 1.55 mV, about 4.7 mV at 3 sigma (`make mc` of 2026-12-25 on commit
+47b6718, doc/mc.md; transistors, the OTA extracted). The supply rejection over ten further seeds at
+ss_cold is 72.2 to 83.4 dB (`make psrr-mc`, the same record).
+
 ## Error budget
 
 The model splits each gain figure into the share of each source, in dB at each corner. Compare their sum
 with the transistors and with the row's limit. Capacitor mismatch is the kit's cap_cmim law on the unit
-plate, as a 3-sigma spread of both half circuits, and it is not in the sum. The row "transistors - model"
-is what the model leaves out: charge injection and clock feedthrough at the clock edges, and the
-switches' resistance in each transfer. The model's own row, model_gain_20k, holds it within 0.2 dB at
-20 kHz.
+plate, as a 3-sigma spread of both half circuits, and it is not in the sum. The input loading is the
+prefilter node as C1 samples it at the end of phase 1: the node recovers within the phase, so it loses less
+than the average droop fs C1 R. The row "transistors - model" is what remains: the reading of the response
+bench's record, and what the model leaves out, the switches' charge injection and resistance. The model's
+own row, model_gain_20k, holds it within 0.2 dB at 20 kHz.
 
 **DC gain** (row dc_gain: 0 +- 0.2 dB), dB
 
@@ -116,13 +122,13 @@ switches' resistance in each transfer. The model's own row, model_gain_20k, hold
 |---|---|---|---|---|
 | H(z) of the plate counts | 4.8e-10 | 4.8e-10 | 4.8e-10 | 4.8e-10 |
 | prefilter | -6.9e-12 | -9.9e-12 | -9.5e-12 | -4.7e-12 |
-| input loading | -0.0348 | -0.0417 | -0.0408 | -0.0289 |
-| finite OTA gain | -0.0034 | -0.0037 | -0.0039 | -0.0035 |
+| input loading | -0.0149 | -0.0224 | -0.0215 | -0.0090 |
+| finite OTA gain | -0.0032 | -0.0032 | -0.0038 | -0.0036 |
 | OTA settling | 0 | 0 | 0 | 0 |
-| model (sum) | -0.0383 | -0.0454 | -0.0447 | -0.0324 |
+| model (sum) | -0.0181 | -0.0256 | -0.0253 | -0.0125 |
 | capacitor mismatch, 3 sigma (+-) | 0.0101 | 0.0101 | 0.0101 | 0.0101 |
-| transistors (response bench) | -0.0216 | -0.0314 | -0.0297 | -0.0148 |
-| transistors - model: the clock edges and what the model leaves out | 0.0167 | 0.0140 | 0.0150 | 0.0176 |
+| transistors (response bench) | -0.0229 | -0.0317 | -0.0307 | -0.0174 |
+| transistors - model: the record's reading, the switches' charge and resistance | -0.0048 | -0.0061 | -0.0054 | -0.0049 |
 
 **gain at 20 kHz, less the Butterworth -3.01 dB** (row gain_20k: -3.0 +- 0.5 dB), dB
 
@@ -130,14 +136,14 @@ switches' resistance in each transfer. The model's own row, model_gain_20k, hold
 |---|---|---|---|---|
 | H(z) of the plate counts | 0.0250 | 0.0250 | 0.0250 | 0.0250 |
 | prefilter | -0.0028 | -0.0040 | -0.0038 | -0.0019 |
-| input loading | -0.0348 | -0.0417 | -0.0408 | -0.0289 |
-| finite OTA gain | -0.0034 | -0.0037 | -0.0039 | -0.0035 |
+| input loading | -0.0149 | -0.0224 | -0.0215 | -0.0090 |
+| finite OTA gain | -0.0032 | -0.0032 | -0.0038 | -0.0036 |
 | OTA settling | 0 | 0 | 0 | 0 |
-| model (sum) | -0.0160 | -0.0243 | -0.0235 | -0.0093 |
+| model (sum) | 0.0042 | -0.0045 | -0.0040 | 0.0106 |
 | capacitor mismatch, 3 sigma (+-) | 0.0126 | 0.0126 | 0.0126 | 0.0126 |
-| transistors (response bench) | 0.0030 | -0.0097 | -0.0027 | 0.0116 |
-| transistors - model: the clock edges and what the model leaves out | 0.0190 | 0.0146 | 0.0208 | 0.0209 |
-| ageing, ten years (ageing bench; ss_hot only) |  | 0.000056 |  |  |
+| transistors (response bench) | 0.0023 | -0.0097 | -0.0038 | 0.0100 |
+| transistors - model: the record's reading, the switches' charge and resistance | -0.0019 | -0.0052 | 0.0002 | -0.0006 |
+| ageing, ten years (ageing bench; ss_hot only) |  | 0.000055 |  |  |
 
 **gain at 100 kHz** (row stopband: at most -25 dB), dB
 
@@ -145,13 +151,13 @@ switches' resistance in each transfer. The model's own row, model_gain_20k, hold
 |---|---|---|---|---|
 | H(z) of the plate counts | -27.8234 | -27.8234 | -27.8234 | -27.8234 |
 | prefilter | -0.0684 | -0.0977 | -0.0939 | -0.0472 |
-| input loading | -0.0348 | -0.0417 | -0.0408 | -0.0289 |
-| finite OTA gain | -0.0034 | -0.0037 | -0.0039 | -0.0035 |
+| input loading | -0.0149 | -0.0224 | -0.0215 | -0.0090 |
+| finite OTA gain | -0.0032 | -0.0032 | -0.0038 | -0.0036 |
 | OTA settling | 0 | 0 | 0 | 0 |
-| model (sum) | -27.9301 | -27.9665 | -27.9620 | -27.9030 |
+| model (sum) | -27.9099 | -27.9468 | -27.9425 | -27.8831 |
 | capacitor mismatch, 3 sigma (+-) | 0.0110 | 0.0110 | 0.0110 | 0.0110 |
-| transistors (response bench) | -27.9123 | -27.9529 | -27.9425 | -27.8837 |
-| transistors - model: the clock edges and what the model leaves out | 0.0178 | 0.0136 | 0.0195 | 0.0193 |
+| transistors (response bench) | -27.9126 | -27.9529 | -27.9429 | -27.8845 |
+| transistors - model: the record's reading, the switches' charge and resistance | -0.0027 | -0.0061 | -0.0004 | -0.0014 |
 
 ### Noise
 
@@ -160,14 +166,14 @@ ngspice has no periodic noise analysis. The ADC's own sampling noise belongs to 
 
 | part, uV rms 10 Hz - 100 kHz | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| sampled into OTA1 (C1, C6: switches, source, OTA1 coherently) | 43.8 | 48.1 | 36.8 | 40.8 |
-| sampled into OTA2 (C5, C4: switches, OTA2 coherently, OTA1's output) | 49.1 | 54.2 | 41.4 | 45.4 |
-| OTA2's output as the ADC samples it, less what C6 takes back | 30.3 | 32.1 | 25.1 | 29.0 |
-| OTA1's 1/f noise (a slow offset, twice at the output) | 33.9 | 42.6 | 30.7 | 27.7 |
-| OTA2's 1/f noise (corrected by the loop at low frequencies) | 17.1 | 21.4 | 15.4 | 13.9 |
-| total (limit 150 uV) | 81.8 | 92.5 | 69.8 | 74.3 |
-| OTA input-referred white noise, nV/rtHz | 5.11 | 7.28 | 3.57 | 3.83 |
-| OTA 1/f corner, kHz | 1391 | 1082 | 2333 | 1645 |
+| sampled into OTA1 (C1, C6: switches, source, OTA1 coherently) | 44.2 | 48.2 | 37.2 | 41.3 |
+| sampled into OTA2 (C5, C4: switches, OTA2 coherently, OTA1's output) | 49.2 | 54.2 | 41.5 | 45.6 |
+| OTA2's output as the ADC samples it, less what C6 takes back | 31.9 | 33.4 | 26.5 | 30.8 |
+| OTA1's 1/f noise (a slow offset, twice at the output) | 29.2 | 36.2 | 26.4 | 24.2 |
+| OTA2's 1/f noise (corrected by the loop at low frequencies) | 14.7 | 18.2 | 13.3 | 12.2 |
+| total (limit 150 uV) | 80.4 | 89.6 | 68.4 | 74.0 |
+| OTA input-referred white noise, nV/rtHz | 5.40 | 7.58 | 3.74 | 4.11 |
+| OTA 1/f corner, kHz | 925 | 722 | 1570 | 1094 |
 
 ![output noise density](plots/noise_density.png)
 
@@ -175,23 +181,30 @@ ngspice has no periodic noise analysis. The ADC's own sampling noise belongs to 
 
 The transistors read a 100 mV 10 kHz tone on VDD, with the input at VCM, for two fixed mismatch seeds at
 each corner (row psrr, at least 45 dB; stretch 60 dB). The supply reaches the differential output only
-through mismatch. Beside each run stands the model's supply coupling (beglif.model.supply_rejection_db).
-Two OTAs with the bias block at the same corner and seed (benches/ota_supply.sp) give each OTA's supply
-error at its input, which reaches the output as that OTA's offset does. Whether a seed draws the same
-values for that deck's OTAs as for the filter's is not checked. The model leaves out the capacitors'
-mismatch against VCM's ripple and the clock edges' supply dependence. Where the model reads far more
-rejection than the transistors, a path it leaves out sets the figure (`supply_model` in signoff/pending).
+through mismatch. Beside each run stands the model's supply coupling (beglif.model.supply_coupling) for
+the same corner and seed, split into its paths:
 
-| corner, seed | transistors (psrr bench), dB | model, dB | OTA1, OTA2 supply error at the input, uV/V |
-|---|---|---|---|
-| tt, 1 | 54.4 | 77.0 | 70, 18 |
-| tt, 2 | 59.7 | 60.1 | 318, 463 |
-| ss_hot, 1 | 54.1 | 79.9 | 50, 11 |
-| ss_hot, 2 | 59.8 | 59.8 | 333, 479 |
-| ss_cold, 1 | 53.9 | 78.7 | 57, 21 |
-| ss_cold, 2 | 59.5 | 59.5 | 342, 499 |
-| ff_cold, 1 | 54.6 | 76.5 | 74, 20 |
-| ff_cold, 2 | 59.9 | 60.4 | 308, 451 |
+- Each OTA turns the supply's ripple into an error at its input. This error is measured on the filter's own
+  netlist, frozen in each phase, with the run's mismatch draws (the bench compares them device by device)
+  and with the OTA's pins moved in common mode as the run moves them. Each phase's error reaches the
+  output as that OTA's error at that phase's end does.
+- The capacitors' own draws meet the common-mode ripple on their plates. C1 samples VCM against the quiet
+  input, so VCM's ripple, about 0.43 V per volt of supply in the filter, reaches the output through the
+  C1 and C6 draws.
+
+The model leaves out the clock edges. The switches' channel charge follows the supply through their gate
+swing and their channel's common mode, and their W L mismatch makes it differential.
+
+| corner, seed | transistors (psrr bench), dB | model, dB | OTAs' share, dB | capacitors' share, dB | OTA1, OTA2 error at the input, uV/V (phase 1 / phase 2) |
+|---|---|---|---|---|---|
+| tt, 1 | 81.7 | 86.5 | 76.0 | 76.2 | 77 / 77, 4 / 4 |
+| tt, 2 | 74.3 | 71.9 | 84.8 | 70.2 | 25 / 26, 22 / 22 |
+| ss_hot, 1 | 82.0 | 87.1 | 75.8 | 76.5 | 79 / 79, 1 / 3 |
+| ss_hot, 2 | 74.4 | 72.9 | 82.1 | 70.6 | 34 / 34, 31 / 31 |
+| ss_cold, 1 | 81.6 | 85.8 | 75.7 | 76.5 | 79 / 80, 6 / 6 |
+| ss_cold, 2 | 73.9 | 72.2 | 84.8 | 70.4 | 26 / 26, 21 / 21 |
+| ff_cold, 1 | 81.5 | 86.3 | 76.1 | 75.9 | 76 / 76, 4 / 5 |
+| ff_cold, 2 | 75.4 | 71.5 | 85.1 | 69.9 | 24 / 24, 22 / 22 |
 
 ![supply rejection](plots/psrr.png)
 
@@ -207,8 +220,8 @@ Keep such inputs out of the filter's input.
 | model, dB | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | prefilter pole, kHz | 793 | 663 | 677 | 956 |
-| input at 980 kHz, output at its 20 kHz alias | -7.0 | -8.1 | -7.9 | -6.1 |
-| input at 999 kHz, output at its 1 kHz alias | -4.2 | -5.2 | -5.1 | -3.2 |
+| input at 980 kHz, output at its 20 kHz alias | -7.0 | -8.0 | -7.9 | -6.1 |
+| input at 999 kHz, output at its 1 kHz alias | -4.1 | -5.2 | -5.0 | -3.2 |
 
 ## Ageing
 

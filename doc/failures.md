@@ -405,6 +405,24 @@ The path that sets seed 1's rejection is not in the model. The OTAs' supply erro
 smaller there. The capacitors against VCM's ripple (about -90 dB) and the clock edges' charge are left
 out. The path is not identified yet, and it stands open as `supply_model` in `signoff/pending`.
 
+### The model's supply rejection on the filter's own draws: 1.5 to 5.1 dB off (attempt 1 at supply_model)
+
+The psrr bench now measures each OTA's input-referred supply error on the filter's own flat netlist frozen
+in each phase (`beglif.supply`), after a 15 us settling run. The frozen decks print every device's draws,
+and the bench fails unless they match a run of the psrr deck's netlist that stops before its transient.
+Frozen, the switched capacitors neither load VCM nor set the summing nodes' common mode, so each OTA's
+pins are moved as the psrr record shows them move (OTA1's inputs about 0.63 V per volt of supply, VCM
+0.43 to 0.45). The capacitors' own draws against VCM's ripple are added, and the input loading is the
+prefilter node sampled at the end of phase 1 (the model row at tt fell from 0.019 to 0.001 dB,
+schematic).
+
+In the check of bc7943c (extracted OTA) the model read 85.8 to 87.1 dB for seed 1 against the
+transistors' 81.5 to 82.0 dB, and 71.5 to 72.9 dB for seed 2 against 73.9 to 75.4 dB. On the old OTA the
+gap had been 22 to 26 dB. With the redesigned OTA the OTAs' share and the capacitors' share are of the
+same size (at ff_cold seed 1: OTA1 76.0 dB, capacitors 75.9 dB, OTA2 104 dB), so their phases decide the
+sum, and a path the model leaves out (the clock edges' supply-dependent charge) is no longer far below it.
+`supply_model` stays in `signoff/pending` with these figures.
+
 ## Mismatch
 
 ### Start-up read against the nominal final value counts the output offset
@@ -663,3 +681,17 @@ in 208 s) and for `ota`, and exited 0. It took 27.8 minutes of wall time and 10,
 ff_cold was retried with a 5 ns step. The same work thus took 9 % more CPU time than in the check of
 cd48a36, so the wall time varies from about 25 to 28 minutes on this machine: about 2 minutes of margin to
 the 30 minutes.
+
+### The check of bc7943c: 193 CPU-minutes, 35.9 minutes with other simulations beside it
+
+`.ci/run` ran on a clean clone of bc7943c with `../shared` beside it (2026-12-25, 8 cores, empty HOME,
+`/usr/bin/time`), the redesigned and redrawn OTA and the psrr bench's frozen-phase model in it. Two other
+ngspice runs shared the machine throughout. It ended SIGNOFF PASS for `beglif` (lock 2 of 2, spec 25 of 25
+in 1907 s, faults 6 of 6 in 204 s) and for `ota`, wrote the datasheet and exited 0. Wall 35:53, user
+11,561 s (193 CPU-minutes), against 27.8 minutes and 176 CPU-minutes for 0b5b380 on a quiet machine.
+
+The CPU rose by about 10 %: the psrr bench's 15 us settling run and frozen AC runs before its model, and
+the OTA's extra tail cascode. About 4.1 s of CPU per simulated clock cycle, over the check's some 2,820 cycles (a loaded machine). The wall time of this
+run is over the 30 minutes; a quiet machine is expected near 30 (about 1.1 times 27.8 minutes), with
+little margin.
+
