@@ -695,3 +695,15 @@ the OTA's extra tail cascode. About 4.1 s of CPU per simulated clock cycle, over
 run is over the 30 minutes; a quiet machine is expected near 30 (about 1.1 times 27.8 minutes), with
 little margin.
 
+### The check of b6271f3 on a quiet machine: 32.8 minutes against 30 (ci_time open again)
+
+`.ci/run` on a clean clone of b6271f3 (2026-12-25, 8 cores, empty HOME, nothing else running,
+`/usr/bin/time`): SIGNOFF PASS for `beglif` (spec 25 of 25 in 1695 s, faults 6 of 6 in 243 s) and for
+`ota`, exit 0, the same values.csv as the check of bc7943c. Wall 32:51, user 11,183 s (186 CPU-minutes):
+within 240 CPU-minutes, but 2.8 minutes over the 30. About 4.0 s of CPU per simulated clock cycle.
+
+The margin of 2 minutes left by 0b5b380 is gone: the psrr bench's settling and frozen runs before its
+model and the OTA's tail cascode added about 10 CPU-minutes. It stands open as `ci_time` in
+`signoff/pending`. The psrr bench's frozen phase could take its settled values from the psrr record itself
+in place of a separate 15 us run (eight runs of 15 cycles).
+
