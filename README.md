@@ -118,7 +118,8 @@ OpenROAD flow, no Icarus reset test and no Liberty view.
   configuration in `signoff/` and writes the datasheet into `build/datasheet/`, so a generator that fails
   fails the check. On 8 cores it took 35.9 minutes and 193 CPU-minutes on a clean clone of bc7943c
   (2026-12-25) with two other simulations beside it: 31.8 minutes for the specification rows and 3.4 for
-  the planted faults, which run after them. The check of cd48a36, on a quiet machine, took 24.7 minutes.
+  the planted faults, which run after them. On a quiet machine the check of b6271f3 took 32.8
+  minutes and 186 CPU-minutes, over the 30-minute budget (`ci_time` in `signoff/pending`).
 - Run `make test` for pytest alone, about 20 s.
 - `.ci/run` installs what the project uses (`requirements.txt`), prints `signoff/pending` and runs
   `make check`.
