@@ -423,6 +423,30 @@ same size (at ff_cold seed 1: OTA1 76.0 dB, capacitors 75.9 dB, OTA2 104 dB), so
 sum, and a path the model leaves out (the clock edges' supply-dependent charge) is no longer far below it.
 `supply_model` stays in `signoff/pending` with these figures.
 
+### Further attempts at the supply model, and the psrr reading's own spread (attempts 2 to 4 at supply_model)
+
+These ran on the schematic (`--schematic`, 2026-12-25) on a branch after the version in the product. None
+is in the product; their code is not merged.
+
+- Attempt 2, the clock edges as plain channel charge, each switch's charge split half and half between
+  its sides: seed 2 then read 4.7 to 11 dB off.
+- Attempt 3, the edges measured over one clock period of the frozen filter with the switches' mismatch
+  on and off, at two supplies: steady against the step (0.2 % between 0.2 and 0.1 ns), but it moved with
+  the settled state (at tt seed 1, 0.90e-4 at -42 deg after a 15 us settle, 0.20e-4 at +3 deg after
+  40 us, against 0.42e-4 at -47 deg needed). Not taken.
+- Attempt 4, the edges from the switches' own W L draws with the share of channel charge that each plate
+  keeps set from one run at tt: within 1.5 dB of the bench's reading at 4 of 8 runs, and within 1.5 dB
+  of 255-cycle records of the same runs at 7 of 8 (ff_cold seed 2: -1.95 dB). The share was set at tt
+  only.
+
+The bench's own reading spreads too. Its 85-cycle record reads the 10 kHz ripple over half a period beside
+the pole pair's ringing; the same decks run to 255 us and read over 105 to 255 us differ from it by -2.0
+to +5.4 dB (ff_cold seed 2: 80.7 dB against 75.3). Every reading of both lengths lies above 69.9 dB, so the
+rows psrr and psrr_stretch hold either way, but no model can match the short reading closer than its own
+spread. Two traps met on the way: `mm_ok=0` on one device skips its draws and shifts every later
+device's (take a device's mismatch out by compensating w, l and a gate source instead), and a batch deck
+with no analysis makes ngspice exit 1 (end a draws-only deck with `quit 0`).
+
 ## Mismatch
 
 ### Start-up read against the nominal final value counts the output offset
