@@ -731,3 +731,7 @@ model and the OTA's tail cascode added about 10 CPU-minutes. It stands open as `
 `signoff/pending`. The psrr bench's frozen phase could take its settled values from the psrr record itself
 in place of a separate 15 us run (eight runs of 15 cycles).
 
+The check of d2de5fd (the same code, 2026-12-25, quiet machine): SIGNOFF PASS for `beglif` (spec 25 of 25
+in 1447 s, faults 6 of 6 in 240 s) and `ota`, exit 0, wall 28:40, user 11,171 s (186 CPU-minutes). Two
+quiet runs of the same work took 28.7 and 32.8 minutes, so `ci_time` stays open until the margin is real.
+
