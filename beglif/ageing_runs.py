@@ -19,10 +19,13 @@ STRESS_T0 = 100e-6          # start of the two saved periods (>= 100 us of settl
 TONE_OPTIONS = rig.TRAN_OPTIONS
 TONE_F = 20e3
 TONE_AMP = 0.25             # V peak differential
-# one 20 kHz period of ADC samples from 25 us, read beside the ringing of the filter's pole pair: the drift is
-# a difference of two runs, so what is left of the settling cancels in it
+# 40 ADC samples from 25 us (as the response bench reads 20 kHz), read beside the ringing of the filter's pole
+# pair: the drift is a difference of two runs, so what is left of the settling cancels in it. On the records
+# of the check of d2de5fd (ss_hot) 40 samples read a drift of 5.20e-5 dB against 5.46e-5 dB from the whole
+# period of 50, within the bench's numerical floor of 1.9e-5 dB (doc/ageing_bound.md)
 TONE_T0 = 25e-6
-TONE_T1 = TONE_T0 + 1 / TONE_F
+TONE_SAMPLES = 40
+TONE_T1 = TONE_T0 + TONE_SAMPLES * PERIOD
 GAIN_20K_DESIGN_DB = -2.99  # the biquad's design gain at 20 kHz (spice/biquad.spice)
 GAIN_20K_SANE_DB = 1.5      # the fresh run must be a working filter: within this of the design value
 
@@ -65,13 +68,13 @@ write {label}.raw
 
 
 def gain_20k(raw: Raw, vdd: float) -> float:
-    """Gain at 20 kHz of a tone run: one whole period of ADC samples from TONE_T0, the tone fitted beside
-    the free ringing of the biquad's pole pair."""
+    """Gain at 20 kHz of a tone run: TONE_SAMPLES ADC samples from TONE_T0, the tone fitted beside the free
+    ringing of the biquad's pole pair."""
     t = raw.time
     ts, out = pl.sampled(t, raw["adcp"] - raw["adcn"], raw["phs"], vdd)
     x = out[(ts >= TONE_T0) & (ts < TONE_T1)]
     n = int(round((TONE_T1 - TONE_T0) / PERIOD))
     if len(x) != n:
-        raise BenchError(f"expected {n} ADC samples in the measured period, found {len(x)}")
+        raise BenchError(f"expected {n} ADC samples in the measured window, found {len(x)}")
     fit = tones_ringing(x, pl.FS, [TONE_F], model.design_biquad().poles())
     return float(20 * np.log10(fit.tones[0].amplitude / TONE_AMP))

@@ -3,11 +3,12 @@ benches/noise.py): the settling transient, every net held at its settled value, 
 frozen .op reproduces the transient.
 
 The filter, flattened, starts from rest (supplies and bias ramped in 2 us) and settles by a transient with
-its input at VCM (40 clock cycles); every net of the filter is recorded late in phase 1 and late in phase 2.
+its input at VCM (30 clock cycles); every net of the filter is recorded late in phase 1 and late in phase 2.
 The transient runs with rshunt = 10 GOhm and cshunt = 1 fF (as every top-level bench); the frozen decks do
 not, since the holds set every net. In a frozen phase every net of the filter is held at its settled value
 (bench only: `hold_lines`) and starts .op from it (.nodeset); .op must match the settled transient within
-20 mV at every checked net (`op_check`).
+20 mV at every checked net (`op_check`). The psrr bench freezes its own record instead: `state_values` reads
+the node voltages that ngspice's `wrnodev` writes where that run stops late in each phase.
 """
 from __future__ import annotations
 
@@ -19,7 +20,9 @@ import numpy as np
 from beglif import rig
 from beglif.raw import read_raw, run_transient
 
-T_SETTLE = 40e-6           # clock cycles to settle (bias, CMFB and summing nodes within 1 mV)
+# clock cycles to settle: after 30 us every filter net is within 0.66 mV of its value after 40 us at every
+# corner (the summing nodes' common mode settles last; 1.7 mV after 25 us at ff_cold)
+T_SETTLE = 30e-6
 P1_LATE = 0.97e-6          # late in phase 1 (clk high from k+0.5 us to k+1.0 us)
 P2_LATE = 1.47e-6          # late in phase 2
 # Hold through 1 GOhm, not 1 TOhm. With 1 TOhm the frozen-phase .op finds no solution.
@@ -132,3 +135,49 @@ def op_check(op, held: dict[str, float], where: str) -> float:
         raise OpError(f"{where}: .op differs from the settled transient by {err * 1e3:.1f} mV at {net} "
                       f"(limit {OP_LIMIT_MV:g} mV)", err)
     return err
+
+
+# ngspice's `wrnodev` file: a comment header with the time, then one `.ic v(NET) = VALUE` line a node
+STATE_TIME = re.compile(r"^\* Recorded at simulation time: (\S+)$")
+STATE_LINE = re.compile(r"^\.ic v\(([^()\s]+)\) = (\S+)$")
+
+
+def state_values(text: str, nets: list[str], t_from: float, t_to: float) -> dict[str, float]:
+    """Each of nets from a node-voltage file that ngspice's `wrnodev` wrote in a transient stopped in
+    [t_from, t_to] (s). A time outside it, a line that is neither a comment nor `.ic v(NET) = VALUE`, a net
+    given twice, a value that is not finite or one of nets missing fails (OpError)."""
+    t, values = None, {}
+    for k, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line:
+            continue
+        m = STATE_TIME.match(line)
+        if m:
+            if t is not None:
+                raise OpError(f"state file: line {k}: a second time")
+            try:
+                t = float(m.group(1))
+            except ValueError:
+                raise OpError(f"state file: line {k} unread: {line[:60]}") from None
+            continue
+        if line.startswith("*"):
+            continue
+        m = STATE_LINE.match(line)
+        try:
+            net, value = m.group(1), float(m.group(2))
+        except (AttributeError, ValueError):
+            raise OpError(f"state file: line {k} unread: {line[:60]}") from None
+        if net in values:
+            raise OpError(f"state file: {net} given twice")
+        if not np.isfinite(value):
+            raise OpError(f"state file: {net} = {value}")
+        values[net] = value
+    if t is None:
+        raise OpError("state file: no simulation time")
+    if not t_from <= t <= t_to:
+        raise OpError(f"state file: recorded at {t * 1e6:g} us, outside {t_from * 1e6:g} to "
+                      f"{t_to * 1e6:g} us")
+    missing = [n for n in nets if n not in values]
+    if missing:
+        raise OpError(f"state file: {len(missing)} nets missing, e.g. {missing[0]}")
+    return {n: values[n] for n in nets}

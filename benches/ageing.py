@@ -12,8 +12,7 @@
    per device (beglif.stress).
 3. The aged flat netlist (one gate source per MOS) and the fresh one (the same sources at 0 V).
 4. Fresh and aged runs at the sign-off corner (its header as given): 20 kHz tone of 0.25 V peak differential,
-   one 20 kHz period (50 ADC samples) from 25 us read beside the filter's ringing: gain at 20 kHz of each,
-   and their drift.
+   40 ADC samples from 25 us read beside the filter's ringing: gain at 20 kHz of each, and their drift.
 5. The worst device's internal gate-source voltage must move by its shift between the two runs (1 mV).
 6. shifts.csv (device, polarity, w, l, dVth) for benches/ageing_plot.py.
 

@@ -8,8 +8,8 @@ The model's inputs at the run's corner and seed:
     0.5, and each summing node's common mode follows VCM and the outputs only through CA or CB, a pole at
     CA / (CA + C1 + C6) = 0.85 a period: OTA1's inputs carry about 0.63 V/V, 12 degrees late.
   - each OTA's input-referred supply error in each phase, on the filter's own flat netlist frozen in that
-    phase (beglif.supply), its pins' common mode moved to the run's. The settling run before the freeze is
-    15 us: the OTAs' errors read the same within 0.5 % after 15 and after 40 us.
+    phase (beglif.supply) at this run's own state late in each phase of the cycle at the ripple's zero
+    crossing (the deck's wrnodev files), its pins' common mode moved to the run's.
   - the plates' own draws, printed by the frozen decks and by a run of this deck's netlist that stops before
     its transient; the bench fails unless both drew the same values for every device.
 """
@@ -33,7 +33,12 @@ F_RIPPLE = 10e3
 T_START = 35e-6                  # 2.5 time constants of the filter's pole pair after the start-up
 N_SAMPLES = 50                   # half a ripple period, to the end of the deck's 85 us record
 T_END = T_START + N_SAMPLES * pl.PERIOD
-T_SETTLE = 15e-6                 # settling run before each frozen phase
+# the filter's state for the model's frozen phases, written by the deck's stops (wrnodev) late in phase 1 and
+# late in phase 2 (clk high from k + 0.5 to k + 1.0 us) of the cycle at the ripple's zero crossing: VDD is
+# then 3.3 mV and 0.2 mV above its nominal value; the stop lands within a few ns of its time
+FREEZE_P1 = 49.97e-6
+FREEZE_P2 = 50.47e-6
+FREEZE_SLACK = 20e-9
 PHASE1 = 0.5e-6                  # phase 1 ends half a period before phase 2, as phs falls
 
 
@@ -105,7 +110,9 @@ def model_figures(run: Path, header: str, cells: str, vdd: float, cm: dict[str, 
     try:
         deck = deck_text((HERE / "psrr.sp").read_text(), header, cells, ROOT)
         psrr_draws = supply.read_draws(run_ngspice(supply.parse_only(deck, draws), run / "draws", "draws"))
-        values = frozen.settled_values(run, head + "\n" + flat.spice(), flat, vdd, T_SETTLE)
+        nets = frozen.dut_nets(flat)
+        values = {ph: frozen.state_values((run / f"state_{ph}.ic").read_text(), nets, t, t + FREEZE_SLACK)
+                  for ph, t in zip(frozen.PHASES, (FREEZE_P1, FREEZE_P2))}
         flat_cut, sources = supply.cut(flat)
         errors, shown = {}, {}
         for phase, clk_level in zip(frozen.PHASES, (vdd, 0.0)):
@@ -121,7 +128,8 @@ def model_figures(run: Path, header: str, cells: str, vdd: float, cm: dict[str, 
             shown[phase] = mine
         mismatch = model.plate_mismatch(supply.branch_halves(flat, psrr_draws, model.BRANCHES))
         parts = model.supply_coupling(plates, errors, F_RIPPLE, mismatch, cm)
-    except (DeckError, SimError, RawError, frozen.OpError, supply.SupplyError, model.ModelError) as e:
+    except (OSError, DeckError, SimError, RawError, frozen.OpError, supply.SupplyError,
+            model.ModelError) as e:
         raise SystemExit(f"psrr: the model's supply coupling: {e}") from None
     pair = {f"ota{k}_{tag}": f"{supply.cut_gates(flat, ota)[tag][0]}.delvto_uv"
             for k, ota in supply.OTAS.items() for tag in ("p", "n")}

@@ -25,7 +25,17 @@ RSN cm vinn 1k
 set num_threads=1
 save v(adcp) v(adcn) v(phs) v(vdd) v(xdut.vcm) v(voutp) v(voutn)
 save v(xdut.xbq.s1p) v(xdut.xbq.s1n) v(xdut.xbq.v1p) v(xdut.xbq.v1n) v(xdut.xbq.s2p) v(xdut.xbq.s2n)
+* the filter's state late in phase 1 and late in phase 2 of the cycle at the ripple's zero crossing (50.5 us),
+* each node's voltage written by wrnodev, for the model's frozen phases (psrr.py, FREEZE_P1 and FREEZE_P2)
+stop when time > 49.97u
 tran 5n 85u 0 10n uic
+wrnodev state_p1.ic
+delete all
+stop when time > 50.47u
+resume
+wrnodev state_p2.ic
+delete all
+resume
 wrdata psrr.dat v(adcp) v(adcn) v(phs)
 write psrr_cm.raw
 .endc

@@ -181,9 +181,9 @@ def test_source_prime_takes_the_diffusion_nearer_the_bulk():
     assert np.array_equal(source_prime(vd, vs, 3.3), [1.0, 0.9, 3.0, 0.0])     # PMOS, bulk at 3.3
 
 
-def test_bench_constants_hold_a_whole_tone_period_of_samples():
+def test_bench_constants_hold_40_samples_of_the_tone():
     n = (runs.TONE_T1 - runs.TONE_T0) * 1e6
-    assert n == pytest.approx(50, abs=1e-9)
+    assert n == pytest.approx(40, abs=1e-9)
     assert runs.STRESS_T0 >= 100e-6
 
 

@@ -171,3 +171,19 @@ def test_tone_drift_known_answer():
         measure.tone_drift(x[:99], 1e6, F, periods=1)
     with pytest.raises(measure.MeasureError):
         measure.tone_drift(np.where(k == 5, np.nan, x), 1e6, F, periods=1)
+
+
+def test_deck_stops_where_the_model_freezes():
+    """The deck's two stops are the post script's freeze times, late in phase 1 (clk high from k + 0.5 to
+    k + 1.0 us) and late in phase 2, where the ripple, 0.1 sin(2 pi 10 kHz (t - 0.5 us)), is within 5 mV
+    of 0."""
+    import re
+    from benches import psrr
+    text = open(os.path.join(ROOT, "benches", "psrr.sp")).read()
+    stops = [float(x) * 1e-6 for x in re.findall(r"^stop when time > (\S+)u$", text, re.MULTILINE)]
+    assert stops == pytest.approx([psrr.FREEZE_P1, psrr.FREEZE_P2], abs=1e-12)
+    assert (psrr.FREEZE_P1 * 1e6) % 1 == pytest.approx(0.97)
+    assert (psrr.FREEZE_P2 * 1e6) % 1 == pytest.approx(0.47)
+    for t in stops:
+        assert abs(0.1 * np.sin(2 * np.pi * F * (t - 0.5e-6))) < 5e-3
+    assert text.count("wrnodev state_p1.ic") == 1 and text.count("wrnodev state_p2.ic") == 1

@@ -282,3 +282,47 @@ def test_garbled_sweep_fails():
         st.phase_margin(F[:-1], t)
     with pytest.raises(st.LoopError, match="rising"):
         st.phase_margin(F[::-1], t)
+
+
+# ---------------------------------------------------------------- the filter's state written by wrnodev
+
+STATE = """* Intermediate Transient Solution
+* Circuit: * beglif psrr
+* Recorded at simulation time: 4.9971e-05
+.ic v(vdd) = 3.30333
+.ic v(xdut.xbq.xota1.tail) = 0.656177
+.ic v(xdut.xbq.s1p) = 1.21034
+.ic v(voutp) = 1.6502
+"""
+
+
+def test_state_file_reads_each_net_at_its_time():
+    got = frozen.state_values(STATE, ["voutp", "xdut.xbq.s1p", "xdut.xbq.xota1.tail"], 49.97e-6, 49.99e-6)
+    assert got == {"voutp": 1.6502, "xdut.xbq.s1p": 1.21034, "xdut.xbq.xota1.tail": 0.656177}
+    assert list(got) == ["voutp", "xdut.xbq.s1p", "xdut.xbq.xota1.tail"]
+
+
+@pytest.mark.parametrize("t_from, t_to", [(49.98e-6, 50.0e-6), (49.90e-6, 49.96e-6), (50.47e-6, 50.49e-6)])
+def test_state_file_recorded_at_another_time_fails(t_from, t_to):
+    with pytest.raises(frozen.OpError, match="outside"):
+        frozen.state_values(STATE, ["voutp"], t_from, t_to)
+
+
+@pytest.mark.parametrize("text, says", [
+    (STATE.replace("* Recorded at simulation time: 4.9971e-05\n", ""), "no simulation time"),
+    (STATE + "* Recorded at simulation time: 5.0471e-05\n", "second time"),
+    (STATE + ".ic v(voutp) = 1.6\n", "twice"),
+    (STATE + ".ic v(voutn) = nan\n", "voutn = nan"),
+    (STATE + ".ic voutn = 1.6\n", "unread"),
+    (STATE.replace("= 0.656177", "= 0,656"), "unread"),
+    ("", "no simulation time"),
+    (STATE.replace("4.9971e-05", "4.99.71e-05"), "unread"),
+])
+def test_garbled_state_file_fails(text, says):
+    with pytest.raises(frozen.OpError, match=says):
+        frozen.state_values(text, ["voutp"], 49.97e-6, 49.99e-6)
+
+
+def test_state_file_missing_a_net_fails():
+    with pytest.raises(frozen.OpError, match="1 nets missing, e.g. voutn"):
+        frozen.state_values(STATE, ["voutp", "voutn"], 49.97e-6, 49.99e-6)

@@ -447,6 +447,18 @@ spread. Two traps met on the way: `mm_ok=0` on one device skips its draws and sh
 device's (take a device's mismatch out by compensating w, l and a gate source instead), and a batch deck
 with no analysis makes ngspice exit 1 (end a draws-only deck with `quit 0`).
 
+What the short reading lacks is the rest of the period. The same eight 255-cycle records were read again over
+other windows (2026-12-25, `tones_ringing`, schematic OTA). One whole period from 35 us (35 to 135 us, beside
+the ringing) reads within -0.28 to +0.14 dB of the reading over 105 to 255 us at every run. Half periods from
+35, 45 or 55 us read -4.2 to +5.4 dB off it. Over half a period the tone's sine part and the offset are nearly
+the same function, so a drift of the offset by a part in a thousand (a few uV on an offset of some mV, against
+an output ripple of 8 to 20 uV) moves the tone by decibels. Freeing a further real pole (the summing nodes'
+common mode, 0.85 a cycle) or a linear term in the half-period fit made it worse (-9.8 to +7.9 dB). A whole
+period costs 50 more cycles a run, 400 over the eight runs (about 27 CPU-minutes at 4 s a cycle). A list
+schedule of the check's runs (their durations in the check of d2de5fd, in the order signoff starts them) with
+those lengths ends the specification rows about 2.4 minutes later, which brings the whole check back to about
+30 minutes of wall time (`ci_time`). `supply_model` stays in `signoff/pending` after these attempts.
+
 ## Mismatch
 
 ### Start-up read against the nominal final value counts the output offset
@@ -735,3 +747,27 @@ The check of d2de5fd (the same code, 2026-12-25, quiet machine): SIGNOFF PASS fo
 in 1447 s, faults 6 of 6 in 240 s) and `ota`, exit 0, wall 28:40, user 11,171 s (186 CPU-minutes). Two
 quiet runs of the same work took 28.7 and 32.8 minutes, so `ci_time` stays open until the margin is real.
 
+
+### The check's longest chain is the ageing bench (attempt 5 at ci_time)
+
+In the check of d2de5fd the specification rows were bound by their CPU and by one chain. signoff starts the
+benches in the order of the locked rows, so the ageing bench, queued after the response, thd, psrr and noise
+runs, started 11.5 minutes in and ran 12.6 minutes (a 102-cycle stress run, then its two tone runs side by
+side). The rows ended at 24.1 minutes, about 3 minutes after the other benches, and the planted faults added
+4.0 minutes after them (the start-up run of `input_crossed` at tt). Three cuts, each checked at one corner
+(`signoff sim`, 2026-12-25, extracted OTA):
+
+- The psrr bench takes the frozen state for its model from its own record: the deck stops late in phase 1
+  and late in phase 2 of the cycle at the ripple's zero crossing (49.97 and 50.47 us) and writes every node
+  with `wrnodev`, in place of a separate 15 us settling run (57 s of the bench's 6.4 minutes). At tt the
+  OTAs' supply errors moved by at most 0.12 uV/V and the model by at most 0.04 dB. The stops add two time
+  points and so change the steps after them: the reading moved by +0.15 dB (seed 1, 81.85 dB) and -0.28 dB
+  (seed 2, 74.06 dB), inside the short reading's own spread (see the supply model's notes above).
+- The stability and noise benches settle for 30 us before they freeze, not 40 us. Every filter net is
+  then within 0.66 mV of its value after 40 us at every corner (the summing nodes' common mode settles last:
+  1.7 mV after 25 us at ff_cold); a node inside the clock generator moves 1.0 mV and is not checked. At tt
+  every phase margin, the .op error (0.178 mV) and the output noise (80.398 uVrms) read as in the check.
+- The ageing bench reads each tone over 40 samples from 25 us, not 50, as the response bench reads 20 kHz:
+  its tone runs are 66 cycles, not 76. The check's own records read a drift of 5.20e-5 dB over 40 samples
+  against 5.46e-5 dB over 50, within the bench's numerical floor of 1.9e-5 dB; the run at ss_hot read
+  5.195e-5 dB and every other figure as in the check.
