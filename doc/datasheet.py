@@ -463,6 +463,11 @@ the same corner and seed, split into its paths:
 The model leaves out the clock edges. The switches' channel charge follows the supply through their gate
 swing and their channel's common mode, and their W L mismatch makes it differential.
 
+The transistors' figure is read over half a ripple period, 50 samples from 35 us. The same decks run to
+255 us and read over 105 to 255 us differ from it by -2.0 to +5.4 dB (schematic OTA, every corner and both
+seeds, doc/failures.md). Every reading of either length lies above 69.9 dB, so neither row is in doubt, but
+the model cannot be held closer to the short reading than that spread.
+
 {supply}
 
 ![supply rejection](plots/psrr.png)

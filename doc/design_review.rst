@@ -219,9 +219,10 @@ Each finding below has its failing case, the fix and what covers it.
        fails unless they equal those of a run of the psrr deck's netlist. ``benches/ota_supply.sp`` is
        gone.
      - The psrr bench prints ``psrr_model_db`` beside ``psrr_db`` at every corner and seed, with each
-       path's share; ``tests/test_supply.py``. In the check of bc7943c the model reads 1.5 to 5.1 dB off
-       the transistors, against the 1.5 dB it is held to: ``supply_model`` stays in
-       ``signoff/pending`` (``doc/failures.md``).
+       path's share; ``tests/test_supply.py``. In the check of 20447ea the model reads 1.6 to 5.2 dB off
+       the transistors, against the 1.5 dB it is held to, and the bench's own half-period reading spreads
+       by -2.0 to +5.4 dB against longer records: ``supply_model`` stays in ``signoff/pending`` after
+       four attempts (``doc/failures.md``).
    * - W2
      - The supply deck moved OTA1's input common mode at 0.5 V per volt of supply; in the filter it
        moves about 0.72 V/V. Driving it at 0.75 V/V moved seed 1 from 55.4 to 53.2 dB.

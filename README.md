@@ -116,10 +116,9 @@ OpenROAD flow, no Icarus reset test and no Liberty view.
   (about 20 s), draws and extracts the layout from source, and measures two of the kit's rules on it with
   `layout/rules.py` (LU.b and the space beside wide metal). Then it runs `signoff run` on every
   configuration in `signoff/` and writes the datasheet into `build/datasheet/`, so a generator that fails
-  fails the check. On 8 cores it took 35.9 minutes and 193 CPU-minutes on a clean clone of bc7943c
-  (2026-12-25) with two other simulations beside it: 31.8 minutes for the specification rows and 3.4 for
-  the planted faults, which run after them. On a quiet machine the check of b6271f3 took 32.8
-  minutes and 186 CPU-minutes, over the 30-minute budget (`ci_time` in `signoff/pending`).
+  fails the check. On 8 cores, with nothing else running, it took 26.4 minutes and 161 CPU-minutes on a
+  clean clone of 20447ea (2026-12-25): 21.7 minutes for the specification rows and 4.1 for the planted
+  faults, which run after them. The budget is 30 minutes and 240 CPU-minutes.
 - Run `make test` for pytest alone, about 20 s.
 - `.ci/run` installs what the project uses (`requirements.txt`), prints `signoff/pending` and runs
   `make check`.
@@ -131,11 +130,11 @@ OpenROAD flow, no Icarus reset test and no Liberty view.
 - Run `make datasheet` after `make check` (or `signoff run signoff/beglif.toml`) to write
   `doc/datasheet.md` and its plots from that run and the model. It takes seconds.
 - Run `make ageing` for the ageing flow at ss_hot, with the table of the largest threshold shifts. It
-  takes about 12 minutes and writes its plot under `build/plots/`.
+  takes about 11 minutes and writes its plot under `build/plots/`.
 - Run `make ageing-bound` for the drift with 50 mV on every MOS, on the OTAs alone and with
   gamma_G = 1/V, beside the numerical floor (`doc/ageing_bound.md`). It runs the ageing bench, then four
   tone runs two at a time. The run that `doc/ageing_bound.md` records, on the 121-cycle tone records of
-  that time, took 74 CPU-minutes and 44 minutes; the tone records are now 76 cycles.
+  that time, took 74 CPU-minutes and 44 minutes; the tone records are now 66 cycles.
 - Run `make thd-2vpp` for the 2 Vpp headroom run at tt (design review R2), recorded in
   `doc/thd_2vpp.md`. It is one whole-filter transient of 135 cycles, an estimated 8 to 10 CPU-minutes.
 - Run `make crossings` for each block's bench at the crossings of the specification's ranges

@@ -54,7 +54,7 @@ Every result below is given at four corners:
 
 ## Results
 
-Every figure below comes from the clean-clone check of bc7943c (.ci/run, 2026-12-25).
+Every figure below comes from the clean-clone check of 20447ea (.ci/run, 2026-12-25).
 The netlist is transistors, with both OTAs **extracted** and every other block **schematic**, unless the
 bench column says otherwise. The extracted OTA is Magic's extraction of the drawn layout, with each
 device's fingers merged into one instance. A row marked **model** comes from beglif.model, with its
@@ -69,13 +69,13 @@ margin misses the limit.
 | stopband: main function at every corner: gain at 100 kHz, whole circuit on transistors | <= -25 dB | -27.91 | -27.95 | -27.94 | -27.88 | 2.884 | response |
 | function_tt: main function at typical: the 1 Vpp differential 10 kHz tone passes within 0.3 dB of the ideal Butterworth -0.26 dB | >= -0.56 and <= 0.04 dB | -0.2496 |  |  |  | 0.2896 | thd |
 | thd: THD of a 1 Vpp differential 10 kHz tone, whole circuit on transistors | <= -60 dB | -106.4 |  |  |  | 46.39 | thd |
-| psrr: differential supply rejection of a 100 mV 10 kHz tone on VDD, fixed-seed mismatch, transistors | >= 45 dB | 81.7 / 74.34 | 82.04 / 74.38 | 81.63 / 73.91 | 81.45 / 75.35 | 28.91 | psrr |
-| psrr_stretch: stretch: supply rejection of 60 dB | >= 60 dB (stretch) | 81.7 / 74.34 | 82.04 / 74.38 | 81.63 / 73.91 | 81.45 / 75.35 | 13.91 | psrr |
+| psrr: differential supply rejection of a 100 mV 10 kHz tone on VDD, fixed-seed mismatch, transistors | >= 45 dB | 81.85 / 74.06 | 81.97 / 74.47 | 81.67 / 73.93 | 81.39 / 75.22 | 28.93 | psrr |
+| psrr_stretch: stretch: supply rejection of 60 dB | >= 60 dB (stretch) | 81.85 / 74.06 | 81.97 / 74.47 | 81.67 / 73.93 | 81.39 / 75.22 | 13.93 | psrr |
 | noise: integrated differential output noise, 10 Hz to 100 kHz, model (kT/C estimated from .noise) | <= 150 uV | 80.4 | 89.56 | 68.39 | 74.01 | 60.44 | noise, **model** |
 | power: supply power of the whole circuit, transistors | <= 2.5 mW | 1.521 |  |  |  | 0.979 | response |
-| aged_drift: change of the gain at 20 kHz after ten years of modelled ageing, transistors | <= 0.15 dB |  | 5.457e-05 |  |  | 0.1499 | ageing |
-| aged_drift_stretch: stretch: aged drift within 0.05 dB | <= 0.05 dB (stretch) |  | 5.457e-05 |  |  | 0.04995 | ageing |
-| pm_ota1_p1: first OTA, differential loop, phase-1 feedback network | >= 60 deg | 95.25 | 96.72 | 96.15 | 91.8 | 31.8 | stability |
+| aged_drift: change of the gain at 20 kHz after ten years of modelled ageing, transistors | <= 0.15 dB |  | 5.195e-05 |  |  | 0.1499 | ageing |
+| aged_drift_stretch: stretch: aged drift within 0.05 dB | <= 0.05 dB (stretch) |  | 5.195e-05 |  |  | 0.04995 | ageing |
+| pm_ota1_p1: first OTA, differential loop, phase-1 feedback network | >= 60 deg | 95.25 | 96.71 | 96.15 | 91.8 | 31.8 | stability |
 | pm_ota1_p2: first OTA, differential loop, phase-2 feedback network | >= 60 deg | 100.3 | 109.1 | 104.4 | 94.08 | 34.08 | stability |
 | pm_ota2_p1: second OTA, differential loop, phase-1 feedback network, with the ADC load as that phase connects it | >= 60 deg | 95.96 | 97.92 | 97.08 | 92.39 | 32.39 | stability |
 | pm_ota2_p2: second OTA, differential loop, phase-2 feedback network, with the ADC load as that phase connects it | >= 60 deg | 99.9 | 108 | 103.5 | 94.73 | 34.73 | stability |
@@ -143,7 +143,7 @@ own row, model_gain_20k, holds it within 0.2 dB at 20 kHz.
 | capacitor mismatch, 3 sigma (+-) | 0.0126 | 0.0126 | 0.0126 | 0.0126 |
 | transistors (response bench) | 0.0023 | -0.0097 | -0.0038 | 0.0100 |
 | transistors - model: the record's reading, the switches' charge and resistance | -0.0019 | -0.0052 | 0.0002 | -0.0006 |
-| ageing, ten years (ageing bench; ss_hot only) |  | 0.000055 |  |  |
+| ageing, ten years (ageing bench; ss_hot only) |  | 0.000052 |  |  |
 
 **gain at 100 kHz** (row stopband: at most -25 dB), dB
 
@@ -195,16 +195,21 @@ the same corner and seed, split into its paths:
 The model leaves out the clock edges. The switches' channel charge follows the supply through their gate
 swing and their channel's common mode, and their W L mismatch makes it differential.
 
+The transistors' figure is read over half a ripple period, 50 samples from 35 us. The same decks run to
+255 us and read over 105 to 255 us differ from it by -2.0 to +5.4 dB (schematic OTA, every corner and both
+seeds, doc/failures.md). Every reading of either length lies above 69.9 dB, so neither row is in doubt, but
+the model cannot be held closer to the short reading than that spread.
+
 | corner, seed | transistors (psrr bench), dB | model, dB | OTAs' share, dB | capacitors' share, dB | OTA1, OTA2 error at the input, uV/V (phase 1 / phase 2) |
 |---|---|---|---|---|---|
-| tt, 1 | 81.7 | 86.5 | 76.0 | 76.2 | 77 / 77, 4 / 4 |
-| tt, 2 | 74.3 | 71.9 | 84.8 | 70.2 | 25 / 26, 22 / 22 |
-| ss_hot, 1 | 82.0 | 87.1 | 75.8 | 76.5 | 79 / 79, 1 / 3 |
-| ss_hot, 2 | 74.4 | 72.9 | 82.1 | 70.6 | 34 / 34, 31 / 31 |
-| ss_cold, 1 | 81.6 | 85.8 | 75.7 | 76.5 | 79 / 80, 6 / 6 |
-| ss_cold, 2 | 73.9 | 72.2 | 84.8 | 70.4 | 26 / 26, 21 / 21 |
-| ff_cold, 1 | 81.5 | 86.3 | 76.1 | 75.9 | 76 / 76, 4 / 5 |
-| ff_cold, 2 | 75.4 | 71.5 | 85.1 | 69.9 | 24 / 24, 22 / 22 |
+| tt, 1 | 81.8 | 86.6 | 76.0 | 76.2 | 77 / 77, 3 / 4 |
+| tt, 2 | 74.1 | 71.9 | 84.8 | 70.2 | 25 / 25, 22 / 22 |
+| ss_hot, 1 | 82.0 | 87.1 | 75.9 | 76.5 | 79 / 79, 1 / 3 |
+| ss_hot, 2 | 74.5 | 72.8 | 82.3 | 70.6 | 33 / 33, 31 / 31 |
+| ss_cold, 1 | 81.7 | 85.8 | 75.7 | 76.5 | 79 / 79, 6 / 6 |
+| ss_cold, 2 | 73.9 | 72.2 | 84.9 | 70.5 | 26 / 26, 21 / 21 |
+| ff_cold, 1 | 81.4 | 86.3 | 76.1 | 76.0 | 76 / 76, 4 / 5 |
+| ff_cold, 2 | 75.2 | 71.6 | 85.1 | 70.0 | 24 / 25, 22 / 22 |
 
 ![supply rejection](plots/psrr.png)
 

@@ -771,3 +771,14 @@ side). The rows ended at 24.1 minutes, about 3 minutes after the other benches, 
   its tone runs are 66 cycles, not 76. The check's own records read a drift of 5.20e-5 dB over 40 samples
   against 5.46e-5 dB over 50, within the bench's numerical floor of 1.9e-5 dB; the run at ss_hot read
   5.195e-5 dB and every other figure as in the check.
+
+`.ci/run` on a clean clone of 20447ea, which holds the three cuts (2026-12-25, 8 cores, empty HOME, nothing
+else running, `/usr/bin/time`): SIGNOFF PASS for `beglif` (lock 2 of 2, spec 25 of 25 in 1301 s, faults 6
+of 6 in 247 s) and for `ota`, datasheet written, exit 0. Wall 26:23, user 9,653 s (161 CPU-minutes), within
+the 30 minutes and 240 CPU-minutes, so `ci_time` has left `signoff/pending`. The psrr runs took 4.7 to 6.1
+minutes, the stability and noise runs 1.6 to 1.9, and the ageing bench 10.6 from 11.1 minutes in, ending
+the rows at 21.7 minutes. The check simulates about 2,570 clock cycles of the whole filter (it was about
+2,820), about 3.75 s of CPU a cycle. Every figure in spec/values.csv equals that of the check of d2de5fd
+except psrr (-0.28 to +0.15 dB, the stops' two time points), aged_drift (5.195e-5 dB) and two phase
+margins at ss_hot (0.01 deg). The planted faults still take 4.1 minutes after the rows, the start-up run
+of `input_crossed` at tt setting their length.
