@@ -61,10 +61,10 @@ def checked(net: str) -> bool:
     return not dc_open(net) and not net.startswith(UNCHECKED_PREFIX)
 
 
-def settled_values(run: Path, head: str, flat, vdd: float, t_settle: float = T_SETTLE) -> dict[str, dict[str, float]]:
-    """Transient with the clock running; every filter net late in phase 1 and late in phase 2 after t_settle."""
+def settled_values(run: Path, head: str, flat, vdd: float) -> dict[str, dict[str, float]]:
+    """Transient with the clock running; every filter net late in phase 1 and late in phase 2 after T_SETTLE."""
     nets = dut_nets(flat)
-    t_p1, t_p2 = t_settle + P1_LATE, t_settle + P2_LATE
+    t_p1, t_p2 = T_SETTLE + P1_LATE, T_SETTLE + P2_LATE
 
     def deck(max_step: str) -> str:
         return f"""* stability: settling transient
