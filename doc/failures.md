@@ -782,3 +782,7 @@ the rows at 21.7 minutes. The check simulates about 2,570 clock cycles of the wh
 except psrr (-0.28 to +0.15 dB, the stops' two time points), aged_drift (5.195e-5 dB) and two phase
 margins at ss_hot (0.01 deg). The planted faults still take 4.1 minutes after the rows, the start-up run
 of `input_crossed` at tt setting their length.
+
+The check of 4dd2240 (20447ea with text and one tidied signature, 2026-12-25, same conditions): SIGNOFF PASS
+for `beglif` (spec 25 of 25 in 1339 s, faults 6 of 6 in 214 s) and `ota`, exit 0, wall 26:32, user 10,054 s
+(168 CPU-minutes); spec/values.csv equals that of 20447ea.
