@@ -8,7 +8,7 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: sim check test signoff ageing ageing-bound layout extracted layout-plot datasheet crossings
-.PHONY: ota-mismatch mc psrr-mc thd-2vpp clean
+.PHONY: ota-mismatch mc psrr-mc psrr-window offset-mc thd-2vpp clean
 
 # the main job: the filter's response at typical, with its plot (schematic, transistors)
 sim: extracted
@@ -31,7 +31,7 @@ ageing: extracted
 	$(PY) -m benches.ageing_plot build/signoff/beglif.sim.ageing/spec/ageing/ss_hot
 
 # bounds on the aged drift at ss_hot: the ageing bench, then its tone run with 50 mV on every MOS, on the OTAs
-# only, and with the law at gamma_G = 1/V, beside the floor of half the maximum step (an estimated 40
+# only, and with the law at gamma_G = 1/V, beside the floor of half the maximum step (about 50
 # CPU-minutes, 2 ngspice at a time; runs under build/ageing_bound/, the record in doc/ageing_bound.md)
 ageing-bound: extracted
 	signoff sim signoff/beglif.toml ageing --corner ss_hot
@@ -85,6 +85,28 @@ mc: extracted
 psrr-mc: extracted
 	-signoff sim signoff/beglif.toml psrr --corner ss_cold --samples 10 --seed 2 -j 2 --out build/psrr_mc
 	$(PY) -m benches.mc build/psrr_mc --samples 10 --benches psrr --corner ss_cold --seed 2
+
+# the psrr deck run to 255 us at the check's four corners and two seeds, outside CI, 4 ngspice at a time (about
+# 140 CPU-minutes, 40 minutes): the bench's reading over one whole ripple period from 35 us against two whole
+# periods from 55 us, each run's figures in build/psrr_window/table.md (doc/psrr_window.md). A reading more
+# than 0.3 dB off is recorded; a run that is missing or unreadable fails the target.
+psrr-window: extracted
+	-signoff sim benches/records.toml psrr_long --corner tt,ss_hot,ss_cold,ff_cold --samples 2 -j 4 --out build/psrr_window
+	$(PY) -m benches.psrr_window build/psrr_window
+
+# the output offset with the input at VCM at tt and at ss_cold on ten seeds that are not the check's (--seed 2:
+# seeds 20001 to 20010), outside CI, 2 ngspice at a time (20 runs of 50 cycles, about 86 CPU-minutes, 43
+# minutes): `signoff sim benches/records.toml offset` (no configuration in signoff/ holds the bench). Each seed's
+# output offset, each OTA's input-referred offset, OTA1's share of the output offset and the rest, with their
+# mean, sigma and 3 sigma, in build/offset_mc/CORNER/table.md (doc/mc.md). A run that is missing or printed no
+# figures fails the target.
+OFFSET_CORNERS := tt ss_cold
+offset-mc: extracted
+	-signoff sim benches/records.toml offset --corner tt --samples 10 --seed 2 -j 2 --out build/offset_mc/tt
+	-signoff sim benches/records.toml offset --corner ss_cold --samples 10 --seed 2 -j 2 --out build/offset_mc/ss_cold
+	@st=0; for c in $(OFFSET_CORNERS); do \
+	  $(PY) -m benches.mc build/offset_mc/$$c --samples 10 --benches offset --corner $$c --seed 2 || st=1; \
+	done; exit $$st
 
 # the thd deck with a 2 Vpp differential tone (amp=1), the datasheet's headroom, once at tt outside CI
 # (an estimated 10 CPU-minutes, one ngspice): the script runs `signoff sim benches/records.toml

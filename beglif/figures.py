@@ -9,8 +9,9 @@ class FigureError(ValueError):
     """A figure that was not printed, or a line of it that does not hold one finite number."""
 
 
-def read_figures(text: str, names) -> dict[str, float]:
-    """The value of each name, the last one where it is printed more than once.
+def read_figures(text: str, names, once: bool = False) -> dict[str, float]:
+    """The value of each name, the last one where it is printed more than once (with once, a name printed
+    twice raises).
 
     Every line that starts with `name =` must hold one finite number after the sign: a repeated line that
     is garbled, or a failed measure that printed a word, raises FigureError, as does a name not printed.
@@ -20,6 +21,8 @@ def read_figures(text: str, names) -> dict[str, float]:
         found = re.findall(rf"^{re.escape(name)}[ \t]*=(.*)$", text, re.M)
         if not found:
             raise FigureError(f"'{name}' was not printed")
+        if once and len(found) > 1:
+            raise FigureError(f"'{name}' was printed {len(found)} times")
         for value in found:
             try:
                 x = float(value.strip())

@@ -132,19 +132,13 @@ def prefilter(f, pole: float) -> np.ndarray:
 
 
 def sampled_loading(r: float, c_pre: float, c_branch: float, fs: float = FS) -> float:
-    """The input branch's value sampled from the prefilter node, over the source's value, for a slow input.
-
-    Each leg's source R = Rs + Rpre drives the prefilter node, c_pre to AC ground a half circuit. In phase 1
-    (T1 = half a period) the branch c_branch, reset to VCM in phase 2, shares its charge with c_pre and then
-    charges through R with tau1 = R (c_pre + c_branch); in phase 2 the node recovers alone with
-    tau2 = R c_pre. The branch keeps the node's value at the end of phase 1. In the periodic steady state
+    """The input branch's value sampled from the prefilter node, over the source's value, for a slow input:
+    the periodic steady state of the node driven through R = Rs + Rpre (the argument r),
 
         L = 1 - a1 (1 - r) / (1 - a1 a2 r),   a1 = exp(-T1 / tau1), a2 = exp(-T2 / tau2),
-        r = c_pre / (c_pre + c_branch).
+        r = c_pre / (c_pre + c_branch),   tau1 = R (c_pre + c_branch),   tau2 = R c_pre,
 
-    With tau far above the period L tends to 1 - fs c_branch R, the average droop; the filter's tau of
-    about 0.2 us leaves about half of it. The clock's 5 to 25 ns of non-overlap shorten T1 and move L by
-    under 1e-4.
+    T1 = T2 half a period. The datasheet's design notes derive it ("Input loading").
     """
     for name, x in (("r", r), ("c_pre", c_pre), ("c_branch", c_branch), ("fs", fs)):
         if not (np.isfinite(x) and x >= 0):
@@ -161,17 +155,12 @@ def sampled_loading(r: float, c_pre: float, c_branch: float, fs: float = FS) -> 
 @dataclass(frozen=True)
 class Filter:
     """The whole filter: the biquad's H(z), the prefilter, the source loading and the OTAs' finite gain
-    and settling.
+    and settling,
 
         gain(f) = |H(z)| * |P(f)| * L * (1 - eps_A) * (1 - eps_s)
 
-    |P(f)| is the prefilter's transfer from the source (a block simulation: its value at the figure's
-    frequency, or `prefilter(f, pole)`); L the input branch's load on the prefilter node, the node's value
-    sampled at the end of phase 1 (`sampled_loading`), its capacitance c_pre = 1 / (2 pi R pole) from the
-    prefilter's pole with the source; eps_A = [(1 + K1 + K6) + (1 + K4 + K5)] / A0, the first-order
-    charge-transfer error of the two integrators at a DC gain A0 (about 4e-4 at 76 dB); eps_s the error left
-    by linear settling in each transfer phase, exp(-2 pi GBW beta t) with beta = 1 / (1 + K1 + K6) or
-    1 / (1 + K4 + K5) and t the phase less its non-overlap.
+    with L from `sampled_loading`, eps_A = [(1 + K1 + K6) + (1 + K4 + K5)] / A0 and eps_s = exp(-2 pi GBW beta t)
+    summed over the two integrators. The datasheet's design notes give each term ("Finite gain and settling").
     """
     plates: Biquad
     prefilter_mag: float | np.ndarray  # |P(f)| at the figure's frequency (or each of them)
@@ -264,25 +253,10 @@ def _scaled(b: Biquad, name: str, factor: float) -> Biquad:
 
 # ---------------------------------------------------------------- noise (an estimate from .noise)
 #
-# Each integrator's island (its summing node and the plates joined to it) keeps its charge while its
-# switches are open. Its state, the OTA's output less its summing node (differential), then moves only by
-# the charge that the switched plates bring at each phase end, as a voltage on the integrating capacitor
-# (v_k: top less bottom plate, half p less half n):
-#     nA = (C1 v1 + C6 v6) / CA    into OTA1, sampled at the end of phases 1 and 2, enters as K1 Vin does
-#     nB = (C5 v5 + C4 v4) / CB    into OTA2, enters as K5 V1 does
-# nA reaches the output through K5 z / D, nB through (z - 1) / D. The ADC reads the output in phase 2 as the
-# state plus what OTA2's output carries then, d (transfer 1). In phase 2 C6 samples that same output, so
-# nA2 and d are correlated: nA2 = rho d + r with rho = cov / var(d), and d reaches the output through
-# 1 + rho K5 z / D, which is about 0 at low frequencies (C6 takes d back: the loop corrects it).
-# Each white sample with a bandwidth far above fs is independent of the next: one-sided density 2 s2 / fs.
-#
-# An OTA's 1/f noise changes little over a clock period: it acts as a slow input offset e of that OTA, the
-# same at both phase ends. The same charge equations (`offset_transfer`) give
-#     OTA1: Y / E1 = K5 z (z + K1 + K6 - 1) / D          (K1 + K6) / K6 = 2 at DC
-#     OTA2: Y / E2 = -(z - 1) ((1 + K4 + K5) z - 1) / D   0 at DC (the outer loop corrects it)
-# The OTAs' own noise reaches the sampled variances coherently through the probes nA, nB and d; only its
-# 1/f part is added here, from the OTA's input-referred density. Above 1 kHz that part is also in the
-# sampled variances (folded as if white): counted twice there, an upper bound.
+# The phase ends leave white samples, each of one-sided density 2 s2 / fs: nA = (C1 v1 + C6 v6) / CA into OTA1
+# (to the output through K5 z / D), nB = (C5 v5 + C4 v4) / CB into OTA2 ((z - 1) / D), and d, OTA2's output as
+# the ADC samples it (1 + rho K5 z / D, rho = cov(nA2, d) / var d). Each OTA's 1/f noise is a slow input offset
+# (`offset_transfer`). The datasheet's design notes derive them ("Noise of the phase ends").
 
 NOISE_BAND = (10.0, 100e3)
 
@@ -359,35 +333,11 @@ def noise_uvrms(plates: Biquad, sampled: SampledNoise, flicker=(0.0, 0.0), band=
 
 # ---------------------------------------------------------------- supply coupling
 #
-# The supply reaches the differential output only through mismatch. A ripple at 10 kHz changes little over a
-# clock period, so each path acts as a slow charge at the phase ends:
-#
-# - Each OTA's mismatch turns the ripple on its supply, bias lines and pins' common mode into a differential
-#   error e at its input, per volt of supply (benches/psrr.py: the filter frozen in each phase). The error
-#   differs between the phases, since the OTA's load, feedback and pins differ, so each phase's error is
-#   measured in its own phase and enters at its own phase end. The charge equations give, with e at the
-#   end of phase 1 (a) and of phase 2 (b) of a period,
-#       OTA1 a (holds):      Y/E = K5 z (z - 1) / D          V1 steps by the change of e1 in the hold
-#       OTA1 b (integrates): Y/E = K5 (K1 + K6) z / D
-#       OTA2 a (integrates): Y/E = -K5 z (z - 1) / D
-#       OTA2 b (holds):      Y/E = -(z - 1) ((1 + K4) z - 1) / D   the output steps by it as the ADC reads
-#   Each OTA's two sum to `offset_transfer`, which holds for an error alike at both phase ends; only the
-#   integrating phase's error reaches the output at DC.
-# - The capacitors' mismatch meets the common mode that the ripple brings to their plates (VCM, each OTA's
-#   inputs x and outputs o, the filter's input u). With D_k = (C_k of half p - C_k of half n) / C_k, the
-#   charge equations of each half leave, into OTA1 at the end of phase 2, as an input sample does
-#   (transfer K1 K5 z / D),
-#       X = D1 (x1 - vcm_b - vcm_a + u_a) + (C6/C1) D6 (x1 - o2) + (CA/C1) DA (1 - 1/z) (x1 - o1)
-#   and into OTA2 at the end of phase 1, as V1 does (transfer K5 z (z - 1) / D),
-#       W = -[D5 (x2 - o1) + (C4/C5) D4 (x2 - o2) + (CB/C5) DB (1 - 1/z) (x2 - o2)].
-#   C1 samples VCM less the input and gives VCM less the summing node, so a quiet input leaves D1 and D6
-#   against about half the ripple on VCM: with VCM at 0.43 V/V, -76 dB at 1 sigma of the plates' draws.
-#
-# Every ripple is a phasor of the continuous waveform, per volt of the supply's; Y is read at the end of
-# phase 2, so a sample at the end of phase 1, half a period earlier, carries z^(-1/2).
-#
-# Left out: the clock edges. The switches' channel charge follows the supply through their gate swing and
-# their channel's common mode, and their W L mismatch turns it differential.
+# The supply reaches the differential output only through mismatch, as slow charges at the phase ends: each
+# OTA's input-referred error per volt of supply at the end of each phase (`phase_transfer`), and the plates'
+# mismatch against the common-mode ripple on them, X into OTA1 and W into OTA2 (`capacitor_coupling`). A sample
+# at the end of phase 1 carries z^(-1/2). The clock edges are left out. The datasheet's design notes derive
+# the paths ("Supply paths").
 
 PHASES = ("p1", "p2")
 

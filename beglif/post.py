@@ -19,9 +19,9 @@ def run_dir():
     return os.environ.get("SIGNOFF_DIR", os.getcwd())
 
 
-def load(name, columns):
-    """Read NAME.dat from the run folder; return time and a dict of the named vectors."""
-    path = os.path.join(run_dir(), name)
+def load(name, columns, folder=None):
+    """Read NAME.dat from the run folder (or from folder); return time and a dict of the named vectors."""
+    path = os.path.join(folder or run_dir(), name)
     if not os.path.exists(path):
         raise SystemExit(f"{name}: missing (the simulation did not write it)")
     data = np.loadtxt(path)

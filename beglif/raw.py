@@ -22,6 +22,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -296,7 +297,11 @@ def run_ngspice(deck: str, folder: str | os.PathLike, name: str = "deck",
         raise SimError(f"no .spiceinit under PDK_ROOT ({init.parent})")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(init, folder / ".spiceinit")
+    # Replace the init file whole, never rewrite it in place: two runs may share a folder (the ageing bench's
+    # fresh and aged tones), and ngspice that reads it half-written loads no device models.
+    part = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    shutil.copy(init, part)
+    os.replace(part, folder / ".spiceinit")
     (folder / f"{name}.cir").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     proc = subprocess.run([exe, "-b", f"{name}.cir"], cwd=folder, env=env,

@@ -1,6 +1,10 @@
-"""What surrounds the IP in the command benches' decks (benches/harness.spice, taken by `sources`), and the
-block deck benches/ota_ac.sp put at the corner (`at_corner`). Values refer to the header's .param vdd.
+"""What surrounds the IP in the command benches' decks (benches/harness.spice, taken by `sources`), the
+block deck benches/ota_ac.sp put at the corner (`at_corner`), and a plain top-level deck with the corner's
+header and cells (`deck_text`). Values refer to the header's .param vdd.
 """
+from __future__ import annotations
+
+import re
 from pathlib import Path
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
@@ -65,12 +69,31 @@ XLEG la cm lb ln 0 prefilter
 """
 
 
+class RigError(Exception):
+    """A deck takes a fixture file that is not there."""
+
+
+def inline_fixtures(text: str) -> str:
+    """`text` with each line `.include $ROOT/benches/FILE` replaced by the lines of that file, in place."""
+    out = []
+    for line in text.splitlines():
+        m = re.match(r"\.include\s+\$ROOT/benches/(\S+)\s*$", line.strip(), re.I)
+        if not m:
+            out.append(line)
+            continue
+        path = BENCHES / m.group(1)
+        if not path.is_file():
+            raise RigError(f"{line.strip()}: no {path}")
+        out += path.read_text().splitlines()
+    return "\n".join(out) + "\n"
+
+
 def at_corner(deck: str, head: str, control: str | None = None) -> str:
-    """Block deck `deck` of benches/ with its own model, temperature, cell and vdd lines left out and `head`
-    (the lines that include the corner's header and cells) under its title; with `control`, that text in
-    place of its .control section and all after it."""
+    """Block deck `deck` of benches/ with its fixture files inlined (`inline_fixtures`), its own model,
+    temperature, cell and vdd lines left out and `head` (the lines that include the corner's header and cells)
+    under its title; with `control`, that text in place of its .control section and all after it."""
     keep = []
-    for line in (BENCHES / deck).read_text().splitlines():
+    for line in inline_fixtures((BENCHES / deck).read_text()).splitlines():
         low = line.strip().lower()
         if control is not None and low.startswith(".control"):
             break
@@ -79,3 +102,40 @@ def at_corner(deck: str, head: str, control: str | None = None) -> str:
         keep.append(line)
     body = "\n".join(keep[1:]) + (f"\n{control}" if control is not None else "")
     return f"{keep[0]}\n{head}\n{body}\n"
+
+
+# the deck's one transient: tran TSTEP TSTOP TSTART TMAX uic
+TRAN_LINE = re.compile(r"^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s+uic\s*)$", re.MULTILINE | re.IGNORECASE)
+OWN_PARAM = re.compile(r"^\.param\s+([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
+
+
+class DeckError(Exception):
+    """A plain deck that cannot be run as written."""
+
+
+def deck_text(deck: str, header: str, cells: str, root: Path, params: dict[str, str] | None = None) -> str:
+    """The deck with the header and cells under its title and $ROOT resolved; each of params in place of the
+    value of the deck's one `.param NAME=VALUE` line, and each of the deck's own parameters written out at
+    its marks {NAME}; `{max_step}` marks the maximum step of its one transient."""
+    lines = deck.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise DeckError("a deck starts with its title line, a comment")
+    body = "\n".join(lines[1:]).replace("$ROOT", str(root))
+    own = OWN_PARAM.findall(body)
+    values = dict(own)
+    if len(values) != len(own):
+        raise DeckError("the deck sets one of its parameters twice")
+    for name, value in (params or {}).items():
+        if name not in values:
+            raise DeckError(f"expected one '.param {name}=VALUE' line, found none")
+        values[name] = value
+    body = OWN_PARAM.sub(lambda m: f".param {m.group(1)}={values[m.group(1)]}", body)
+    for name, value in values.items():
+        body = body.replace(f"{{{name}}}", value)
+    if "{max_step}" in body:
+        raise DeckError("the deck already holds the text {max_step}")
+    found = TRAN_LINE.findall(body)
+    if len(found) != 1:
+        raise DeckError(f"expected one 'tran TSTEP TSTOP TSTART TMAX uic' line, found {len(found)}")
+    body = TRAN_LINE.sub(lambda m: m.group(1) + "{max_step}" + m.group(3), body)
+    return f"{lines[0]}\n.include {header}\n.include {cells}\n{body}\n"

@@ -17,13 +17,14 @@ pair's gates moves the inputs' common mode, one in series with the CMFB sinks' g
 from __future__ import annotations
 
 import copy
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from beglif import frozen, measure, rig
+from beglif import frozen, measure, model, rig
+from beglif import post as pl
+from beglif.figures import FigureError, read_figures
 from beglif.raw import RawError, read_raw
 
 
@@ -228,6 +229,11 @@ def _draws(leaf) -> list[tuple[str, str]]:
     return []
 
 
+def draw_names(flat) -> list[str]:
+    """NAME.TAG of every draw of the filter's kit devices (`_draws`), in netlist order."""
+    return [f"{leaf.name}.{tag}" for leaf in flat.leaves for _, tag in _draws(leaf)]
+
+
 def draw_lines(flat) -> str:
     """Control lines that print every draw of the filter's kit devices (`_draws`) as `draw NAME.TAG = VALUE`;
     ngspice draws as it reads the netlist, so no analysis is needed."""
@@ -239,25 +245,17 @@ def draw_lines(flat) -> str:
     return "\n".join(lines)
 
 
-DRAW = re.compile(r"^draw (\S+) = (.*)$", re.M)
-
-
-def read_draws(log: str) -> dict[str, float]:
-    """The printed draws of a log; none, a repeated name or a value that is not a number raises."""
-    out = {}
-    for name, value in DRAW.findall(log):
-        if name in out:
-            raise SupplyError(f"draw {name} printed twice")
-        try:
-            x = float(value.strip())
-        except ValueError:
-            raise SupplyError(f"draw {name} printed as '{value.strip()}'") from None
-        if not np.isfinite(x):
-            raise SupplyError(f"draw {name} printed as {value.strip()}")
-        out[name] = x
-    if not out:
-        raise SupplyError("no draw was printed")
-    return out
+def read_draws(log: str, names) -> dict[str, float]:
+    """Each named draw as a log printed it (`draw NAME = VALUE`, beglif.figures); one missing, printed twice
+    or not a number raises."""
+    names = list(names)
+    if not names:
+        raise SupplyError("no draw to read")
+    try:
+        found = read_figures(log, [f"draw {n}" for n in names], once=True)
+    except FigureError as e:
+        raise SupplyError(str(e)) from None
+    return {n: found[f"draw {n}"] for n in names}
 
 
 def compare_draws(frozen_deck: dict[str, float], psrr_deck: dict[str, float]) -> int:
@@ -315,3 +313,25 @@ def ripple_phasor(ts, x, poles) -> complex:
     fs = 1 / (ts[1] - ts[0])
     tone = measure.tones_ringing(x, fs, [F_RIPPLE], poles).tones[0]
     return complex(tone.amplitude * np.exp(1j * (tone.phase - 2 * np.pi * F_RIPPLE * ts[0])))
+
+
+# ---------------------------------------------------------------- the psrr run's output ripple
+
+RIPPLE = 0.1                     # peak ripple on VDD in the psrr deck
+READ_START = 35e-6               # 2.5 time constants of the filter's pole pair after the start-up
+# One whole ripple period. Over half a period the tone's sine part and a drifting offset are nearly the same
+# function, and a drift of a part in a thousand moved the reading by dB.
+READ_SAMPLES = 100
+
+
+def ripple_amplitude(ts, out, t_start: float, n_samples: int, drift: bool = True) -> float:
+    """The output ripple (V peak) over n_samples of the ADC's samples from t_start, fitted with an offset and
+    a linear drift beside the free ringing of the biquad's pole pair, so that the settling and drift of the
+    offset stay out of it. A window that does not hold n_samples, or no ripple, raises."""
+    rec = pl.window(ts, out, t_start, t_start + n_samples * pl.PERIOD)
+    if len(rec) != n_samples:
+        raise SupplyError(f"expected {n_samples} samples from {t_start * 1e6:g} us, found {len(rec)}")
+    a = measure.tones_ringing(rec, pl.FS, [F_RIPPLE], model.design_biquad().poles(), drift=drift).tones[0].amplitude
+    if not a > 0:
+        raise SupplyError("no ripple at the output")
+    return a

@@ -2,8 +2,8 @@
 
 Reads RUN_DIR/shifts.csv (written by benches/ageing.py), prints the ten largest shifts as a table and
 writes build/plots/ageing_shifts.png: the distribution of dVth over all devices, NMOS and PMOS apart (the
-committed doc/plots/ageing_shifts.png is a copy made on purpose).
-The figures are the ageing model's, on the schematic.
+committed doc/plots/ageing_shifts.png is a copy made on purpose). The figures are the ageing model's on the
+netlists of RUN_DIR/cells.spice; the plot names them and the run (command, commit, date).
 """
 
 import csv
@@ -16,9 +16,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from beglif.provenance import ProvenanceError, commit_and_date, netlists  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "plots" / "ageing_shifts.png"
-LABEL = "model of ageing, schematic, run: signoff sim ageing ss_hot"
+RUN = "signoff sim signoff/beglif.toml ageing --corner ss_hot"
 MAX_BYTES = 60_000
 
 
@@ -41,8 +43,14 @@ def main(argv: list[str]) -> int:
     if len(argv) != 2:
         raise SystemExit("usage: python3 -m benches.ageing_plot RUN_DIR")
     rows = read_shifts(Path(argv[1]) / "shifts.csv")
+    cells = Path(argv[1]) / "cells.spice"
+    try:
+        label = f"model of ageing on {netlists(cells.read_text())}"
+        run = f"run: {RUN}, {commit_and_date(ROOT)}"
+    except (OSError, ProvenanceError) as e:
+        raise SystemExit(f"ageing_plot: {e}")
 
-    print(f"Threshold shifts after ten years ({LABEL}); {len(rows)} devices")
+    print(f"Threshold shifts after ten years ({label}; {run}); {len(rows)} devices")
     print(f"{'rank':>4}  {'device':<34} {'type':>4} {'W um':>7} {'L um':>6} {'dVth mV':>8}")
     for k, r in enumerate(rows[:10], 1):
         print(f"{k:>4}  {r['device']:<34} {r['polarity'] + 'mos':>4} {float(r['w_um']):>7.3g}"
@@ -59,11 +67,12 @@ def main(argv: list[str]) -> int:
     ax.set_xscale("log")
     ax.set_xlabel("threshold shift |dVth| after 10 years (mV)")
     ax.set_ylabel("devices")
-    ax.set_title(f"Beglif: {LABEL}", fontsize=8)
+    ax.set_title(f"Beglif: {label}", fontsize=8)
     ax.annotate(f"worst: {rows[0]['device']} {rows[0]['dVth_mV']:.1f} mV", xy=(0.02, 0.92),
                 xycoords="axes fraction", fontsize=7)
     ax.legend(fontsize=7, loc="upper center")
-    fig.tight_layout()
+    fig.text(0.01, 0.01, run, fontsize=6)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
     OUT.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(OUT)
     plt.close(fig)

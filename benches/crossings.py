@@ -18,6 +18,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -269,13 +270,18 @@ def judge(bench: Bench, figures: dict[str, float], iref: float = IREF) -> list[t
 
 def simulate(c: Crossing, bench: Bench, out: Path, models: Path) -> Result:
     folder = out / c.name / bench.name
+    print(f"crossings: {time.strftime('%H:%M:%S')} {c.name} {bench.name} started", flush=True)
+    start = time.monotonic()
     try:
         log = run_ngspice(bench.text(c, models), folder, bench.name, timeout_s=None)
         fig = bench.figures(read_figures(log, bench.printed))
         judge(bench, fig, c.iref)
-        return Result(c, bench, fig)
+        result = Result(c, bench, fig)
     except (SimError, CrossingError, FigureError, OSError) as e:
-        return Result(c, bench, error=str(e))
+        result = Result(c, bench, error=str(e))
+    print(f"crossings: {time.strftime('%H:%M:%S')} {c.name} {bench.name} ended "
+          f"({'failed' if result.error else 'figures read'}) after {time.monotonic() - start:.0f} s", flush=True)
+    return result
 
 
 def table(results: list[Result]) -> str:
@@ -333,6 +339,7 @@ def main(argv: list[str]) -> int:
         chosen = [c for c in CROSSINGS if c.name in wanted]
     out = Path(args.out)
     todo = runs(chosen)
+    print(f"crossings: {len(todo)} runs under {out}, two at a time", flush=True)
     with ThreadPoolExecutor(max_workers=2) as pool:          # at most 2 ngspice at a time
         results = list(pool.map(lambda cb: simulate(*cb, out, models), todo))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -20,46 +20,13 @@ import sys
 from pathlib import Path
 
 from beglif.raw import SimError, run_transient
+from beglif.rig import DeckError, deck_text
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 
-# the deck's one transient: tran TSTEP TSTOP TSTART TMAX uic
-TRAN_LINE = re.compile(r"^(\s*tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s+uic\s*)$", re.MULTILINE | re.IGNORECASE)
+# PARAM=VALUE arguments of the command line
 PARAM = re.compile(r"([a-z][a-z0-9_]*)=(\S+)")
-OWN_PARAM = re.compile(r"^\.param\s+([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.MULTILINE | re.IGNORECASE)
-
-
-class DeckError(Exception):
-    """A deck this runner cannot run as written."""
-
-
-def deck_text(deck: str, header: str, cells: str, root: Path, params: dict[str, str] | None = None) -> str:
-    """The deck with the header and cells under its title and $ROOT resolved; each of params in place of the
-    value of the deck's one `.param NAME=VALUE` line, and each of the deck's own parameters written out at
-    its marks {NAME}; `{max_step}` marks the maximum step of its one transient."""
-    lines = deck.splitlines()
-    if not lines or not lines[0].startswith("*"):
-        raise DeckError("a deck starts with its title line, a comment")
-    body = "\n".join(lines[1:]).replace("$ROOT", str(root))
-    own = OWN_PARAM.findall(body)
-    values = dict(own)
-    if len(values) != len(own):
-        raise DeckError("the deck sets one of its parameters twice")
-    for name, value in (params or {}).items():
-        if name not in values:
-            raise DeckError(f"expected one '.param {name}=VALUE' line, found none")
-        values[name] = value
-    body = OWN_PARAM.sub(lambda m: f".param {m.group(1)}={values[m.group(1)]}", body)
-    for name, value in values.items():
-        body = body.replace(f"{{{name}}}", value)
-    if "{max_step}" in body:
-        raise DeckError("the deck already holds the text {max_step}")
-    found = TRAN_LINE.findall(body)
-    if len(found) != 1:
-        raise DeckError(f"expected one 'tran TSTEP TSTOP TSTART TMAX uic' line, found {len(found)}")
-    body = TRAN_LINE.sub(lambda m: m.group(1) + "{max_step}" + m.group(3), body)
-    return f"{lines[0]}\n.include {header}\n.include {cells}\n{body}\n"
 
 
 def main(argv: list[str]) -> int:

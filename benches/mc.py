@@ -1,14 +1,17 @@
-"""Beglif fixed-seed mismatch runs (`make mc`, `make psrr-mc`, outside CI): the table of each seed's figures.
+"""Beglif fixed-seed mismatch runs (`make mc`, `make psrr-mc`, `make offset-mc`, outside CI): the table of each
+seed's figures.
 
-Reads the run folders that `signoff sim signoff/beglif.toml BENCHES --corner C --samples N` leaves under
-OUT/spec/BENCH/: `C` (nominal models; startup and response only, since the psrr rows run mismatch
-samples alone) and `C_sample_K` (mismatch models, `.option seed` as its deck states), each with the post
-script's figures. Per run: start-up time to the nominal final value and to the run's own, and the final
-differential output (startup); DC gain, gain at 20 kHz and the differential output offset (response: the
-mean of the outputs at the +0.25 V and -0.25 V DC levels); with both, the run's own final value less its
-offset, which holds the filter's polarity and gain apart from its offset; supply rejection (psrr). Below
-the runs: the mean and sigma of each figure over the seeds, and how many seeds meet each limit. A run that
-is missing or did not print its figures makes the script exit 1; a figure outside its row is recorded.
+Reads the run folders that `signoff sim CONFIG BENCHES --corner C --samples N` leaves under OUT/spec/BENCH/:
+`C` (nominal models; startup and response only, since the psrr and offset rows run mismatch samples alone)
+and `C_sample_K` (mismatch models, `.option seed` as its deck states), each with the post script's figures.
+CONFIG is signoff/beglif.toml, or benches/records.toml for the offset bench. Per run: start-up time to the
+nominal final value and to the run's own, and the final differential output (startup); DC gain, gain at
+20 kHz and the differential output offset (response: the mean of the outputs at the +0.25 V and -0.25 V DC
+levels); with both, the run's own final value less its offset, which holds the filter's polarity and gain
+apart from its offset; supply rejection (psrr); the output offset with the input at VCM, each OTA's
+input-referred offset, OTA1's share of the output offset and the rest (offset). Below the runs: the mean,
+sigma and 3 sigma of each figure over the seeds, and how many seeds meet each limit. A run that is missing
+or did not print its figures makes the script exit 1; a figure outside its row is recorded.
 
     python3 -m benches.mc OUT --samples N [--benches "startup response"] [--corner tt]
 """
@@ -50,11 +53,19 @@ COLUMNS = [
     Column("response", "offset_mv", None, None, ""),
     Column("startup+response", "final_less_offset_v", 0.095, 0.105, "own final value less offset"),
     Column("psrr", "psrr_db", 45.0, None, "psrr"),
+    Column("offset", "offset_mv", None, None, ""),
+    Column("offset", "ota1_offset_uv", None, None, ""),
+    Column("offset", "ota2_offset_uv", None, None, ""),
+    Column("offset", "ota1_share_mv", None, None, ""),
+    Column("offset", "rest_mv", None, None, ""),
 ]
 # further limits counted below the table: (figure, limit, row)
 COUNTS = [("psrr_db", 60.0, "psrr_stretch")]
 # benches whose rows run without mismatch as well, so that the run has a nominal folder
 NOMINAL = {"startup", "response"}
+# the configuration that holds each bench, where it is not signoff/beglif.toml
+CONFIG = {"offset": "benches/records.toml"}
+OFFSET_FIGURES = ["offset_mv", "ota1_offset_uv", "ota2_offset_uv", "ota1_share_mv", "rest_mv"]
 
 
 def bench_figures(bench: str, post_log: str) -> dict[str, float]:
@@ -67,7 +78,18 @@ def bench_figures(bench: str, post_log: str) -> dict[str, float]:
                 "offset_mv": 0.5 * (f["out_hi_v"] + f["out_lo_v"]) * 1e3}
     if bench == "psrr":
         return read_figures(post_log, ["psrr_db"])
+    if bench == "offset":
+        return read_figures(post_log, OFFSET_FIGURES)
     raise McError(f"no reading for bench '{bench}'")
+
+
+def config_of(benches: list[str]) -> str:
+    """The configuration that holds every one of the benches."""
+    configs = {CONFIG.get(b, "signoff/beglif.toml") for b in benches}
+    if len(configs) != 1:
+        raise McError(f"the benches {' '.join(benches)} stand in different configurations: "
+                      f"{', '.join(sorted(configs))}")
+    return configs.pop()
 
 
 def seed_of(run_sp: str) -> int:
@@ -157,7 +179,7 @@ def table(figures: dict, seeds: dict, benches: list[str], samples: int, corner: 
                 cells.append(f"{v:.4g}" if met(c, v) else f"**{v:.4g}**")
         lines.append(f"| {label} | {seed} | " + " | ".join(cells) + " |")
     sampled = names[1:] if nominal else names
-    summary = {"worst sample": [], "mean": [], "sigma": [], "seeds within the row": []}
+    summary = {"worst sample": [], "mean": [], "sigma": [], "3 sigma": [], "seeds within the row": []}
     for c in cols:
         vals = [figures[n][c.name] for n in sampled if c.name in figures[n]]
         if len(vals) < 2:
@@ -167,7 +189,8 @@ def table(figures: dict, seeds: dict, benches: list[str], samples: int, corner: 
         m, sd = stats(vals)
         summary["worst sample"].append(f"{worst(c, vals):.4g}")
         summary["mean"].append(f"{m:.4g}")
-        summary["sigma"].append(f"{sd:.3g}")
+        summary["sigma"].append(f"{sd:.4g}")
+        summary["3 sigma"].append(f"{3 * sd:.4g}")
         summary["seeds within the row"].append(
             f"{sum(met(c, v) for v in vals)} of {len(sampled)}" if c.row else "-")
     lines += [f"| {k} | | " + " | ".join(v) + " |" for k, v in summary.items()]
@@ -222,6 +245,11 @@ def main(argv: list[str]) -> int:
     if args.samples < 2:
         print("mc: at least 2 samples", file=sys.stderr)
         return 1
+    try:
+        config = config_of(benches)
+    except McError as e:
+        print(f"mc: {e}", file=sys.stderr)
+        return 1
     out = Path(args.out)
     figures, seeds, errors = collect(out, benches, args.samples, args.corner, args.seed)
     try:
@@ -234,7 +262,7 @@ def main(argv: list[str]) -> int:
         netlist = "netlist unknown"
     seed = f" --seed {args.seed}" if args.seed is not None else ""
     seed += " --schematic" if args.schematic else ""
-    text = (f"Command: `signoff sim signoff/beglif.toml {' '.join(benches)} --corner {args.corner} --samples "
+    text = (f"Command: `signoff sim {config} {' '.join(benches)} --corner {args.corner} --samples "
             f"{args.samples}{seed} -j 2 --out {args.out}`, then `python3 -m benches.mc {args.out} --samples "
             f"{args.samples} --benches \"{' '.join(benches)}\" --corner {args.corner}{seed}`; tabulated "
             f"{datetime.date.today().isoformat()}; transistors, {netlist}, the kit's mismatch models.\n\n"

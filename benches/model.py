@@ -11,7 +11,7 @@ The model (beglif.model.Filter): |H(z)| from the netlist's plate counts, times |
 loading (the prefilter node as C1 samples it at the end of phase 1, the periodic RC of R, the prefilter's
 capacitance from its pole and C1), times the finite-gain and settling factors of the two integrators; the
 plates' mismatch as a 3-sigma spread. The transistors: the whole filter with a 20 kHz tone of 0.25 V peak
-differential, read from the ADC's 2 pF load from 35 us beside the ringing of the pole pair (as the response
+differential, read from the ADC's 2 pF load from 25 us beside the ringing of the pole pair (as the response
 bench). Figures: model_gain_20k_db,
 tran_gain_20k_db, gain_20k_err_db = |model - transistors| (the record's reading and what the model leaves
 out: the switches' charge injection and resistance), each factor of the model in dB, the model at DC and
@@ -38,7 +38,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 F = 20e3
 AMP = 0.25                 # V peak differential
-T0 = 35e-6                 # 2.5 time constants of the filter's pole pair after the start from rest
+T0 = 25e-6                 # after the start from rest, as the response bench's first window
 N_WINDOW = 40              # ADC samples read, beside the pole pair's ringing
 T1 = T0 + N_WINDOW / model.FS
 RS = 1e3                   # the bench's source resistance per side

@@ -1,23 +1,17 @@
 * Beglif OTA open-loop AC: differential DC gain, unity-gain frequency and phase with 3 pF a side, current
-* The OTA and its bias block as transistors: the signoff/ota.toml bench (ota_gain) on the drawn OTA, and the
-* model, noise and crossings benches' OTA at their corners (beglif.rig.at_corner). The OTA is a cell: it
-* comes with the corner's cells. DC: each output is fed back to the opposite input through 1e12 H (a short
-* at DC, open above 1 Hz), and the output common mode is held at vcm by a bench servo on the CMFB control
-* net x1.cmc through 1e12 H (the switched-capacitor CMFB has no DC path of its own). AC: the inputs are
-* driven differentially through 1 F. Clock frozen in p1. Load: 3 pF a side straight on each output (OTA2's
-* holding-phase load, 1 pF branch + 2 pF ADC, without the switches' resistance, so the phase read here is a
-* lower bound). Gain is also read with the outputs held at VCM +-0.5 V a side (vod = +-1 V), the linear
-* range: dc_gain_swing_db is the lower of the two.
+* The OTA and its bias block as transistors, in the fixture of benches/ota_fixture/; X1 is a cell, which the
+* corner's cells bring. Gain is read with the outputs at VCM and at VCM +- 0.5 V a side (vod = +-1 V, the
+* linear range): dc_gain_swing_db is the lower of the two. The load has no switch resistance, so the phase
+* read here is a lower bound.
 .param vod=0
 .include $ROOT/spice/bias.spice
-.option rshunt=1e12
 
 Vdd vdd 0 {vdd}
+* the OTA on a supply of its own, for its current
 Vddo vddo 0 {vdd}
-* the chip's bias generator: 10 uA sunk out of iref, 10 MOhm beside it
+* the chip's bias generator sinks 10 uA out of iref
 Iref iref 0 10u
-Rref iref 0 10meg
-Xb iref vbp vbpc vbnc vbn vcmfb vcm vdd 0 bias
+.include $ROOT/benches/ota_fixture/bias.spice
 
 * clock frozen in p1
 Vp1 p1 0 {vdd}
@@ -26,23 +20,12 @@ Vp2 p2 0 0
 Vp2b p2b 0 {vdd}
 
 X1 inp inn outp outn p1 p1b p2 p2b vcm vcmfb vbp vbpc vbnc vbn vddo 0 ota
+.include $ROOT/benches/ota_fixture/feedback.spice
 
-* DC feedback (outputs held at vod differential), open at AC
-Lfbp outn fbp 1e12
-Vfbp inp fbp dc {vod/2}
-Lfbn outp fbn 1e12
-Vfbn inn fbn dc {-vod/2}
-* AC drive, 1 V differential, through 1 F
+* AC drive, 1 V differential
 Vacp acp vcm dc 0 ac 0.5
 Vacn acn vcm dc 0 ac 0.5 180
-Cacp acp inp 1
-Cacn acn inn 1
-* output common-mode servo, DC only
-Ecm cmd 0 vol='v(vcmfb) + 5*((v(outp)+v(outn))/2 - v(vcm))'
-Lcm cmd x1.cmc 1e12
-* load
-CLp outp 0 3p
-CLn outn 0 3p
+.include $ROOT/benches/ota_fixture/load.spice
 
 .control
 set num_threads=1

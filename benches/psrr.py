@@ -20,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from beglif import frozen, measure, model, supply
+from beglif import frozen, measure, model, rig, supply
 from beglif import post as pl
 from beglif.netlist import flatten
 from beglif.raw import RawError, SimError, read_raw, run_ngspice
@@ -28,10 +28,10 @@ from beglif.raw import RawError, SimError, read_raw, run_ngspice
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
 
-RIPPLE = 0.1                     # peak ripple on VDD
-F_RIPPLE = 10e3
-T_START = 35e-6                  # 2.5 time constants of the filter's pole pair after the start-up
-N_SAMPLES = 50                   # half a ripple period, to the end of the deck's 85 us record
+RIPPLE = supply.RIPPLE
+F_RIPPLE = supply.F_RIPPLE
+# one whole ripple period from 35 us, to the end of the deck's 135 us record
+T_START, N_SAMPLES = supply.READ_START, supply.READ_SAMPLES
 T_END = T_START + N_SAMPLES * pl.PERIOD
 # the filter's state for the model's frozen phases, written by the deck's stops (wrnodev) late in phase 1 and
 # late in phase 2 (clk high from k + 0.5 to k + 1.0 us) of the cycle at the ripple's zero crossing: VDD is
@@ -43,16 +43,12 @@ PHASE1 = 0.5e-6                  # phase 1 ends half a period before phase 2, as
 
 
 def reading(ts, out) -> dict:
-    """psrr_db and the output ripple (V peak) from the ADC's samples of the differential output.
-
-    The tone is fitted with an offset beside the free ringing of the biquad's pole pair, so that the
-    settling of the offset stays out of it."""
-    rec = pl.window(ts, out, T_START, T_END)
-    if len(rec) != N_SAMPLES:
-        raise SystemExit(f"psrr: expected {N_SAMPLES} samples from {T_START * 1e6:g} us, found {len(rec)}")
-    a = measure.tones_ringing(rec, pl.FS, [F_RIPPLE], model.design_biquad().poles()).tones[0].amplitude
-    if not a > 0:
-        raise SystemExit("psrr: no ripple at the output")
+    """psrr_db and the output ripple (V peak) from the ADC's samples of the differential output, over one
+    whole ripple period from T_START."""
+    try:
+        a = supply.ripple_amplitude(ts, out, T_START, N_SAMPLES)
+    except (supply.SupplyError, measure.MeasureError) as e:
+        raise SystemExit(f"psrr: {e}") from None
     return {"psrr_db": float(20 * np.log10(RIPPLE / a)), "ripple_out_v": a}
 
 
@@ -102,14 +98,13 @@ def common_mode(raw, vdd: float, plates: model.Biquad) -> dict[str, model.Common
 def model_figures(run: Path, header: str, cells: str, vdd: float, cm: dict[str, model.CommonMode]) -> dict:
     """The model's supply coupling at the ripple's frequency: each OTA's error on the filter frozen in each
     phase, the plates' draws against the common mode."""
-    from benches.deck import DeckError, deck_text
     head = f".include {header}\n.include {cells}"
     flat = flatten([cells, ROOT / "spice" / "biquad.spice", ROOT / "spice" / "beglif.spice"], "beglif")
     plates = model.plate_counts([cells, ROOT / "spice" / "biquad.spice"])
-    draws = supply.draw_lines(flat)
+    draws, drawn = supply.draw_lines(flat), supply.draw_names(flat)
     try:
-        deck = deck_text((HERE / "psrr.sp").read_text(), header, cells, ROOT)
-        psrr_draws = supply.read_draws(run_ngspice(supply.parse_only(deck, draws), run / "draws", "draws"))
+        deck = rig.deck_text((HERE / "psrr.sp").read_text(), header, cells, ROOT)
+        psrr_draws = supply.read_draws(run_ngspice(supply.parse_only(deck, draws), run / "draws", "draws"), drawn)
         nets = frozen.dut_nets(flat)
         values = {ph: frozen.state_values((run / f"state_{ph}.ic").read_text(), nets, t, t + FREEZE_SLACK)
                   for ph, t in zip(frozen.PHASES, (FREEZE_P1, FREEZE_P2))}
@@ -119,7 +114,7 @@ def model_figures(run: Path, header: str, cells: str, vdd: float, cm: dict[str, 
             sub = run / f"supply_{phase}"
             log = run_ngspice(supply.supply_deck(head, flat_cut, sources, values[phase], clk_level, draws), sub,
                               "supply")
-            mine = supply.read_draws(log)
+            mine = supply.read_draws(log, drawn)
             count = supply.compare_draws(mine, psrr_draws)
             frozen.op_check(read_raw(sub / "op.raw"), values[phase], f"psrr model {phase}")
             target = {"x1": cm[phase].x1, "x2": cm[phase].x2, "o1": cm[phase].o1, "o2": cm[phase].o2}
@@ -128,7 +123,7 @@ def model_figures(run: Path, header: str, cells: str, vdd: float, cm: dict[str, 
             shown[phase] = mine
         mismatch = model.plate_mismatch(supply.branch_halves(flat, psrr_draws, model.BRANCHES))
         parts = model.supply_coupling(plates, errors, F_RIPPLE, mismatch, cm)
-    except (OSError, DeckError, SimError, RawError, frozen.OpError, supply.SupplyError,
+    except (OSError, rig.DeckError, SimError, RawError, frozen.OpError, supply.SupplyError,
             model.ModelError) as e:
         raise SystemExit(f"psrr: the model's supply coupling: {e}") from None
     pair = {f"ota{k}_{tag}": f"{supply.cut_gates(flat, ota)[tag][0]}.delvto_uv"

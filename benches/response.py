@@ -7,9 +7,9 @@ from beglif import measure, model
 from beglif import post as pl
 
 AMP = 0.25                       # peak differential amplitude of each tone, and the DC levels
-T_STEP = 75e-6                   # the deck's DC step from +AMP to -AMP
-T_HI = 35e-6                     # first window: 2.5 time constants after the start-up, to the step
-T_LO = T_STEP + 30e-6            # second window: 2.5 time constants after the step, to the record's end
+T_STEP = 65e-6                   # the deck's DC step from +AMP to -AMP
+T_HI = 25e-6                     # first window: after the start-up, to the step
+T_LO = T_STEP + 12e-6            # second window: 2.5 time constants (11.5 us) after the step, to the record's end
 N_WINDOW = 40                    # samples a window
 
 

@@ -1,6 +1,6 @@
 * Beglif response: DC gain from two DC levels, gain at 20 kHz and 100 kHz, power, whole circuit on transistors
-* Record (145 clock cycles): a 20 kHz + 100 kHz two-tone of 0.25 V peak each from 2.2 us, on a differential DC
-* level of +0.25 V to 75 us and -0.25 V after it. Two windows of 40 samples, from 35 us and from 30 us after
+* Record (117 clock cycles): a 20 kHz + 100 kHz two-tone of 0.25 V peak each from 2.2 us, on a differential DC
+* level of +0.25 V to 65 us and -0.25 V after it. Two windows of 40 samples, from 25 us and from 12 us after
 * the DC step, each at least 2.5 time constants (11.5 us) of the filter's pole pair after the start-up or
 * the step; post script response.py fits the DC level and both tones beside that pair's ringing. Figures
 * from the ADC's 2 pF load at the end of phs.
@@ -13,7 +13,7 @@ BVDD vdds 0 V = {vdd} * v(ramp)
 VIDD vdds vdd 0                     $ ammeter: the IP's supply current
 .lib $ROOT/benches/harness.spice supplies
 * input: differential signal through the front end's 1 kOhm per side, common mode at VDD/2
-VSIGDC sigdc 0 PWL(0 0.25 75u 0.25 75.2u -0.25)
+VSIGDC sigdc 0 PWL(0 0.25 65u 0.25 65.2u -0.25)
 BSIGAC sigac 0 V = time > 2.2u ? 0.25*sin(2*pi*20e3*(time-2.2u)) + 0.25*sin(2*pi*100e3*(time-2.2u)) : 0
 ESIGP sp cm sigdc 0 0.5
 ESIGQ spx sp sigac 0 0.5
@@ -30,7 +30,7 @@ RSN snx vinn 1k
 .control
 set num_threads=1
 save v(adcp) v(adcn) v(phs) v(sigdc) v(sigac) i(vidd) v(vdd) v(xdut.xbq.v1p) v(xdut.xbq.v1n)
-tran 5n 145u 0 10n uic
+tran 5n 117u 0 10n uic
 wrdata response.dat v(adcp) v(adcn) v(phs) i(vidd) v(vdd)
 .endc
 .end

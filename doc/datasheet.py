@@ -325,6 +325,7 @@ def main(argv=None) -> int:
             if missing:
                 raise DatasheetError(f"row {need} has no value at {missing}")
         text = render(values, rows, models, noises, supplies, name)
+        text += design_notes()
     except DatasheetError as e:
         print(f"datasheet: {e}", file=sys.stderr)
         return 1
@@ -349,6 +350,144 @@ def render(values, rows, models, noises, supplies, name) -> str:
         alias=alias, near=near, pole=pole, corners=" | ".join(CORNERS),
         corner_rows="\n".join(f"| {c} | {CORNER_TEXT[c]} |" for c in CORNERS),
         dashes="---|" * len(CORNERS))
+
+
+def design_notes() -> str:
+    """The section "Design notes": the derivations behind the sizes of spice/ota.spice and the equations of
+    beglif.model, which point here by the titles of its parts. Its figures do not come from the run."""
+    return """
+## Design notes
+
+These notes give the reasons behind a few sizes of the OTA and the derivations behind the model's
+equations. Each figure says whether it comes from a calculation (calc), the model or a simulation of the
+schematic, and what made it. They do not come from the run that the results above come from.
+
+### Input pair length
+
+In the filter the input common mode of OTA1 moves with the supply, because the sensor's common mode is
+quiet and C1 and C6 are referenced to VCM = VDD/2. The pair's source follows the input common mode, and
+its threshold moves with its source by body effect, by an amount that depends on L. A length draw between
+the two halves therefore turns the supply's ripple into a differential error at the OTA's input.
+
+`make ota-mismatch` shifts one device of the OTA at a time by one sigma of the kit's law, with the input
+common mode moving 0.72 V per volt of supply (schematic, the OTA alone). The pair's length draw gives
+200 uV/V a half at L = 0.7u, 34 at 1.4u and 15 at 2u. L = 1.4u removes most of that error at half the
+area of 2u. The record [OTA supply error under mismatch, device by device](ota_mismatch.md) gives each
+device's share at today's sizes and every corner.
+
+### Tail cascode
+
+Without a cascode the tail current moves with the input common mode and with the supply, and the pair's
+gm moves with it. The mismatch of the CMFB sinks and the fold sources is referred to the input through gm
+ratios, so their share of the supply error then moves with the supply too: 70 and 22 uV/V at one sigma
+without the cascode, 17 and 8 with it (`make ota-mismatch`, schematic). The tail and its cascode keep
+VDS - VDSAT at 0.12 to 0.13 V at ss_cold, as the sinks do (schematic).
+
+### Common-mode feedback
+
+Each sense capacitor Cs (250 fF) joins an output to cmc, whose load is the sinks' gates, about 130 fF
+(an estimate). At about twice that load the divider from the outputs to cmc keeps most of the common-mode loop's gain.
+
+Each refresh capacitor Cr (152 fF) holds vcm - vcmfb in one phase and stands across its output and cmc in
+the other, so the common mode is refreshed every half period. The loop settles where
+v(out) - v(cmc) = vcm - vcmfb on every Cs. The output common mode is then vcm when the sinks need exactly
+vcmfb, which the bias block sets as their gate voltage at their nominal current. With Cr/Cs = 0.6 and half
+the cmc gate load counted beside each Cs, the common-mode error falls to about 0.67 of itself each half
+period (calc).
+
+### Input loading
+
+Each leg's source resistance R = Rs + Rpre drives the prefilter node, whose capacitance to AC ground is
+c_pre in a half circuit. In phase 1 (T1, half a period) the input branch c_branch, reset to VCM in phase 2,
+shares its charge with c_pre and then charges through R with tau1 = R (c_pre + c_branch). In phase 2 the
+node recovers alone with tau2 = R c_pre. The branch keeps the node's value at the end of phase 1. In the
+periodic steady state it samples L times a slow input:
+
+    L = 1 - a1 (1 - r) / (1 - a1 a2 r),   a1 = exp(-T1 / tau1),   a2 = exp(-T2 / tau2),
+    r = c_pre / (c_pre + c_branch)
+
+With tau far above the period, L tends to 1 - fs c_branch R, the average droop. With R = 4 kOhm,
+c_pre = 50 pF and c_branch = 1 pF (tau2 = 0.2 us) the loss is 0.43 of the average droop (calc). The
+clock's 5 to 25 ns of non-overlap shorten T1 and move L by 0.4e-4 to 2.2e-4 there, under 0.002 dB (calc).
+
+### Finite gain and settling
+
+The model's gain is |H(z)| |P(f)| L (1 - eps_A) (1 - eps_s). |P(f)| is the prefilter's transfer from the
+source: a block simulation's value at the figure's frequency, or one real pole. L is the input loading
+above, with c_pre = 1 / (2 pi R pole) from the prefilter's pole with the source.
+
+eps_A = [(1 + K1 + K6) + (1 + K4 + K5)] / A0 is the first-order charge-transfer error of the two
+integrators at an OTA DC gain A0, about 4e-4 at 76 dB (calc). eps_s is the error that linear settling
+leaves in each transfer phase, exp(-2 pi GBW beta t), summed over the two integrators, with
+beta = 1 / (1 + K1 + K6) for OTA1 and 1 / (1 + K4 + K5) for OTA2, and t the phase less its non-overlap.
+
+### Noise of the phase ends
+
+Each integrator's island, its summing node and the plates joined to it, keeps its charge while its
+switches are open. Its state, the OTA's output less its summing node, then moves only by the charge that
+the switched plates bring at each phase end. That charge acts as a voltage on the integrating capacitor.
+With v_k the differential voltage on plate k (top less bottom plate, half p less half n) and
+D = (1 + K4) z^2 + (K5 K6 - K4 - 2) z + 1:
+
+- nA = (C1 v1 + C6 v6) / CA enters OTA1 at the end of phases 1 and 2, as K1 Vin does. It reaches the
+  output through K5 z / D.
+- nB = (C5 v5 + C4 v4) / CB enters OTA2 as K5 V1 does, and reaches the output through (z - 1) / D.
+- The ADC reads the output in phase 2 as the state plus d, what OTA2's output carries then (transfer 1).
+  In phase 2 C6 samples that same output, so nA2 and d are correlated: nA2 = rho d + r, with
+  rho = cov(nA2, d) / var(d). d then reaches the output through 1 + rho K5 z / D, which is about 0 at low
+  frequencies, because C6 takes d back and the loop corrects it.
+
+Each white sample with a bandwidth far above fs is independent of the next, so its one-sided density is
+2 s2 / fs for a variance s2.
+
+An OTA's 1/f noise changes little over a clock period. It acts as a slow input offset E of that OTA, the
+same at both phase ends, and the same charge equations give its transfer to the output Y:
+
+- OTA1: Y / E1 = K5 z (z + K1 + K6 - 1) / D, which is (K1 + K6) / K6 = 2 at DC.
+- OTA2: Y / E2 = -(z - 1) ((1 + K4 + K5) z - 1) / D, which is 0 at DC, since the outer loop corrects it.
+
+The OTAs' own noise reaches the sampled variances through nA, nB and d, coherently. Only its 1/f part is
+added apart, from the OTA's input-referred density. Above 1 kHz that part is also in the sampled variances,
+folded as if white, so it is counted twice there and the total is an upper bound.
+
+### Supply paths
+
+The supply reaches the differential output only through mismatch. A 10 kHz ripple changes little over a
+clock period, so each path acts as a slow charge at the phase ends. Every ripple is a phasor of the
+continuous waveform, per volt of the supply's. The output Y is read at the end of phase 2, so a sample at
+the end of phase 1, half a period earlier, carries z^(-1/2).
+
+Each OTA's mismatch turns the ripple on its supply, bias lines and pins' common mode into a differential
+error e at its input, per volt of supply. The psrr bench measures it on the filter frozen in each phase.
+The error differs between the phases, since the OTA's load, feedback and pins differ, so each phase's
+error enters at its own phase end. With e at the end of phase 1 (a) and of phase 2 (b) of a period, the
+charge equations give:
+
+| OTA, phase end | Y / E | |
+|---|---|---|
+| OTA1 a, holds | K5 z (z - 1) / D | V1 steps by the change of e1 in the hold |
+| OTA1 b, integrates | K5 (K1 + K6) z / D | |
+| OTA2 a, integrates | -K5 z (z - 1) / D | |
+| OTA2 b, holds | -(z - 1) ((1 + K4) z - 1) / D | the output steps by it as the ADC reads |
+
+Each OTA's two transfers sum to its transfer for a slow offset (Noise of the phase ends), which holds for
+an error alike at both phase ends. Only the integrating phase's error reaches the output at DC.
+
+The capacitors' mismatch meets the common mode that the ripple brings to their plates: VCM, each OTA's
+inputs x and outputs o, and the filter's input u. With D_k = (C_k of half p - C_k of half n) / C_k, the
+charge equations of each half leave a charge into OTA1 at the end of phase 2, which enters as an input
+sample does (transfer K1 K5 z / D):
+
+    X = D1 (x1 - vcm_b - vcm_a + u_a) + (C6/C1) D6 (x1 - o2) + (CA/C1) DA (1 - 1/z) (x1 - o1)
+
+and one into OTA2 at the end of phase 1, which enters as V1 does (transfer K5 z (z - 1) / D):
+
+    W = -[D5 (x2 - o1) + (C4/C5) D4 (x2 - o2) + (CB/C5) DB (1 - 1/z) (x2 - o2)]
+
+C1 samples VCM less the input and gives VCM less the summing node. A quiet input therefore leaves D1 and
+D6 against about half the ripple on VCM, which gives -76 dB at one sigma of the plates' draws with the VCM
+ripple of the section Supply rejection (calc).
+"""
 
 
 TEMPLATE = """<!-- Written by doc/datasheet.py (`make datasheet`) from one sign-off run. Edit the generator, not this file. -->
@@ -419,10 +558,13 @@ clock generator's bench. The OTA is extracted here and the other blocks are sche
 
 {currents}
 
-The specification sets no limit on the output offset. Over five mismatch seeds at tt the differential
-output offset is -0.9 to 3.0 mV, sigma 1.55 mV, about 4.7 mV at 3 sigma (`make mc` of 2026-12-25 on commit
-47b6718, doc/mc.md; transistors, the OTA extracted). The supply rejection over ten further seeds at
-ss_cold is 72.2 to 83.4 dB (`make psrr-mc`, the same record).
+The specification sets no limit on the output offset. Over ten mismatch seeds that the check does not use,
+the differential output offset has a mean of 1.1 mV and a sigma of 4.0 mV at tt and at ss_cold, 12 mV at
+3 sigma (`make offset-mc`, [Fixed-seed mismatch runs](mc.md); transistors, both OTAs extracted). With ten
+seeds the sigma is known to about a quarter. OTA1's input offset sets it: twice OTA1's offset is 90 to 99 %
+of the output offset at every seed, and OTA2's offset does not reach the output at DC. If your ADC needs
+less, calibrate the offset out or ask for an offset-compensated mode. The supply rejection over ten
+further seeds at ss_cold is 73.0 to 85.9 dB (`make psrr-mc`, the same record).
 
 ## Error budget
 
@@ -463,10 +605,16 @@ the same corner and seed, split into its paths:
 The model leaves out the clock edges. The switches' channel charge follows the supply through their gate
 swing and their channel's common mode, and their W L mismatch makes it differential.
 
-The transistors' figure is read over half a ripple period, 50 samples from 35 us. The same decks run to
-255 us and read over 105 to 255 us differ from it by -2.0 to +5.4 dB (schematic OTA, every corner and both
-seeds, doc/failures.md). Every reading of either length lies above 69.9 dB, so neither row is in doubt, but
-the model cannot be held closer to the short reading than that spread.
+The transistors' figure is read over one whole ripple period from 35 us, with the offset and its drift
+beside the pole pair's ringing. On the check's own draws it lies within -0.19 to +0.29 dB of two whole
+periods of 255 us records, where the half-period reading of earlier checks spread by -4.2 to +5.4 dB on
+other draws ([the reading against long records](psrr_window.md)).
+
+The model's paths nearly cancel. Where the OTAs' share and the capacitors' share are of the same size, as
+for seed 1, their sum moves by several dB for 1 dB or a few degrees on either, so the model is held to
+1.5 dB only where each path is known within a fraction of a dB and a few degrees. It misses that at every
+corner and stands open as `supply_model` in signoff/pending. The clock edges' charge, which it leaves out,
+measured of the size of the remainder on the schematic (doc/failures.md, attempts 2 to 4 at supply_model).
 
 {supply}
 
@@ -490,7 +638,7 @@ Keep such inputs out of the filter's input.
 ## Ageing
 
 Row aged_drift (ageing bench, ss_hot) compares the gain at 20 kHz after ten years of modelled ageing
-with its fresh value, on transistors with the OTA extracted. The ageing law is a power law in time with
+with its fresh value, on transistors with both OTAs extracted. The ageing law is a power law in time with
 exponential voltage acceleration. Its coefficients n = {law.n:g}, gamma_G = {law.gamma_g:g}/V and
 gamma_D = {law.gamma_d:g}/V are this project's assumptions. They are normalised so that the most stressed
 device shifts {dvth_mv:g} mV (beglif/stress.py). The drift is therefore the response of this netlist to that

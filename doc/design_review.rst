@@ -73,10 +73,11 @@ second reading of the plan added case S1.
        can never fail. The filter's own settling (52 cycles to 1 %) was not budgeted against 50 us.
      - risks startup
      - Apply a 0.1 V differential DC input. Budget 20 cycles for bias and CMFB plus 30 for the filter.
-     - Row startup (startup bench) at every corner. ``make mc`` (``doc/mc.md``) runs five seeds at tt.
-       The reading misses for three seeds, whose output offsets (up to -12.4 mV) keep them beyond 5 mV of
-       the nominal 0.1 V, though each settles to its own final value in 17 to 18.3 us. This stands open
-       in ``signoff/pending`` as ``mismatch_startup``.
+     - Row startup (startup bench) at every corner. ``make mc`` (``doc/mc.md``) runs five seeds at tt. On
+       the first OTA the reading missed for three seeds, whose output offsets (up to -12.4 mV) kept them
+       beyond 5 mV of the nominal 0.1 V, though each settled to its own final value in 17 to 18.3 us; it
+       stood open as ``mismatch_startup``. On the redesigned OTA every seed meets the row, and
+       ``mismatch_startup`` has left ``signoff/pending``.
    * - R7
      - A 30 us stress window is 3 % off settled (58 % with CMFB start-up first). Under the exponential
        law that skews the relative shifts by tens of percent.
@@ -134,7 +135,8 @@ files were read. Each finding below has its failing case, the fix and what now c
      - ``tests/test_stability.py`` checks ``loop_gain`` against an analytic loop, one- and two-pole
        margins, a wrong-sign loop, a loop past -180 deg, a loop with no crossing, \|T\| < 1 at the start,
        the worse phase picked in both orders, and the sinks off the CMFB node. The planted fault
-       ``cmfb_open`` fails rows pm_cm1 and pm_cm2 (two entries).
+       ``cmfb_open`` fails the project rows pm_cm1_tt and pm_cm2_tt at tt (two entries, W9); the rows
+       pm_cm1 and pm_cm2 hold the same figures at every corner.
    * - V2
      - The post scripts of psrr, thd and startup had no known answers. Reading the ripple peak to peak
        would move psrr by 6 dB unseen, and a slow drift in the psrr record leaked into the tone.
@@ -171,16 +173,18 @@ files were read. Each finding below has its failing case, the fix and what now c
        simulated with each device's fingers merged into one instance (``layout/merge_fingers.py``).
        Magic's finger-by-finger netlist cost 63 % more CPU in the response bench, and the merged one the
        same as the schematic.
-     - The check's wall and user time in ``doc/failures.md``. Row ``ci_time`` stands in
-       ``signoff/pending`` while the check costs more than 240 CPU-minutes.
+     - The check's wall and user time in ``doc/failures.md``. The row ``ci_time`` stood in
+       ``signoff/pending`` while the check cost more than 240 CPU-minutes or 30 minutes, and left it with
+       the check of 20447ea (26.4 minutes, 161 CPU-minutes). It stands there again since the check of
+       cfe3de2 (44.1 minutes, 309 CPU-minutes on a slower machine; Y1 lengthened the psrr runs).
    * - V6
      - The planted fault ``cmfb_open`` was aimed at the start-up row, which the replica-biased sinks still
        met at ss_hot.
      - fault not caught
-     - Aim it at the common-mode loop's stability rows, one entry for each OTA (pm_cm1, pm_cm2). With the
-       OTA drawn, the patch makes the slip in the schematic and the layout alike. LVS then matches, and
-       the extracted netlist carries it. The stability bench finds the sinks by their nets.
-     - The faults check of the whole run, at every corner.
+     - Aim it at the common-mode loop's stability figures, one entry for each OTA. With the OTA drawn,
+       the patch makes the slip in the schematic and the layout alike. LVS then matches, and the
+       extracted netlist carries it. The stability bench finds the sinks by their nets.
+     - The faults check of the whole run, on the project rows pm_cm1_tt and pm_cm2_tt at tt (W9).
    * - V7
      - The noise bench accepted any positive variance, so silent devices would read 15 to 20 uV and pass.
        The OTA's noise reaches C1 and C6 coherently but was summed as independent.
@@ -219,10 +223,9 @@ Each finding below has its failing case, the fix and what covers it.
        fails unless they equal those of a run of the psrr deck's netlist. ``benches/ota_supply.sp`` is
        gone.
      - The psrr bench prints ``psrr_model_db`` beside ``psrr_db`` at every corner and seed, with each
-       path's share; ``tests/test_supply.py``. In the check of 20447ea the model reads 1.6 to 5.2 dB off
-       the transistors, against the 1.5 dB it is held to, and the bench's own half-period reading spreads
-       by -2.0 to +5.4 dB against longer records: ``supply_model`` stays in ``signoff/pending`` after
-       four attempts (``doc/failures.md``).
+       path's share; ``tests/test_supply.py``. In the check of cfe3de2, with the bench's whole-period
+       reading (Y1), the model reads 1.8 to 5.1 dB off the transistors, against the 1.5 dB it is held to:
+       ``supply_model`` stays in ``signoff/pending`` after four attempts (``doc/failures.md``, Y2).
    * - W2
      - The supply deck moved OTA1's input common mode at 0.5 V per volt of supply; in the filter it
        moves about 0.72 V/V. Driving it at 0.75 V/V moved seed 1 from 55.4 to 53.2 dB.
@@ -240,8 +243,8 @@ Each finding below has its failing case, the fix and what covers it.
      - The capacitors' own draws against VCM's ripple are a term of the model. The input loading is the
        prefilter node sampled at the end of phase 1. The error budget's residual row names what it now
        holds.
-     - ``tests/test_model.py`` (known answers for both terms). The model row reads 0.0013 to 0.0059 dB
-       in the check of bc7943c, against 0.014 to 0.020 dB before.
+     - ``tests/test_model.py`` (known answers for both terms). The model row reads 0.0008 to 0.0059 dB
+       in the check of cfe3de2, against 0.014 to 0.020 dB before the fix.
    * - W4
      - The model bench's own transistor record read the 20 kHz gain 0.010 dB above the response bench at
        every corner. It was read over one period from 70 us and had not settled. About 40 % of the model
@@ -250,12 +253,14 @@ Each finding below has its failing case, the fix and what covers it.
      - Every transistor record that reads a gain fits the tones beside the free ringing of the biquad's
        pole pair (``beglif.measure.tones_ringing``), from 2.5 time constants after the last disturbance.
        The pole pair starts at the design's and moves freely, so a wrong filter's ringing is fitted at
-       its own poles. The model bench reads 40 samples from 35 us, the response bench two windows of 40
-       samples, the thd bench one period from 35 us, the psrr bench 50 samples from 35 us.
+       its own poles. The model bench reads 40 samples from 25 us, the response bench two windows of 40
+       samples (from 25 us and from 12 us after its step), the thd bench one period from 35 us, the psrr
+       bench one ripple period from 35 us (Y1).
      - ``tests/test_ringing.py`` (the design filter read exactly, and filters with K4 or the corner 20 %
        off read at their own true gain within 0.02 dB). At tt the model bench's record now reads
-       -3.0077 dB against the response bench's -3.0073 dB. ``doc/failures.md`` ("Fitted windows")
-       holds the short readings against the long records at every corner.
+       -3.0077 dB against the response bench's -3.0073 dB. ``doc/failures.md`` ("Records read beside the
+       filter's ringing (attempt 4 at ci_time)") holds the short readings against the long records at
+       every corner.
    * - W5
      - The input pair was one row ABBAABBA. Both row ends, 39 % more drain area (15.9 against
        11.4 um2) and 50 % more perimeter sat on the inp half, and the dummies were separate actives
@@ -297,47 +302,46 @@ Each finding below has its failing case, the fix and what covers it.
      - medium
      - The pair at 120u/1.4u and the tail cascoded from vbnc: the OTA's supply error is 52 to 66 uV/V at
        one sigma against 291 to 328 (``doc/ota_mismatch.md``).
-     - Rows psrr and psrr_stretch at every corner for both seeds (extracted: 73.9 to 82.0 dB in
-       ``signoff sim signoff/beglif.toml psrr``, ``doc/failures.md``). ``make psrr-mc``: ten further
-       seeds at ss_cold in ``doc/mc.md``. ``make mc``: each seed's output offset.
+     - Rows psrr and psrr_stretch at every corner for both seeds (extracted: 74.0 to 82.1 dB in the check
+       of cfe3de2). ``make psrr-mc``: ten further seeds at ss_cold in ``doc/mc.md``. ``make offset-mc``:
+       the output offset on ten seeds (Y7).
    * - W9
      - The fault stage took 20 of the check's 57.5 minutes. Each fault got one core, so
        ``input_crossed`` ran the start-up bench at four corners one after another, and the two
        ``cmfb_open`` entries ran a 42-cycle transient before a catch that needs no simulation.
      - medium: CI time
-     - ``input_crossed`` is aimed at the project row ``startup_tt``, the start-up figure at tt alone, and
-       the two ``cmfb_open`` entries at ``pm_cm1_tt`` and ``pm_cm2_tt``. The rows ``startup``,
-       ``pm_cm1`` and ``pm_cm2`` keep the figures at every corner. A catch before the settling run is
-       not taken: signoff voids a figure that the command prints alike at every corner without reading
-       the corner (``doc/failures.md``, "A catch made before any simulation is no catch").
+     - Each fault is aimed at a project row of tt alone: ``input_crossed`` at ``polarity_tt``, the output
+       level of a 35-cycle polarity run (it was aimed at ``startup_tt``, a 65-cycle run, until the
+       whole-period supply rejection lengthened the rows), the two ``cmfb_open`` entries at
+       ``pm_cm1_tt`` and ``pm_cm2_tt``, and ``nor1_fed_from_p2`` at ``clk_gap_tt``. The rows
+       ``startup_final``, ``pm_cm1``, ``pm_cm2`` and ``clk_gap`` keep the same properties at every corner.
+       A catch before the settling run is not taken: signoff voids a figure that the command prints alike
+       at every corner without reading the corner (``doc/failures.md``, "A catch made before any
+       simulation is no catch").
      - The check's wall and user time in ``doc/failures.md``, where every fault is caught.
    * - W10
      - Style. A quarter of the block files' comments were bare labels, 34 of them "estimated wire load".
        The block files opened with 16 to 22 lines of summary. The documents never addressed the reader
-       and began with provenance.
+       and began with provenance. One ``name = number`` reader was copied into four benches,
+       ``ota_gain.sp`` repeated 58 of ``ota_ac.sp``'s 60 lines, ``thd_2vpp.sp`` copied ``thd.sp``, five
+       decks repeated the stimulus block, and benches imported other benches.
      - low
      - Each block file opens with a title a few words long. Group labels that carry the value replace
        the repeated wire-load notes, and each size keeps its reason beside its device, without history.
        The README runs from the design to its results, what you need, how you run it and the folders. It
        links to the datasheet's table instead of copying its numbers. The datasheet begins with the IP,
        its pins and conditions, and states its netlist source once above the results. Each note of
-       ``doc/failures.md`` reads as a guide, grouped by topic.
-     - Comments only in ``spice/``: every netlist line, name, value and order is unchanged.
-       ``tests/test_datasheet.py`` holds the datasheet generator.
-   * - W10 (benches)
-     - One ``name = number`` reader was copied into four benches, ``ota_gain.sp`` repeated 58 of
-       ``ota_ac.sp``'s 60 lines, ``thd_2vpp.sp`` copied ``thd.sp``, five decks repeated the stimulus
-       block, and benches imported other benches.
-     - low
-     - What the benches share lives in the package: ``beglif.rig`` (the bench surroundings),
-       ``beglif.post`` (the post scripts' reading), ``beglif.frozen`` (the frozen phase and its holds),
-       ``beglif.ageing_runs`` (the ageing bench's runs that its bounds repeat) and ``beglif.figures``
-       (the one reader). Benches run as modules from the project's root, and none imports another.
-       ``ota_ac.sp`` is the one OTA circuit, ``thd.sp`` takes the tone's amplitude as a parameter, and
-       ``benches/harness.spice`` holds the stimulus by part.
-     - The decks were written out before and after and their element lines compared, in order. The
-       stability, start-up and OTA gain benches gave identical figures and waveforms at tt.
-       ``tests/test_figures.py`` holds the reader.
+       ``doc/failures.md`` reads as a guide, grouped by topic. What the benches share lives in the
+       package: ``beglif.rig`` (the bench surroundings), ``beglif.post`` (the post scripts' reading),
+       ``beglif.frozen`` (the frozen phase and its holds), ``beglif.ageing_runs`` (the ageing bench's runs
+       that its bounds repeat) and ``beglif.figures`` (the one reader). Benches run as modules from the
+       project's root. ``ota_ac.sp`` is the one OTA circuit, ``thd.sp`` takes the tone's amplitude as a
+       parameter, and ``benches/harness.spice`` holds the stimulus by part.
+     - Comments only in ``spice/``: every netlist line, name, value and order is unchanged. The decks
+       were written out before and after and their element lines compared, in order; the stability,
+       start-up and OTA gain benches gave identical figures and waveforms at tt.
+       ``tests/test_datasheet.py`` holds the datasheet generator and ``tests/test_figures.py`` the reader.
+       What Y5 and Y6 found left of it is mended under those rows.
    * - W11
      - An input near the 1 MHz clock reaches the output at its alias only 6 to 8 dB down (980 kHz), and
        one at exactly 1 MHz, the chip's own clock among them, lands at DC about 4 dB down: the
@@ -346,6 +350,109 @@ Each finding below has its failing case, the fix and what covers it.
      - No change to this filter. An input branch sampled on both phases would put a zero at the clock
        (-30 dB at 980 kHz, -56 dB at 999 kHz, -0.004 dB at 20 kHz); that is a later mode.
      - The datasheet's alias table (model, every corner) tells the integrator what reaches the output.
+
+Review of the redesigned OTA, the check's time and the documents
+----------------------------------------------------------------
+
+The whole check of commit 084f264 was run on a clean clone, the OTA's netlist, its layout plot and balance
+report, the psrr bench's records and the documents were read, and further cases were run on draws and
+conditions that the project does not use. Each finding below has its failing case, the fix and what covers
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 26 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Y1
+     - The psrr bench read its 8 to 20 uV output ripple over 50 samples, half a 10 kHz period, where the
+       tone's sine part and a drifting offset are nearly the same function. On the check's own draws it
+       happened to hold; on the schematic's draws the same window moved by -4.2 to +5.4 dB, and
+       ``make psrr-mc`` read ten other draws with it.
+     - low-medium
+     - The bench reads one whole ripple period from 35 us (a 135-cycle record, 85 before), with the
+       offset and its linear drift beside the pole pair's ringing (``beglif.supply.ripple_amplitude``).
+       The inverted-ripple pair was not taken: two runs of 85 cycles cost more than one of 135.
+     - ``tests/test_psrr_post.py``: a 10 uV ripple on a 5 mV offset that drifts by 1e-3 of itself a
+       period, with the ringing, reads within 0.1 dB at two phases of the ripple, where the half-period
+       reading is 0.4 and 0.6 dB off. ``make psrr-window`` (``doc/psrr_window.md``): at the check's
+       eight runs the reading lies within -0.19 to +0.29 dB of two whole periods of a 255-cycle record;
+       ``tests/test_psrr_window.py``. ``make psrr-mc`` rerun with it (``doc/mc.md``). Rows psrr and
+       psrr_stretch keep their limits, corners and seeds.
+   * - Y2
+     - The model's supply gap is the model's, not the bench's: for seed 1 it reads about 4 to 5 dB above
+       the transistors at every corner. Its OTA and capacitor paths nearly cancel, so their sum moves by
+       several dB for 1 dB or a few degrees on either.
+     - medium (model)
+     - None yet. The psrr bench prints each path's share beside the sum, and the datasheet states the
+       sum's sensitivity. The path that the model leaves out, the clock edges' charge, had four recorded
+       attempts (``doc/failures.md``); the next comes once the specification's later work is built, with
+       any coefficient set at one run and judged at the others.
+     - Open: ``supply_model`` in ``signoff/pending``, with the check's figures.
+   * - Y3
+     - Records and plots of the OTA before its redesign: the 2 Vpp record, the ageing bound (70 MOS in
+       the OTAs, 72 now), the ageing-shift plot, the response plot with no run named, and the README's
+       "two periods agree" figure.
+     - medium
+     - ``make thd-2vpp``, ``make ageing-bound``, the ageing plot and ``make sim`` rerun on today's design
+       (both OTAs extracted). Each plot names its command, commit and date and reads the run's netlists
+       from its cells file (``beglif/provenance.py``). The 2 Vpp record says that it is generated and by
+       which command. Records kept from an earlier design say so in their first line (``doc/mc.md``,
+       ``doc/crossings.md``). The rerun found a race: two ngspice runs sharing a folder each rewrote the
+       kit's ``.spiceinit`` while the other read it; ``beglif.raw.run_ngspice`` now replaces it whole.
+     - ``doc/thd_2vpp.md``, ``doc/ageing_bound.md``, ``doc/plots/ageing_shifts.png`` and
+       ``doc/plots/response_tt.png``, each naming its run; ``tests/test_provenance.py``,
+       ``tests/test_thd_2vpp.py``, ``tests/test_raw.py`` (the init file replaced whole).
+   * - Y4
+     - The documents contradicted ``signoff/pending`` and each other: two checks named, ``mismatch_startup``
+       and ``ci_time`` said to stand open, V1 and V6 against W9, two W10 rows, W4 citing a missing
+       section, an attempt's "7 of 8" counting the run its share was set on; the reader was rarely
+       addressed.
+     - medium
+     - Each corrected; ``signoff/pending`` says in its header what it holds. The README and the datasheet
+       name the same check, and the README links to the datasheet and the records instead of copying
+       their figures.
+     - Read at review: README.md, doc/datasheet.py, doc/design_review.rst, doc/mc.md, doc/failures.md
+       (the notes named there), signoff/pending.
+   * - Y5
+     - 17 % of comments were bare labels; the OTA gave its size reasons in five paragraphs of 39 to 128
+       words; the model had comments of 31 and 21 lines.
+     - low
+     - One short line beside each device of ``spice/ota.spice``; the derivations once, in the datasheet's
+       design notes, which each line names. The model's comments say what the code computes and name
+       the notes.
+     - Every netlist line of ``spice/ota.spice`` compared byte for byte with the earlier file, and the
+       model's code lines; the planted fault ``cmfb_open`` regenerated against it and every patch applied
+       in a copy. ``tests/test_datasheet.py`` checks that the design notes are written and that every
+       pointer to them names one of their parts.
+   * - Y6
+     - ``benches/psrr.py`` imported ``benches.deck``; ``beglif/supply.py`` repeated the ``name = number``
+       reader; ``ota_ac.sp`` and ``ota_mismatch.sp`` shared 24 lines of set-up; the crossings and 2 Vpp
+       runs printed nothing for minutes.
+     - low
+     - ``deck_text`` lives in ``beglif.rig``; the draws are read by ``beglif.figures.read_figures`` (with
+       ``once``, a name printed twice fails); the OTA decks take their shared bias, feedback and load
+       from ``benches/ota_fixture/`` in place (their order kept, since it moves the solver's result by
+       0.007 dB); both record scripts print when each run starts and ends.
+     - ``tests/test_supply.py``, ``tests/test_figures.py``, ``tests/test_deck_runner.py``,
+       ``tests/test_rig.py``. ``signoff sim signoff/ota.toml ota_gain`` and the OTA mismatch run printed
+       every figure unchanged (to 10 digits) before and after.
+   * - Y7
+     - The output offset came from five seeds at tt (sigma 1.55 mV in the datasheet); five further draws
+       read 3.1, -6.3, 7.9, -4.8 and -3.1 mV.
+     - medium
+     - ``make offset-mc``: an offset bench (input at VCM, 50 cycles) on ten seeds of a set that the check
+       does not use, at tt and ss_cold, with each OTA's input-referred offset read on the filter's own
+       draws at the end of its integrating phase. The datasheet gives the offset with its sample count.
+       The split of the rest by source (the switches' charge, the capacitors) stays open, for an
+       offset-compensated mode.
+     - ``doc/mc.md``: sigma 4.0 mV and 3 sigma 12 mV at both corners; twice OTA1's offset is 90 to 99 % of
+       the output offset at every seed, OTA2's does not reach it. ``tests/test_offset_post.py``,
+       ``tests/test_mc.py``. The split by source: open.
 
 Review of the plan's later work
 -------------------------------
@@ -370,10 +477,10 @@ findings of that review already bear on the second-order filter.
      - No offset budget: the offset is recorded, and the datasheet gives it. A mismatch run times the
        start-up to the run's own final value and checks the final value less the same seed's offset
        against the input times the gain, so polarity and gain stay checked (design review S1).
-     - ``make mc`` (``doc/mc.md``): on the redesigned OTA, extracted, the offsets are -0.9 to 3.0 mV
-       (sigma 1.55 mV over five seeds), every seed settles to its own final value within 18.3 us, and
-       its final value less its offset is 0.1001 V. ``tests/test_mc.py`` and
-       ``tests/test_startup_post.py`` hold the readings (an offset of either sign, an inverted output).
+     - ``make mc`` (``doc/mc.md``): on the redesigned OTA, extracted, every seed settles to its own final
+       value within 18.3 us, and its final value less its offset is 0.1001 V. ``make offset-mc`` gives the
+       offset on ten further seeds (Y7). ``tests/test_mc.py`` and ``tests/test_startup_post.py`` hold the
+       readings (an offset of either sign, an inverted output).
    * - X5
      - A fit of the known pole pair beside the tone can absorb a wrong filter. With one pair fitted at the
        design's poles, a filter with K4 20 % low reads -1.25 dB against its true -1.00 dB with a small

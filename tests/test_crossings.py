@@ -118,3 +118,20 @@ def test_scaled_budget_text_names_the_crossings_limit():
     assert b.limits(8e-6) == (None, pytest.approx(184.0))
     gain = next(b for b in OTA_AC.budgets if b.figure == "dc_gain_db")
     assert gain.limits(12e-6) == (70.0, None)
+
+
+def test_each_run_says_when_it_starts_and_ends(tmp_path, monkeypatch, capsys):
+    tgate = next(b for b in cx.BENCHES if b.name == "tgate")
+
+    def ngspice(text, folder, name, timeout_s):
+        assert "started" in capsys.readouterr().out.splitlines()[-1]     # said before the run
+        return "ron_max = 1500\nron_vcm = 1200\n"
+
+    monkeypatch.setattr(cx, "run_ngspice", ngspice)
+    result = cx.simulate(cx.CROSSINGS[0], tgate, tmp_path, MODELS)
+    assert result.figures == {"ron_max_kohm": 1.5, "ron_vcm_kohm": 1.2}
+    assert capsys.readouterr().out.split()[2:] == ["tt", "tgate", "ended", "(figures", "read)", "after", "0", "s"]
+
+    monkeypatch.setattr(cx, "run_ngspice", lambda *a, **k: "ron_vcm = 1200\n")
+    assert cx.simulate(cx.CROSSINGS[0], tgate, tmp_path, MODELS).error
+    assert "tt tgate ended (failed)" in capsys.readouterr().out

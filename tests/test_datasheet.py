@@ -2,6 +2,7 @@
 answers, the worst margin in both orders, and inputs that are missing or garbled."""
 import json
 import os
+import re
 
 import numpy as np
 import pytest
@@ -124,3 +125,31 @@ def test_a_missing_or_garbled_input_fails(tmp_path, damage):
     out = tmp_path / "datasheet.md"
     assert ds.main(["--run", str(run), "--name", "t", "--out", str(out), "--plots", str(tmp_path / "p")]) == 1
     assert not out.exists()
+
+
+def _notes(text):
+    return text.split("\n## Design notes\n", 1)[1]
+
+
+def test_design_notes_are_written_last(tmp_path):
+    run = _run(tmp_path / "run")
+    out = tmp_path / "datasheet.md"
+    assert ds.main(["--run", str(run), "--name", "t", "--out", str(out), "--plots", str(tmp_path / "p")]) == 0
+    text = out.read_text()
+    assert text.count("\n## Design notes\n") == 1 and text.index("\n## Layout\n") < text.index("\n## Design notes\n")
+    titles = re.findall(r"^### (.+)$", _notes(text), re.M)
+    assert titles == ["Input pair length", "Tail cascode", "Common-mode feedback", "Input loading",
+                      "Finite gain and settling", "Noise of the phase ends", "Supply paths"]
+    assert "L = 1 - a1 (1 - r) / (1 - a1 a2 r)" in _notes(text) and "| OTA2 b, holds |" in _notes(text)
+
+
+@pytest.mark.parametrize("source, cited", [
+    ("spice/ota.spice", {"Input pair length", "Tail cascode", "Common-mode feedback"}),
+    ("beglif/model.py", {"Input loading", "Finite gain and settling", "Noise of the phase ends", "Supply paths"}),
+])
+def test_every_pointer_to_the_design_notes_names_a_part_of_them(source, cited):
+    text = re.sub(r"\n\s*[#*]\s*", " ", open(os.path.join(ROOT, source)).read())
+    named = set(re.findall(r'design notes[^"]{0,40}"([^"]+)"', text))
+    assert named == cited
+    titles = set(re.findall(r"^### (.+)$", _notes(ds.design_notes()), re.M))
+    assert named <= titles

@@ -27,3 +27,11 @@ def test_a_value_that_is_not_one_finite_number_raises(log):
 def test_a_repeated_figure_with_one_garbled_line_raises(log):
     with pytest.raises(FigureError, match="not a number"):
         read_figures(log, ["ron_max"])
+
+
+def test_once_fails_a_figure_printed_twice():
+    log = "draw x.delvto_uv = 3.5\ndraw y.delvto_uv = -8\ndraw x.delvto_uv = 3.5\n"
+    assert read_figures(log, ["draw y.delvto_uv"], once=True) == {"draw y.delvto_uv": -8.0}
+    with pytest.raises(FigureError, match="printed 2 times"):
+        read_figures(log, ["draw x.delvto_uv"], once=True)
+    assert read_figures(log, ["draw x.delvto_uv"]) == {"draw x.delvto_uv": 3.5}

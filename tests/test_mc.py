@@ -49,7 +49,9 @@ def test_seed_is_read_from_the_deck():
         mc.seed_of(".lib a b\n")
 
 
-SETTLE, FINAL, OFFSET = (c for c in mc.COLUMNS if c.name in ("settle_us", "final_dm_v", "offset_mv"))
+SETTLE, FINAL, OFFSET = (c for c in mc.COLUMNS
+                          if (c.bench, c.name) in (("startup", "settle_us"), ("startup", "final_dm_v"),
+                                                   ("response", "offset_mv")))
 
 
 @pytest.mark.parametrize("values", [[18.0, 30.0], [30.0, 18.0]])
@@ -162,6 +164,7 @@ def test_psrr_runs_have_no_nominal_and_count_both_limits(tmp_path):
     assert "| seeds within the row | | 2 of 3 |" in text
     assert "psrr_db: 1 of 3 seeds at or above 60 (psrr_stretch)." in text
     assert "--seed 2" in text
+    assert "Command: `signoff sim signoff/beglif.toml psrr --corner ss_cold" in text
 
 
 def test_runs_of_both_netlists_fail(tmp_path):
@@ -178,3 +181,56 @@ def test_schematic_runs_need_the_flag_and_name_it(tmp_path):
     assert mc.main([str(tmp_path), "--samples", "2", "--benches", "startup", "--schematic"]) == 0
     text = (tmp_path / "table.md").read_text()
     assert "--samples 2 --schematic -j 2" in text and "transistors, schematic" in text
+
+
+def _offset(d, offset_mv, e1_uv, e2_uv, share_mv):
+    d.mkdir(parents=True)
+    (d / "command.log").write_text(
+        f"offset_mv = {offset_mv}\nfit_residual_uv = 0.4\nota1_offset_uv = {e1_uv}\nota1_fit_residual_uv = 0.1\n"
+        f"ota2_offset_uv = {e2_uv}\nota2_fit_residual_uv = 0.1\nota1_share_mv = {share_mv}\n"
+        f"rest_mv = {offset_mv - share_mv}\n")
+    seed = int(d.name.rsplit("_", 1)[1])
+    (d / "header.spice").write_text(f"* ss_cold sample {seed}\n.option seed={seed} \n")
+    (d / "cells.spice").write_text("* ota, extracted by the project\n")
+
+
+def _offset_tree(out, corner="ss_cold"):
+    # offsets 1, -3 and 5 mV: mean 1, sigma 4, 3 sigma 12
+    for k, (o, e1, e2) in enumerate(((1.0, 400.0, -20.0), (-3.0, -1600.0, 35.0), (5.0, 2300.0, 10.0)), start=1):
+        _offset(out / "spec" / "offset" / f"{corner}_sample_{20000 + k}", o, e1, e2, 2 * e1 * 1e-3)
+
+
+def test_offset_table_gives_mean_sigma_and_3_sigma(tmp_path):
+    _offset_tree(tmp_path)
+    assert mc.main([str(tmp_path), "--samples", "3", "--benches", "offset", "--corner", "ss_cold", "--seed", "2"]) == 0
+    text = (tmp_path / "table.md").read_text()
+    assert "| run | seed | offset_mv | ota1_offset_uv | ota2_offset_uv | ota1_share_mv | rest_mv |" in text
+    assert "nominal (no mismatch)" not in text
+    assert "| sample_20002 | 20002 | -3 | -1600 | 35 | -3.2 | 0.2 |" in text
+    assert "| worst sample | | 5 | 2300 | 35 | 4.6 | 0.4 |" in text
+    assert "| mean | | 1 | 366.7 | 8.333 | 0.7333 | 0.2667 |" in text
+    assert "| sigma | | 4 | 1950 | 27.54 | 3.9 |" in text
+    assert "| 3 sigma | | 12 | 5851 | 82.61 | 11.7 |" in text
+    # the offset bench stands in the records configuration, not in signoff/
+    assert "Command: `signoff sim benches/records.toml offset --corner ss_cold --samples 3 --seed 2 -j 2" in text
+
+
+def test_a_missing_offset_run_fails_the_target(tmp_path):
+    _offset_tree(tmp_path)
+    (tmp_path / "spec" / "offset" / "ss_cold_sample_20003" / "command.log").unlink()
+    assert mc.main([str(tmp_path), "--samples", "3", "--benches", "offset", "--corner", "ss_cold", "--seed", "2"]) == 1
+    text = (tmp_path / "table.md").read_text()
+    assert "offset ss_cold_sample_20003" in text and "| sample_20003 |  | failed |" in text
+    # a garbled figure fails it too
+    log = tmp_path / "spec" / "offset" / "ss_cold_sample_20002" / "command.log"
+    log.write_text(log.read_text().replace("ota2_offset_uv = 35.0", "ota2_offset_uv = nan"))
+    assert mc.main([str(tmp_path), "--samples", "3", "--benches", "offset", "--corner", "ss_cold", "--seed", "2"]) == 1
+    assert "ss_cold_sample_20002" in (tmp_path / "table.md").read_text().split("could not be read")[1]
+
+
+def test_benches_of_two_configurations_fail(tmp_path):
+    assert mc.config_of(["offset"]) == "benches/records.toml"
+    assert mc.config_of(["startup", "response"]) == "signoff/beglif.toml"
+    with pytest.raises(mc.McError):
+        mc.config_of(["psrr", "offset"])
+    assert mc.main([str(tmp_path), "--samples", "3", "--benches", "psrr offset", "--corner", "ss_cold"]) == 1

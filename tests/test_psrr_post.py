@@ -20,17 +20,17 @@ STEP = 5e-9                      # 200 points a clock period
 F = 10e3
 
 
-T_RECORD = 85e-6                 # the deck's record (benches/psrr.sp)
+T_RECORD = 135e-6                # the deck's record (benches/psrr.sp)
 
 
-def _record(path, amp=50e-6, offset=2e-3, slope=0.0, t_end=None, ring=0.0):
-    """Write psrr.dat: a differential output offset + slope*t + amp*sin(2 pi F t), sampled by phs, plus the
-    free ringing of the design's pole pair from t = 0 with peak `ring`."""
+def _record(path, amp=50e-6, offset=2e-3, slope=0.0, t_end=None, ring=0.0, phase=0.0):
+    """Write psrr.dat: a differential output offset + slope*t + amp*sin(2 pi F t + phase), sampled by phs, plus
+    the free ringing of the design's pole pair from t = 0 with peak `ring`."""
     from beglif import model
     t = np.arange(int(round((t_end or T_RECORD) / STEP)) + 1) * STEP
     p = model.design_biquad().poles()[0]
     n = t * 1e6                                                   # clock cycles, the ringing's time base
-    d = offset + slope * t + amp * np.sin(2 * np.pi * F * t) + ring * np.abs(p) ** n * np.cos(np.angle(p) * n)
+    d = offset + slope * t + amp * np.sin(2 * np.pi * F * t + phase) + ring * np.abs(p) ** n * np.cos(np.angle(p) * n)
     phs = np.where(np.arange(len(t)) % 200 < 100, VDD, 0.0)
     vectors = [VDD / 2 + d / 2, VDD / 2 - d / 2, phs]
     np.savetxt(path, np.column_stack([x for c in vectors for x in (t, c)]))
@@ -50,6 +50,22 @@ def test_known_ripple_reads_its_rejection(post):
     assert fig["ripple_out_v"] == pytest.approx(50e-6, rel=1e-3)
     assert fig["psrr_db"] == pytest.approx(20 * np.log10(0.1 / 50e-6), abs=0.01)     # 66.02 dB
     assert fig["psrr_db"] == pytest.approx(66.02, abs=0.01)     # 60.0 if read peak to peak
+
+
+def test_drifting_offset_stays_out_of_the_whole_period_reading(post):
+    """A 10 uV ripple (80 dB) on a 5 mV offset that drifts by 1e-3 of itself a ripple period, with the pole
+    pair ringing from the start: one whole period reads the tone within 0.1 dB; half a period, as the bench
+    read it before (no drift term), does not."""
+    psrr, d = post
+    for phase in (0.0, np.pi / 2):                  # the drift leaks into the tone's sine part: try both
+        _record(d / "psrr.dat", amp=10e-6, offset=5e-3, slope=5e-3 * 1e-3 / 100e-6, ring=5e-3, phase=phase)
+        assert psrr.figures(VDD)["psrr_db"] == pytest.approx(80.0, abs=0.1)
+        from beglif import post as pl
+        t, v = pl.load("psrr.dat", ["adcp", "adcn", "phs"])
+        ts, out = pl.sampled(t, v["adcp"] - v["adcn"], v["phs"], VDD)
+        from beglif import supply
+        half = supply.ripple_amplitude(ts, out, psrr.T_START, 50, drift=False)
+        assert abs(20 * np.log10(0.1 / half) - 80.0) > 0.3, phase
 
 
 def test_doubled_ripple_reads_6_02_db_less(post):
@@ -77,17 +93,19 @@ def test_settling_offset_stays_out_of_the_tone(post):
     assert abs(20 * np.log10(0.1 / np.hypot(coef[1], coef[2])) - 66.02) > 1.0
 
 
-def test_window_is_50_samples_from_35_us_to_the_record_end(post):
+def test_window_is_one_ripple_period_from_35_us_to_the_record_end(post):
     psrr, _ = post
     assert psrr.T_START == pytest.approx(35e-6)
     assert psrr.T_END == pytest.approx(T_RECORD)
-    assert psrr.N_SAMPLES == 50
+    assert psrr.N_SAMPLES == 100
+    deck = open(os.path.join(ROOT, "benches", "psrr.sp")).read()
+    assert ".param tstop=135u" in deck and "tran 5n {tstop} 0 10n uic" in deck
 
 
 def test_short_record_fails(post):
     psrr, d = post
-    _record(d / "psrr.dat", t_end=80e-6)
-    with pytest.raises(SystemExit, match="expected 50 samples"):
+    _record(d / "psrr.dat", t_end=130e-6)
+    with pytest.raises(SystemExit, match="expected 100 samples"):
         psrr.figures(VDD)
 
 
@@ -152,7 +170,7 @@ def test_common_mode_is_read_at_each_phase_end(tmp_path):
         assert cm[phase].u == 0
     short = Raw("Transient Analysis", list(data), ["time"] + ["voltage"] * (len(data) - 1),
                 {k: v[: len(t) * 8 // 10] for k, v in data.items()})
-    with pytest.raises(SystemExit, match="expected 50 samples"):
+    with pytest.raises(SystemExit, match="expected 100 samples"):
         psrr.common_mode(short, VDD, plates)
     del data["v(xdut.xbq.s2n)"]
     partial = Raw("Transient Analysis", list(data), ["time"] + ["voltage"] * (len(data) - 1), data)

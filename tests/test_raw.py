@@ -148,3 +148,16 @@ def test_several_plots_in_one_file(raws, tmp_path):
     plots = read_plots(both)
     assert [p.plotname for p in plots] == ["AC Analysis", "Transient Analysis"]
     assert read_raw(both, "ac").complex and read_raw(both).names[0] == "time"
+
+
+def test_the_init_file_is_replaced_whole_not_rewritten_in_place(tmp_path):
+    # Two runs that share a folder: the second must not truncate the file that the first may be reading.
+    folder = tmp_path / "run"
+    run_ngspice(DECK, folder, "rc")
+    init = folder / ".spiceinit"
+    first = init.stat().st_ino
+    with open(init) as held:                       # a reader of the first run's file
+        run_ngspice(DECK, folder, "rc2")
+        assert init.stat().st_ino != first
+        assert held.read() == init.read_text() != ""
+    assert sorted(p.name for p in folder.glob(".spiceinit*")) == [".spiceinit"]

@@ -1,7 +1,7 @@
 """Known answers for the response bench's post script (benches/response.py) on synthetic records.
 
 The record is written as the deck writes it (wrdata: each vector beside its own time column): a
-differential output with a DC level of +0.25 V times g_dc until 75 us and -0.25 V times g_dc after,
+differential output with a DC level of +0.25 V times g_dc until 65 us and -0.25 V times g_dc after,
 plus the 20 kHz and 100 kHz tones at known gains and, where asked, the ringing of the design's pole pair
 after the start and after the step, sampled by the end of phs.
 """
@@ -17,7 +17,7 @@ VDD = 3.3
 STEP = 5e-9                      # 200 points a clock period
 
 
-T_STEP, T_END = 75e-6, 145e-6    # the deck's DC step and record (benches/response.sp)
+T_STEP, T_END = 65e-6, 117e-6    # the deck's DC step and record (benches/response.sp)
 
 
 def _ringing(t, t0, peak):
@@ -106,3 +106,15 @@ def test_missing_and_garbled_records_fail(post):
     (d / "response.dat").write_text("0 1 2\n3 4\n")
     with pytest.raises((SystemExit, ValueError)):
         response.figures(VDD)
+
+
+def test_the_deck_and_the_post_script_agree_on_the_step_and_the_windows():
+    import re
+    from benches import response
+    deck = open(os.path.join(ROOT, "benches", "response.sp")).read()
+    step = re.search(r"^VSIGDC sigdc 0 PWL\(0 0\.25 (\S+)u 0\.25 (\S+)u -0\.25\)$", deck, re.M)
+    stop = re.search(r"^tran 5n (\S+)u 0 10n uic$", deck, re.M)
+    assert float(step.group(1)) * 1e-6 == pytest.approx(response.T_STEP)
+    assert float(stop.group(1)) * 1e-6 == pytest.approx(response.T_LO + response.N_WINDOW * 1e-6)
+    assert response.T_HI + response.N_WINDOW * 1e-6 <= response.T_STEP
+    assert response.T_LO - (float(step.group(2)) * 1e-6) >= 11.5e-6 - 0.2e-6     # 2.5 time constants

@@ -2,6 +2,8 @@
 drops its own model lines."""
 import re
 
+import pytest
+
 from beglif import rig
 
 HEAD = ".include header.spice\n.include cells.spice"
@@ -38,3 +40,28 @@ def test_every_part_the_benches_take_is_in_the_harness_once():
     for name in ("response", "thd", "psrr", "startup"):
         taken = _parts((rig.BENCHES / f"{name}.sp").read_text())
         assert taken[0] == "cells" and taken[-2:] == ["chip", "adc"] and set(taken) <= set(defined), name
+
+
+def test_the_fixture_is_inlined_in_place():
+    text = rig.at_corner("ota_ac.sp", HEAD)
+    order = ["Iref iref 0 10u", "Rref iref 0 10meg", "Xb iref", "Vp1 p1", "X1 inp inn", "Lfbp outn fbp",
+             "Vfbn inn fbn", "Vacn acn", "Cacp acp inp", "Lcm cmd x1.cmc", "CLn outn 0 3p", ".control"]
+    at = [text.index("\n" + line) for line in order]
+    assert at == sorted(at) and "$ROOT" not in text and not re.search(r"^\.include .*benches/", text, re.M)
+
+
+def test_a_missing_fixture_file_fails():
+    with pytest.raises(rig.RigError, match="nothing.spice"):
+        rig.inline_fixtures("* title\n.include $ROOT/benches/ota_fixture/nothing.spice\n.end\n")
+
+
+def test_both_ota_decks_take_the_fixture_and_copy_none_of_it():
+    parts = sorted(p.name for p in (rig.BENCHES / "ota_fixture").glob("*.spice"))
+    assert parts == ["bias.spice", "feedback.spice", "load.spice"]
+    shared = {line for p in parts for line in (rig.BENCHES / "ota_fixture" / p).read_text().splitlines()
+              if line.strip() and not line.startswith("*")}
+    for deck in ("ota_ac.sp", "ota_mismatch.sp"):
+        text = (rig.BENCHES / deck).read_text()
+        taken = re.findall(r"^\.include \$ROOT/benches/ota_fixture/(\S+)$", text, re.M)
+        assert taken == ["bias.spice", "feedback.spice", "load.spice"], deck
+        assert not shared & set(text.splitlines()), deck

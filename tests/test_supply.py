@@ -179,6 +179,13 @@ def test_draw_lines_name_every_mos_and_plate(flat):
     assert "@c.xdut.xbq.xc1p.xu1.c1[scale]" in text
 
 
+def test_draw_names_are_the_names_that_draw_lines_print(flat):
+    import re
+    printed = re.findall(r'^echo "draw (\S+) = ', supply.draw_lines(flat), re.M)
+    assert supply.draw_names(flat) == printed
+    assert len(printed) == 3 * len(flat.mos) + sum(1 for leaf in flat.leaves if leaf.model == "cap_cmim")
+
+
 LOG = """Circuit: x
 draw xdut.a.delvto_uv = 3.57095
 draw xdut.b.delvto_uv = -81.845
@@ -186,8 +193,11 @@ draw xdut.c.scale_ppm = -164.265
 """
 
 
+NAMES = ["xdut.a.delvto_uv", "xdut.b.delvto_uv", "xdut.c.scale_ppm"]
+
+
 def test_draws_are_read_and_compared():
-    a = supply.read_draws(LOG)
+    a = supply.read_draws(LOG, NAMES)
     assert a == {"xdut.a.delvto_uv": 3.57095, "xdut.b.delvto_uv": -81.845, "xdut.c.scale_ppm": -164.265}
     assert supply.compare_draws(a, dict(a)) == 3
     with pytest.raises(supply.SupplyError, match="1 of 3 draws differ"):
@@ -197,10 +207,12 @@ def test_draws_are_read_and_compared():
 
 
 @pytest.mark.parametrize("log", ["", LOG.replace("3.57095", "3.5x"), LOG + "draw xdut.a.delvto_uv = 1\n",
-                                 LOG.replace("-81.845", "nan")])
+                                 LOG.replace("-81.845", "nan"), LOG.replace("draw xdut.c", "draw xdut.d")])
 def test_missing_or_garbled_draws_fail(log):
     with pytest.raises(supply.SupplyError):
-        supply.read_draws(log)
+        supply.read_draws(log, NAMES)
+    with pytest.raises(supply.SupplyError):
+        supply.read_draws(LOG, [])
 
 
 def test_parse_only_keeps_the_netlist_and_stops_before_the_analysis():

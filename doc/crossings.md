@@ -18,6 +18,8 @@ deck is the prefilter from the bench's 1 kOhm per side, as in the model bench, s
 
 ## Record of 2026-12-25
 
+The committed circuits of 0ac6c6c differ from today's in comments only.
+
 Command: `python3 -m benches.crossings`, 2026-12-25, on commit 0ac6c6c (with the working tree's changes); schematic (transistors, estimated wire loads); 38 runs, 5.1 CPU-minutes of ngspice.
 
 | crossing | process, supply, temperature, passives, iref | case |
@@ -125,7 +127,7 @@ loop margins of the filter are the stability bench's.
 
 ## The record of 2026-12-24
 
-On commit e766f3c the OTA drew 244.9 uA at tt and 244.3 uA at ss_hot with iref +20 %, against OTA1's
+From an earlier design, the first OTA. On commit e766f3c the OTA drew 244.9 uA at tt and 244.3 uA at ss_hot with iref +20 %, against OTA1's
 budget of 230 uA written at the nominal iref. The OTA's tail and fold sources are 10-unit mirrors of iref,
 so its current follows iref (205 uA at 10 uA). The plan now scales the block budgets with iref, and the
 script judges each crossing at its own iref. Every other figure held then too.

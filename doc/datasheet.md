@@ -54,7 +54,7 @@ Every result below is given at four corners:
 
 ## Results
 
-Every figure below comes from the clean-clone check of 20447ea (.ci/run, 2026-12-25).
+Every figure below comes from the clean-clone check of cfe3de2 (.ci/run, 2026-12-26).
 The netlist is transistors, with both OTAs **extracted** and every other block **schematic**, unless the
 bench column says otherwise. The extracted OTA is Magic's extraction of the drawn layout, with each
 device's fingers merged into one instance. A row marked **model** comes from beglif.model, with its
@@ -64,13 +64,13 @@ margin misses the limit.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | worst margin | bench |
 |---|---|---|---|---|---|---|---|
-| dc_gain: differential DC gain, whole circuit on transistors | >= -0.2 and <= 0.2 dB | -0.0229 | -0.0317 | -0.0307 | -0.0174 | 0.1683 | response |
-| gain_20k: differential gain at 20 kHz, whole circuit on transistors | >= -3.5 and <= -2.5 dB | -3.008 | -3.02 | -3.014 | -3 | 0.48 | response |
+| dc_gain: differential DC gain, whole circuit on transistors | >= -0.2 and <= 0.2 dB | -0.0231 | -0.0323 | -0.0316 | -0.0169 | 0.1677 | response |
+| gain_20k: differential gain at 20 kHz, whole circuit on transistors | >= -3.5 and <= -2.5 dB | -3.009 | -3.021 | -3.016 | -3 | 0.4789 | response |
 | stopband: main function at every corner: gain at 100 kHz, whole circuit on transistors | <= -25 dB | -27.91 | -27.95 | -27.94 | -27.88 | 2.884 | response |
 | function_tt: main function at typical: the 1 Vpp differential 10 kHz tone passes within 0.3 dB of the ideal Butterworth -0.26 dB | >= -0.56 and <= 0.04 dB | -0.2496 |  |  |  | 0.2896 | thd |
 | thd: THD of a 1 Vpp differential 10 kHz tone, whole circuit on transistors | <= -60 dB | -106.4 |  |  |  | 46.39 | thd |
-| psrr: differential supply rejection of a 100 mV 10 kHz tone on VDD, fixed-seed mismatch, transistors | >= 45 dB | 81.85 / 74.06 | 81.97 / 74.47 | 81.67 / 73.93 | 81.39 / 75.22 | 28.93 | psrr |
-| psrr_stretch: stretch: supply rejection of 60 dB | >= 60 dB (stretch) | 81.85 / 74.06 | 81.97 / 74.47 | 81.67 / 73.93 | 81.39 / 75.22 | 13.93 | psrr |
+| psrr: differential supply rejection of a 100 mV 10 kHz tone on VDD, fixed-seed mismatch, transistors | >= 45 dB | 81.95 / 74.47 | 82.08 / 74.68 | 81.58 / 73.99 | 81.3 / 74.81 | 28.99 | psrr |
+| psrr_stretch: stretch: supply rejection of 60 dB | >= 60 dB (stretch) | 81.95 / 74.47 | 82.08 / 74.68 | 81.58 / 73.99 | 81.3 / 74.81 | 13.99 | psrr |
 | noise: integrated differential output noise, 10 Hz to 100 kHz, model (kT/C estimated from .noise) | <= 150 uV | 80.4 | 89.56 | 68.39 | 74.01 | 60.44 | noise, **model** |
 | power: supply power of the whole circuit, transistors | <= 2.5 mW | 1.521 |  |  |  | 0.979 | response |
 | aged_drift: change of the gain at 20 kHz after ten years of modelled ageing, transistors | <= 0.15 dB |  | 5.195e-05 |  |  | 0.1499 | ageing |
@@ -82,12 +82,13 @@ margin misses the limit.
 | pm_cm1: first OTA, common-mode feedback loop, worse of the two phases | >= 60 deg | 98.94 | 105.2 | 102 | 95 | 35 | stability |
 | pm_cm2: second OTA, common-mode feedback loop, worse of the two phases | >= 60 deg | 98.87 | 103.6 | 101.5 | 95.52 | 35.52 | stability |
 | startup: with a 0.1 V differential DC input, from the end of a 10 us supply ramp to both outputs settled: common mode within 50 mV of VCM, differential within 5 mV of its final value | <= 50 us | 18.19 | 18.42 | 19.78 | 17.56 | 30.22 | startup |
-| model_gain_20k: the model's gain at 20 kHz against the transistors' at the same corner | <= 0.2 dB | 0.0025 | 0.0059 | 0.0013 | 0.0014 | 0.1941 | model, **model** |
+| model_gain_20k: the model's gain at 20 kHz against the transistors' at the same corner | <= 0.2 dB | 0.0024 | 0.0059 | 0.0011 | 0.0008 | 0.1941 | model, **model** |
 | startup_final: differential output at the end of the start-up record, within 5 mV of the 0.1 V input times the nominal DC gain (+1) | >= 0.095 and <= 0.105 V | 0.09987 | 0.09979 | 0.09992 | 0.0999 | 0.00479 | startup |
-| startup_tt: start-up at tt, as the row startup: the planted fault input_crossed is judged on it | <= 50 us | 18.19 |  |  |  | 31.81 | startup |
+| polarity_tt: differential output level with a +0.1 V differential DC input, 20 to 35 us from rest at tt: the 0.1 V input times the nominal DC gain (+1), within 5 mV; the planted fault input_crossed is judged on it | >= 0.095 and <= 0.105 V | 0.09974 |  |  |  | 0.00474 | polarity |
 | pm_cm1_tt: first OTA's common-mode loop at tt, as the row pm_cm1: the planted fault cmfb_open is judged on it | >= 60 deg | 98.94 |  |  |  | 38.94 | stability |
 | pm_cm2_tt: second OTA's common-mode loop at tt, as the row pm_cm2: the planted fault cmfb_open_ota2 is judged on it | >= 60 deg | 98.87 |  |  |  | 38.87 | stability |
 | clk_gap: clock generator: smallest non-overlap between conducting pairs of opposite phases (p1d off to p2 on, p2d off to p1 on), at the gates of both TG devices | >= 5 ns | 9.582 | 15.12 | 8.573 | 6.343 | 1.343 | clkgen, clock generator alone, schematic |
+| clk_gap_tt: clock generator's smallest non-overlap at tt, as the row clk_gap: the planted fault nor1_fed_from_p2 is judged on it | >= 5 ns | 9.582 |  |  |  | 4.582 | clkgen, clock generator alone, schematic |
 | clk_span: clock generator: widest non-overlap between conducting pairs of opposite phases (p1 off to p2d on, p2 off to p1d on), at the gates of both TG devices | <= 25 ns | 15.15 | 23.79 | 13.78 | 10.31 | 1.207 | clkgen, clock generator alone, schematic |
 | clk_delay: clock generator: p1 pair fully off to p1d pair starting to turn off, and the same for p2 to p2d, the smaller of the two | >= 3 ns | 5.231 | 8.149 | 4.859 | 3.739 | 0.739 | clkgen, clock generator alone, schematic |
 | clk_current: clock generator: average supply current over one clock period, driving its estimated load (12 TG gates and 100 fF of wire on each phase line) | <= 30 uA | 9.847 | 8.326 | 7.428 | 11.97 | 18.03 | clkgen, clock generator alone, schematic |
@@ -101,10 +102,13 @@ clock generator's bench. The OTA is extracted here and the other blocks are sche
 | bias block with its VCM divider | 50 | 41 | 39 | 39 | 43 |
 | clock generator | 30 | 9.8 | 8.3 | 7.4 | 12.0 |
 
-The specification sets no limit on the output offset. Over five mismatch seeds at tt the differential
-output offset is -0.9 to 3.0 mV, sigma 1.55 mV, about 4.7 mV at 3 sigma (`make mc` of 2026-12-25 on commit
-47b6718, doc/mc.md; transistors, the OTA extracted). The supply rejection over ten further seeds at
-ss_cold is 72.2 to 83.4 dB (`make psrr-mc`, the same record).
+The specification sets no limit on the output offset. Over ten mismatch seeds that the check does not use,
+the differential output offset has a mean of 1.1 mV and a sigma of 4.0 mV at tt and at ss_cold, 12 mV at
+3 sigma (`make offset-mc`, [Fixed-seed mismatch runs](mc.md); transistors, both OTAs extracted). With ten
+seeds the sigma is known to about a quarter. OTA1's input offset sets it: twice OTA1's offset is 90 to 99 %
+of the output offset at every seed, and OTA2's offset does not reach the output at DC. If your ADC needs
+less, calibrate the offset out or ask for an offset-compensated mode. The supply rejection over ten
+further seeds at ss_cold is 73.0 to 85.9 dB (`make psrr-mc`, the same record).
 
 ## Error budget
 
@@ -127,8 +131,8 @@ own row, model_gain_20k, holds it within 0.2 dB at 20 kHz.
 | OTA settling | 0 | 0 | 0 | 0 |
 | model (sum) | -0.0181 | -0.0256 | -0.0253 | -0.0125 |
 | capacitor mismatch, 3 sigma (+-) | 0.0101 | 0.0101 | 0.0101 | 0.0101 |
-| transistors (response bench) | -0.0229 | -0.0317 | -0.0307 | -0.0174 |
-| transistors - model: the record's reading, the switches' charge and resistance | -0.0048 | -0.0061 | -0.0054 | -0.0049 |
+| transistors (response bench) | -0.0231 | -0.0323 | -0.0316 | -0.0169 |
+| transistors - model: the record's reading, the switches' charge and resistance | -0.0050 | -0.0067 | -0.0063 | -0.0044 |
 
 **gain at 20 kHz, less the Butterworth -3.01 dB** (row gain_20k: -3.0 +- 0.5 dB), dB
 
@@ -141,8 +145,8 @@ own row, model_gain_20k, holds it within 0.2 dB at 20 kHz.
 | OTA settling | 0 | 0 | 0 | 0 |
 | model (sum) | 0.0042 | -0.0045 | -0.0040 | 0.0106 |
 | capacitor mismatch, 3 sigma (+-) | 0.0126 | 0.0126 | 0.0126 | 0.0126 |
-| transistors (response bench) | 0.0023 | -0.0097 | -0.0038 | 0.0100 |
-| transistors - model: the record's reading, the switches' charge and resistance | -0.0019 | -0.0052 | 0.0002 | -0.0006 |
+| transistors (response bench) | 0.0017 | -0.0108 | -0.0058 | 0.0100 |
+| transistors - model: the record's reading, the switches' charge and resistance | -0.0025 | -0.0063 | -0.0018 | -0.0006 |
 | ageing, ten years (ageing bench; ss_hot only) |  | 0.000052 |  |  |
 
 **gain at 100 kHz** (row stopband: at most -25 dB), dB
@@ -156,8 +160,8 @@ own row, model_gain_20k, holds it within 0.2 dB at 20 kHz.
 | OTA settling | 0 | 0 | 0 | 0 |
 | model (sum) | -27.9099 | -27.9468 | -27.9425 | -27.8831 |
 | capacitor mismatch, 3 sigma (+-) | 0.0110 | 0.0110 | 0.0110 | 0.0110 |
-| transistors (response bench) | -27.9126 | -27.9529 | -27.9429 | -27.8845 |
-| transistors - model: the record's reading, the switches' charge and resistance | -0.0027 | -0.0061 | -0.0004 | -0.0014 |
+| transistors (response bench) | -27.9125 | -27.9527 | -27.9427 | -27.8843 |
+| transistors - model: the record's reading, the switches' charge and resistance | -0.0026 | -0.0059 | -0.0002 | -0.0012 |
 
 ### Noise
 
@@ -195,21 +199,27 @@ the same corner and seed, split into its paths:
 The model leaves out the clock edges. The switches' channel charge follows the supply through their gate
 swing and their channel's common mode, and their W L mismatch makes it differential.
 
-The transistors' figure is read over half a ripple period, 50 samples from 35 us. The same decks run to
-255 us and read over 105 to 255 us differ from it by -2.0 to +5.4 dB (schematic OTA, every corner and both
-seeds, doc/failures.md). Every reading of either length lies above 69.9 dB, so neither row is in doubt, but
-the model cannot be held closer to the short reading than that spread.
+The transistors' figure is read over one whole ripple period from 35 us, with the offset and its drift
+beside the pole pair's ringing. On the check's own draws it lies within -0.19 to +0.29 dB of two whole
+periods of 255 us records, where the half-period reading of earlier checks spread by -4.2 to +5.4 dB on
+other draws ([the reading against long records](psrr_window.md)).
+
+The model's paths nearly cancel. Where the OTAs' share and the capacitors' share are of the same size, as
+for seed 1, their sum moves by several dB for 1 dB or a few degrees on either, so the model is held to
+1.5 dB only where each path is known within a fraction of a dB and a few degrees. It misses that at every
+corner and stands open as `supply_model` in signoff/pending. The clock edges' charge, which it leaves out,
+measured of the size of the remainder on the schematic (doc/failures.md, attempts 2 to 4 at supply_model).
 
 | corner, seed | transistors (psrr bench), dB | model, dB | OTAs' share, dB | capacitors' share, dB | OTA1, OTA2 error at the input, uV/V (phase 1 / phase 2) |
 |---|---|---|---|---|---|
-| tt, 1 | 81.8 | 86.6 | 76.0 | 76.2 | 77 / 77, 3 / 4 |
-| tt, 2 | 74.1 | 71.9 | 84.8 | 70.2 | 25 / 25, 22 / 22 |
-| ss_hot, 1 | 82.0 | 87.1 | 75.9 | 76.5 | 79 / 79, 1 / 3 |
-| ss_hot, 2 | 74.5 | 72.8 | 82.3 | 70.6 | 33 / 33, 31 / 31 |
-| ss_cold, 1 | 81.7 | 85.8 | 75.7 | 76.5 | 79 / 79, 6 / 6 |
-| ss_cold, 2 | 73.9 | 72.2 | 84.9 | 70.5 | 26 / 26, 21 / 21 |
-| ff_cold, 1 | 81.4 | 86.3 | 76.1 | 76.0 | 76 / 76, 4 / 5 |
-| ff_cold, 2 | 75.2 | 71.6 | 85.1 | 70.0 | 24 / 25, 22 / 22 |
+| tt, 1 | 81.9 | 86.6 | 76.0 | 76.2 | 77 / 77, 3 / 4 |
+| tt, 2 | 74.5 | 71.9 | 84.8 | 70.2 | 25 / 25, 22 / 22 |
+| ss_hot, 1 | 82.1 | 87.1 | 75.8 | 76.5 | 79 / 79, 1 / 3 |
+| ss_hot, 2 | 74.7 | 72.8 | 82.3 | 70.6 | 33 / 33, 31 / 31 |
+| ss_cold, 1 | 81.6 | 85.7 | 75.7 | 76.5 | 79 / 79, 6 / 6 |
+| ss_cold, 2 | 74.0 | 72.2 | 84.8 | 70.5 | 26 / 26, 21 / 21 |
+| ff_cold, 1 | 81.3 | 86.3 | 76.2 | 75.9 | 76 / 76, 4 / 5 |
+| ff_cold, 2 | 74.8 | 71.5 | 85.1 | 70.0 | 24 / 24, 22 / 22 |
 
 ![supply rejection](plots/psrr.png)
 
@@ -231,7 +241,7 @@ Keep such inputs out of the filter's input.
 ## Ageing
 
 Row aged_drift (ageing bench, ss_hot) compares the gain at 20 kHz after ten years of modelled ageing
-with its fresh value, on transistors with the OTA extracted. The ageing law is a power law in time with
+with its fresh value, on transistors with both OTAs extracted. The ageing law is a power law in time with
 exponential voltage acceleration. Its coefficients n = 0.25, gamma_G = 2/V and
 gamma_D = 1/V are this project's assumptions. They are normalised so that the most stressed
 device shifts 50 mV (beglif/stress.py). The drift is therefore the response of this netlist to that
@@ -248,3 +258,135 @@ pair agree within 2 % in drain area and wiring capacitance (layout/balance.py, r
 The prefilter, switches, capacitor arrays, clock generator and bias are not drawn.
 
 ![OTA layout](plots/ota_layout.png)
+
+## Design notes
+
+These notes give the reasons behind a few sizes of the OTA and the derivations behind the model's
+equations. Each figure says whether it comes from a calculation (calc), the model or a simulation of the
+schematic, and what made it. They do not come from the run that the results above come from.
+
+### Input pair length
+
+In the filter the input common mode of OTA1 moves with the supply, because the sensor's common mode is
+quiet and C1 and C6 are referenced to VCM = VDD/2. The pair's source follows the input common mode, and
+its threshold moves with its source by body effect, by an amount that depends on L. A length draw between
+the two halves therefore turns the supply's ripple into a differential error at the OTA's input.
+
+`make ota-mismatch` shifts one device of the OTA at a time by one sigma of the kit's law, with the input
+common mode moving 0.72 V per volt of supply (schematic, the OTA alone). The pair's length draw gives
+200 uV/V a half at L = 0.7u, 34 at 1.4u and 15 at 2u. L = 1.4u removes most of that error at half the
+area of 2u. The record [OTA supply error under mismatch, device by device](ota_mismatch.md) gives each
+device's share at today's sizes and every corner.
+
+### Tail cascode
+
+Without a cascode the tail current moves with the input common mode and with the supply, and the pair's
+gm moves with it. The mismatch of the CMFB sinks and the fold sources is referred to the input through gm
+ratios, so their share of the supply error then moves with the supply too: 70 and 22 uV/V at one sigma
+without the cascode, 17 and 8 with it (`make ota-mismatch`, schematic). The tail and its cascode keep
+VDS - VDSAT at 0.12 to 0.13 V at ss_cold, as the sinks do (schematic).
+
+### Common-mode feedback
+
+Each sense capacitor Cs (250 fF) joins an output to cmc, whose load is the sinks' gates, about 130 fF
+(an estimate). At about twice that load the divider from the outputs to cmc keeps most of the common-mode loop's gain.
+
+Each refresh capacitor Cr (152 fF) holds vcm - vcmfb in one phase and stands across its output and cmc in
+the other, so the common mode is refreshed every half period. The loop settles where
+v(out) - v(cmc) = vcm - vcmfb on every Cs. The output common mode is then vcm when the sinks need exactly
+vcmfb, which the bias block sets as their gate voltage at their nominal current. With Cr/Cs = 0.6 and half
+the cmc gate load counted beside each Cs, the common-mode error falls to about 0.67 of itself each half
+period (calc).
+
+### Input loading
+
+Each leg's source resistance R = Rs + Rpre drives the prefilter node, whose capacitance to AC ground is
+c_pre in a half circuit. In phase 1 (T1, half a period) the input branch c_branch, reset to VCM in phase 2,
+shares its charge with c_pre and then charges through R with tau1 = R (c_pre + c_branch). In phase 2 the
+node recovers alone with tau2 = R c_pre. The branch keeps the node's value at the end of phase 1. In the
+periodic steady state it samples L times a slow input:
+
+    L = 1 - a1 (1 - r) / (1 - a1 a2 r),   a1 = exp(-T1 / tau1),   a2 = exp(-T2 / tau2),
+    r = c_pre / (c_pre + c_branch)
+
+With tau far above the period, L tends to 1 - fs c_branch R, the average droop. With R = 4 kOhm,
+c_pre = 50 pF and c_branch = 1 pF (tau2 = 0.2 us) the loss is 0.43 of the average droop (calc). The
+clock's 5 to 25 ns of non-overlap shorten T1 and move L by 0.4e-4 to 2.2e-4 there, under 0.002 dB (calc).
+
+### Finite gain and settling
+
+The model's gain is |H(z)| |P(f)| L (1 - eps_A) (1 - eps_s). |P(f)| is the prefilter's transfer from the
+source: a block simulation's value at the figure's frequency, or one real pole. L is the input loading
+above, with c_pre = 1 / (2 pi R pole) from the prefilter's pole with the source.
+
+eps_A = [(1 + K1 + K6) + (1 + K4 + K5)] / A0 is the first-order charge-transfer error of the two
+integrators at an OTA DC gain A0, about 4e-4 at 76 dB (calc). eps_s is the error that linear settling
+leaves in each transfer phase, exp(-2 pi GBW beta t), summed over the two integrators, with
+beta = 1 / (1 + K1 + K6) for OTA1 and 1 / (1 + K4 + K5) for OTA2, and t the phase less its non-overlap.
+
+### Noise of the phase ends
+
+Each integrator's island, its summing node and the plates joined to it, keeps its charge while its
+switches are open. Its state, the OTA's output less its summing node, then moves only by the charge that
+the switched plates bring at each phase end. That charge acts as a voltage on the integrating capacitor.
+With v_k the differential voltage on plate k (top less bottom plate, half p less half n) and
+D = (1 + K4) z^2 + (K5 K6 - K4 - 2) z + 1:
+
+- nA = (C1 v1 + C6 v6) / CA enters OTA1 at the end of phases 1 and 2, as K1 Vin does. It reaches the
+  output through K5 z / D.
+- nB = (C5 v5 + C4 v4) / CB enters OTA2 as K5 V1 does, and reaches the output through (z - 1) / D.
+- The ADC reads the output in phase 2 as the state plus d, what OTA2's output carries then (transfer 1).
+  In phase 2 C6 samples that same output, so nA2 and d are correlated: nA2 = rho d + r, with
+  rho = cov(nA2, d) / var(d). d then reaches the output through 1 + rho K5 z / D, which is about 0 at low
+  frequencies, because C6 takes d back and the loop corrects it.
+
+Each white sample with a bandwidth far above fs is independent of the next, so its one-sided density is
+2 s2 / fs for a variance s2.
+
+An OTA's 1/f noise changes little over a clock period. It acts as a slow input offset E of that OTA, the
+same at both phase ends, and the same charge equations give its transfer to the output Y:
+
+- OTA1: Y / E1 = K5 z (z + K1 + K6 - 1) / D, which is (K1 + K6) / K6 = 2 at DC.
+- OTA2: Y / E2 = -(z - 1) ((1 + K4 + K5) z - 1) / D, which is 0 at DC, since the outer loop corrects it.
+
+The OTAs' own noise reaches the sampled variances through nA, nB and d, coherently. Only its 1/f part is
+added apart, from the OTA's input-referred density. Above 1 kHz that part is also in the sampled variances,
+folded as if white, so it is counted twice there and the total is an upper bound.
+
+### Supply paths
+
+The supply reaches the differential output only through mismatch. A 10 kHz ripple changes little over a
+clock period, so each path acts as a slow charge at the phase ends. Every ripple is a phasor of the
+continuous waveform, per volt of the supply's. The output Y is read at the end of phase 2, so a sample at
+the end of phase 1, half a period earlier, carries z^(-1/2).
+
+Each OTA's mismatch turns the ripple on its supply, bias lines and pins' common mode into a differential
+error e at its input, per volt of supply. The psrr bench measures it on the filter frozen in each phase.
+The error differs between the phases, since the OTA's load, feedback and pins differ, so each phase's
+error enters at its own phase end. With e at the end of phase 1 (a) and of phase 2 (b) of a period, the
+charge equations give:
+
+| OTA, phase end | Y / E | |
+|---|---|---|
+| OTA1 a, holds | K5 z (z - 1) / D | V1 steps by the change of e1 in the hold |
+| OTA1 b, integrates | K5 (K1 + K6) z / D | |
+| OTA2 a, integrates | -K5 z (z - 1) / D | |
+| OTA2 b, holds | -(z - 1) ((1 + K4) z - 1) / D | the output steps by it as the ADC reads |
+
+Each OTA's two transfers sum to its transfer for a slow offset (Noise of the phase ends), which holds for
+an error alike at both phase ends. Only the integrating phase's error reaches the output at DC.
+
+The capacitors' mismatch meets the common mode that the ripple brings to their plates: VCM, each OTA's
+inputs x and outputs o, and the filter's input u. With D_k = (C_k of half p - C_k of half n) / C_k, the
+charge equations of each half leave a charge into OTA1 at the end of phase 2, which enters as an input
+sample does (transfer K1 K5 z / D):
+
+    X = D1 (x1 - vcm_b - vcm_a + u_a) + (C6/C1) D6 (x1 - o2) + (CA/C1) DA (1 - 1/z) (x1 - o1)
+
+and one into OTA2 at the end of phase 1, which enters as V1 does (transfer K5 z (z - 1) / D):
+
+    W = -[D5 (x2 - o1) + (C4/C5) D4 (x2 - o2) + (CB/C5) DB (1 - 1/z) (x2 - o2)]
+
+C1 samples VCM less the input and gives VCM less the summing node. A quiet input therefore leaves D1 and
+D6 against about half the ripple on VCM, which gives -76 dB at one sigma of the plates' draws with the VCM
+ripple of the section Supply rejection (calc).

@@ -197,6 +197,16 @@ read under 1 mV, at about 10 s of CPU a clock cycle (18.6 min for the stress run
 Compare the two periods on what the flow integrates instead. That is each device's damage integral, as the
 equivalent gate voltage |ln(I2/I1)| n / gamma_G. The bench prints the node-wise figure beside it.
 
+### The fresh tone run loads no device models
+
+In `make ageing-bound` on 72375d1 (2026-12-26) the ageing bench's fresh tone run stopped at once with
+"Unknown model type psp103va", while the aged run beside it ran through. The two runs share the bench's
+folder, and each copied the kit's `.spiceinit` into it as it started. The second copy rewrote the file in
+place while the first ngspice read it, so that run loaded no OSDI models.
+
+Replace the init file whole (copy it under a name of its own, then rename it) in `beglif.raw.run_ngspice`,
+so that a reader sees the old file or the new one, never a half-written one.
+
 ## Noise
 
 ### The ADC's own sampling noise reads as the filter's
@@ -436,8 +446,8 @@ is in the product; their code is not merged.
   40 us, against 0.42e-4 at -47 deg needed). Not taken.
 - Attempt 4, the edges from the switches' own W L draws with the share of channel charge that each plate
   keeps set from one run at tt: within 1.5 dB of the bench's reading at 4 of 8 runs, and within 1.5 dB
-  of 255-cycle records of the same runs at 7 of 8 (ff_cold seed 2: -1.95 dB). The share was set at tt
-  only.
+  of 255-cycle records of the same runs at 7 of 8. That count includes the run at tt on which the share
+  was set, so 6 of the 7 runs that did not set it held (ff_cold seed 2 missed: -1.95 dB).
 
 The bench's own reading spreads too. Its 85-cycle record reads the 10 kHz ripple over half a period beside
 the pole pair's ringing; the same decks run to 255 us and read over 105 to 255 us differ from it by -2.0
@@ -459,6 +469,22 @@ schedule of the check's runs (their durations in the check of d2de5fd, in the or
 those lengths ends the specification rows about 2.4 minutes later, which brings the whole check back to about
 30 minutes of wall time (`ci_time`). `supply_model` stays in `signoff/pending` after these attempts.
 
+### Half a ripple period reads a drifting offset as ripple
+
+The psrr bench read its 8 to 20 uV output ripple over 50 samples, half a 10 kHz period. Over half a period
+the tone's sine part, the offset and a slow drift of the offset are nearly the same function, so a drift of a
+few uV, a part in a thousand of a few-mV offset, moved the reading by decibels on the schematic's draws
+(the note above), though it happened to hold on the check's own.
+
+Read one whole ripple period from 35 us instead, with the offset and a linear drift beside the pole pair's
+ringing: the record is 135 cycles, not 85. On 255-cycle records of the check's eight runs (2026-12-26, both
+OTAs extracted) that reading lies within -0.19 to +0.29 dB of two whole periods from 55 us, and the
+half-period reading within -0.34 to +0.22 dB (`doc/psrr_window.md`). Without its drift term a whole period
+reads closer still on these records (-0.22 to +0.08 dB), but a drift of 1e-3 of a 5 mV offset a period takes
+it up to 1 dB off a 10 uV ripple; with it the reading is exact there. Over the same window, freeing a real
+pole at the summing nodes' common mode read up to 0.38 dB off the long reading, and fitting the ripple's
+second and third harmonics beside the drift up to 1.8 dB.
+
 ## Mismatch
 
 ### Start-up read against the nominal final value counts the output offset
@@ -469,8 +495,10 @@ the bench times the output to the nominal 0.1 V. These seeds' output offsets (5.
 the response bench at the same seeds) keep them beyond 5 mV of it. Timed to their own final values they
 settle in 17.0 to 18.3 us.
 
-It is not fixed. The specification sets no offset, and widening the project row would loosen it. It stands
-open in `signoff/pending` as `mismatch_startup`.
+It was not fixed on that OTA: the specification sets no offset, and widening the project row would loosen
+it, so it stood open in `signoff/pending` as `mismatch_startup`. The redesigned OTA closed it: on five seeds
+every start-up meets the row, and each seed's final value less its offset is 0.1001 V (`doc/mc.md`), so
+`mismatch_startup` has left `signoff/pending`.
 
 ## CI time
 
@@ -664,7 +692,8 @@ the clock generator's `xdhs_n`, past the bench's 1 mV. The step control had not 
 repeats from period to period. With 5 us of lead they differ by 0.59 mV (0.58 mV with 2 ns throughout). The
 shifts of all 218 devices agree with the 2 ns-throughout run within 0.031 mV (0.1 %), and the largest OTA
 shift is 1.109 mV in both. The drift at ss_hot reads 5.62e-5 dB against 5.19e-5 dB from the old bench, 0.43e-5
-dB apart, within the numerical floor of 1.9e-5 dB (`doc/ageing_bound.md`).
+dB apart, within the numerical floor of 1.9e-5 dB that `doc/ageing_bound.md` recorded then, on the first OTA
+(it records 9.6e-6 dB on today's).
 
 The faults run shorter. `input_crossed` is aimed at `startup_tt`, the start-up row at tt alone, and the two
 `cmfb_open` entries at `pm_cm1_tt` and `pm_cm2_tt`, the common-mode rows at tt alone (see the next note).
@@ -786,3 +815,55 @@ of `input_crossed` at tt setting their length.
 The check of 4dd2240 (20447ea with text and one tidied signature, 2026-12-25, same conditions): SIGNOFF PASS
 for `beglif` (spec 25 of 25 in 1339 s, faults 6 of 6 in 214 s) and `ota`, exit 0, wall 26:32, user 10,054 s
 (168 CPU-minutes); spec/values.csv equals that of 20447ea.
+
+### The whole-period supply rejection takes the check to 38.7 minutes (attempt 6 at ci_time)
+
+`.ci/run` on a clean clone of b344bdb, which reads the supply rejection over a whole ripple period (2026-12-26,
+8 cores, empty HOME, nothing else running, `/usr/bin/time`): SIGNOFF PASS for `beglif` (lock 2 of 2, spec 25
+of 25 in 1911 s, faults 6 of 6 in 347 s) and for `ota`, datasheet written, exit 0. Wall 38:42, user 14,776 s
+(246 CPU-minutes): over both the 30 minutes and the 240 CPU-minutes.
+
+Two causes. The psrr runs are 135 cycles, not 85: 400 more cycles over the eight runs. And this machine is
+slower than the one of the earlier checks: under the same full load its stability and noise runs took 2.5 to
+2.9 minutes against 1.6 to 1.9, and its whole-filter transients about 4.9 s of CPU a clock cycle against 3.75.
+The check is bound by its CPU: the rows run eight at a time in the locked rows' order, and the last to start
+(the model bench) ended the rows. The planted faults then added 5.8 minutes, set by `input_crossed` (the
+start-up run at tt, 65 cycles) and by `nor1_fed_from_p2` (the clock generator's bench at four corners one after
+another, 220 s).
+
+Cuts, each checked on the check's own records or at tt (`signoff sim`, 2026-12-26, extracted OTAs):
+
+- The response bench reads its windows from 25 us and from 12 us after its DC step (2.6 time constants), with
+  the step at 65 us: 117 cycles, not 145. On the check's records at every corner the earlier windows read DC
+  gain, 20 kHz and 100 kHz within 0.002 dB of the bench's; the new deck at tt read -0.0231, -3.0086 and
+  -27.913 dB and 1.521 mW, against -0.0229, -3.0081, -27.913 and 1.521.
+- The model bench reads its 40 samples from 25 us: 66 cycles, not 76. On the check's records the earlier
+  window reads within 0.0005 dB at every corner; at tt the model row read 0.0024 dB against 0.0025.
+- `input_crossed` is judged on a polarity run at tt (`benches/polarity.sp`, 35 cycles from rest, the output's
+  level for a +0.1 V input, row `polarity_tt` within 5 mV of 0.1 V), where it reads -0.0997 V; the clean
+  design reads 0.0997 V. `nor1_fed_from_p2` is judged on `clk_gap_tt`, the clock generator's gap at tt alone.
+  The row `startup_tt`, kept only for the fault, is gone: `startup` holds the same figure at tt.
+- Starting the psrr window earlier was tried on the 255-cycle records and not taken: from 20 to 30 us the
+  reading spread up to 0.6 dB off the long reading at ss_hot, against 0.29 dB from 35 us.
+
+`.ci/run` on a clean clone of cfe3de2, which holds these cuts (2026-12-26, same conditions): SIGNOFF PASS for
+`beglif` (lock 2 of 2, spec 26 of 26 in 2388 s, faults 6 of 6 in 193 s) and for `ota`, datasheet written,
+exit 0. Wall 44:03, user 18,562 s (309 CPU-minutes). The fault stage fell from 347 s to 193 s as planned, but
+the same simulations ran slower than an hour before on the same machine: the eight psrr runs, unchanged, took
+779 to 869 s against 628 to 713 s, the thd run 903 s against 645, the stability runs 165 to 202 s against
+149 to 173. The check simulates about 2,820 clock cycles (it was about 2,980 in the check of b344bdb and
+2,570 in that of 4dd2240): 6.6 s of CPU a cycle here, 5.0 s an hour before, 3.9 s in the check of 4dd2240 on
+the machine of the earlier checks. At 3.9 s a cycle the same work would take about 184 CPU-minutes and, by
+the check of 4dd2240 scaled with its cycles, about 28 minutes. Measured here, the check is over both budgets:
+`ci_time` stands in `signoff/pending` with these figures.
+
+`.ci/run` on a clean clone of c54e5e3, which differs from cfe3de2 in text and the response plot only
+(2026-12-26, same conditions): SIGNOFF PASS for `beglif` (lock 2 of 2, spec 26 of 26 in 2505 s, faults 6 of 6
+in 272 s) and for `ota`, datasheet written, exit 0. Wall 47:19, user 18,929 s (315 CPU-minutes), 6.7 s of CPU a
+clock cycle. Every row's figure equals that of the check of cfe3de2, which the datasheet gives. `ci_time` stays
+open.
+
+The commits b344bdb, cfe3de2 and c54e5e3 named above were made on a machine that was shut down before they
+landed; their work was recovered as uncommitted changes and committed again in one commit on 2026-12-26
+(the one that adds this paragraph). The checks above ran on those commits, not on it; the datasheet and plots
+name them until the next clean-clone check regenerates them.
