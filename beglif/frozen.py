@@ -42,9 +42,10 @@ def dut_nets(flat) -> list[str]:
 # it. They are pinned at DC through 1e12 H to their settled values (0.04 Hz with their capacitance, an
 # open circuit across the sweep), so that neither an OTA's DC gain nor the junction leakage of the off
 # switches at 125 C (tens of pA, 51 mV through a 1 GOhm hold) moves them; every other net finds its own
-# operating point and is checked against the transient.
-DC_OPEN = ("xdut.xbq.v1p", "xdut.xbq.v1n", "voutp", "voutn", "xdut.xbq.xota1.cmc", "xdut.xbq.xota2.cmc")
-DC_OPEN_PATTERN = re.compile(r"xdut\.xbq\.(s[12][pn]|k[1456]b[pn]|xota[12]\.r[ab][pn]_t)$")
+# operating point and is checked against the transient. The biquad is xbq in beglif, the stages xbqa and
+# xbqb in beglif4, whose stage A drives ap and an.
+DC_OPEN = ("voutp", "voutn", "xdut.ap", "xdut.an")
+DC_OPEN_PATTERN = re.compile(r"xdut\.xbq[ab]?\.(v1[pn]|s[12][pn]|k[1456]b[pn]|xota[12]\.(cmc|r[ab][pn]_t))$")
 
 
 def dc_open(net: str) -> bool:
@@ -61,8 +62,9 @@ def checked(net: str) -> bool:
     return not dc_open(net) and not net.startswith(UNCHECKED_PREFIX)
 
 
-def settled_values(run: Path, head: str, flat, vdd: float) -> dict[str, dict[str, float]]:
-    """Transient with the clock running; every filter net late in phase 1 and late in phase 2 after T_SETTLE."""
+def settled_values(run: Path, head: str, flat, vdd: float, chip: str = "chip") -> dict[str, dict[str, float]]:
+    """Transient with the clock running; every filter net late in phase 1 and late in phase 2 after T_SETTLE.
+    chip: the harness's part that holds the IP (chip: beglif, chip4: beglif4)."""
     nets = dut_nets(flat)
     t_p1, t_p2 = T_SETTLE + P1_LATE, T_SETTLE + P2_LATE
 
@@ -70,7 +72,7 @@ def settled_values(run: Path, head: str, flat, vdd: float) -> dict[str, dict[str
         return f"""* stability: settling transient
 {head}
 .option {rig.TRAN_OPTIONS}
-{rig.sources()}
+{rig.sources(chip=chip)}
 .control
 set num_threads=1
 save {' '.join(f'v({n})' for n in nets)}

@@ -83,6 +83,33 @@ def design_biquad() -> Biquad:
     return plate_counts([SPICE / "tgate.spice", SPICE / "ota.spice", SPICE / "biquad.spice"])
 
 
+@dataclass(frozen=True)
+class Cascade:
+    """The fourth-order cascade beglif4: stage A, then stage B, each a Biquad of its own plate counts.
+
+    Stage A runs on swapped phases and stage B samples A's output while A holds it, so the cascade is
+    H_A(z) H_B(z) times a pure delay; the gains below are magnitudes and leave the delay out."""
+    a: Biquad
+    b: Biquad
+
+    def h(self, f, fs: float = FS) -> np.ndarray:
+        return self.a.h(f, fs) * self.b.h(f, fs)
+
+    def gain_db(self, f, fs: float = FS) -> np.ndarray:
+        return 20 * np.log10(np.abs(self.h(f, fs)))
+
+    def poles(self) -> tuple[complex, ...]:
+        """Both stages' z-plane poles, one of each conjugate pair, stage A's first."""
+        return self.a.poles() + self.b.poles()
+
+
+def design_cascade() -> Cascade:
+    """The plate counts of spice/biquad4a.spice and spice/biquad4b.spice (spice/stages.py)."""
+    cells = [SPICE / "tgate.spice", SPICE / "ota.spice"]
+    return Cascade(plate_counts(cells + [SPICE / "biquad4a.spice"], top="biquad4a"),
+                   plate_counts(cells + [SPICE / "biquad4b.spice"], top="biquad4b"))
+
+
 def unit_plate(files, top: str = "biquad") -> tuple[float, float]:
     """(w, l) in metres of the one unit plate that every branch of the biquad's netlist is built of."""
     return _plates(files, top)[1]

@@ -20,9 +20,9 @@ def harness(part: str) -> str:
     return f".lib {HARNESS} {part}"
 
 
-def sources(vin_p: str = "dc 0", vin_n: str = "dc 0", clk_level: str | None = None) -> str:
-    """The bench around `XDUT ... beglif`, with the harness's cells: a deck that takes it includes no other
-    part of benches/harness.spice.
+def sources(vin_p: str = "dc 0", vin_n: str = "dc 0", clk_level: str | None = None, chip: str = "chip") -> str:
+    """The bench around `XDUT ... beglif` (chip) or `XDUT ... beglif4` (chip4), with the harness's cells: a deck
+    that takes it includes no other part of benches/harness.spice.
 
     vin_p, vin_n: each input side's source against the common mode (VDD/2), through 1 kOhm.
     clk_level None: the 1 MHz clock runs (2 ns edges, through the chip's clock buffer) and every supply, bias
@@ -48,7 +48,7 @@ RSP sp vinp 1k
 RSN sn vinn 1k
 {clock}
 {harness('logic')}
-{harness('chip')}
+{harness(chip)}
 {harness('adc')}
 """
 

@@ -1,7 +1,7 @@
 * Beglif bench harness: what surrounds the IP on the chip, for every top-level bench. Hand-written.
 * Not part of the IP. Take it by part, `.lib $ROOT/benches/harness.spice PART` (an .include of the whole
-* file fails): cells, supplies, clock, logic, chip, adc, in that order among the deck's own lines. The deck
-* brings its ramp (node ramp, 0 to 1), the IP's supply (vdd), the input common mode (cm) and its input
+* file fails): cells, supplies, clock, logic, chip (chip4 for the cascade), adc, in that order among the
+* deck's own lines. The deck brings its ramp (node ramp, 0 to 1), the IP's supply (vdd), the input common mode (cm) and its input
 * through the front end's 1 kOhm per side, and its own clock and logic supply where it does not take them.
 * Keep the voltage sources (V, and B with V =) of the parts and the deck in this order: another order
 * changes the transient's time steps.
@@ -54,6 +54,13 @@ XCLKDRV clks clk vddd 0 clkdrv
 RIREF iref 0 10meg
 XDUT vinp vinn voutp voutn clk phs iref vdd 0 beglif
 .endl chip
+
+.lib chip4
+* as chip, with the fourth-order cascade beglif4 (the same ports) as the IP
+XCLKDRV clks clk vddd 0 clkdrv
+RIREF iref 0 10meg
+XDUT vinp vinn voutp voutn clk phs iref vdd 0 beglif4
+.endl chip4
 
 .lib adc
 * the ADC's two sampling inputs, on its own supply and reference
