@@ -49,6 +49,7 @@ Xpd1_n a1n a1 vss vss sg13_hv_nmos w=1u l=0.45u
 Xpd1_p a1n a1 vdd vdd sg13_hv_pmos w=2.5u l=0.4u
 * Drivers: 2 um / 5 um switch 140-190 fF in about 1 ns at tt. Each line carries 12 TG gates of its
 * kind (3.4 fF NMOS, 7.2 fF PMOS) and about 100 fF of wire: about 140 fF on pN / pNd, 190 fF on pNb / pNdb.
+* In beglif4 each line carries 24 gates and 160 fF (240 and 330 fF), and the clock rows still hold.
 Xdp1_n p1 a1n vss vss sg13_hv_nmos w=2u l=0.45u
 Xdp1_p p1 a1n vdd vdd sg13_hv_pmos w=5u l=0.4u
 Xdp1b_n p1b a1 vss vss sg13_hv_nmos w=2u l=0.45u
