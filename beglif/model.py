@@ -11,10 +11,13 @@ with K1 = C1/CA, K6 = C6/CA, K5 = C5/CB, K4 = C4/CB. The capacitors are counted 
 biquad's netlist. Around H(z): the prefilter, the source loading and the OTAs' finite gain and settling
 (`Filter`), the spread from the unit plates' mismatch (`mismatch_sigma_db`), the noise of every phase
 (`noise_uvrms`), each OTA's slow input errors and 1/f noise through `offset_transfer`, and the supply's
-paths to the output through mismatch (`supply_coupling`).
+paths to the output through mismatch (`supply_coupling`). The fourth-order cascade beglif4 is two such biquads,
+stage A on swapped phases and stage B sampling A's output while A holds it: H_A(z) H_B(z) (`Cascade`), its
+loading, finite gain and settling (`CascadeFilter`) and its noise (`cascade_noise_uvrms`).
 """
 from __future__ import annotations
 
+import dataclasses
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -179,6 +182,20 @@ def sampled_loading(r: float, c_pre: float, c_branch: float, fs: float = FS) -> 
     return float(1.0 - a1 * (1 - ratio) / (1 - a1 * a2 * ratio))
 
 
+def finite_gain(plates: Biquad, a0: float) -> float:
+    """1 - eps_A of the biquad's two integrators at an OTA DC gain a0: eps_A = [(1 + K1 + K6) + (1 + K4 + K5)] / a0."""
+    k1, k4, k5, k6 = plates.k
+    return 1.0 - ((1 + k1 + k6) + (1 + k4 + k5)) / a0
+
+
+def settling(plates: Biquad, gbw: float, t: float) -> float:
+    """1 - eps_s of the biquad's two integrators, each settling for t at the OTA's unity-gain frequency gbw (Hz)
+    times its feedback factor: eps_s = exp(-2 pi gbw t / (1 + K1 + K6)) + exp(-2 pi gbw t / (1 + K4 + K5))."""
+    k1, k4, k5, k6 = plates.k
+    eps = sum(np.exp(-2 * np.pi * gbw * t / (1 + a + b)) for a, b in ((k1, k6), (k4, k5)))
+    return 1.0 - float(eps)
+
+
 @dataclass(frozen=True)
 class Filter:
     """The whole filter: the biquad's H(z), the prefilter, the source loading and the OTAs' finite gain
@@ -208,19 +225,103 @@ class Filter:
 
     @property
     def finite_gain(self) -> float:
-        k1, k4, k5, k6 = self.plates.k
-        return 1.0 - ((1 + k1 + k6) + (1 + k4 + k5)) / self.a0
+        return finite_gain(self.plates, self.a0)
 
     @property
     def settling(self) -> float:
-        k1, k4, k5, k6 = self.plates.k
-        eps = sum(np.exp(-2 * np.pi * self.gbw * self.t_settle / (1 + a + b)) for a, b in ((k1, k6), (k4, k5)))
-        return 1.0 - float(eps)
+        return settling(self.plates, self.gbw, self.t_settle)
 
     def gain_db(self, f) -> np.ndarray:
         mag = (np.abs(self.plates.h(f, self.fs)) * self.prefilter_mag * self.loading * self.finite_gain
                * self.settling)
         return 20 * np.log10(mag)
+
+
+# The OTA bench's load, 3 pF a side (benches/ota_fixture/load.spice): its GBW is read there.
+C_OTA_BENCH = 3e-12
+# The ADC's sampling capacitor a side (benches/harness.spice, adcload).
+C_ADC = 2e-12
+
+
+def hold_settling(gbw: float, c_load: float, t: float, c_bench: float = C_OTA_BENCH) -> float:
+    """1 - eps_h of an OTA2 that holds its output (feedback factor 1) onto c_load (F) for t: a single-stage OTA's
+    unity-gain frequency gm / C moves from the bench's gbw at c_bench to gbw c_bench / c_load, and
+    eps_h = exp(-2 pi gbw (c_bench / c_load) t)."""
+    return 1.0 - float(np.exp(-2 * np.pi * gbw * c_bench / c_load * t))
+
+
+@dataclass(frozen=True)
+class CascadeFilter:
+    """The whole cascade beglif4: the prefilter, stage A's input loading, and each stage's H(z) with its OTAs'
+    finite gain and settling, and its OTA2's settling in the hold onto the load that reads it,
+
+        gain(f) = |H_A(z) H_B(z)| * |P(f)| * L * prod over stages (1 - eps_A) (1 - eps_s) (1 - eps_h)
+
+    L from `sampled_loading` with stage A's C1 on the prefilter node; eps_A and eps_s of each stage as in `Filter`
+    (`finite_gain`, `settling`); eps_h from `hold_settling` with the hold loads of `hold_load`: stage A's OTA2
+    holds onto its own C6 and stage B's C1, which samples it on p1d; stage B's OTA2 onto its C6 and the ADC."""
+    stages: Cascade
+    prefilter_mag: float | np.ndarray  # |P(f)| at the figure's frequency (or each of them)
+    r_source: float          # Rs + Rpre, ohm
+    c_unit: float            # one plate at the corner, F
+    prefilter_pole: float    # the prefilter's -3 dB frequency with the source, Hz
+    a0: float                # OTA DC gain, V/V
+    gbw: float = np.inf      # OTA unity-gain frequency with the bench's load, Hz
+    t_settle: float = 0.45e-6
+    c_adc: float = C_ADC
+    fs: float = FS
+
+    def __post_init__(self) -> None:
+        if not isinstance(self.stages, Cascade):
+            raise ModelError(f"stages {self.stages!r} is not a Cascade")
+        mag = np.asarray(self.prefilter_mag, dtype=float)
+        if not (np.all(np.isfinite(mag)) and np.all(mag > 0)):
+            raise ModelError(f"prefilter transfer {self.prefilter_mag} is not a magnitude")
+        for name in ("r_source", "c_unit", "prefilter_pole", "a0", "gbw", "t_settle", "c_adc", "fs"):
+            x = getattr(self, name)
+            if not isinstance(x, (int, float, np.floating, np.integer)) or np.isnan(x) or x < 0:
+                raise ModelError(f"{name} = {x!r} is not a value of the cascade")
+        for name in ("c_unit", "prefilter_pole", "a0", "gbw", "t_settle", "c_adc", "fs"):
+            if not getattr(self, name) > 0:
+                raise ModelError(f"{name} = {getattr(self, name)!r} must be above zero")
+
+    @property
+    def loading(self) -> float:
+        """L of stage A's input branch (C1 of stage A) on the prefilter node."""
+        c_pre = 1.0 / (2 * np.pi * self.r_source * self.prefilter_pole) if self.r_source > 0 else 0.0
+        return sampled_loading(self.r_source, c_pre, self.stages.a.C1 * self.c_unit, self.fs)
+
+    @property
+    def hold_load(self) -> dict[str, float]:
+        """The capacitance (F, a side) that each stage's OTA2 drives while it holds: 'a' its C6 and stage B's C1,
+        'b' its C6 and the ADC."""
+        a, b = self.stages.a, self.stages.b
+        return {"a": (a.C6 + b.C1) * self.c_unit, "b": b.C6 * self.c_unit + self.c_adc}
+
+    @property
+    def finite_gain(self) -> dict[str, float]:
+        return {"a": finite_gain(self.stages.a, self.a0), "b": finite_gain(self.stages.b, self.a0)}
+
+    @property
+    def settling(self) -> dict[str, float]:
+        return {"a": settling(self.stages.a, self.gbw, self.t_settle),
+                "b": settling(self.stages.b, self.gbw, self.t_settle)}
+
+    @property
+    def hold(self) -> dict[str, float]:
+        return {s: hold_settling(self.gbw, c, self.t_settle) for s, c in self.hold_load.items()}
+
+    def factors_db(self) -> dict[str, float]:
+        """Each factor of the gain but H(z) and P(f), in dB: loading, finite_gain_a, ..., hold_b."""
+        out = {"loading": 20 * np.log10(self.loading)}
+        for name in ("finite_gain", "settling", "hold"):
+            for s, x in getattr(self, name).items():
+                out[f"{name}_{s}"] = 20 * np.log10(x)
+        return out
+
+    def gain_db(self, f) -> np.ndarray:
+        return (self.stages.gain_db(f, self.fs) + 20 * np.log10(self.prefilter_mag)
+                + sum(self.factors_db().values()))
 
 
 # ---------------------------------------------------------------- capacitor mismatch
@@ -353,6 +454,61 @@ def noise_uvrms(plates: Biquad, sampled: SampledNoise, flicker=(0.0, 0.0), band=
             raise ModelError(f"1/f coefficient {kf} is not a density")
     f = np.logspace(np.log10(band[0]), np.log10(band[1]), 4000)
     parts = {name: float(np.trapezoid(s, f)) for name, s in noise_density(plates, sampled, f, flicker, fs).items()}
+    out = {name: 1e6 * np.sqrt(v) for name, v in parts.items()}
+    out["total"] = 1e6 * np.sqrt(sum(parts.values()))
+    return out
+
+
+# The cascade: stage A is the biquad above whose output stage B's C1 reads in place of the ADC. At the end of
+# the clock's phase 1 (A's phase 2) B's C1 and A's C6 both hold A's output. B's input sample, nA1 of B, is then
+# A's d referred to A's output (v1 of B is VCM less A's output): d_A = -nA1_B / K1_B, and
+# cov(nA2_A, d_A) = -cov(nA2_A, nA1_B) / K1_B. Stage A's parts reach the output through |H_B|^2.
+
+
+@dataclass(frozen=True)
+class CascadeSampledNoise:
+    """Variances (V^2, differential) that the cascade's phase ends leave, each stage in its own phases (stage A's
+    phase 1 is the clock's phase 2): `a` and `b` as `SampledNoise`, where a.d and a.cov_a2_d are not read (stage
+    B's C1 reads A's output: b.a1 and cov_a2a_a1b give them), and cov_a2a_a1b = cov(nA2 of A, nA1 of B)."""
+    a: SampledNoise
+    b: SampledNoise
+    cov_a2a_a1b: float
+
+    def stages(self, cascade: Cascade) -> tuple[SampledNoise, SampledNoise]:
+        """(stage A's, stage B's) SampledNoise for `noise_density`: A's d is B's input sample referred to A's
+        output, and B's own input sample is left out of B."""
+        for s in (self.a, self.b):
+            s.check()
+        c = self.cov_a2a_a1b
+        if not np.isfinite(c) or c * c > self.a.a2 * self.b.a1 * (1 + 1e-6):
+            raise ModelError(f"cov(nA2 of A, nA1 of B) = {c} exceeds the product of their deviations")
+        k1b = cascade.b.k[0]
+        a = dataclasses.replace(self.a, d=self.b.a1 / k1b**2, cov_a2_d=-c / k1b)
+        b = dataclasses.replace(self.b, a1=0.0)
+        return a, b
+
+
+def cascade_noise_density(cascade: Cascade, sampled: CascadeSampledNoise, f, flicker=(0.0, 0.0),
+                          fs: float = FS) -> dict:
+    """One-sided output density (V^2/Hz) of each part at f: stage A's parts of `noise_density` (its output as
+    stage B samples it, 'a_ota2_hold', among them) times |H_B|^2, then stage B's own (b_...). flicker as in
+    `noise_density`, the same for the four OTAs."""
+    a, b = sampled.stages(cascade)
+    hb2 = np.abs(cascade.b.h(f, fs)) ** 2
+    parts = {f"a_{name}": s * hb2 for name, s in noise_density(cascade.a, a, f, flicker, fs).items()}
+    parts.update({f"b_{name}": s for name, s in noise_density(cascade.b, b, f, flicker, fs).items()})
+    return parts
+
+
+def cascade_noise_uvrms(cascade: Cascade, sampled: CascadeSampledNoise, flicker=(0.0, 0.0), band=NOISE_BAND,
+                        fs: float = FS) -> dict:
+    """Integrated output noise (uV rms) of each part of `cascade_noise_density` and their total over the band."""
+    for kf in flicker:
+        if not (np.isfinite(kf) and kf >= 0):
+            raise ModelError(f"1/f coefficient {kf} is not a density")
+    f = np.logspace(np.log10(band[0]), np.log10(band[1]), 4000)
+    parts = {name: float(np.trapezoid(s, f))
+             for name, s in cascade_noise_density(cascade, sampled, f, flicker, fs).items()}
     out = {name: 1e6 * np.sqrt(v) for name, v in parts.items()}
     out["total"] = 1e6 * np.sqrt(sum(parts.values()))
     return out
