@@ -8,7 +8,7 @@ CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: sim check test signoff ageing ageing-bound layout extracted layout-plot datasheet crossings
-.PHONY: ota-mismatch mc psrr-mc psrr-window offset-mc thd-2vpp clean
+.PHONY: ota-mismatch mc psrr-mc psrr-window offset-mc thd-2vpp cascade-corners clean
 
 # the main job: the filter's response at typical, with its plot (schematic, transistors)
 sim: extracted
@@ -19,10 +19,20 @@ test:
 	$(PY) -m pytest -q tests
 
 # pytest, the layout from source and its own rule script, then signoff run on every configuration, then the
-# datasheet from that run into build/datasheet/ (the committed one is `make datasheet`'s)
+# datasheet from those runs into build/datasheet/ (the committed one is `make datasheet`'s). The filter and the
+# cascade run side by side, each with its share of the 8 cores (SIDE_JOBS); each log is printed once both have
+# ended, and either one's failure fails the check. The other configurations follow, one at a time.
+SIDE := signoff/beglif.toml signoff/beglif4.toml
+SIDE_JOBS := 5 3
 check: test extracted
 	$(PY) layout/rules.py build/layout/ota.gds
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@mkdir -p build/check; set -- $(SIDE_JOBS); pids=""; \
+	for c in $(SIDE); do n=$$(basename $$c .toml); \
+	  signoff run $$c -j $$1 > build/check/$$n.log 2>&1 & pids="$$pids $$!"; shift; done; \
+	rc=0; for p in $$pids; do wait $$p || rc=1; done; \
+	for c in $(SIDE); do echo "== signoff run $$c"; cat build/check/$$(basename $$c .toml).log; done; \
+	exit $$rc
+	@set -e; for c in $(filter-out $(SIDE),$(CONFIGS)); do echo "== signoff run $$c"; signoff run $$c; done
 	$(PY) -m doc.datasheet --out build/datasheet/datasheet.md --plots build/datasheet/plots
 
 # the ageing flow at ss_hot (stress at tt, 3.6 V, 125 C), then the table of the top ten shifts and its PNG
@@ -115,6 +125,23 @@ offset-mc: extracted
 # above -60 dB is recorded; a run that fails or prints no figures is recorded too, and fails the target.
 thd-2vpp: extracted
 	$(PY) -m benches.thd_2vpp build/thd_2vpp doc/thd_2vpp.md
+
+# the cascade's transistor rows at every corner, outside CI: the step, tone20k, tone100k and thd benches of
+# signoff/beglif4.toml on the nominal models and its psrr bench on mismatch seeds 1 and 2 (--samples 2), at tt,
+# ss_hot, ss_cold and ff_cold. The five signoff sims run side by side, eight ngspice in all (the step bench runs
+# its two records side by side, so -j 1): 24 runs of 100 to 150 cycles, an estimated 5 CPU-hours and 1 hour on
+# 8 cores. Each bench's runs go under build/cascade/BENCH, its time in build/cascade/BENCH.time;
+# benches/cascade_corners.py writes doc/cascade.md. A figure outside its row is recorded; a run that is missing
+# or printed no figures fails the target.
+.PHONY: cascade-corners
+CASCADE_CORNERS := tt,ss_hot,ss_cold,ff_cold
+CASCADE_RUNS := step:1 tone20k:1 tone100k:1 thd:2 psrr:2
+cascade-corners: extracted
+	rm -rf build/cascade; mkdir -p build/cascade
+	for r in $(CASCADE_RUNS); do b=$${r%:*}; j=$${r#*:}; s=$$( [ $$b = psrr ] && echo "--samples 2"); \
+	  /usr/bin/time -f "%e %U %S" -o build/cascade/$$b.time signoff sim signoff/beglif4.toml $$b \
+	    --corner $(CASCADE_CORNERS) $$s -j $$j --out build/cascade/$$b > build/cascade/$$b.log 2>&1 & done; wait
+	$(PY) -m benches.cascade_corners build/cascade doc/cascade.md
 
 clean:
 	rm -rf build spec

@@ -62,11 +62,20 @@ def checked(net: str) -> bool:
     return not dc_open(net) and not net.startswith(UNCHECKED_PREFIX)
 
 
-def settled_values(run: Path, head: str, flat, vdd: float, chip: str = "chip") -> dict[str, dict[str, float]]:
-    """Transient with the clock running; every filter net late in phase 1 and late in phase 2 after T_SETTLE.
+def settled_values(run: Path, head: str, flat, vdd: float, chip: str = "chip",
+                   t_settle: float = T_SETTLE) -> dict[str, dict[str, float]]:
+    """Transient with the clock running; every filter net late in phase 1 and late in phase 2 after t_settle.
     chip: the harness's part that holds the IP (chip: beglif, chip4: beglif4)."""
+    return settled_at(run, head, flat, vdd, (t_settle,), chip)[t_settle]
+
+
+def settled_at(run: Path, head: str, flat, vdd: float, times, chip: str = "chip"
+               ) -> dict[float, dict[str, dict[str, float]]]:
+    """One transient with the clock running to the last of times (s); for each time, every filter net late
+    in phase 1 and late in phase 2 of the cycle that starts there: {time: {phase: {net: V}}}."""
     nets = dut_nets(flat)
-    t_p1, t_p2 = T_SETTLE + P1_LATE, T_SETTLE + P2_LATE
+    times = sorted(times)
+    t_from, t_to = times[0] + P1_LATE, times[-1] + P2_LATE
 
     def deck(max_step: str) -> str:
         return f"""* stability: settling transient
@@ -76,7 +85,7 @@ def settled_values(run: Path, head: str, flat, vdd: float, chip: str = "chip") -
 .control
 set num_threads=1
 save {' '.join(f'v({n})' for n in nets)}
-tran 5n {t_p2 + 0.02e-6} {t_p1 - 0.05e-6} {max_step} uic
+tran 5n {t_to + 0.02e-6} {t_from - 0.05e-6} {max_step} uic
 write settle.raw
 .endc
 .end
@@ -86,8 +95,9 @@ write settle.raw
         print(f"settle_note: {note}; the settled values come from the run with a {step} maximum step")
     raw = read_raw(run / "settle.raw")
     t = raw.time
-    return {ph: {n: float(np.interp(tp, t, raw[n])) for n in nets}
-            for ph, tp in (("p1", t_p1), ("p2", t_p2))}
+    return {ts: {ph: {n: float(np.interp(ts + late, t, raw[n])) for n in nets}
+                 for ph, late in (("p1", P1_LATE), ("p2", P2_LATE))}
+            for ts in times}
 
 
 def hold_lines(held: dict[str, float]) -> list[str]:
@@ -137,6 +147,28 @@ def op_check(op, held: dict[str, float], where: str) -> float:
         raise OpError(f"{where}: .op differs from the settled transient by {err * 1e3:.1f} mV at {net} "
                       f"(limit {OP_LIMIT_MV:g} mV)", err)
     return err
+
+
+def settle_drift(early: dict[str, dict[str, float]], late: dict[str, dict[str, float]]
+                 ) -> tuple[float, str, str]:
+    """(largest |late - early| in V, its phase, its net) over every net of both phases: how far the values
+    settled at one time still move by a later one. Both maps are {phase: {net: V}} with the same phases
+    and nets; a phase or net missing from either, or a value that is not finite, raises OpError."""
+    if not early or set(early) != set(late):
+        raise OpError(f"phases {sorted(early)} and {sorted(late)} differ or are none")
+    worst = None
+    for ph in sorted(early):
+        a, b = early[ph], late[ph]
+        if not a or set(a) != set(b):
+            diff = sorted(set(a) ^ set(b))
+            raise OpError(f"{ph}: the nets differ ({len(diff)}, e.g. {diff[0] if diff else 'none given'})")
+        for n in sorted(a):
+            d = abs(b[n] - a[n])
+            if not np.isfinite(d):
+                raise OpError(f"{ph}: {n} is not finite")
+            if worst is None or d > worst[0]:
+                worst = (d, ph, n)
+    return worst
 
 
 # ngspice's `wrnodev` file: a comment header with the time, then one `.ic v(NET) = VALUE` line a node

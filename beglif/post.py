@@ -43,3 +43,17 @@ def window(times, values, t0, t1):
     """The samples whose instants lie in [t0, t1)."""
     sel = (times >= t0) & (times < t1)
     return values[sel]
+
+
+# The cascade's records are read from 50 us: 2.5 time constants (21 us) of its slowest pole pair after the start.
+CASCADE_READ = 50e-6
+
+
+def ringing_window(times, values, t0, n, freqs, poles, drift=False) -> measure.Ringing:
+    """Offset and tones of the n samples whose instants lie in [t0, t0 + n periods), read beside the free
+    ringing of every pole pair given (beglif.measure.tones_ringing, with a linear drift if asked). A window
+    that does not hold exactly n samples raises MeasureError."""
+    rec = window(times, values, t0, t0 + n * PERIOD)
+    if len(rec) != n:
+        raise measure.MeasureError(f"expected {n} samples from {t0 * 1e6:g} us, found {len(rec)}")
+    return measure.tones_ringing(rec, FS, freqs, poles, drift=drift)

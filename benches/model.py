@@ -30,6 +30,7 @@ import numpy as np
 
 from beglif import model, rig
 from beglif import post as pl
+from beglif.blocks import ota_deck, prefilter_deck
 from beglif.figures import figure
 from beglif.measure import tones_ringing
 from beglif.raw import read_raw, run_ngspice, run_transient
@@ -47,34 +48,6 @@ FS = model.FS
 KIT_CAP_MISMATCH = "ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod_mismatch.lib"
 
 
-def prefilter_deck(head: str, unit: tuple[float, float]) -> str:
-    """The prefilter alone: DC resistance of one leg, AC transfer from the source at 20 kHz and its -3 dB
-    frequency; and the biquad's unit plate (w, l), both as the netlists draw them."""
-    return f"""* model: prefilter at the corner
-{head}
-{rig.prefilter_fixture(RS)}* one unit plate of the biquad
-VCU cu 0 dc 0 ac 1
-XCU cu 0 cap_cmim w={unit[0]:.6g} l={unit[1]:.6g}
-.control
-set num_threads=1
-op
-let rleg = 1m / i(vam)
-echo "rleg_ohm = $&rleg"
-ac lin 1 {F:g} {F:g}
-let p = (v(outp) - v(outn))
-let pmag = abs(p)
-let cu = abs(imag(i(vcu))) / (2 * pi * {F:g})
-echo "p_mag = $&pmag"
-echo "cu_f = $&cu"
-ac dec 100 10k 100meg
-let pdb = db(v(outp) - v(outn))
-meas ac pole_hz when pdb=-3.0103 fall=1
-echo "pole_hz = $&pole_hz"
-.endc
-.end
-"""
-
-
 def tone_deck(head: str, max_step: str = "10n") -> str:
     a = AMP / 2
     return f"""* model: the whole filter on transistors, 20 kHz tone of {AMP:g} V peak differential
@@ -90,11 +63,6 @@ write tone.raw
 .endc
 .end
 """
-
-
-def ota_deck(head: str) -> str:
-    """benches/ota_ac.sp with its own model and cell lines replaced by the corner's."""
-    return rig.at_corner("ota_ac.sp", head)
 
 
 def main() -> int:

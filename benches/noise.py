@@ -1,6 +1,7 @@
 """Beglif noise bench (command): integrated output noise, 10 Hz to 100 kHz, from the model, with the
 sampled noise estimated from .noise. An estimate: ngspice has no periodic noise analysis, and its devices
-are silent in transient.
+are silent in transient. `python3 -m benches.noise` reads beglif; `python3 -m benches.noise beglif4` the
+cascade, whose two stages each have the probes below (na_a, nb_a of stage A, na_b, nb_b of stage B).
 
 1. The whole filter, flattened, settles as in the stability bench, and is frozen in each phase with every
    net held at its settled value (beglif.frozen: hold_lines). The frozen .op must match the settled
@@ -19,6 +20,10 @@ are silent in transient.
    100 kHz; each OTA's Kf / f enters the model as a slow offset of that OTA (beglif.model).
 5. The model (beglif.model.noise_uvrms) shapes each part by its transfer to the output and integrates from
    10 Hz to 100 kHz.
+In the cascade (beglif.model.cascade_noise_uvrms) stage A runs on swapped phases, so its phase 1 is the clock's
+phase 2. At the end of the clock's phase 1 stage A's C6 and stage B's C1 both hold A's output: .noise of
+na_a + na_b gives their covariance. The model shapes stage A's parts by A's transfer and then B's, and stage
+B's by B's own; d is stage B's output as the ADC reads it.
 Figures: out_uvrms (model) and each part's share, the sampled variances, the OTA's densities, op_error_mv.
 Exits non-zero when a simulation or a check fails.
 """
@@ -28,6 +33,7 @@ import dataclasses
 import json
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -47,6 +53,30 @@ CAPS = {"C1": ("k1bp", "k1ap"), "C6": ("k6bp", "k6ap"), "C5": ("k5bp", "k5ap"), 
 PROBES = {"na": ("CA", ("C1", "C6")), "nb": ("CB", ("C5", "C4"))}
 # what each frozen phase measures; nad = nA + d gives cov(nA2, d)
 MEASURED = {"p1": ("na", "nb"), "p2": ("na", "nb", "d", "nad")}
+
+
+@dataclass(frozen=True)
+class Top:
+    """A top level the bench reads: its subcircuit and the files above the cells, the harness's part that holds
+    it, its stages (probe suffix: the stage's instance under the top and its subcircuit), what each frozen
+    phase measures, and the probes that add two others (for a covariance)."""
+    name: str
+    files: tuple[str, ...]
+    chip: str
+    stages: dict[str, tuple[str, str]]
+    measured: dict[str, tuple[str, ...]]
+    sums: dict[str, tuple[str, str]]
+
+
+TOPS = {
+    "beglif": Top("beglif", ("biquad.spice", "beglif.spice"), "chip", {"": ("xbq", "biquad")}, MEASURED,
+                  {"nad": ("na", "d")}),
+    # na_ab = nA of A + nA of B at the end of phase 1 (A's C6 and B's C1 hold A's output); nad_b = nA of B + d
+    "beglif4": Top("beglif4", ("biquad4a.spice", "biquad4b.spice", "beglif4.spice"), "chip4",
+                   {"_a": ("xbqa", "biquad4a"), "_b": ("xbqb", "biquad4b")},
+                   {"p1": ("na_a", "nb_a", "na_b", "nb_b", "na_ab"), "p2": ("na_a", "nb_a", "na_b", "nb_b", "d", "nad_b")},
+                   {"na_ab": ("na_a", "na_b"), "nad_b": ("na_b", "d")}),
+}
 OTA_FIT_BAND = (10.0, 100e3)
 OTA_FIT_TOLERANCE = 0.25   # largest relative misfit of white + Kf / f over the fit band
 
@@ -55,11 +85,12 @@ class NoiseError(Exception):
     """A variance, density or capacitance that is missing, not a number, or below its kT/C floor."""
 
 
-def branch_plates(flat, plates: model.Biquad) -> dict[str, list[str]]:
-    """The flat names of each branch's cap_cmim plates in half p; their count must be the model's."""
+def branch_plates(flat, plates: model.Biquad, stage: str = "xbq") -> dict[str, list[str]]:
+    """The flat names of each branch's cap_cmim plates in half p of the stage (its instance under the top); their
+    count must be the model's."""
     out = {}
     for name, (top, bot) in CAPS.items():
-        nets = [f"{flat.instance}.xbq.{top}", f"{flat.instance}.xbq.{bot}"]
+        nets = [f"{flat.instance}.{stage}.{top}", f"{flat.instance}.{stage}.{bot}"]
         out[name] = [leaf.name for leaf in flat.leaves if leaf.model == "cap_cmim" and leaf.nets[:2] == nets]
         if len(out[name]) != getattr(plates, name):
             raise NoiseError(f"{name}: {len(out[name])} plates between {nets[0]} and {nets[1]}, "
@@ -74,15 +105,19 @@ def cap_diff(name: str, inst: str = "xdut.xbq") -> str:
     return f"(v({inst}.{top})-v({inst}.{bot})-v({inst}.{tn})+v({inst}.{bn}))"
 
 
-def probe_lines(plates: model.Biquad) -> list[str]:
-    """Bench-only probes: behavioural sources that read node voltages and drive only their own node."""
+def probe_lines(plates: dict[str, model.Biquad], top: Top = TOPS["beglif"]) -> list[str]:
+    """Bench-only probes: behavioural sources that read node voltages and drive only their own node. plates: each
+    stage's counts by its probe suffix."""
     lines = []
-    for probe, (integ, branches) in PROBES.items():
-        c_int = getattr(plates, integ)
-        terms = " + ".join(f"{getattr(plates, b) / c_int:.10g}*{cap_diff(b)}" for b in branches)
-        lines.append(f"B{probe.upper()} {probe} 0 V = {terms}")
+    for suffix, (inst, _) in top.stages.items():
+        for probe, (integ, branches) in PROBES.items():
+            c_int = getattr(plates[suffix], integ)
+            terms = " + ".join(f"{getattr(plates[suffix], b) / c_int:.10g}*{cap_diff(b, f'xdut.{inst}')}"
+                               for b in branches)
+            lines.append(f"B{(probe + suffix).upper()} {probe}{suffix} 0 V = {terms}")
     lines.append("BD d 0 V = v(adcp)-v(adcn)")
-    lines.append("BNAD nad 0 V = v(na)+v(d)")
+    for name, (x, y) in top.sums.items():
+        lines.append(f"B{name.upper()} {name} 0 V = v({x})+v({y})")
     return lines
 
 
@@ -107,8 +142,10 @@ def quiet_adc(bench: str) -> str:
     return bench.replace(ADC_LINE, QUIET_ADC)
 
 
-def noise_deck(head: str, flat, held: dict[str, float], clk_level: float, plates: model.Biquad,
-               plate_names: dict[str, list[str]], probes) -> str:
+def noise_deck(head: str, flat, held: dict[str, float], clk_level: float, plates: dict[str, model.Biquad],
+               plate_names: dict[str, list[str]], probes, top: Top = TOPS["beglif"]) -> str:
+    """One frozen phase: .op, then .noise of each probe. plates: each stage's counts by its probe suffix;
+    plate_names: the plates of each branch by its name and suffix (C1, C1_a, ...)."""
     analyses = []
     for probe in probes:
         # each noise analysis leaves its totals plot the current one (an `op` or `alter` renumbers the plots)
@@ -117,8 +154,8 @@ def noise_deck(head: str, flat, held: dict[str, float], clk_level: float, plates
                         f'echo "s2_{probe} = $&s2_{probe}"')
     # each plate's capacitance at the corner: the kit's cap_cmim holds one capacitor, c1
     caps = [f"let c_{name} = {' + '.join(f'@c.{p}.c1[capacitance]' for p in plate_names[name])}\n"
-            f'echo "c_{name} = $&c_{name}"' for name in CAPS]
-    bench = rig.sources(clk_level=f'{clk_level:g}')
+            f'echo "c_{name} = $&c_{name}"' for name in plate_names]
+    bench = rig.sources(clk_level=f'{clk_level:g}', chip=top.chip)
     ron = ""
     if "d" in probes:
         bench = quiet_adc(bench)
@@ -128,7 +165,7 @@ def noise_deck(head: str, flat, held: dict[str, float], clk_level: float, plates
 {flat.spice()}
 {bench}
 {chr(10).join(frozen.hold_lines(held))}
-{chr(10).join(probe_lines(plates))}
+{chr(10).join(probe_lines(plates, top))}
 * the input that .noise refers to: a source of its own, apart from the circuit (only output noise is read)
 VNIN nin 0 dc 0 ac 1
 RNIN nin 0 1k
@@ -164,6 +201,17 @@ def sampled_noise(s2: dict[str, dict[str, float]]) -> model.SampledNoise:
     p1, p2 = s2["p1"], s2["p2"]
     return model.SampledNoise(a1=p1["na"], a2=p2["na"], b1=p1["nb"], b2=p2["nb"], d=p2["d"],
                               cov_a2_d=(p2["nad"] - p2["na"] - p2["d"]) / 2)
+
+
+def cascade_sampled_noise(s2: dict[str, dict[str, float]]) -> model.CascadeSampledNoise:
+    """The cascade model's sampled variances from the two clock phases' printed ones, each stage in its own
+    phases: stage A's phase 1 is the clock's phase 2. Stage A's d is not measured (the model takes it from
+    stage B's input sample)."""
+    p1, p2 = s2["p1"], s2["p2"]
+    a = model.SampledNoise(a1=p2["na_a"], a2=p1["na_a"], b1=p2["nb_a"], b2=p1["nb_a"], d=0.0, cov_a2_d=0.0)
+    b = model.SampledNoise(a1=p1["na_b"], a2=p2["na_b"], b1=p1["nb_b"], b2=p2["nb_b"], d=p2["d"],
+                           cov_a2_d=(p2["nad_b"] - p2["na_b"] - p2["d"]) / 2)
+    return model.CascadeSampledNoise(a, b, cov_a2a_a1b=(p1["na_ab"] - p1["na_a"] - p1["na_b"]) / 2)
 
 
 def ktc_floor(cap: dict[str, float], plates: model.Biquad, temp_c: float) -> dict[str, float]:
@@ -233,18 +281,25 @@ def read_density(path: Path) -> tuple[np.ndarray, np.ndarray]:
     return data[:, 0], data[:, 1]
 
 
-def main() -> int:
+def main(argv: list[str]) -> int:
+    if len(argv) > 1 or (argv and argv[0] not in TOPS):
+        raise SystemExit(f"noise: expected no argument or one of {', '.join(TOPS)}, got {' '.join(argv)}")
+    top = TOPS[argv[0] if argv else "beglif"]
     run = Path(os.environ["SIGNOFF_DIR"])
     header, cells = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
     head = f".include {header}\n.include {cells}"
-    flat = flatten([cells, ROOT / "spice" / "biquad.spice", ROOT / "spice" / "beglif.spice"], "beglif")
-    plates = model.plate_counts([cells, ROOT / "spice" / "biquad.spice"])
+    flat = flatten([cells] + [ROOT / "spice" / f for f in top.files], top.name)
+    plates = {suffix: model.plate_counts([cells, ROOT / "spice" / f"{sub}.spice"], top=sub)
+              for suffix, (_, sub) in top.stages.items()}
+    plate_names = {}
     try:
-        plate_names = branch_plates(flat, plates)
+        for suffix, (inst, _) in top.stages.items():
+            names = branch_plates(flat, plates[suffix], inst)
+            plate_names.update({name + suffix: plist for name, plist in names.items()})
     except NoiseError as e:
         raise SystemExit(f"noise: {e}") from None
-    values = frozen.settled_values(run, head + "\n" + flat.spice(), flat, vdd)
+    values = frozen.settled_values(run, head + "\n" + flat.spice(), flat, vdd, chip=top.chip)
 
     s2, cap = {}, {}
     worst_op = 0.0
@@ -252,7 +307,7 @@ def main() -> int:
     for phase, clk_level in zip(frozen.PHASES, (vdd, 0.0)):
         sub = run / f"noise_{phase}"
         sub.mkdir(exist_ok=True)
-        deck = noise_deck(head, flat, values[phase], clk_level, plates, plate_names, MEASURED[phase])
+        deck = noise_deck(head, flat, values[phase], clk_level, plates, plate_names, top.measured[phase], top)
         log = run_ngspice(deck, sub, "noise")
         try:
             worst_op = max(worst_op, frozen.op_check(read_raw(sub / "op.raw"), values[phase], f"noise {phase}"))
@@ -262,28 +317,39 @@ def main() -> int:
             worst_op = max(worst_op, e.error_v)
             failures.append(str(e))
         try:
-            s2[phase] = printed(log, "s2", MEASURED[phase])
-            cap = printed(log, "c", CAPS)
-            if "d" in MEASURED[phase]:
+            s2[phase] = printed(log, "s2", top.measured[phase])
+            cap = printed(log, "c", plate_names)
+            if "d" in top.measured[phase]:
                 print(f"ron_adc_ohm = {printed(log, 'ron', ['adc'])['adc']:.1f}")
         except NoiseError as e:
             raise SystemExit(f"noise: {phase}: {e}") from None
-        for probe in MEASURED[phase]:
+        for probe in top.measured[phase]:
             print(f"{probe}_{phase}_uvrms = {1e6 * np.sqrt(s2[phase][probe]):.3f}")
 
     ota_run = run / "ota_noise"
     run_ngspice(ota_noise_deck(f".include {header}\n.include {cells}"), ota_run, "ota_noise")
     try:
         white, kf, misfit = fit_flicker(*read_density(ota_run / "ota_noise.dat"))
-        sampled = sampled_noise(s2)
-        parts = model.noise_uvrms(plates, sampled, flicker=(kf, kf))
+        if top.name == "beglif":
+            sampled = {"": sampled_noise(s2)}
+            parts = model.noise_uvrms(plates[""], sampled[""], flicker=(kf, kf))
+            covariances = {"cov_na2_d": sampled[""].cov_a2_d}
+        else:
+            cascade = cascade_sampled_noise(s2)
+            # for the kT/C floors, stage B with its own input sample
+            sampled = {"_a": cascade.a, "_b": cascade.b}
+            parts = model.cascade_noise_uvrms(model.Cascade(plates["_a"], plates["_b"]), cascade, flicker=(kf, kf))
+            covariances = {"cov_na2_d_b": cascade.b.cov_a2_d, "cov_na2a_na1b": cascade.cov_a2a_a1b}
     except (NoiseError, model.ModelError) as e:
         raise SystemExit(f"noise: {e}") from None
 
-    floor = ktc_floor(cap, plates, temp)
-    for probe in PROBES:
-        print(f"{probe}_ktc_uvrms = {1e6 * np.sqrt(floor[probe]):.3f}")
-    print(f"cov_na2_d_uv2 = {sampled.cov_a2_d * 1e12:.4f}")
+    floors = {suffix: ktc_floor({name: cap[name + suffix] for name in CAPS}, plates[suffix], temp)
+              for suffix in top.stages}
+    for suffix, floor in floors.items():
+        for probe in PROBES:
+            print(f"{probe}{suffix}_ktc_uvrms = {1e6 * np.sqrt(floor[probe]):.3f}")
+    for name, c in covariances.items():
+        print(f"{name}_uv2 = {c * 1e12:.4f}")
     print(f"ota_white_nv = {1e9 * np.sqrt(white):.3f}")
     print(f"ota_kf_nv2 = {kf * 1e18:.6g}")
     print(f"ota_flicker_corner_khz = {kf / white / 1e3:.4g}")
@@ -294,20 +360,23 @@ def main() -> int:
             print(f"{name}_uvrms = {v:.3f}")
     print(f"out_uvrms = {parts['total']:.3f}")
     # the model's inputs beside the run, for the datasheet's density plot (make datasheet)
-    (run / "noise.json").write_text(json.dumps({
-        "sampled_v2": dataclasses.asdict(sampled), "ota_white_v2hz": white, "ota_kf_v2": kf,
-        "parts_uvrms": parts, "temp_c": temp}, indent=1))
+    record = {"sampled_v2": dataclasses.asdict(sampled[""])} if top.name == "beglif" else {
+        "sampled_v2": {"a": dataclasses.asdict(cascade.a), "b": dataclasses.asdict(cascade.b),
+                       "cov_a2a_a1b": cascade.cov_a2a_a1b}}
+    record.update({"ota_white_v2hz": white, "ota_kf_v2": kf, "parts_uvrms": parts, "temp_c": temp})
+    (run / "noise.json").write_text(json.dumps(record, indent=1))
     if misfit > OTA_FIT_TOLERANCE:
         failures.append(f"white + Kf / f misses the OTA's density by {100 * misfit:.0f} % "
                         f"(at most {100 * OTA_FIT_TOLERANCE:.0f} %)")
-    try:
-        check_floor(sampled, floor)
-    except NoiseError as e:
-        failures.append(str(e))
+    for suffix, floor in floors.items():
+        try:
+            check_floor(sampled[suffix], floor)
+        except NoiseError as e:
+            failures.append(f"stage {suffix[1:].upper()}: {e}" if suffix else str(e))
     for msg in failures:
         print(f"noise: {msg}", file=sys.stderr)
     return 1 if failures else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -1,5 +1,7 @@
 """Beglif stability bench (command): phase margin of every OTA loop, with the switches frozen per phase.
 
+    python3 -m benches.stability [TOP]      TOP: beglif (default) or beglif4, the fourth-order cascade
+
 Method (design review R4):
 1. The whole filter, flattened, settles from rest by a transient with its input at VCM, and every net of the
    filter is recorded late in phase 1 and late in phase 2 (beglif.frozen).
@@ -15,22 +17,25 @@ Method (design review R4):
    current injected, T = (Tv Ti - 1)/(Tv + Ti + 2). Phase margin: 180 deg + arg T, the worst over every
    unity crossing of |T| (`phase_margin`).
 
-Figures: stability.pm_ota1_p1_deg ... pm_ota2_p2_deg (differential), pm_cm1_deg, pm_cm2_deg (worse phase),
-op_error_mv, and the unity-gain frequencies of the worst crossings. A loop that is not a working
-negative-feedback loop reads 0 deg, with a `stability_fail:` line that says why. Exits non-zero when a
-simulation fails or the operating-point check fails.
+Figures, p1 and p2 being the clock's phases (clk high, clk low): for beglif, pm_ota1_p1_deg ... pm_ota2_p2_deg
+(differential), pm_cm1_deg, pm_cm2_deg (worse phase); for beglif4, pm_a1_p1_deg ... pm_b2_p2_deg (stage A,
+stage B; OTA1, OTA2), pm_cm_a1_deg ... pm_cm_b2_deg; for both, op_error_mv and the unity-gain frequencies of
+the worst crossings. A loop that is not a working negative-feedback loop reads 0 deg, with a
+`stability_fail:` line that says why. Exits non-zero when a simulation fails or the operating-point check
+fails.
 """
 from __future__ import annotations
 
 import copy
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from beglif import rig
-from beglif.frozen import PHASES, OpError, hold_lines, op_check, settled_values
+from beglif.frozen import PHASES, T_SETTLE, OpError, hold_lines, op_check, settled_values
 from beglif.netlist import Element, flatten
 from beglif.raw import read_raw, run_ngspice
 
@@ -40,12 +45,38 @@ AC_START, AC_STOP, AC_PER_DECADE = 10e3, 2e9, 25
 # Accept a loop only if arg T lies within +-90 deg at the sweep start (see `phase_margin`).
 START_PHASE_DEG = 90.0
 
+# name: (OTA instance, kind: dm the differential loop, cm the common-mode loop)
 LOOPS = {
-    # name: (OTA instance, kind, which devices' gates move to the break net)
     "ota1": ("xdut.xbq.xota1", "dm"),
     "ota2": ("xdut.xbq.xota2", "dm"),
     "cm1": ("xdut.xbq.xota1", "cm"),
     "cm2": ("xdut.xbq.xota2", "cm"),
+}
+LOOPS4 = {
+    "a1": ("xdut.xbqa.xota1", "dm"),
+    "a2": ("xdut.xbqa.xota2", "dm"),
+    "b1": ("xdut.xbqb.xota1", "dm"),
+    "b2": ("xdut.xbqb.xota2", "dm"),
+    "cm_a1": ("xdut.xbqa.xota1", "cm"),
+    "cm_a2": ("xdut.xbqa.xota2", "cm"),
+    "cm_b1": ("xdut.xbqb.xota1", "cm"),
+    "cm_b2": ("xdut.xbqb.xota2", "cm"),
+}
+
+
+@dataclass(frozen=True)
+class Top:
+    """An IP the bench serves: its files under spice/ above the cells, the harness part that holds it, its
+    loops, and the time it settles for before it is frozen."""
+    files: tuple[str, ...]
+    chip: str
+    loops: dict
+    t_settle: float = T_SETTLE
+
+
+TOPS = {
+    "beglif": Top(("biquad.spice", "beglif.spice"), "chip", LOOPS),
+    "beglif4": Top(("biquad4a.spice", "biquad4b.spice", "beglif4.spice"), "chip4", LOOPS4),
 }
 
 
@@ -78,11 +109,12 @@ def loop_devices(flat, ota: str, kind: str) -> list[tuple[str, int, str]]:
     return found
 
 
-def broken(flat, loop: str):
+def broken(flat, loop: str, loops: dict = LOOPS):
     """A copy of the flat netlist with the loop's amplifier-side gates moved to break nets.
 
-    Returns the copy and a list of (return net, amplifier net, sign) for each break point."""
-    ota, kind = LOOPS[loop]
+    loops: the top's loops (LOOPS: beglif, LOOPS4: beglif4). Returns the copy and a list of (return net,
+    amplifier net, sign) for each break point."""
+    ota, kind = loops[loop]
     cuts = loop_devices(flat, ota, kind)
     flat = copy.deepcopy(flat)
     points = {}
@@ -98,10 +130,10 @@ def broken(flat, loop: str):
     return flat, list(points.values())
 
 
-def cm_gate_fault(flat, loop: str) -> str | None:
-    """Why a common-mode loop cannot regulate by construction: its sinks' gates are not on the CMFB node,
-    or no device's gate is. None for a sound loop (and for the differential loops)."""
-    ota, kind = LOOPS[loop]
+def cm_gate_fault(flat, loop: str, loops: dict = LOOPS) -> str | None:
+    """Why a common-mode loop of loops cannot regulate by construction: its sinks' gates are not on the CMFB
+    node, or no device's gate is. None for a sound loop (and for the differential loops)."""
+    ota, kind = loops[loop]
     if kind != "cm":
         return None
     cmc = f"{ota}.cmc"
@@ -115,8 +147,9 @@ def cm_gate_fault(flat, loop: str) -> str | None:
 
 
 def loop_deck(head: str, flat, points, held: dict[str, float], vdd: float, clk_level: float,
-              inject: str) -> str:
-    """One AC deck: frozen phase, holds, Tian's voltage ('v') or current ('i') injection."""
+              inject: str, chip: str = "chip") -> str:
+    """One AC deck: frozen phase, holds, Tian's voltage ('v') or current ('i') injection; chip: the
+    harness part that holds the IP."""
     flat = copy.deepcopy(flat)
     for k, (ret, amp, sign) in enumerate(points):
         vac = f"ac {sign}" if inject == "v" else ""
@@ -128,7 +161,7 @@ def loop_deck(head: str, flat, points, held: dict[str, float], vdd: float, clk_l
     return f"""* stability: frozen phase, loop injection {inject}
 {head}
 {flat.spice()}
-{rig.sources(clk_level=f'{clk_level:g}')}
+{rig.sources(clk_level=f'{clk_level:g}', chip=chip)}
 {chr(10).join(holds)}
 .control
 set num_threads=1
@@ -212,7 +245,12 @@ def worse_phase(margins: dict[str, tuple[float, float]]) -> tuple[str, float, fl
     return phase, *margins[phase]
 
 
-def main() -> int:
+def main(argv: list[str]) -> int:
+    if len(argv) > 1 or (argv and argv[0] not in TOPS):
+        print(f"stability: usage: python3 -m benches.stability [{' | '.join(TOPS)}]", file=sys.stderr)
+        return 2
+    top = argv[0] if argv else "beglif"
+    ip = TOPS[top]
     run = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dev" / "stability"))
     run.mkdir(parents=True, exist_ok=True)
     header = os.environ.get("SIGNOFF_HEADER")
@@ -222,28 +260,30 @@ def main() -> int:
         return 2
     vdd = float(os.environ["SIGNOFF_VDD"])
     head = f".include {header}\n.include {netlist}"
-    flat = flatten([netlist, ROOT / "spice" / "biquad.spice", ROOT / "spice" / "beglif.spice"], "beglif")
+    flat = flatten([netlist, *(ROOT / "spice" / f for f in ip.files)], top)
+    # every loop's break points, before the settling run: a missing or garbled OTA stops the bench here
+    cuts = {loop: broken(flat, loop, ip.loops) for loop in ip.loops}
 
     # the settling run uses the same flat netlist as the loop runs
     head_flat = head + "\n" + flat.spice()
-    values = settled_values(run, head_flat, flat, vdd)
+    values = settled_values(run, head_flat, flat, vdd, chip=ip.chip, t_settle=ip.t_settle)
 
     worst_op = 0.0
     failed = False
     pm, broken_loops = {}, {}
     for phase, clk_level in zip(PHASES, (vdd, 0.0)):
         held = values[phase]
-        for loop in LOOPS:
-            fault = cm_gate_fault(flat, loop)
+        for loop in ip.loops:
+            fault = cm_gate_fault(flat, loop, ip.loops)
             if fault:
                 broken_loops[(phase, loop)] = fault
                 continue
-            cut, points = broken(flat, loop)
+            cut, points = cuts[loop]
             raws = {}
             for inject in ("v", "i"):
                 sub = run / f"{phase}_{loop}_{inject}"
                 sub.mkdir(exist_ok=True)
-                run_ngspice(loop_deck(head, cut, points, held, vdd, clk_level, inject), sub, "ac")
+                run_ngspice(loop_deck(head, cut, points, held, vdd, clk_level, inject, ip.chip), sub, "ac")
                 raws[inject] = read_raw(sub / f"ac_{inject}.raw")
                 try:
                     worst_op = max(worst_op, op_check(read_raw(sub / "op.raw"), held, f"{phase} {loop}"))
@@ -269,13 +309,13 @@ def main() -> int:
         print(f"stability: {phase} {loop}: {why}", file=sys.stderr)
 
     print(f"op_error_mv = {worst_op * 1e3:.3f}")
-    for ota in ("ota1", "ota2"):
+    for loop in (lp for lp, (_, kind) in ip.loops.items() if kind == "dm"):
         for phase in PHASES:
-            m, fc = pm[(phase, ota)]
-            print(f"pm_{ota}_{phase}_deg = {m:.2f}")
+            m, fc = pm[(phase, loop)]
+            print(f"pm_{loop}_{phase}_deg = {m:.2f}")
             if np.isfinite(fc):
-                print(f"ugf_{ota}_{phase}_mhz = {fc / 1e6:.3f}")
-    for cm in ("cm1", "cm2"):
+                print(f"ugf_{loop}_{phase}_mhz = {fc / 1e6:.3f}")
+    for cm in (lp for lp, (_, kind) in ip.loops.items() if kind == "cm"):
         _, m, _ = worse_phase({phase: pm[(phase, cm)] for phase in PHASES})
         print(f"pm_{cm}_deg = {m:.2f}")
         for phase in PHASES:
@@ -285,4 +325,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -1,14 +1,16 @@
 """Beglif datasheet generator (`make datasheet`): doc/datasheet.md and its plots, from one sign-off run of
 the filter and the model.
 
-    python3 -m doc.datasheet [--run build/signoff/beglif] [--name "what run this is"]
+    python3 -m doc.datasheet [--run build/signoff/beglif] [--run4 build/signoff/beglif4] [--name "what run"]
 
 Reads, from the run folder of `signoff run signoff/beglif.toml` (or `make check`): spec/values.csv (every
 row at every corner and sample), and beside the model and noise benches' runs, model.json and noise.json
 (the model's parameters at each corner, written by benches/model.py and benches/noise.py). Limits and
 row texts come from signoff/beglif.limits.toml and signoff/beglif.toml. The model (beglif.model) then gives
-the full response, the alias rejection, the error budget and the noise density. Writes doc/datasheet.md,
-doc/plots/response_corners.png, doc/plots/noise_density.png and doc/plots/psrr.png. A missing input
+the full response, the alias rejection, the error budget and the noise density. The cascade's section reads
+the same from the run folder of `signoff run signoff/beglif4.toml` (rows from signoff/beglif4.limits.toml,
+model.json of benches/model4.py, noise.json of benches/noise.py). Writes doc/datasheet.md,
+doc/plots/response_corners.png, noise_density.png, psrr.png and cascade_response.png. A missing input
 fails; nothing is filled in.
 """
 from __future__ import annotations
@@ -77,10 +79,11 @@ def read_values(path: Path) -> dict[str, dict[str, float]]:
     return out
 
 
-def read_rows() -> list[dict]:
-    """Every [[spec]] row of the locked limits and the project's configuration, in their order."""
+def read_rows(files=("beglif.limits.toml", "beglif.toml")) -> list[dict]:
+    """Every [[spec]] row of the given files of signoff/ (the locked limits and the project's configuration),
+    in their order."""
     rows = []
-    for name in ("beglif.limits.toml", "beglif.toml"):
+    for name in files:
         with open(ROOT / "signoff" / name, "rb") as fh:
             rows += tomllib.load(fh).get("spec", [])
     return rows
@@ -306,6 +309,7 @@ def default_name() -> str:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--run", default=str(ROOT / "build" / "signoff" / "beglif"))
+    ap.add_argument("--run4", default=str(ROOT / "build" / "signoff" / "beglif4"))
     ap.add_argument("--name", default="", help="the run that made the figures (default: git HEAD and today)")
     ap.add_argument("--short", default="", help="the run in a few words, for the plots' titles (default: --name)")
     ap.add_argument("--out", default=str(ROOT / "doc" / "datasheet.md"))
@@ -324,7 +328,16 @@ def main(argv=None) -> int:
             missing = [c for c in CORNERS if not any(w.startswith(c) for w in values.get(need, {}))]
             if missing:
                 raise DatasheetError(f"row {need} has no value at {missing}")
+        run4 = Path(args.run4)
+        values4 = read_values(run4 / "spec" / "values.csv")
+        rows4 = read_rows(("beglif4.limits.toml",))
+        models4 = {c: read_json(run4, "model", c, "model.json") for c in CORNERS}
+        noises4 = {c: read_json(run4, "noise", c, "noise.json") for c in CORNERS}
+        for need in ("dc_gain", "gain_20k", "stopband", "power"):
+            if "tt" not in values4.get(need, {}):
+                raise DatasheetError(f"beglif4: row {need} has no value at tt")
         text = render(values, rows, models, noises, supplies, name)
+        text += cascade_section(values4, rows4, models4, noises4)
         text += design_notes()
     except DatasheetError as e:
         print(f"datasheet: {e}", file=sys.stderr)
@@ -334,8 +347,9 @@ def main(argv=None) -> int:
     plot_response(models, values, plots / "response_corners.png", short)
     plot_noise(models, noises, plots / "noise_density.png", short)
     plot_psrr(values, supplies, plots / "psrr.png", short)
+    plot_cascade(models4, values4, plots / "cascade_response.png", short)
     Path(args.out).write_text(text)
-    print(f"datasheet: wrote {args.out} and three plots in {plots} from {run}")
+    print(f"datasheet: wrote {args.out} and four plots in {plots} from {run} and {run4}")
     return 0
 
 
@@ -350,6 +364,153 @@ def render(values, rows, models, noises, supplies, name) -> str:
         alias=alias, near=near, pole=pole, corners=" | ".join(CORNERS),
         corner_rows="\n".join(f"| {c} | {CORNER_TEXT[c]} |" for c in CORNERS),
         dashes="---|" * len(CORNERS))
+
+
+# ---------------------------------------------------------------- the fourth-order cascade
+
+def cascade_filter(m: dict, f) -> model.CascadeFilter:
+    """The cascade's model at one corner (model.json of benches/model4.py), the prefilter as its pole."""
+    try:
+        stages = model.Cascade(model.Biquad(**m["plates_a"]), model.Biquad(**m["plates_b"]))
+        return model.CascadeFilter(stages, prefilter_mag=model.prefilter(f, m["prefilter_pole_hz"]),
+                                   r_source=m["r_source_ohm"], c_unit=m["c_unit_f"],
+                                   prefilter_pole=m["prefilter_pole_hz"], a0=10 ** (m["a0_db"] / 20),
+                                   gbw=m["gbw_hz"])
+    except (KeyError, TypeError, model.ModelError) as e:
+        raise DatasheetError(f"beglif4 model.json lacks or garbles {e}") from None
+
+
+def cascade_plates(m: dict) -> tuple[model.Biquad, model.Biquad]:
+    try:
+        return model.Biquad(**m["plates_a"]), model.Biquad(**m["plates_b"])
+    except (KeyError, TypeError) as e:
+        raise DatasheetError(f"beglif4 model.json lacks or garbles {e}") from None
+
+
+def plot_cascade(models4, values4, path: Path, name: str) -> None:
+    f = np.logspace(1, np.log10(500e3), 500)
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    for c in CORNERS:
+        ax.semilogx(f, cascade_filter(models4[c], f).gain_db(f), lw=1, label=f"model, {c}")
+    ax.plot([10.0, FC, 100e3], [values4["dc_gain"]["tt"], values4["gain_20k"]["tt"], values4["stopband"]["tt"]],
+            "k.", ms=6, label="transistors, tt (step, tone20k, tone100k)")
+    ax.axhspan(-3.5, -2.5, color="g", alpha=0.08)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("gain (dB)")
+    ax.set_ylim(-90, 3)
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=7)
+    ax.set_title(f"Beglif4 response, model over corners; {name}", fontsize=7)
+    fig.tight_layout()
+    fig.savefig(path, dpi=PLOT_DPI)
+    plt.close(fig)
+
+
+def cascade_area_um2(m: dict) -> tuple[int, float]:
+    """(unit plates of both half circuits, their area in um^2) from the stages' plate counts and one plate's
+    drawn size (the netlists' cap_cmim w and l)."""
+    w, l = model.unit_plate([ROOT / "spice" / "tgate.spice", ROOT / "spice" / "ota.spice",
+                             ROOT / "spice" / "biquad4a.spice"], top="biquad4a")
+    plates = 2 * sum(sum(m[k].values()) for k in ("plates_a", "plates_b"))
+    return plates, plates * w * l * 1e12
+
+
+CASCADE_NOISE = (
+    ("a_", "stage A's parts, through stage B"),
+    ("b_", "stage B's own parts"),
+)
+
+
+def cascade_noise_table(noises4: dict) -> str:
+    lines = ["| part, uV rms 10 Hz - 100 kHz | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    try:
+        for prefix, text in CASCADE_NOISE:
+            cells = []
+            for c in CORNERS:
+                parts = noises4[c]["parts_uvrms"]
+                cells.append(f"{np.sqrt(sum(v ** 2 for k, v in parts.items() if k.startswith(prefix))):.1f}")
+            lines.append(f"| {text} | " + " | ".join(cells) + " |")
+        lines.append("| total | " + " | ".join(f"{noises4[c]['parts_uvrms']['total']:.1f}" for c in CORNERS) + " |")
+    except (KeyError, TypeError) as e:
+        raise DatasheetError(f"beglif4 noise.json lacks or garbles {e}") from None
+    return "\n".join(lines)
+
+
+def cascade_section(values4, rows4, models4, noises4) -> str:
+    for c in CORNERS:
+        cascade_filter(models4[c], FC)
+    m = models4["tt"]
+    a, b = cascade_plates(m)
+    stage_rows = []
+    for label, st, phases in (("A", a, "swapped: integrates K1, K6 in phase 1"),
+                              ("B", b, "standard: integrates K1, K6 in phase 2")):
+        p = st.poles()[0]
+        s = np.log(p) * FS
+        f0, q = abs(s) / (2 * np.pi), abs(s) / (-2 * s.real)
+        stage_rows.append(f"| {label} | {st.CA} | {st.CB} | {st.C1} | {st.C6} | {st.C5} | {st.C4} | "
+                          f"{f0 / 1e3:.2f} | {q:.4f} | {phases} |")
+    plates, area = cascade_area_um2(m)
+    f = np.array([1.0, 10e3, FC, 100e3])
+    ideal = model.Cascade(a, b).gain_db(f)
+    return CASCADE_TEMPLATE.format(
+        stages="\n".join(stage_rows), results=results_table(values4, rows4),
+        noise=cascade_noise_table(noises4), power=values4["power"]["tt"], plates=plates, area=area,
+        area_mm2=area / 1e6, ideal=" | ".join(f"{x:.2f}" for x in ideal))
+
+
+CASCADE_TEMPLATE = """
+## Beglif4, the fourth-order cascade
+
+Beglif4 gives a fourth-order Butterworth response at the same 20 kHz corner, for a system that needs more
+than the second-order filter's 28 dB at 100 kHz. It has the pins, supply, clock, bias and load of beglif,
+and is built of the same leaf blocks: the prefilter, two biquads of beglif's form with their own plate
+counts, one clock generator and one bias block. Stage A integrates on the swapped phases, so that stage B
+samples A's output while A holds it. Stage B runs on the standard phases, so it holds during `phs` and
+the ADC samples a settled output, as in beglif.
+
+| stage | CA | CB | C1 | C6 | C5 | C4 | pole f0, kHz | pole Q | phases |
+|---|---|---|---|---|---|---|---|---|---|
+{stages}
+
+Each stage's pole is read as s = fs ln z (calc). Each lies within 0.5 % in f0 and Q of the bilinear
+Butterworth pole of its stage, Q 0.5412 and 1.3066 prewarped at 20 kHz (`tests/test_cascade.py`).
+The plate counts alone give, at DC, 10 kHz, 20 kHz and 100 kHz: {ideal} dB (calc). Stage A's OTA1 output
+peaks at 1.25 times the input (at DC), and stage B's at 0.97 times near 15.8 kHz, so each integrator
+stays within VCM +- 0.5 V at 1 Vpp (calc). `spice/stages.py` writes both stage files from their plate counts.
+
+### Results
+
+These rows are the project's own, in `signoff/beglif4.limits.toml`; the specification gives the cascade
+none. The model and stability rows are held at every corner. The transistor function is held at tt, each
+figure on its own record of about 100 cycles, read from 50 us beside both pole pairs' ringing. The
+cascade's full transistor rows at every corner are in [the cascade's corner record](cascade.md)
+(`make cascade-corners`). The netlist is transistors, with the four OTAs extracted and every other block
+schematic, except where the bench column says model or clock generator alone.
+
+{results}
+
+The cascade draws {power:.2f} mW at tt (row power).
+
+### Response
+
+![cascade response over corners](plots/cascade_response.png)
+
+The lines are the model's full response at each corner: the two stages with stage A's input loading,
+each stage's finite gain and settling, and each stage's hold onto its load. The points are the
+transistors' at tt.
+
+### Noise
+
+These figures are model, an estimate from `.noise` on the cascade frozen in each phase, as for beglif.
+Stage A's parts reach the output through stage B's transfer.
+
+{noise}
+
+### Capacitor area
+
+The two stages hold {plates} unit plates in both half circuits, {area:,.0f} um2 of MIM ({area_mm2:.3f} mm2,
+plates alone, without wiring or spacing).
+"""
 
 
 def design_notes() -> str:

@@ -457,8 +457,8 @@ it.
 Review of the plan's later work
 -------------------------------
 
-The fourth-order cascade, the rail current density and the capacitor arrays are not built yet. Two
-findings of that review already bear on the second-order filter.
+The fourth-order cascade ``beglif4`` is built (``signoff/beglif4.toml``). The rail current density and the
+capacitor arrays are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -469,6 +469,26 @@ findings of that review already bear on the second-order filter.
      - Severity
      - Fix
      - Covered by
+   * - X1
+     - The cascade costs about 6.3 s of CPU a clock cycle (368 MOS) and settles in about 150 us. One
+       response record with two settlings and two windows is 400 cycles, 42 minutes on one core, and THD
+       needs 290 cycles: alone it breaks a 45-minute check.
+     - high
+     - The check runs the cascade's stability, model and noise at every corner and its transistor function
+       at tt as separate records of at most 105 cycles (THD 150), side by side, each read from 50 us beside
+       both pole pairs. ``make check`` runs ``signoff/beglif.toml`` and ``signoff/beglif4.toml`` side by
+       side with 5 and 3 of the 8 cores. ``make cascade-corners`` runs the full transistor rows at every
+       corner.
+     - The check's wall and user time (``doc/failures.md``, "The check's time"); ``doc/cascade.md``.
+   * - X2
+     - With stage B on the swapped phases, ``phs`` falls inside B's transfer phase: the ADC loads B's OTA2
+       while it integrates (about 3.3 pF instead of 1.3 pF) and samples it 6 to 15 ns before it settles.
+     - medium-high
+     - Stage A on the swapped phases and stage B on the standard ones (``spice/beglif4.spice``), so B holds
+       during p2, which contains ``phs``, as in ``beglif``. The model counts each stage's hold onto its load:
+       A's OTA2 onto its C6 and B's C1, B's onto its C6 and the ADC.
+     - The cascade's stability rows (pm_b2_p1, pm_b2_p2 at every corner) and its 20 kHz rows gain_20k and
+       model_20k at tt; ``tests/test_model_cascade.py`` (the hold loads).
    * - X3
      - The plan's offset budget of 3 sigma 10 mV was below what the sizes gave (3 sigma 13 to 15 mV from
        the kit's law; 18 to 30 mV for the cascade), and the mismatch run's start-up missed for three of
@@ -490,4 +510,7 @@ findings of that review already bear on the second-order filter.
        decay rate and angle, solved with the tones for each trial, and every window starts at least 2.5
        time constants after the last disturbance.
      - ``tests/test_ringing.py``: K4 20 % low and high, and the corner 20 % low and high, each read at its
-       own true gain at 20 kHz and 100 kHz within 0.02 dB, with the fitted pole at the filter's own.
+       own true gain at 20 kHz and 100 kHz within 0.02 dB, with the fitted pole at the filter's own. For the
+       cascade, whose records fit both stages' pole pairs from 50 us (2.4 time constants of stage B's
+       pair): ``tests/test_tone4_post.py``, ``tests/test_thd4_post.py`` and ``tests/test_model4_bench.py``
+       read a cascade with both pairs 20 % off at its own gain, and one pair fitted alone misreads it.

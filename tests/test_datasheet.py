@@ -74,7 +74,36 @@ def test_max_row_margin_has_the_right_sign(tmp_path):
     assert "| 68 |" in table
 
 
+PLATES_A = {"CA": 47, "CB": 19, "C1": 4, "C6": 4, "C5": 4, "C4": 5}
+PLATES_B = {"CA": 17, "CB": 50, "C1": 2, "C6": 2, "C5": 7, "C4": 5}
+IDEAL4 = {"plates_a": PLATES_A, "plates_b": PLATES_B, "r_source_ohm": 0.0, "c_unit_f": 0.25e-12, "a0_db": 300.0,
+          "gbw_hz": 1e12, "prefilter_pole_hz": 1e15, "prefilter_20k": 1.0, "gain_20k_db": -2.93}
+NOISE4 = {"parts_uvrms": {"a_integrator1": 30.0, "a_integrator2": 40.0, "b_integrator1": 60.0,
+                          "b_ota2_hold": 80.0, "total": 111.0}}
+
+
+def _run4(tmp_path):
+    rows = ["row,where,value,unit,netlist", "dc_gain,tt,-0.02,dB,schematic", "gain_20k,tt,-2.95,dB,schematic",
+            "stopband,tt,-55.4,dB,schematic", "power,tt,2.91,mW,schematic"]
+    rows += [f"model_gain_20k,{c},-2.95,dB,model" for c in ds.CORNERS]
+    path = tmp_path / "spec" / "values.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(rows) + "\n")
+    for c in ds.CORNERS:
+        for bench, name, data in (("model", "model.json", IDEAL4), ("noise", "noise.json", NOISE4)):
+            d = tmp_path / "spec" / bench / c
+            d.mkdir(parents=True, exist_ok=True)
+            (d / name).write_text(json.dumps(data))
+    return tmp_path
+
+
+def _args(run, out, plots, name="t"):
+    return ["--run", str(run), "--run4", str(run.parent / "run4"), "--name", name, "--out", str(out),
+            "--plots", str(plots)]
+
+
 def _run(tmp_path):
+    _run4(tmp_path.parent / "run4")
     _values(tmp_path)
     for c in ds.CORNERS:
         for bench, name, data in (("model", "model.json", IDEAL), ("noise", "noise.json", NOISE)):
@@ -92,10 +121,10 @@ def test_datasheet_is_written_from_a_whole_run(tmp_path):
     run = _run(tmp_path / "run")
     out = tmp_path / "out" / "datasheet.md"
     out.parent.mkdir()
-    assert ds.main(["--run", str(run), "--name", "test run", "--out", str(out), "--plots", str(tmp_path / "p")]) == 0
+    assert ds.main(_args(run, out, tmp_path / "p", "test run")) == 0
     text = out.read_text()
     assert "from the test run" in text and "| 82.0 |" not in text.split("### Noise")[0]
-    for png in ("response_corners.png", "noise_density.png", "psrr.png"):
+    for png in ("response_corners.png", "noise_density.png", "psrr.png", "cascade_response.png"):
         assert (tmp_path / "p" / png).stat().st_size > 1000
 
 
@@ -105,7 +134,8 @@ SUPPLY = {"psrr_db": 70.3, "psrr_model_db": 71.0,
           "parts": {"ota1": [5.9e-5, -3.6e-5], "ota2": [-4.7e-5, -6.2e-5], "capacitors": [1.1e-4, -1.1e-4]}}
 
 
-@pytest.mark.parametrize("damage", ["model", "noise", "supply", "supply_parts", "values", "garbled"])
+@pytest.mark.parametrize("damage", ["model", "noise", "supply", "supply_parts", "values", "garbled", "model4",
+                                    "noise4", "power4"])
 def test_a_missing_or_garbled_input_fails(tmp_path, damage):
     run = _run(tmp_path / "run")
     if damage == "model":
@@ -117,13 +147,20 @@ def test_a_missing_or_garbled_input_fails(tmp_path, damage):
         (run / "spec" / "psrr" / "ss_hot_sample_1" / "supply.json").write_text(json.dumps(bad))
     elif damage == "noise":
         (run / "spec" / "noise" / "tt" / "noise.json").write_text("{not json")
+    elif damage == "model4":
+        (run.parent / "run4" / "spec" / "model" / "ff_cold" / "model.json").write_text(json.dumps({"plates_a": PLATES_A}))
+    elif damage == "noise4":
+        (run.parent / "run4" / "spec" / "noise" / "ss_hot" / "noise.json").unlink()
+    elif damage == "power4":
+        v = run.parent / "run4" / "spec" / "values.csv"
+        v.write_text("\n".join(l for l in v.read_text().splitlines() if not l.startswith("power,")))
     elif damage == "values":
         lines = (run / "spec" / "values.csv").read_text().splitlines()
         (run / "spec" / "values.csv").write_text("\n".join(l for l in lines if not l.startswith("stopband,ff_cold")))
     else:
         (run / "spec" / "values.csv").write_text("row,where,value\ndc_gain,tt,abc\n")
     out = tmp_path / "datasheet.md"
-    assert ds.main(["--run", str(run), "--name", "t", "--out", str(out), "--plots", str(tmp_path / "p")]) == 1
+    assert ds.main(_args(run, out, tmp_path / "p")) == 1
     assert not out.exists()
 
 
@@ -134,7 +171,7 @@ def _notes(text):
 def test_design_notes_are_written_last(tmp_path):
     run = _run(tmp_path / "run")
     out = tmp_path / "datasheet.md"
-    assert ds.main(["--run", str(run), "--name", "t", "--out", str(out), "--plots", str(tmp_path / "p")]) == 0
+    assert ds.main(_args(run, out, tmp_path / "p")) == 0
     text = out.read_text()
     assert text.count("\n## Design notes\n") == 1 and text.index("\n## Layout\n") < text.index("\n## Design notes\n")
     titles = re.findall(r"^### (.+)$", _notes(text), re.M)
@@ -153,3 +190,16 @@ def test_every_pointer_to_the_design_notes_names_a_part_of_them(source, cited):
     assert named == cited
     titles = set(re.findall(r"^### (.+)$", _notes(ds.design_notes()), re.M))
     assert named <= titles
+
+
+def test_cascade_section_counts_its_plates_and_splits_its_noise_by_stage(tmp_path):
+    """332 plates of 12.86 um square: 54,906 um2; stage A's parts sum in power (50.0), stage B's (100.0)."""
+    run = _run(tmp_path / "run")
+    out = tmp_path / "datasheet.md"
+    assert ds.main(_args(run, out, tmp_path / "p")) == 0
+    text = out.read_text().split("## Beglif4", 1)[1].split("## Design notes")[0]
+    assert "332 unit plates" in text and "54,906 um2" in text
+    assert "| stage A's parts, through stage B | 50.0 |" in text and "| stage B's own parts | 100.0 |" in text
+    assert "| A | 47 | 19 | 4 | 4 | 4 | 5 | 20.09 | 0.5402 |" in text
+    assert "| B | 17 | 50 | 2 | 2 | 7 | 5 | 19.95 | 1.3154 |" in text
+    assert "2.91 mW" in text

@@ -66,12 +66,52 @@ def test_covariance_from_the_sum():
 
 
 def test_probe_reads_each_branch_half_p_less_half_n():
-    lines = noise.probe_lines(PLAN)
+    lines = noise.probe_lines({"": PLAN})
     na = next(line for line in lines if line.startswith("BNA "))
     assert "0.08888888889*(v(xdut.xbq.k1bp)-v(xdut.xbq.k1ap)-v(xdut.xbq.k1bn)+v(xdut.xbq.k1an))" in na
     assert "(v(xdut.xbq.k6bp)-v(xdut.xbq.k6ap)-v(xdut.xbq.k6bn)+v(xdut.xbq.k6an))" in na
     nb = next(line for line in lines if line.startswith("BNB "))
     assert "0.1904761905*(v(xdut.xbq.k5bp)" in nb and "k4bp" in nb and "k1bp" not in nb
+    assert lines[-2:] == ["BD d 0 V = v(adcp)-v(adcn)", "BNAD nad 0 V = v(na)+v(d)"]
+
+
+STAGE_A = Biquad(CA=47, CB=19, C1=4, C6=4, C5=4, C4=5)
+STAGE_B = Biquad(CA=17, CB=50, C1=2, C6=2, C5=7, C4=5)
+
+
+def test_cascade_probes_read_each_stage_by_its_own_counts():
+    """Stage A's nA on xbqa with K1 = 4/47, stage B's on xbqb with K1 = 2/17: the stages swapped would swap them."""
+    lines = noise.probe_lines({"_a": STAGE_A, "_b": STAGE_B}, noise.TOPS["beglif4"])
+    by_name = {line.split()[0]: line for line in lines}
+    assert "0.08510638298*(v(xdut.xbqa.k1bp)-v(xdut.xbqa.k1ap)" in by_name["BNA_A"]
+    assert "0.1176470588*(v(xdut.xbqb.k1bp)-v(xdut.xbqb.k1ap)" in by_name["BNA_B"]
+    assert "0.2631578947*(v(xdut.xbqa.k4bp)" in by_name["BNB_A"] and "xbqb" not in by_name["BNB_A"]
+    assert "0.1*(v(xdut.xbqb.k4bp)" in by_name["BNB_B"]
+    assert by_name["BNA_AB"].endswith("V = v(na_a)+v(na_b)") and by_name["BNAD_B"].endswith("V = v(na_b)+v(d)")
+    for probes in noise.TOPS["beglif4"].measured.values():
+        assert set(probes) <= {line.split()[1] for line in lines}
+
+
+def test_cascade_variances_take_stage_as_phases_swapped():
+    """Stage A's phase 1 (its input sample) is the clock's phase 2; the covariances from the sums."""
+    s2 = {"p1": {"na_a": 1e-10, "nb_a": 2e-10, "na_b": 3e-10, "nb_b": 4e-10, "na_ab": 3e-10},
+          "p2": {"na_a": 5e-10, "nb_a": 6e-10, "na_b": 7e-10, "nb_b": 8e-10, "d": 9e-10, "nad_b": 12e-10}}
+    got = noise.cascade_sampled_noise(s2)
+    assert (got.a.a1, got.a.a2, got.a.b1, got.a.b2) == (5e-10, 1e-10, 6e-10, 2e-10)
+    assert (got.b.a1, got.b.a2, got.b.b1, got.b.b2, got.b.d) == (3e-10, 7e-10, 4e-10, 8e-10, 9e-10)
+    assert got.cov_a2a_a1b == pytest.approx(-0.5e-10) and got.b.cov_a2_d == pytest.approx(-2e-10)
+    s2["p1"]["na_ab"] = 5e-10
+    assert noise.cascade_sampled_noise(s2).cov_a2a_a1b == pytest.approx(0.5e-10)
+    del s2["p1"]["na_ab"]
+    with pytest.raises(KeyError):
+        noise.cascade_sampled_noise(s2)
+
+
+def test_an_unknown_top_fails():
+    with pytest.raises(SystemExit, match="beglif4"):
+        noise.main(["beglif8"])
+    with pytest.raises(SystemExit):
+        noise.main(["beglif4", "beglif"])
 
 
 def test_the_adc_becomes_quiet_only_where_the_bench_takes_its_loads_once():
@@ -163,11 +203,12 @@ def test_op_beyond_20_mv_fails_and_within_passes():
         frozen.op_check(_op({**held, "xdut.vcm": 1.629}), held, "noise p1")
 
 
-def _flat(counts):
+def _flat(counts, stage="xbq"):
     """A flat netlist with `counts[branch]` plates on each branch of half p, and a stray plate elsewhere."""
-    leaves = [Leaf(f"xdut.xbq.x{name.lower()}p.xu{k}", [f"xdut.xbq.{top}", f"xdut.xbq.{bot}"], "cap_cmim", {})
+    leaves = [Leaf(f"xdut.{stage}.x{name.lower()}p.xu{k}", [f"xdut.{stage}.{top}", f"xdut.{stage}.{bot}"],
+                   "cap_cmim", {})
               for name, (top, bot) in noise.CAPS.items() for k in range(counts[name])]
-    leaves.append(Leaf("xdut.xbq.xc1n.xu1", ["xdut.xbq.k1bn", "xdut.xbq.k1an"], "cap_cmim", {}))
+    leaves.append(Leaf(f"xdut.{stage}.xc1n.xu1", [f"xdut.{stage}.k1bn", f"xdut.{stage}.k1an"], "cap_cmim", {}))
     return SimpleNamespace(instance="xdut", leaves=leaves)
 
 
@@ -177,3 +218,14 @@ def test_branch_plates_are_the_models_count():
     assert names["C1"] == [f"xdut.xbq.xc1p.xu{k}" for k in range(4)]
     with pytest.raises(noise.NoiseError, match="C6: 3 plates"):
         noise.branch_plates(_flat({"C1": 4, "C6": 3, "C5": 4, "C4": 4}), plates)
+
+
+def test_branch_plates_of_each_stage():
+    """Stage A's counts found under xbqa; stage B's counts (C1 of 2 plates) do not match them."""
+    flat = _flat({"C1": 4, "C6": 4, "C5": 4, "C4": 5}, stage="xbqa")
+    names = noise.branch_plates(flat, STAGE_A, "xbqa")
+    assert names["C4"] == [f"xdut.xbqa.xc4p.xu{k}" for k in range(5)]
+    with pytest.raises(noise.NoiseError, match="C1: 4 plates"):
+        noise.branch_plates(flat, STAGE_B, "xbqa")
+    with pytest.raises(noise.NoiseError, match="C1: 0 plates"):
+        noise.branch_plates(flat, STAGE_A, "xbqb")
