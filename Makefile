@@ -63,8 +63,9 @@ extracted: layout
 layout-plot: layout
 	$(PY) doc/plot_layout.py build/layout/ota.gds doc/plots/ota_layout.png
 
-# doc/datasheet.md and its plots (response over corners, noise density, supply rejection) from the last
-# `signoff run signoff/beglif.toml` (build/signoff/beglif, as `make check` leaves it) and the model; seconds
+# doc/datasheet.md and its plots (response over corners, noise density, supply rejection, the cascade's
+# response) from the last `signoff run` of signoff/beglif.toml and signoff/beglif4.toml (build/signoff/beglif
+# and build/signoff/beglif4, as `make check` leaves them) and the model; seconds
 datasheet:
 	$(PY) -m doc.datasheet
 
@@ -128,14 +129,15 @@ thd-2vpp: extracted
 
 # the cascade's transistor rows at every corner, outside CI: the step, tone20k, tone100k and thd benches of
 # signoff/beglif4.toml on the nominal models and its psrr bench on mismatch seeds 1 and 2 (--samples 2), at tt,
-# ss_hot, ss_cold and ff_cold. The five signoff sims run side by side, eight ngspice in all (the step bench runs
-# its two records side by side, so -j 1): 24 runs of 100 to 150 cycles, an estimated 5 CPU-hours and 1 hour on
-# 8 cores. Each bench's runs go under build/cascade/BENCH, its time in build/cascade/BENCH.time;
+# ss_hot, ss_cold and ff_cold. The five signoff sims run side by side, nine ngspice in all (the step bench runs
+# its two records side by side, so -j 1): 28 ngspice runs of 100 to 150 cycles. At the 13 s of CPU a clock
+# cycle of the dev run of 2026-12-26, an estimated 13 CPU-hours and 1 hour 50 minutes on 8 cores, the psrr
+# bench's eight runs the longest. Each bench's runs go under build/cascade/BENCH, its time in build/cascade/BENCH.time;
 # benches/cascade_corners.py writes doc/cascade.md. A figure outside its row is recorded; a run that is missing
 # or printed no figures fails the target.
 .PHONY: cascade-corners
 CASCADE_CORNERS := tt,ss_hot,ss_cold,ff_cold
-CASCADE_RUNS := step:1 tone20k:1 tone100k:1 thd:2 psrr:2
+CASCADE_RUNS := step:1 tone20k:1 tone100k:1 thd:2 psrr:3
 cascade-corners: extracted
 	rm -rf build/cascade; mkdir -p build/cascade
 	for r in $(CASCADE_RUNS); do b=$${r%:*}; j=$${r#*:}; s=$$( [ $$b = psrr ] && echo "--samples 2"); \

@@ -28,7 +28,7 @@ REFERENCE = ROOT / "signoff" / "beglif.limits.toml"
 CONFIG = "signoff/beglif4.toml"
 SAMPLES = 2                      # mismatch seeds of the psrr bench
 # the -j of each bench's signoff sim (Makefile, CASCADE_RUNS); a step run is two ngspice
-JOBS = {"step": 1, "tone20k": 1, "tone100k": 1, "thd": 2, "psrr": 2}
+JOBS = {"step": 1, "tone20k": 1, "tone100k": 1, "thd": 2, "psrr": 3}
 
 
 @dataclass(frozen=True)

@@ -4,7 +4,8 @@ Beglif is a fully differential switched-capacitor low-pass filter IP for IHP SG1
 second-order Butterworth response with a 20 kHz corner and is clocked at 1 MHz. It uses sg13_hv MOS,
 cap_cmim and rppd, and runs at 3.0 to 3.6 V and -40 to 125 C. It is the band-limiting stage ahead of the
 ADC of an automotive sensor interface that shares its 3.3 V supply with digital logic. Its response stays
-within its limits after ten years of modelled transistor ageing.
+within its limits after ten years of modelled transistor ageing. Its variant `beglif4` is a
+fourth-order Butterworth cascade of two such biquads at the same corner, with the same pins and leaf blocks.
 
 Its technique is **ratio-defined, ageing-tolerant filtering**. The response depends only on capacitor
 ratios, in whole 0.25 pF unit plates, and on the clock. Bottom-plate sampling with delayed phases makes
@@ -31,6 +32,10 @@ Each block is one file in `spice/`, with the reason for each size beside its dev
 - `clkgen`, a non-overlapping four-phase clock generator in transistors.
 - `bias`, the replica cascode bias from a 10 uA `iref`, with the VDD/2 divider.
 - `beglif`, the top level.
+- `biquad4a` and `biquad4b`, the cascade's two stages: stage A with Q 0.54 on the swapped phases, stage B
+  with Q 1.31 on the standard ones, so that stage B holds during `phs`. `spice/stages.py` writes both from
+  their plate counts.
+- `beglif4`, the cascade's top level, with the pins of `beglif`.
 
 The OTA with its CMFB is drawn. `layout/ota.py` places the kit's PCells one at a time and writes every
 wire as a segment or a via. The input pair is common-centroid in two rows, ABBA over BAAB, with a dummy
@@ -46,6 +51,16 @@ Every figure of the datasheet comes from one run of `make check` on a clean clon
 planted faults. The drawn OTA passed the kit's DRC deck, LVS and its own row, and its planted layout fault
 was caught. The filter is simulated with both OTAs extracted and every other block schematic; rows marked
 model come from the model.
+
+| variant | order | gain at 20 kHz | gain at 100 kHz | noise (model) | power at tt | rows | planted faults |
+|---|---|---|---|---|---|---|---|
+| `beglif` | 2 | -3.00 to -3.02 dB | -27.88 to -27.95 dB | 68 to 90 uV | 1.52 mW | 26 of 26 | 6 of 6 |
+| `beglif4` | 4 | -2.95 dB at tt | -55.41 dB at tt | 123 uV at tt | 2.89 mW | 27 of 27 | not run in a dev run |
+
+The `beglif` row gives its four corners from the check of cfe3de2. The `beglif4` row is a dev run at tt
+(`signoff sim`, 2026-12-26), with its stability, noise, model and clock generator rows at the other three
+corners; its rows, their limits and their runs are in
+[the datasheet's cascade section](doc/datasheet.md#beglif4-the-fourth-order-cascade).
 
 See [the datasheet's table](doc/datasheet.md#results) for each row's limit, the figure at each corner, the
 worst margin and the bench. The datasheet also defines the corners and gives the error budget, the noise
@@ -83,9 +98,10 @@ are recorded beside the row. `doc/plots/ageing_shifts.png` shows the shifts.
 
 `signoff run` prints one verdict as its last line, and only **SIGNOFF PASS** is signed off. **SIGNOFF
 OPEN** means that everything that failed stands in `signoff/pending`, with its reason. A PASS covers what
-`signoff/beglif.toml` and `signoff/ota.toml` configure. The first holds the specification's rows and
-planted faults. The second holds the drawn OTA: the kit's DRC deck, LVS, and its own row on the extracted
-OTA alone. `signoff/pending` holds the parts of the specification not built yet and the project's own open
+`signoff/beglif.toml`, `signoff/beglif4.toml` and `signoff/ota.toml` configure. The first holds the
+specification's rows and planted faults. The second holds the cascade's rows, which are the project's own
+(`signoff/beglif4.limits.toml`, from the plan's section on the cascade), and its planted fault. The third
+holds the drawn OTA: the kit's DRC deck, LVS, and its own row on the extracted OTA alone. `signoff/pending` holds the parts of the specification not built yet and the project's own open
 rows, `supply_model` and `ci_time`. No release is cut while a row stands there.
 
 The filter's only logic is its clock generator, drawn in transistors (`spice/clkgen.spice`). Its own bench
@@ -98,10 +114,11 @@ OpenROAD flow, no Icarus reset test and no Liberty view.
 - Run `make check` to test the project. It is the test command, and `.ci/run` calls it. It runs pytest,
   draws and extracts the layout from source, and measures two of the kit's rules on it with
   `layout/rules.py` (LU.b and the space beside wide metal). Then it runs `signoff run` on every
-  configuration in `signoff/` and writes the datasheet into `build/datasheet/`, so a generator that fails
-  fails the check. Its budget is 30 minutes and 240 CPU-minutes on 8 cores. The check of cfe3de2 took
-  44 minutes and 309 CPU-minutes on a machine that spent 6.6 s of CPU a clock cycle, where earlier checks
-  spent 3.9 s; `doc/failures.md` records each check, and `ci_time` stands open in `signoff/pending`.
+  configuration in `signoff/`, the filter (`-j 5`) and the cascade (`-j 3`) side by side, and writes the
+  datasheet into `build/datasheet/`, so a generator that fails fails the check. Its budget with the cascade
+  is 45 minutes on 8 cores. The checks of the filter alone (cfe3de2 and c54e5e3) took 44 and 47 minutes,
+  and the cascade adds about 240 CPU-minutes, so on this machine the check needs about 75 minutes;
+  `doc/failures.md` records each check, and `ci_time` stands open in `signoff/pending`.
 - Run `make test` for pytest alone, about 40 s.
 - `.ci/run` installs what the project uses (`requirements.txt`), prints `signoff/pending` and runs
   `make check`.
@@ -110,8 +127,9 @@ OpenROAD flow, no Icarus reset test and no Liberty view.
   purpose.
 - Run `make layout` to draw the OTA into `build/layout/ota.gds`, in a few seconds. Run `make extracted` for
   its extracted netlist and `make layout-plot` for its picture.
-- Run `make datasheet` after `make check` (or `signoff run signoff/beglif.toml`) to write
-  `doc/datasheet.md` and its plots from that run and the model. It takes seconds.
+- Run `make datasheet` after `make check` (or `signoff run` on `signoff/beglif.toml` and
+  `signoff/beglif4.toml`) to write `doc/datasheet.md` and its plots from those runs and the model. It
+  takes seconds.
 - Run `make ageing` for the ageing flow at ss_hot, with the table of the largest threshold shifts. It
   takes about 11 minutes and writes its plot under `build/plots/`.
 - Run `make ageing-bound` for the drift with 50 mV on every MOS, on the OTAs alone and with
@@ -129,6 +147,10 @@ OpenROAD flow, no Icarus reset test and no Liberty view.
   two at a time, about 120 CPU-minutes.
 - Run `make offset-mc` for the output offset on ten seeds that are not the check's, at tt and ss_cold
   (`doc/mc.md`), 20 runs of 50 cycles, two at a time, about 86 CPU-minutes.
+- Run `make cascade-corners` for the cascade's transistor rows at every corner (`doc/cascade.md`): the
+  response (DC level, 20 kHz and 100 kHz, each on its own record), THD at 1 Vpp and 10 kHz, and the supply
+  rejection on mismatch seeds 1 and 2. It is 28 ngspice runs of 100 to 150 cycles, nine at a time, about
+  13 CPU-hours and 2 hours on 8 cores.
 - Run `make psrr-window` for the psrr bench's reading against 255-cycle records at the check's corners and
   seeds (`doc/psrr_window.md`), four at a time, about 150 CPU-minutes.
 
@@ -149,10 +171,10 @@ figures from the run that reached its end. The command benches' transients do th
 
 | folder | holds |
 |---|---|
-| `spice/` | the blocks, hand-written subcircuits |
-| `benches/` | ngspice decks and their post scripts, the deck runner `deck.py`, the command benches (`stability`, `noise`, `model`, `ageing`), the records' scripts, the OTA's block decks and their shared set-up (`ota_fixture/`) |
+| `spice/` | the blocks, hand-written subcircuits; the cascade's stages, written by `stages.py` from their plate counts |
+| `benches/` | ngspice decks and their post scripts, the deck runner `deck.py`, the command benches (`stability`, `noise`, `model`, `ageing`; `model4` and `step4` for the cascade), the cascade's decks (`step4`, `tone4`, `thd4`, `psrr4`), the records' scripts, the OTA's block decks and their shared set-up (`ota_fixture/`) |
 | `beglif/` | Python: raw reader, netlist flattening, measurements, ageing law, aged netlist, model, and what the benches share (`rig`, `post`, `frozen`, `figures`, `supply`, `ageing_runs`) |
 | `layout/` | the OTA's layout script, the finger merge of its extraction, the balance check of its halves, the project's own rule script (LU.b, wide-metal space) |
 | `tests/` | pytest known answers, with their inputs in `cases/` and the planted test bugs in `faults/` |
-| `signoff/` | `beglif.toml`, the locked limits' copy, `ota.toml` and its own limits, `pending` |
+| `signoff/` | `beglif.toml` and the locked limits' copy, `beglif4.toml` and the cascade's own limits, `ota.toml` and its own limits, `pending` |
 | `doc/` | `datasheet.md` and its generator, `design_review.rst`, `failures.md`, the records of the make targets above, plots |

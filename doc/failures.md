@@ -867,3 +867,27 @@ The commits b344bdb, cfe3de2 and c54e5e3 named above were made on a machine that
 landed; their work was recovered as uncommitted changes and committed again in one commit on 2026-12-26
 (the one that adds this paragraph). The checks above ran on those commits, not on it; the datasheet and plots
 name them until the next clean-clone check regenerates them.
+
+## The fourth-order cascade
+
+### The cascade costs 13 s of CPU a clock cycle, twice the filter's
+
+The dev run of af35303 at tt (`signoff sim signoff/beglif4.toml` with its seven benches, 2026-12-26, 8 cores,
+seven benches side by side, extracted OTAs) took 35.8 minutes and 10,192 s of CPU. Each 100-cycle tone record
+took 22 to 24 minutes, 13 to 14 s of CPU a clock cycle, at 771 accepted time points a cycle; the 150-cycle
+THD record took 35 minutes. The stability and noise benches took 8.1 and 6.8 minutes at one corner, most of
+it the 30 us settling transient that each runs before it freezes the cascade. In the same hour the
+second-order filter's polarity record at tt took 8.1 s of CPU a clock cycle (283 s for 35 cycles), against
+6.6 s in the check of cfe3de2: this machine is slower than that of the last check, and the cascade has
+twice the OTAs and switches of the filter.
+
+The time-outs of the cascade's benches were first set from the filter's (30 to 45 minutes). At these
+speeds its THD record would end within 10 minutes of its time-out with the check's load beside it. Each is
+now about twice the dev run's time (`signoff/beglif4.toml`). A time-out fails the row, so a slower machine
+must not decide the verdict; a run that never ends is still stopped.
+
+The cascade adds about 240 CPU-minutes to the check: the transistor records at tt (170), stability, noise,
+model and clock generator at the three other corners (47) and the planted fault's 20 kHz record at tt (24).
+With the filter's 310 to 380 CPU-minutes the check needs at least 550 CPU-minutes, 69 minutes on 8 cores,
+against 45. The filter runs with `-j 5` and the cascade with `-j 3`, whose step bench runs two ngspice: at
+these estimates both end at about 75 minutes.
