@@ -891,3 +891,12 @@ model and clock generator at the three other corners (47) and the planted fault'
 With the filter's 310 to 380 CPU-minutes the check needs at least 550 CPU-minutes, 69 minutes on 8 cores,
 against 45. The filter runs with `-j 5` and the cascade with `-j 3`, whose step bench runs two ngspice: at
 these estimates both end at about 75 minutes.
+
+### The planted fault named a row that does not exist
+
+The check of 085bf7f ended SIGNOFF FAIL for `beglif4` on its faults alone: `b_damping_crossed` named
+`spec:gain_20k_tt`, and its run judged nothing ("only the rows gain_20k_tt were run"). The row is `gain_20k`,
+held at tt alone by its corner list; beglif's faults name rows such as `polarity_tt` because those rows are
+named so. `signoff validate` reads the key's form, not whether the row exists, so only a whole check finds
+it. The fault now names `spec:gain_20k`. Every one of the 27 rows of the cascade passed in that check, and
+`beglif` passed all 26 rows and 6 faults.
