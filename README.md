@@ -46,27 +46,27 @@ filter row simulates that netlist for both OTAs. The datasheet gives its size an
 
 ## Results
 
-Every figure of the datasheet comes from one run of `make check` on a clean clone of commit cfe3de2,
-2026-12-26. The run ended SIGNOFF PASS for both configurations. The filter met all 26 rows and caught all 6
-planted faults. The drawn OTA passed the kit's DRC deck, LVS and its own row, and its planted layout fault
-was caught. The filter is simulated with both OTAs extracted and every other block schematic; rows marked
-model come from the model.
+Every figure of the datasheet comes from one run of `make check` on a clean clone of commit 55e4b3e,
+2026-12-26. The run ended SIGNOFF PASS for all three configurations. The filter met all 26 rows and caught
+all 6 planted faults. The cascade met all 27 of its rows and caught its planted fault. The drawn OTA passed
+the kit's DRC deck, LVS and its own row, and its planted layout fault was caught. Both filters are simulated
+with every OTA extracted and every other block schematic; rows marked model come from the model.
 
 | variant | order | gain at 20 kHz | gain at 100 kHz | noise (model) | power at tt | rows | planted faults |
 |---|---|---|---|---|---|---|---|
 | `beglif` | 2 | -3.00 to -3.02 dB | -27.88 to -27.95 dB | 68 to 90 uV | 1.52 mW | 26 of 26 | 6 of 6 |
-| `beglif4` | 4 | -2.95 dB at tt | -55.41 dB at tt | 123 uV at tt | 2.89 mW | 27 of 27 | not run in a dev run |
+| `beglif4` | 4 | -2.95 dB at tt | -55.41 dB at tt | 105 to 137 uV | 2.89 mW | 27 of 27 | 1 of 1 |
 
-The `beglif` row gives its four corners from the check of cfe3de2. The `beglif4` row is a dev run at tt
-(`signoff sim`, 2026-12-26), with its stability, noise, model and clock generator rows at the other three
-corners; its rows, their limits and their runs are in
+The `beglif` row gives its four corners. The check runs the cascade's transistor function at tt only; its
+model, noise and stability rows hold at every corner. Its rows and limits are the project's own, in
 [the datasheet's cascade section](doc/datasheet.md#beglif4-the-fourth-order-cascade).
 
 See [the datasheet's table](doc/datasheet.md#results) for each row's limit, the figure at each corner, the
 worst margin and the bench. The datasheet also defines the corners and gives the error budget, the noise
 by part, the supply rejection beside the model's, the output offset, the response over corners, the alias
 rejection and the design notes. `signoff/pending` lists what is still open: the model's supply rejection
-(`supply_model`), the check's time (`ci_time`) and the specification's later work.
+(`supply_model`), the check's time (`ci_time`), the cascade's corner record (`cascade_corners`) and the
+specification's later work.
 
 Records too long for the check, each made by a make target on today's design:
 
@@ -102,7 +102,7 @@ OPEN** means that everything that failed stands in `signoff/pending`, with its r
 specification's rows and planted faults. The second holds the cascade's rows, which are the project's own
 (`signoff/beglif4.limits.toml`, from the plan's section on the cascade), and its planted fault. The third
 holds the drawn OTA: the kit's DRC deck, LVS, and its own row on the extracted OTA alone. `signoff/pending` holds the parts of the specification not built yet and the project's own open
-rows, `supply_model` and `ci_time`. No release is cut while a row stands there.
+rows, `supply_model`, `ci_time` and `cascade_corners`. No release is cut while a row stands there.
 
 The filter's only logic is its clock generator, drawn in transistors (`spice/clkgen.spice`). Its own bench
 (`benches/clkgen.sp`) judges it at every corner, on the project's rows `clk_gap`, `clk_span`, `clk_delay`
@@ -116,9 +116,9 @@ OpenROAD flow, no Icarus reset test and no Liberty view.
   `layout/rules.py` (LU.b and the space beside wide metal). Then it runs `signoff run` on every
   configuration in `signoff/`, the filter (`-j 5`) and the cascade (`-j 3`) side by side, and writes the
   datasheet into `build/datasheet/`, so a generator that fails fails the check. Its budget with the cascade
-  is 45 minutes on 8 cores. The checks of the filter alone (cfe3de2 and c54e5e3) took 44 and 47 minutes,
-  and the cascade adds about 240 CPU-minutes, so on this machine the check needs about 75 minutes;
-  `doc/failures.md` records each check, and `ci_time` stands open in `signoff/pending`.
+  is 45 minutes on 8 cores. The checks with the cascade took 71 minutes and 534 CPU-minutes (085bf7f)
+  and 66 minutes and 400 CPU-minutes (55e4b3e). `doc/failures.md` records each check, and `ci_time` stands
+  open in `signoff/pending`.
 - Run `make test` for pytest alone, about 40 s.
 - `.ci/run` installs what the project uses (`requirements.txt`), prints `signoff/pending` and runs
   `make check`.
@@ -150,7 +150,8 @@ OpenROAD flow, no Icarus reset test and no Liberty view.
 - Run `make cascade-corners` for the cascade's transistor rows at every corner (`doc/cascade.md`): the
   response (DC level, 20 kHz and 100 kHz, each on its own record), THD at 1 Vpp and 10 kHz, and the supply
   rejection on mismatch seeds 1 and 2. It is 28 ngspice runs of 100 to 150 cycles, nine at a time, about
-  13 CPU-hours and 2 hours on 8 cores.
+  13 CPU-hours and 2 hours on 8 cores. It has not been run on this design yet (`cascade_corners` in
+  `signoff/pending`).
 - Run `make psrr-window` for the psrr bench's reading against 255-cycle records at the check's corners and
   seeds (`doc/psrr_window.md`), four at a time, about 150 CPU-minutes.
 

@@ -54,7 +54,7 @@ Every result below is given at four corners:
 
 ## Results
 
-Every figure below comes from the clean-clone check of cfe3de2 (.ci/run, 2026-12-26).
+Every figure below comes from the clean-clone check of 55e4b3e (.ci/run, 2026-12-26).
 The netlist is transistors, with both OTAs **extracted** and every other block **schematic**, unless the
 bench column says otherwise. The extracted OTA is Magic's extraction of the drawn layout, with each
 device's fingers merged into one instance. A row marked **model** comes from beglif.model, with its
@@ -258,6 +258,91 @@ pair agree within 2 % in drain area and wiring capacitance (layout/balance.py, r
 The prefilter, switches, capacitor arrays, clock generator and bias are not drawn.
 
 ![OTA layout](plots/ota_layout.png)
+
+## Beglif4, the fourth-order cascade
+
+Beglif4 gives a fourth-order Butterworth response at the same 20 kHz corner, for a system that needs more
+than the second-order filter's 28 dB at 100 kHz. It has the pins, supply, clock, bias and load of beglif,
+and is built of the same leaf blocks: the prefilter, two biquads of beglif's form with their own plate
+counts, one clock generator and one bias block. Stage A integrates on the swapped phases, so that stage B
+samples A's output while A holds it. Stage B runs on the standard phases, so it holds during `phs` and
+the ADC samples a settled output, as in beglif.
+
+| stage | CA | CB | C1 | C6 | C5 | C4 | pole f0, kHz | pole Q | phases |
+|---|---|---|---|---|---|---|---|---|---|
+| A | 47 | 19 | 4 | 4 | 4 | 5 | 20.09 | 0.5402 | swapped: integrates K1, K6 in phase 1 |
+| B | 17 | 50 | 2 | 2 | 7 | 5 | 19.95 | 1.3154 | standard: integrates K1, K6 in phase 2 |
+
+Each stage's pole is read as s = fs ln z (calc). Each lies within 0.5 % in f0 and Q of the bilinear
+Butterworth pole of its stage, Q 0.5412 and 1.3066 prewarped at 20 kHz (`tests/test_cascade.py`).
+The plate counts alone give, at DC, 10 kHz, 20 kHz and 100 kHz: 0.00 | 0.01 | -2.93 | -55.31 dB (calc). Stage A's OTA1 output
+peaks at 1.25 times the input (at DC), and stage B's at 0.97 times near 15.8 kHz, so each integrator
+stays within VCM +- 0.5 V at 1 Vpp (calc). `spice/stages.py` writes both stage files from their plate counts.
+
+### Results
+
+These rows are the project's own, in `signoff/beglif4.limits.toml`; the specification gives the cascade
+none. The model and stability rows are held at every corner. The transistor function is held at tt, each
+figure on its own record of about 100 cycles, read from 50 us beside both pole pairs' ringing. The
+cascade's full transistor rows at every corner are in [the cascade's corner record](cascade.md)
+(`make cascade-corners`). The netlist is transistors, with the four OTAs extracted and every other block
+schematic, except where the bench column says model or clock generator alone.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | worst margin | bench |
+|---|---|---|---|---|---|---|---|
+| dc_gain: differential DC gain, whole cascade on transistors, from a +0.25 V level read beside both pole pairs' ringing from 50 us | >= -0.2 and <= 0.2 dB | -0.0222 |  |  |  | 0.1778 | step |
+| gain_20k: differential gain at 20 kHz, whole cascade on transistors, its own record read beside both pole pairs' ringing from 50 us | >= -3.5 and <= -2.5 dB | -2.948 |  |  |  | 0.448 | tone20k |
+| stopband: differential gain at 100 kHz, whole cascade on transistors, its own record read beside both pole pairs' ringing from 50 us | <= -50 dB | -55.41 |  |  |  | 5.407 | tone100k |
+| thd: THD of a 1 Vpp differential 10 kHz tone, whole cascade on transistors | <= -60 dB | -81.09 |  |  |  | 21.09 | thd |
+| power: supply power of the whole cascade, transistors | <= 3.5 mW | 2.889 |  |  |  | 0.6114 | step |
+| startup: from the supply's ramp to the output within 1 % of its settled value for a +0.25 V input, transistors | <= 100 us | 85.07 |  |  |  | 14.93 | step |
+| model_20k: the model's gain at 20 kHz against the transistors' own record at 20 kHz, magnitude of the difference | <= 0.2 dB | 0.0037 |  |  |  | 0.1963 | model, **model** |
+| model_dc_gain: differential DC gain, model (the two stages with the interstage loading, OTA gain from the OTA bench at the corner) | >= -0.2 and <= 0.2 dB | -0.0212 | -0.0288 | -0.0291 | -0.0161 | 0.1709 | model, **model** |
+| model_gain_20k: differential gain at 20 kHz, model | >= -3.5 and <= -2.5 dB | -2.952 | -2.961 | -2.961 | -2.946 | 0.4457 | model, **model** |
+| model_stopband: differential gain at 100 kHz, model | <= -50 dB | -55.4 | -55.44 | -55.44 | -55.38 | 5.377 | model, **model** |
+| noise: integrated differential output noise, 10 Hz to 100 kHz, model (each stage's sampled noise from .noise, shaped by the later stage) | <= 150 uV | 123 | 137.2 | 104.7 | 113 | 12.83 | noise, **model** |
+| pm_a1_p1: stage A, OTA1, differential loop, frozen in clock phase 1 (clk high) | >= 60 deg | 101.1 | 109.4 | 105 | 95.1 | 35.1 | stability |
+| pm_a1_p2: stage A, OTA1, differential loop, frozen in clock phase 2 (clk low) | >= 60 deg | 95.15 | 96.63 | 96.04 | 91.71 | 31.71 | stability |
+| pm_a2_p1: stage A, OTA2, differential loop, frozen in clock phase 1 (clk high) | >= 60 deg | 97.17 | 103.5 | 100.1 | 92.4 | 32.4 | stability |
+| pm_a2_p2: stage A, OTA2, differential loop, frozen in clock phase 2 (clk low) | >= 60 deg | 95.9 | 98.05 | 97.1 | 92.3 | 32.3 | stability |
+| pm_b1_p1: stage B, OTA1, differential loop, frozen in clock phase 1 (clk high) | >= 60 deg | 103.1 | 101.7 | 102.6 | 101.3 | 41.27 | stability |
+| pm_b1_p2: stage B, OTA1, differential loop, frozen in clock phase 2 (clk low) | >= 60 deg | 91.75 | 98.21 | 94.58 | 87.22 | 27.22 | stability |
+| pm_b2_p1: stage B, OTA2, differential loop, frozen in clock phase 1 (clk high) | >= 60 deg | 100.6 | 99.65 | 100.2 | 98.84 | 38.84 | stability |
+| pm_b2_p2: stage B, OTA2, differential loop, frozen in clock phase 2 (clk low) | >= 60 deg | 98.17 | 106.3 | 102 | 92.79 | 32.79 | stability |
+| pm_cm_a1: stage A, OTA1, common-mode feedback loop, worse of the two phases | >= 60 deg | 102.1 | 105.5 | 104.9 | 98.36 | 38.36 | stability |
+| pm_cm_a2: stage A, OTA2, common-mode feedback loop, worse of the two phases | >= 60 deg | 101.1 | 102.8 | 102.6 | 97.71 | 37.71 | stability |
+| pm_cm_b1: stage B, OTA1, common-mode feedback loop, worse of the two phases | >= 60 deg | 92.31 | 96.81 | 94.59 | 89.48 | 29.48 | stability |
+| pm_cm_b2: stage B, OTA2, common-mode feedback loop, worse of the two phases | >= 60 deg | 97.36 | 102.8 | 100.1 | 94.01 | 34.01 | stability |
+| clk_gap: clock generator with the cascade's load (24 TG gates and 160 fF of wire a phase line): smallest non-overlap between conducting pairs of opposite phases | >= 5 ns | 9.668 | 15.23 | 8.697 | 6.415 | 1.415 | clkgen, clock generator alone, schematic |
+| clk_span: clock generator with the cascade's load: widest non-overlap between conducting pairs of opposite phases | <= 25 ns | 15.2 | 23.86 | 13.89 | 10.36 | 1.143 | clkgen, clock generator alone, schematic |
+| clk_delay: clock generator with the cascade's load: p1 pair fully off to p1d pair starting to turn off, and the same for p2, the smaller | >= 3 ns | 5.103 | 7.934 | 4.739 | 3.662 | 0.662 | clkgen, clock generator alone, schematic |
+| clk_current: clock generator with the cascade's load: average supply current over one clock period | <= 30 uA | 13 | 11.14 | 10.22 | 15.48 | 14.52 | clkgen, clock generator alone, schematic |
+
+The cascade draws 2.89 mW at tt (row power).
+
+### Response
+
+![cascade response over corners](plots/cascade_response.png)
+
+The lines are the model's full response at each corner: the two stages with stage A's input loading,
+each stage's finite gain and settling, and each stage's hold onto its load. The points are the
+transistors' at tt.
+
+### Noise
+
+These figures are model, an estimate from `.noise` on the cascade frozen in each phase, as for beglif.
+Stage A's parts reach the output through stage B's transfer.
+
+| part, uV rms 10 Hz - 100 kHz | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| stage A's parts, through stage B | 85.2 | 95.2 | 72.5 | 78.0 |
+| stage B's own parts | 88.8 | 98.7 | 75.6 | 81.8 |
+| total | 123.0 | 137.2 | 104.7 | 113.0 |
+
+### Capacitor area
+
+The two stages hold 332 unit plates in both half circuits, 54,906 um2 of MIM (0.055 mm2,
+plates alone, without wiring or spacing).
 
 ## Design notes
 

@@ -900,3 +900,35 @@ held at tt alone by its corner list; beglif's faults name rows such as `polarity
 named so. `signoff validate` reads the key's form, not whether the row exists, so only a whole check finds
 it. The fault now names `spec:gain_20k`. Every one of the 27 rows of the cascade passed in that check, and
 `beglif` passed all 26 rows and 6 faults.
+
+### The check with the cascade: 66 to 71 minutes against 45 (attempt 7 at ci_time)
+
+`.ci/run` on a clean clone of 085bf7f (2026-12-26, 8 cores, empty HOME, nothing else running,
+`/usr/bin/time`): SIGNOFF PASS for `beglif` (spec 26 of 26 in 3933 s, faults 6 of 6 in 205 s) and for
+`ota`; SIGNOFF FAIL for `beglif4` on its misnamed fault alone (spec 27 of 27 in 4129 s). Wall 1:10:32, user
+32,068 s (534 CPU-minutes). The two `signoff run`s ended their rows within a minute of each other: the
+split of 5 and 3 cores balances them.
+
+`.ci/run` on a clean clone of 55e4b3e, the same benches with the fault's row named (same conditions, an hour
+later): SIGNOFF PASS for `beglif` (spec 26 of 26 in 2842 s, faults 6 of 6 in 161 s), for `beglif4` (lock 1
+of 1, spec 27 of 27 in 2912 s, fault 1 of 1 in 962 s: the faulted cascade reads +27.9 dB at 20 kHz) and for
+`ota`, datasheet written, exit 0. Wall 1:06:07, user 24,017 s (400 CPU-minutes). The rows ran with nothing
+else beside them. In the last 8 minutes, while the cascade's fault ran alone on one core, `make
+cascade-corners` ran at nice 10 on the seven idle cores; the wall above includes them.
+
+The machine's speed moved by a third between the two checks: the filter's 117-cycle response records took
+about 690 s in the second (5.9 s of CPU a clock cycle), the cascade's 100-cycle tones 1,100 s (11 s a cycle)
+against 1,750 s in the first. The whole check is bound by its CPU, and the cascade's fault adds a tail of
+16 minutes on one core after its rows.
+
+Each cut below keeps every row, limit and corner; each was estimated, none is made yet:
+
+- Aim `b_damping_crossed` at a short record of the cascade's DC level (about 40 cycles, read beside both
+  pole pairs), so that the tail falls from 16 to about 6 minutes. Crossed, K4 = 5/50 puts stage B's poles
+  at a radius of 1/sqrt(1 - 0.1) = 1.054, so its error grows about eightfold in 40 cycles.
+- Read gain_20k and model_20k on one 20 kHz record: 100 cycles fewer, about 18 CPU-minutes.
+- Start the cascade's THD record first (its rows start in the order of `signoff/beglif4.limits.toml`).
+
+With them the check would still need about 370 CPU-minutes at this machine's best speed, 50 minutes on 8
+cores. The 45-minute budget needs the speed of the machine of the earlier checks (3.9 s of CPU a clock cycle
+of the filter) as well. `ci_time` stays open in `signoff/pending` with these figures.
