@@ -481,8 +481,8 @@ capacitor arrays are not built yet.
        corner.
      - The checks of 085bf7f and 55e4b3e (``doc/failures.md``, attempt 7 at ci_time): the cascade's 27
        rows ran in 49 to 69 minutes beside the filter's, and the whole check took 66 to 71 minutes, over
-       the 45-minute budget (``ci_time`` in ``signoff/pending``). ``doc/cascade.md`` is not recorded yet
-       (``cascade_corners`` in ``signoff/pending``).
+       the 45-minute budget (``ci_time`` in ``signoff/pending``). ``doc/cascade.md``
+       (``make cascade-corners`` on 55e4b3e): every row met at every corner, 8.5 CPU-hours.
    * - X2
      - With stage B on the swapped phases, ``phs`` falls inside B's transfer phase: the ADC loads B's OTA2
        while it integrates (about 3.3 pF instead of 1.3 pF) and samples it 6 to 15 ns before it settles.

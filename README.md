@@ -65,8 +65,7 @@ See [the datasheet's table](doc/datasheet.md#results) for each row's limit, the 
 worst margin and the bench. The datasheet also defines the corners and gives the error budget, the noise
 by part, the supply rejection beside the model's, the output offset, the response over corners, the alias
 rejection and the design notes. `signoff/pending` lists what is still open: the model's supply rejection
-(`supply_model`), the check's time (`ci_time`), the cascade's corner record (`cascade_corners`) and the
-specification's later work.
+(`supply_model`), the check's time (`ci_time`) and the specification's later work.
 
 Records too long for the check, each made by a make target on today's design:
 
@@ -75,6 +74,8 @@ Records too long for the check, each made by a make target on today's design:
   record.
 - [Fixed-seed mismatch runs](doc/mc.md): start-up and response on five seeds, the supply rejection on ten
   further seeds, and the output offset on ten further seeds at tt and ss_cold, with each OTA's share.
+- [The cascade's transistor rows at every corner](doc/cascade.md): response, THD and supply rejection on
+  two seeds, each met at every corner.
 - [Aged drift bounds](doc/ageing_bound.md), [2 Vpp headroom](doc/thd_2vpp.md),
   [crossings of the ranges](doc/crossings.md) and
   [the OTA's supply error by device](doc/ota_mismatch.md).
@@ -102,7 +103,7 @@ OPEN** means that everything that failed stands in `signoff/pending`, with its r
 specification's rows and planted faults. The second holds the cascade's rows, which are the project's own
 (`signoff/beglif4.limits.toml`, from the plan's section on the cascade), and its planted fault. The third
 holds the drawn OTA: the kit's DRC deck, LVS, and its own row on the extracted OTA alone. `signoff/pending` holds the parts of the specification not built yet and the project's own open
-rows, `supply_model`, `ci_time` and `cascade_corners`. No release is cut while a row stands there.
+rows, `supply_model` and `ci_time`. No release is cut while a row stands there.
 
 The filter's only logic is its clock generator, drawn in transistors (`spice/clkgen.spice`). Its own bench
 (`benches/clkgen.sp`) judges it at every corner, on the project's rows `clk_gap`, `clk_span`, `clk_delay`
@@ -149,9 +150,9 @@ OpenROAD flow, no Icarus reset test and no Liberty view.
   (`doc/mc.md`), 20 runs of 50 cycles, two at a time, about 86 CPU-minutes.
 - Run `make cascade-corners` for the cascade's transistor rows at every corner (`doc/cascade.md`): the
   response (DC level, 20 kHz and 100 kHz, each on its own record), THD at 1 Vpp and 10 kHz, and the supply
-  rejection on mismatch seeds 1 and 2. It is 28 ngspice runs of 100 to 150 cycles, nine at a time, about
-  13 CPU-hours and 2 hours on 8 cores. It has not been run on this design yet (`cascade_corners` in
-  `signoff/pending`).
+  rejection on mismatch seeds 1 and 2. It is 28 ngspice runs of 100 to 150 cycles, nine at a time; on
+  55e4b3e it took 8.5 CPU-hours and 76 minutes on 8 cores. Every figure met its row at every corner, and
+  the supply rejection read 68 to 90 dB.
 - Run `make psrr-window` for the psrr bench's reading against 255-cycle records at the check's corners and
   seeds (`doc/psrr_window.md`), four at a time, about 150 CPU-minutes.
 

@@ -932,3 +932,10 @@ Each cut below keeps every row, limit and corner; each was estimated, none is ma
 With them the check would still need about 370 CPU-minutes at this machine's best speed, 50 minutes on 8
 cores. The 45-minute budget needs the speed of the machine of the earlier checks (3.9 s of CPU a clock cycle
 of the filter) as well. `ci_time` stays open in `signoff/pending` with these figures.
+
+`make cascade-corners` on a clean clone of 55e4b3e (2026-12-26, nice 10; its first 8 minutes beside the end of
+the check above, then alone): 28 ngspice runs in 76 minutes, 8.5 CPU-hours (30,389 s of user time), every row
+met at every corner (`doc/cascade.md`). The cascade's 100-cycle tones took 59 CPU-minutes for four corners,
+about 9 s of CPU a clock cycle. Three supply-rejection runs on mismatch seeds (ss_cold seeds 1 and 2, ff_cold
+seed 2) stopped in the first 0.2 us of the supply's ramp and ran again from the start with a 5 ns maximum step,
+as the runner does for the filter's decks.
