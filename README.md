@@ -74,8 +74,8 @@ Records too long for the check, each made by a make target on today's design:
   record.
 - [Fixed-seed mismatch runs](doc/mc.md): start-up and response on five seeds, the supply rejection on ten
   further seeds, and the output offset on ten further seeds at tt and ss_cold, with each OTA's share.
-- [The cascade's transistor rows at every corner](doc/cascade.md): response, THD and supply rejection on
-  two seeds, each met at every corner.
+- [The cascade's transistor rows at every corner](doc/cascade.md): response and THD, each within its
+  row at every corner, and the supply rejection on two seeds, 68 to 90 dB.
 - [Aged drift bounds](doc/ageing_bound.md), [2 Vpp headroom](doc/thd_2vpp.md),
   [crossings of the ranges](doc/crossings.md) and
   [the OTA's supply error by device](doc/ota_mismatch.md).
@@ -151,8 +151,7 @@ OpenROAD flow, no Icarus reset test and no Liberty view.
 - Run `make cascade-corners` for the cascade's transistor rows at every corner (`doc/cascade.md`): the
   response (DC level, 20 kHz and 100 kHz, each on its own record), THD at 1 Vpp and 10 kHz, and the supply
   rejection on mismatch seeds 1 and 2. It is 28 ngspice runs of 100 to 150 cycles, nine at a time; on
-  55e4b3e it took 8.5 CPU-hours and 76 minutes on 8 cores. Every figure met its row at every corner, and
-  the supply rejection read 68 to 90 dB.
+  55e4b3e it took 8.5 CPU-hours and 76 minutes on 8 cores.
 - Run `make psrr-window` for the psrr bench's reading against 255-cycle records at the check's corners and
   seeds (`doc/psrr_window.md`), four at a time, about 150 CPU-minutes.
 
