@@ -131,7 +131,8 @@ thd-2vpp: extracted
 # signoff/beglif4.toml on the nominal models and its psrr bench on mismatch seeds 1 and 2 (--samples 2), at tt,
 # ss_hot, ss_cold and ff_cold. The five signoff sims run side by side, nine ngspice in all (the step bench runs
 # its two records side by side, so -j 1): 28 ngspice runs of 100 to 150 cycles. On 55e4b3e it took 8.5
-# CPU-hours and 76 minutes on 8 cores, the psrr bench's eight runs the longest. Each bench's runs go under build/cascade/BENCH, its time in build/cascade/BENCH.time;
+# CPU-hours and 76 minutes on 8 cores, the psrr bench's eight runs the longest. Each bench's runs go under
+# build/cascade/BENCH, its time in build/cascade/BENCH.time;
 # benches/cascade_corners.py writes doc/cascade.md. A figure outside its row is recorded; a run that is missing
 # or printed no figures fails the target.
 .PHONY: cascade-corners
